@@ -1,0 +1,88 @@
+Cell template
+=============
+
+Every apexcml cell is a block of height H = 48.30 µm (115 tracks of 0.42 µm on Metal1 and
+Metal3) whose width is a multiple of 0.48 µm. Cells are placed by abutment, and a row of them
+shares its rails and bias tracks without any routing. The template is drawn by
+``layout/template.rb``; the kit devices are placed by ``layout/devices.rb``.
+
+Layers
+------
+
+=============  ====================================================================
+Layer          Use in the cell
+=============  ====================================================================
+Metal1, Metal2 device wiring; VEE rail at y 0 to 2.00 µm and VCC rail at y 46.30 to
+               48.30 µm, both 2.00 µm on both layers and joined by a row of Via1
+Metal3         VCS track at y 6.92 to 7.72 µm and VBB track at y 29.45 to 30.25 µm,
+               across the whole width; otherwise only via landings in the pin band
+Metal4         signal pins, 0.26 µm wide, vertical, on x = 0.24 + 0.48 k µm, from
+               y 35.50 to 41.50 µm (the pin band); a differential pair takes
+               neighbouring tracks
+Metal5         nothing but the power-tap landings; left to block routing
+TopMetal1      one VCC and one VEE tap, 2.00 × 2.00 µm over each rail in the middle of
+               the cell, fed from the Metal2 rail through a Via2 to TopVia1 stack
+TopMetal2      not used in cells; block trunks along the row
+prBoundary     the cell outline (189/4), which the LEF's SIZE is taken from
+=============  ====================================================================
+
+The VCS track lies at the height of the tail bases, so a tail reaches it with one Via1 and one
+Via2 at the end of its base strip. The VBB track lies at the height of the level-1 bases, where
+the reference device of an ECL gate sits. Neither track shares a layer and a position with a
+rail, and a cell that has no use for VBB still draws its track.
+
+Device rows
+-----------
+
+An npn13G2 PCell of the kit is 6.70 µm wide and 7.11 µm tall including its pSD and substrate
+frame (8.55 µm wide at Nx = 2). Frames may abut but not overlap, and a frame must keep 0.31 µm
+from the pSD of a resistor (pSD.b). The template fixes the rows below, bottom to top. The
+heights are those of the npn13G2 origin (the emitter centre) and of the bottom edge of an rppd
+body.
+
+=============  =========  ==================================================
+Row            y (µm)     Holds
+=============  =========  ==================================================
+degeneration   3.00       tail degeneration rppd, bottom head on VEE
+tail           8.46       tail npn13G2, base at the VCS track
+level 3        15.97      third gating level, or fill in a cell with fewer
+level 2        23.48      second gating level, or fill
+level 1        30.99      top switching pair, collectors to the loads
+load           43.00      load rppd, top head on VCC
+=============  =========  ==================================================
+
+Followers that make the level-2 and level-3 inputs sit beside the switch pairs in their row.
+The 7.6 µm between the level-1 frames and the loads holds the output straps, the input risers
+and the Metal4 pin band.
+
+Height study
+------------
+
+The tallest column the plan asks for is three series-gated levels over a tail, with loads and
+degeneration. ``layout/studies/stack3.rb`` draws exactly that column with the kit's PCells at
+unit size (Nx = 1 pairs, rppd w = 1 µm, l = 1.12 µm) on the rows above, inside the template's
+rails, tracks and taps. It was built and checked with::
+
+    klayout -b -rm layout/kit.py -r layout/build.rb -rd cells=stack3 -rd out=build/study
+    signoff run signoff/template_study.toml --only drc
+
+The build printed the rows below, and the kit's DRC passed on the column (signoff 1.6c, drc
+1 of 1 items passed; density and antenna rules not run, as for every cell).
+
+=============  ==================  ===========================
+Row            Frame, y (µm)       Gap to the row below (µm)
+=============  ==================  ===========================
+degeneration   2.39 to 4.73        0.39 above the VEE rail
+tail           5.13 to 12.24       0.40
+level 3        12.64 to 19.75      0.40
+level 2        20.15 to 27.26      0.40
+level 1        27.66 to 34.77      0.40
+loads          42.39 to 44.73      7.62
+=============  ==================  ===========================
+
+The column leaves 1.57 µm under the VCC rail and 7.62 µm between level 1 and the loads, so
+the three-level stack fits in H = 48.30 µm with a wiring channel of 7.6 µm. H is confirmed and
+does not change from here on. The study column is not wired and is not a library cell. The
+wiring over the frames and between the rows is shown by cml_buf, which uses the degeneration,
+tail, level-1 and load rows and fills the level-2 and level-3 rows with its fill resistor, and
+passes the kit's DRC and LVS in the full signoff run.

@@ -1,0 +1,46 @@
+# abut_array: the library's cells side by side in both orientations, in three rows
+# that share a VEE rail and a VCC rail, so the kit's DRC sees every junction.
+
+Apex.define("abut_array") do |cell|
+  ly = cell.layout
+  parts = %w[cml_buf bias_vcs].map { |name| Apex.draw(name, ly) }
+
+  oriented = parts.product([false, true])
+  sequence = Apex.pair_sequence(oriented.size).map { |i| oriented[i] }
+  h = Apex.um(Apex::HEIGHT)
+
+  # rows from the bottom: mirrored onto the middle row's VEE, upright, mirrored onto its VCC
+  rows = [
+    ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::R180, x + w, h) : RBA::Trans.new(RBA::Trans::M0, x, h) },
+    ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::M90, x + w, h) : RBA::Trans.new(RBA::Trans::R0, x, h) },
+    ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::R180, x + w, 3 * h) : RBA::Trans.new(RBA::Trans::M0, x, 3 * h) }
+  ]
+  width = 0
+  rows.each do |place|
+    x = 0
+    sequence.each do |part, mirror|
+      w = part.bbox.width
+      cell.insert(RBA::CellInstArray.new(part.cell_index, place.call(x, w, mirror)))
+      x += w
+    end
+    width = x
+  end
+  Apex.box(cell, :boundary, 0, 0, width * ly.dbu, 3 * Apex::HEIGHT)
+
+  # ports at the left end: shared rails, outer rails and each row's bias tracks
+  rail = Apex::RAIL
+  top = 3 * Apex::HEIGHT
+  labels = [
+    ["VCC_B", :metal1, rail / 2], ["VEE", :metal1, Apex::HEIGHT], ["VCC", :metal1, 2 * Apex::HEIGHT], ["VEE_T", :metal1, top - rail / 2]
+  ]
+  vcs = (Apex::VCS_TRACK[0] + Apex::VCS_TRACK[1]) / 2
+  vbb = (Apex::VBB_TRACK[0] + Apex::VBB_TRACK[1]) / 2
+  [["B", Apex::HEIGHT, -1], ["M", Apex::HEIGHT, 1], ["T", 3 * Apex::HEIGHT, -1]].each do |row, origin, sense|
+    labels << ["VCS_#{row}", :metal3, origin + sense * vcs]
+    labels << ["VBB_#{row}", :metal3, origin + sense * vbb]
+  end
+  labels.each do |name, metal, y|
+    text = RBA::Text.new(name, RBA::Trans.new(Apex.um(0.3), Apex.um(y)))
+    cell.shapes(Apex.layer(ly, :"#{metal}_text")).insert(text)
+  end
+end

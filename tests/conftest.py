@@ -1,0 +1,58 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+for path in (ROOT, CASES):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+
+def files_under(folder):
+    return sorted(str(path.relative_to(folder)) for path in Path(folder).rglob("*"))
+
+
+def make_tool(folder, name, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text(f"#!{sys.executable}\n{body}")
+    path.chmod(0o755)
+    return path
+
+
+def run_apexcml(*args, cwd, root=ROOT, path=None, env=None):
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = str(root)
+    if path is not None:
+        environment["PATH"] = os.pathsep.join([str(path), environment.get("PATH", "")])
+    environment.update(env or {})
+    for name, value in list(environment.items()):
+        if value is None:
+            del environment[name]
+    return subprocess.run(
+        [sys.executable, "-m", "apexcml", *args],
+        cwd=cwd,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+@pytest.fixture
+def fake_repo(tmp_path):
+    """A copy of the package with one known cell, demo, and its CDL."""
+    repo = tmp_path / "repo"
+    shutil.copytree(ROOT / "apexcml", repo / "apexcml", ignore=shutil.ignore_patterns("__pycache__"))
+    (repo / "layout" / "cells").mkdir(parents=True)
+    for name in ("kit.py", "build.rb", "cells/demo.rb"):
+        (repo / "layout" / name).write_text("")
+    (repo / "cells" / "demo").mkdir(parents=True)
+    shutil.copyfile(CASES / "demo.cdl", repo / "cells" / "demo" / "demo.cdl")
+    return repo

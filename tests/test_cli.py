@@ -1,0 +1,238 @@
+import json
+
+import pytest
+from conftest import CASES, ROOT, files_under, make_tool, run_apexcml
+
+# Stand-in for klayout. It logs how it was called and then behaves as
+# STUB_MODE says, writing the demo case from tests/cases as the GDS.
+KLAYOUT = f"""
+import json, os, sys
+sys.path.insert(0, {str(CASES)!r})
+
+args = sys.argv[1:]
+with open(os.environ["STUB_LOG"], "w") as log:
+    json.dump({{"args": args, "cwd": os.getcwd()}}, log)
+
+values = dict(args[i + 1].split("=", 1) for i, word in enumerate(args) if word == "-rd")
+mode = os.environ.get("STUB_MODE", "ok")
+if mode == "fail":
+    for number in range(30):
+        print(f"klayout line {{number}}")
+    sys.exit(2)
+import layouts
+gds = os.path.join(values["out"], "gds")
+os.makedirs(gds, exist_ok=True)
+for cell in values["cells"].split(","):
+    target = os.path.join(gds, cell + ".gds")
+    if mode == "ok":
+        layouts.write(target, cell=cell)
+    elif mode == "garbage":
+        from pathlib import Path
+        layouts.garbage(Path(target))
+print("built", values["cells"])
+"""
+
+# Stand-in for signoff: fixed text on both streams and a fixed status.
+SIGNOFF = """
+import json, os, sys
+with open(os.environ["STUB_LOG"], "w") as log:
+    json.dump({{"args": sys.argv[1:], "cwd": os.getcwd()}}, log)
+sys.stdout.write("signoff says: PASS drc\\nsecond line\\n")
+sys.stderr.write("signoff warns: slow run\\n")
+sys.exit({status})
+"""
+
+
+def assert_refused(result, before, folder):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("apexcml: ")
+    assert files_under(folder) == before
+
+
+# argument errors
+
+@pytest.mark.parametrize(
+    "args",
+    [
+        ["frobnicate", "demo"],
+        ["--fast"],
+        [],
+        ["build", "no_such_cell", "--out", "out"],
+        ["build", "demo", "no_such_cell", "--out", "out"],
+        ["build", "demo", "--fast", "--out", "out"],
+        ["build", "demo", "--out"],
+        ["build", "demo", "--out", "--fast"],
+        ["build", "demo", "--out="],
+        ["build", "demo"],
+        ["build", "--out", "out"],
+        ["build", "cells/demo", "--out", "out"],
+        ["build", "../demo", "--out", "out"],
+        ["build", "demo", "demo", "--out", "out"],
+        ["build", "demo", "--out", "out", "--out", "other"],
+        ["check", "missing", "--drc"],
+        ["check", "work", "--drc", "--fast"],
+        ["check", "work"],
+        ["check", "--drc"],
+        ["check", "work", "work", "--lvs"],
+    ],
+)
+def test_bad_arguments_are_refused(fake_repo, tmp_path, args):
+    work = tmp_path / "work"
+    work.mkdir()
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+    make_tool(tmp_path / "bin", "signoff", SIGNOFF.format(status=0))
+    before = files_under(tmp_path)
+
+    result = run_apexcml(*args, cwd=tmp_path, root=fake_repo, path=tmp_path / "bin", env={"STUB_LOG": str(log)})
+
+    assert_refused(result, before, tmp_path)
+    assert not log.exists()
+
+
+def test_unknown_cell_and_verb_in_the_repository(tmp_path):
+    for args in (["build", "no_such_cell", "--out", "out"], ["frobnicate"]):
+        result = run_apexcml(*args, cwd=tmp_path)
+        assert_refused(result, [], tmp_path)
+    assert not (ROOT / "out").exists()
+
+
+def test_build_without_pdk_root(fake_repo, tmp_path):
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+    before = files_under(tmp_path)
+
+    result = run_apexcml(
+        "build", "demo", "--out", "out",
+        cwd=tmp_path, root=fake_repo, path=tmp_path / "bin",
+        env={"PDK_ROOT": None, "STUB_LOG": str(log)},
+    )
+
+    assert_refused(result, before, tmp_path)
+    assert "PDK_ROOT" in result.stderr
+
+
+def test_build_without_cdl(fake_repo, tmp_path):
+    (fake_repo / "cells" / "demo" / "demo.cdl").unlink()
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+    before = files_under(tmp_path)
+
+    result = run_apexcml(
+        "build", "demo", "--out", "out",
+        cwd=tmp_path, root=fake_repo, path=tmp_path / "bin",
+        env={"PDK_ROOT": str(tmp_path), "STUB_LOG": str(log)},
+    )
+
+    assert_refused(result, before, tmp_path)
+    assert not log.exists()
+
+
+# build with a stub klayout
+
+@pytest.mark.parametrize("inside", [False, True])
+def test_build_runs_klayout_once_and_writes_cdl_and_lef(fake_repo, tmp_path, inside):
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+    cwd = fake_repo if inside else tmp_path
+    out = cwd / "out"
+
+    result = run_apexcml(
+        "build", "demo", "--out", "out",
+        cwd=cwd, root=fake_repo, path=tmp_path / "bin",
+        env={"PDK_ROOT": str(tmp_path), "STUB_LOG": str(log)},
+    )
+
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    called = json.loads(log.read_text())
+    assert called["cwd"] == str(fake_repo)
+    assert called["args"] == [
+        "-b", "-rm", "layout/kit.py", "-r", "layout/build.rb",
+        "-rd", "cells=demo", "-rd", "out=" + ("out" if inside else str(out)),
+    ]
+    assert (out / "cdl" / "demo.cdl").read_bytes() == (CASES / "demo.cdl").read_bytes()
+    assert (out / "lef" / "demo.lef").read_bytes() == (CASES / "demo.lef").read_bytes()
+
+
+def test_build_reports_klayout_failure(fake_repo, tmp_path):
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+
+    result = run_apexcml(
+        "build", "demo", "--out", "out",
+        cwd=tmp_path, root=fake_repo, path=tmp_path / "bin",
+        env={"PDK_ROOT": str(tmp_path), "STUB_LOG": str(tmp_path / "stub.json"), "STUB_MODE": "fail"},
+    )
+
+    assert result.returncode != 0
+    lines = result.stderr.splitlines()
+    assert lines[0].startswith("apexcml: klayout exited with status 2")
+    assert lines[1:] == [f"klayout line {number}" for number in range(10, 30)]
+    assert not (tmp_path / "out" / "lef").exists()
+
+
+@pytest.mark.parametrize("mode, words", [("nogds", "wrote no"), ("garbage", "cannot read")])
+def test_build_reports_bad_klayout_output(fake_repo, tmp_path, mode, words):
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+
+    result = run_apexcml(
+        "build", "demo", "--out", "out",
+        cwd=tmp_path, root=fake_repo, path=tmp_path / "bin",
+        env={"PDK_ROOT": str(tmp_path), "STUB_LOG": str(tmp_path / "stub.json"), "STUB_MODE": mode},
+    )
+
+    assert result.returncode != 0
+    assert result.stderr.startswith("apexcml: ")
+    assert words in result.stderr.splitlines()[0]
+    assert not (tmp_path / "out" / "lef" / "demo.lef").exists()
+
+
+# check with a stub signoff
+
+@pytest.mark.parametrize(
+    "flags, groups, status",
+    [
+        (["--drc", "--lvs"], "drc,lvs", 0),
+        (["--lvs", "--drc"], "drc,lvs", 3),
+        (["--drc"], "drc", 3),
+        (["--lvs"], "lvs", 0),
+    ],
+)
+def test_check_passes_signoff_through(tmp_path, flags, groups, status):
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "signoff", SIGNOFF.format(status=status))
+    build = tmp_path / "build"
+    build.mkdir()
+
+    result = run_apexcml("check", "build", *flags, cwd=tmp_path, path=tmp_path / "bin", env={"STUB_LOG": str(log)})
+
+    assert result.returncode == status
+    assert result.stdout == "signoff says: PASS drc\nsecond line\n"
+    assert result.stderr == "signoff warns: slow run\n"
+    called = json.loads(log.read_text())
+    assert called["cwd"] == str(ROOT)
+    assert called["args"] == ["run", "signoff/apexcml.toml", "--only", groups, "-D", f"build={build}"]
+
+
+def test_check_hands_a_folder_in_the_repository_on_relative(fake_repo, tmp_path):
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "signoff", SIGNOFF.format(status=0))
+    (fake_repo / "build").mkdir()
+
+    result = run_apexcml("check", "build/", "--drc", cwd=fake_repo, root=fake_repo, path=tmp_path / "bin", env={"STUB_LOG": str(log)})
+
+    assert result.returncode == 0
+    assert json.loads(log.read_text())["args"][-1] == "build=build"
+
+
+def test_check_without_signoff(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "bin").mkdir()
+
+    result = run_apexcml("check", "build", "--drc", cwd=tmp_path, env={"PATH": str(tmp_path / "bin")})
+
+    assert result.returncode != 0
+    assert result.stderr == "apexcml: signoff is not on PATH\n"
