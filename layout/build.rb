@@ -11,12 +11,9 @@ Dir.mkdir(out) unless File.directory?(out)
 gds = File.join(out, "gds")
 Dir.mkdir(gds) unless File.directory?(gds)
 
-names.each do |name|
-  macro = File.join(here, "cells", "#{name}.rb")
-  macro = File.join(here, "arrays", "#{name}.rb") unless File.exist?(macro)
-  macro = File.join(here, "studies", "#{name}.rb") unless File.exist?(macro)
-  raise "build.rb: no macro for #{name}" unless File.exist?(macro)
-  load macro
+# every macro only defines its cell, and arrays draw the cells they hold
+%w[cells arrays studies].each do |folder|
+  Dir.glob(File.join(here, folder, "*.rb")).sort.each { |macro| load macro }
 end
 
 names.each do |name|

@@ -6,14 +6,14 @@ from pathlib import Path
 ROWS = {
     "B": ("VCC_B", "VEE"),
     "M": ("VCC", "VEE"),
-    "T": ("VCC", "VEE_T"),
+    "T": ("VCC", "VEE"),
 }
 BUFFERS = 9
 BIAS_CELLS = 8
 
 
 def netlist():
-    ports = ["VCC_B", "VEE", "VCC", "VEE_T"]
+    ports = ["VCC_B", "VEE", "VCC"]
     for row in ROWS:
         ports += [f"VCS_{row}", f"VBB_{row}"]
 

@@ -8,6 +8,8 @@ Apex.define("abut_array") do |cell|
   oriented = parts.product([false, true])
   sequence = Apex.pair_sequence(oriented.size).map { |i| oriented[i] }
   h = Apex.um(Apex::HEIGHT)
+  strap = 1.92
+  left = Apex.um(strap)
 
   # rows from the bottom: mirrored onto the middle row's VEE, upright, mirrored onto its VCC
   rows = [
@@ -17,7 +19,7 @@ Apex.define("abut_array") do |cell|
   ]
   width = 0
   rows.each do |place|
-    x = 0
+    x = left
     sequence.each do |part, mirror|
       w = part.bbox.width
       cell.insert(RBA::CellInstArray.new(part.cell_index, place.call(x, w, mirror)))
@@ -27,11 +29,18 @@ Apex.define("abut_array") do |cell|
   end
   Apex.box(cell, :boundary, 0, 0, width * ly.dbu, 3 * Apex::HEIGHT)
 
-  # ports at the left end: shared rails, outer rails and each row's bias tracks
+  # The top row's VEE rail would reach the shared VEE only through the substrate,
+  # so a Metal2 strap at the left end joins them.
   rail = Apex::RAIL
+  h_um = Apex::HEIGHT
+  Apex.box(cell, :metal2, 0.5, h_um - rail, 1.5, 3 * h_um)
+  Apex.box(cell, :metal2, 0.5, h_um - rail, strap + 0.1, h_um + rail)
+  Apex.box(cell, :metal2, 0.5, 3 * h_um - rail, strap + 0.1, 3 * h_um)
+
+  # ports at the left end of the first cell: shared rails, outer rails and each row's bias tracks
   top = 3 * Apex::HEIGHT
   labels = [
-    ["VCC_B", :metal1, rail / 2], ["VEE", :metal1, Apex::HEIGHT], ["VCC", :metal1, 2 * Apex::HEIGHT], ["VEE_T", :metal1, top - rail / 2]
+    ["VCC_B", :metal1, rail / 2], ["VEE", :metal1, Apex::HEIGHT], ["VCC", :metal1, 2 * Apex::HEIGHT], ["VEE", :metal1, top - rail / 2]
   ]
   vcs = (Apex::VCS_TRACK[0] + Apex::VCS_TRACK[1]) / 2
   vbb = (Apex::VBB_TRACK[0] + Apex::VBB_TRACK[1]) / 2
@@ -40,7 +49,7 @@ Apex.define("abut_array") do |cell|
     labels << ["VBB_#{row}", :metal3, origin + sense * vbb]
   end
   labels.each do |name, metal, y|
-    text = RBA::Text.new(name, RBA::Trans.new(Apex.um(0.3), Apex.um(y)))
+    text = RBA::Text.new(name, RBA::Trans.new(Apex.um(strap + 0.3), Apex.um(y)))
     cell.shapes(Apex.layer(ly, :"#{metal}_text")).insert(text)
   end
 end

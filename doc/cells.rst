@@ -1,0 +1,100 @@
+Cells
+=====
+
+Every logic cell is a set of npn13G2 current switches over tails of whole unit currents. The
+unit tail is an npn13G2 of Nx = 1 with a unit rppd degeneration resistor Runit (w = 1 µm,
+l = 1.12 µm, about 360 Ω at typ). A cell of m units uses Nx = m for its tail and switches and
+rppd of w = m µm, l = 1.12 µm (Runit/m) for its degeneration and for each load, so the swing
+is the degeneration voltage,
+
+    Vsw = I·Rload = (Vdeg / (Runit/m))·(Runit/m) = Vdeg,
+
+and bias_vcs holds Vdeg at 360 mV. The resistor corner cancels in the swing and in the fill
+drop, and it does not cancel in the current (about 9 % low at wcs).
+
+cml_buf
+-------
+
+Y = A with two unit tails (m = 2, 2 mA). Q1 (A) and Q2 (A_N) switch the tail between the loads
+of Y_N and Y. The common emitter reaches the tail collector through a fill resistor of four
+load-sized segments in series (4·Runit/m, 720 Ω), which stands in for the two missing gating
+levels. It drops 1.44 V and keeps the tail's collector-emitter voltage between the 0.3 V and
+1.6 V limits at both corners. With the fill equal to two follower Vbe instead, as in a
+three-level cell, we estimate (from a switch Vbe of about 0.88 V) that the tail would sit near 0.23 V at 3.135 V.
+
+=======  ===================  ==========================================
+Device   Size                 Connects
+=======  ===================  ==========================================
+XQ1      npn13G2 Nx = 2       Y_N, A, common emitter
+XQ2      npn13G2 Nx = 2       Y, A_N, common emitter
+XQ3      npn13G2 Nx = 2       tail: fill, VCS, degeneration
+XR1, 2   rppd 2 × 1.12 µm     loads from VCC to Y_N and Y
+XR3–6    rppd 2 × 1.12 µm     fill, in series
+XR7      rppd 2 × 1.12 µm     degeneration to VEE
+=======  ===================  ==========================================
+
+The cell is 18.24 µm × 48.30 µm. A DC run of the extracted cell at tt, with VCS from an ideal
+source at 1.24 V, gave a 359 mV swing, 2.00 mA and a tail collector-emitter voltage of 0.62 V.
+``make demo`` runs three extracted cml_buf in a chain on an extracted bias_vcs at tt. Its last
+run printed a 386 mV peak-to-peak output, 4.3 ps of delay a stage and 7.0 mA from VCC for the
+four cells. These are single runs, not the characterised figures, which come from
+``apexcml char``.
+
+bias_vcs
+--------
+
+bias_vcs drives VCS from the follower Q1 and closes a loop around it. A ladder of twelve unit
+resistors puts three quarters of VCS on the node sense, and the amplifier Q2 pulls down the
+follower's base (drive), which is fed from VCC through XR2. The diode Q3 with one Runit in its
+emitter sits on sense, so at balance VCS = 4/3·Vbe(Q2) + 3·ΔVbe(Q2, Q3), and the tail, which
+subtracts one Vbe, sees about a third of a bandgap sum. Only Vbe and ratios of identical
+Runits set Vdeg. The clamp diode Q4 keeps Q2 under 1.6 V while the supply comes up. XC2 from
+drive to sense compensates the loop, and XC1 decouples VCS to VEE. The follower's collector
+resistor XR1 takes up the rest of the supply, as the breakdown rule asks.
+
+The schematic decks benches/bias_vcs_typ.sp and benches/bias_vcs_wcs.sp run the CDL with a
+unit tail and sixteen client cells of two unit tails on VCS. Their last runs gave:
+
+=========================  =========  ==========  ==================  ============
+Models, temperature, VCC   Vdeg (mV)  I_unit (mA)  Largest Vce (V)    Load shift
+=========================  =========  ==========  ==================  ============
+typ, 27 °C, 3.300 V (tt)   365.2      1.019       1.244 (Q2)          0.57 mV
+wcs, 125 °C, 3.135 V (ss)  349.1      0.899       1.172 (Q2)          2.39 mV
+all 18 points              349–378    0.90–1.06   1.328 (Q1)          at most 2.4 mV
+=========================  =========  ==========  ==================  ============
+
+The 18 points are both model corners at −40, 27 and 125 °C and 3.135, 3.300 and 3.465 V. No
+junction was reverse biased at any of them. Vdeg follows the supply by about ±13 mV over that
+range, because the amplifier is fed by a resistor from VCC. A 1 ns ramp of the supply to
+3.465 V at −40 °C takes Q1 to 1.63 V for a moment, and a 2 ns ramp keeps it at 1.39 V. The
+binding figures are judged on the extracted cell by the DC bench of the level study.
+
+The cell is 28.80 µm × 48.30 µm. Both MIM capacitors lie over the devices, so the lower part of
+the cell is blocked on Metal5 and TopMetal1 for block routing.
+
+Note that a cell whose VBB track is left floating has no DC path on that net, and ngspice
+finds no operating point at 125 °C for such a netlist. Benches and the logic check tie VBB.
+
+Planned cells and tools
+-----------------------
+
+These rules come from the second review of the plan (design review, S1 to S5) and
+hold for the parts when they are built. Until then each part has a row in signoff/pending.
+
+* cml_ao21 is two two-level switches in one cell, each on its own unit tail with a fill
+  resistor (m = 2). The first forms A & B on internal level-1 loads, and the second forms
+  Y = C ? 1 : X with C on level 2 through a follower. A or B to Y is two gate delays, C to Y
+  one.
+* bias_break carries VCC, VEE and their power taps and stops the VCS and VBB tracks. It is the
+  only cell where a row splits its bias groups. The bias-rail deck allows one bias_vcs and at
+  most 16 cells on each continuous VCS track, and at most one bias_vbb with 16 ECL clients on
+  each continuous VBB track.
+* The DC benches report dc_CELL.tail_ma, the tail collector currents alone, for the tail-current
+  rows. ``apexcml char`` also reports supply_ma, the whole cell's current from VCC in its worst
+  input state at tt, ss and the bcs resistor corner, and ``apexcml rail`` sizes trunks from the
+  bcs value.
+* The bias_vbb bench prints its VBB error unloaded and under 16 ecl_nor4 with every input low,
+  at both corners, and both must lie within ±10 mV (rows vbb_position and vbb_position_loaded).
+* ``apexcml rail`` takes rail.bias_group_mv as the largest bias-to-client difference on VEE and
+  on VCC, over every group of the full row ladder, with the current that passes through to
+  later cells included.

@@ -1,0 +1,524 @@
+Design review
+=============
+
+The plan for apexcml (apexcml architecture) was checked twice before any cell
+was drawn. The first review worked concrete cases with the kit's npn13G2 models
+at the corners and left seven findings, R1 to R7, whose fixes are now part of
+the plan. The second set of cases, S1 to S5, came from reading the plan alone.
+We ran each of them as a short ngspice deck and record below which held and
+what we do about them.
+
+A fix is a rule of the plan or of the part it names. When the bench or cell
+that tests a row is not built yet, the row names the issue that brings it, and
+the row stays on the pending list until then.
+
+First review
+------------
+
+The severities are those of the Design review of the architecture. None of the
+tests in the last column exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - In a series-gated cml_and2, the level-2 device that collects straight
+       into the Y load is off when B is high. It then sees a follower Vbe plus
+       a switch Vbe, 1.70 V at tt and 1.81 V at −40 °C. The NAND, OR and NOR
+       wirings, cml_ao21, cml_mux2 and the demonstrator have the same return.
+     - high
+     - A collector that reaches a load node belongs to a top-level device or
+       to a cascode with its base on VCC, so every direct return goes through
+       such a cascode.
+     - Breakdown rows (dc_CELL.vce_max_v at most 1.6 V, every device in every
+       input state). dc_cml_and2 comes with issue 4 and sweeps the devices
+       that the NAND, OR and NOR wirings use. cml_ao21, cml_mux2 and the
+       demonstrator come with a later issue.
+   * - R2
+     - A follower's output sits one Vbe below a base that can't rise above
+       VCC, so a follower-made VBB lands 0.75 V to 1.03 V below VCC. Every L1
+       input is then above it, the reference device never conducts and
+       ecl_nor4 sticks at Y = 0.
+     - high
+     - bias_vbb takes VBB straight from a replica node (a scaled tail current
+       into a scaled load), decoupled to VCC by a cap_cmim, with no follower.
+     - VBB position row (dc_bias_vbb.vbb_error_mv) with bias_vbb in a later
+       issue, measured loaded as S4 asks. The logic check of ecl_nor4 comes
+       with issue 4 on a VBB from an ideal source at the study's target, and
+       takes bias_vbb into its fixture in a later issue. ecl_nor2 comes with a
+       later issue.
+   * - R3
+     - At ss a unit reference device needs the inputs 226 mV below VBB to
+       steer 98 % of the tail. Rule 1 would then ask for a 452 mV swing, which
+       the 400 mV saturation cap forbids, and at a 300 mV swing 12.8 % of the
+       tail stays on the input side.
+     - high
+     - ECL gates are judged at 90 % steering in every input state. The
+       reference device is larger than an input device (Nx = 4), VBB sits at
+       the centre of the window, and the nominal swing is 360 mV.
+     - ECL steering rows (dc_CELL.steer_min at least 0.90): ecl_nor4 with
+       issue 4, ecl_nor2 with a later issue. Swing rows (dc_CELL.swing_mv):
+       cml_buf with issue 3 (device, swing and level study), cml_and2 and
+       ecl_nor4 with issue 4, cml_dff with issue 5, the rest with a later
+       issue.
+   * - R4
+     - The fill resistor limits the tail current. Doubling cml_buf's tail
+       device and halving its degeneration saturates the tail (Vce 0.07 V),
+       and the swing only rises from 296 mV to 386 mV at tt and 363 mV at ss.
+       The planted fault then passes every swing rule, and the fault check
+       fails on a correct project.
+     - high
+     - The swing rows are a ±10 % band around Vsw. The fault is planted as a
+       decrease (two unit tails to one, which halves the swing), and the
+       tail-headroom row catches an increase, kept as an extra fault.
+     - A [[fault]] for two units to one, which must fail dc_cml_buf.swing_mv,
+       and a [[fault]] for two units to three, which must fail
+       dc_cml_buf.tail_vce_min_v (at least 0.3 V). Both come with issue 3
+       (device, swing and level study).
+   * - R5
+     - The VCS follower, with its collector on VCC and its emitter at about
+       1.17 V, sees 2.13 V at tt. A second follower making L3 with its
+       collector on VCC sees twice Vbe plus Vsw, 1.95 V.
+     - high
+     - Bias followers carry a collector resistor that takes up the rest of
+       the supply. L3 is taken one diode below L2, or from a follower whose
+       collector sits on the L2 node.
+     - Breakdown rows over every device: dc_bias_vcs.vce_max_v with issue 3
+       (device, swing and level study), dc_bias_vbb.vce_max_v with a later
+       issue. L3 first appears in the three-level gates of the next release,
+       whose benches come with a later issue.
+   * - R6
+     - Each tail returns to its own VEE while VCS is made against the bias
+       cell's VEE. With a trunk sized for the paper's 1 % (33 mV), the
+       sixteenth cell's VEE sits 28 mV to 33 mV above the bias cell's, its
+       tail falls about 9 % and the swing at ss falls to about 273 mV, under
+       the rule-1 floor. VCC droop also moves a driver's levels against VBB.
+     - medium
+     - A bias group is at most 16 cells with bias_vcs in the middle, and the
+       VEE and VCC difference between a bias cell and its farthest client
+       stays under 5 mV. ``apexcml rail`` sizes the trunk by the tighter of
+       this and the 1 % criterion. S1 and S5 below sharpen both halves.
+     - Bias group droop row (rail.bias_group_mv at most 5 mV) and a rail test
+       against a hand calculation, with issue 6.
+   * - R7
+     - A resistor ratio fixes the degeneration voltage, but the current is
+       that voltage over the absolute rppd value (234, 260 and 286 Ω/sq at
+       bcs, typ and wcs). The unit tail is 9 % low at wcs and 11 % high at
+       bcs, so a tight tail-current limit fails a correct design and a rail
+       sized with the tt current droops 11 % more at bcs.
+     - medium
+     - Only the swing and the fill drop cancel the resistor corner. The
+       tail-current rows allow ±15 %, and the rail study takes its current at
+       the bcs corner. S3 below splits that current into two figures.
+     - Tail-current rows at tt and ss: dc_cml_buf.tail_ma and
+       dc_bias_vcs.unit_ma with issue 3 (device, swing and level study),
+       cml_and2 and ecl_nor4 with issue 4, cml_dff with issue 5, the rest with
+       a later issue. The bcs current in ``apexcml rail`` with issue 6.
+
+Not judged
+~~~~~~~~~~
+
+Two items of the plan had no measured figures to work from, so the first
+review made no finding on them.
+
+* CI time on two cores. The plan (apexcml architecture, Run budget) gives CI
+  60 minutes on two cores. From issue 2 (template, bias_vcs and cml_buf) on,
+  ``.ci/run`` prints the wall time of every stage, and the two-core estimate
+  is worked out from those times. Until then the budget is a plan, not a
+  measurement.
+* The repeater line. Nothing has run cml_buf_ef into a 700 µm line pair at
+  the ring frequency yet. Its line bench comes with cml_buf_ef in a later
+  issue.
+
+Second review
+-------------
+
+These cases came from reading the plan, with nothing simulated. For each we
+ran the shortest deck that would show it, on one block and at one corner where
+that serves, and compared its figures with the case's own. The decks are in
+``benches/review/`` and stand alone. They run on schematic stand-ins, not on
+drawn cells, because bias_vcs is still being drawn and the other parts are not
+built. The severities of S1 to S5 are our own rating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 24 24 16
+
+   * - Row
+     - Failing case
+     - Severity
+     - Result
+     - Fix
+     - Status
+   * - S1
+     - VCS and VBB run unbroken through every abutted cell, so the bias_vcs
+       outputs of a long row share one net and the bias cell with the
+       highest VEE sets every tail.
+     - medium
+     - Held. Cell 1 of a 64-cell row runs 5.0 % high (5.9 % with follower
+       collectors on VCC), against about 6 % in the case.
+     - A break cell that stops VCS and VBB, and a bias-rail deck rule of one
+       bias_vcs and at most 16 cells per continuous VCS track.
+     - Pending: bias_break and the deck are not built.
+   * - S2
+     - No two-level series-gated switch forms Y = (A & B) | C, and a
+       three-level stack has no headroom at 3.135 V, 27 °C, wcs.
+     - high
+     - Held. The level-3 common emitter sits at 0.569 V, headroom3 is
+       −91 mV, and a unit tail under the stack runs at Vce 0.22 V.
+     - cml_ao21 is two cascaded two-level switches with a tail each.
+     - Pending: cml_ao21 is not built.
+   * - S3
+     - The datasheet's "tail current" is the supply current, so a cell with
+       followers fails the m·I_unit row, and reporting the tail alone makes
+       the rail study size for too little current.
+     - medium
+     - Held. A unit two-level switch draws 0.989 mA in its tail and
+       1.549 mA from VCC, 1.57 times as much.
+     - Two figures, tail_ma for the limit row and supply_ma for the rail
+       study.
+     - Pending: ``apexcml char`` and ``apexcml rail`` are not built.
+   * - S4
+     - VBB from a resistive replica falls under the base current of its ECL
+       clients, and steering at ss drops below 0.90.
+     - high
+     - Held. At ss, 16 clients draw 49.3 µA, VBB falls 46.3 mV and steering
+       falls to 0.883.
+     - vbb_error_mv is measured unloaded and under 16 ECL clients, both
+       within ±10 mV.
+     - Pending: bias_vbb is not built.
+   * - S5
+     - The bias-group droop is taken from one end-fed group, which leaves out
+       the current passing through to later groups.
+     - medium
+     - Held, and worse than stated. Group 1 of a 40-cell row reaches
+       9.26 mV (cell 1) where the case gave 8.4 mV (cell 16).
+     - rail.bias_group_mv over every group of the full row, on VEE and VCC.
+     - Pending: ``apexcml rail`` is not built.
+
+Running the decks
+~~~~~~~~~~~~~~~~~
+
+Each deck runs in a folder of its own with one ngspice thread (ngspice 45 and
+the kit's ``.spiceinit``). From the repository root:
+
+.. code-block:: sh
+
+   for deck in bias_groups three_level_stack supply_current vbb_load group_droop; do
+     run=/tmp/apexcml_review/$deck
+     mkdir -p $run
+     cp benches/review/$deck.sp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
+     (cd $run && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $deck.sp > run.log 2>&1)
+     grep ' = ' $run/run.log
+   done
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Row
+     - Models
+     - Supply and temperature
+   * - bias_groups.sp
+     - S1
+     - typ
+     - 3.3 V, 27 °C
+   * - three_level_stack.sp
+     - S2
+     - wcs
+     - 3.135 V, 27 °C
+   * - supply_current.sp
+     - S3
+     - typ
+     - 3.3 V, 27 °C
+   * - vbb_load.sp
+     - S4
+     - wcs
+     - 3.135 V, 125 °C
+   * - group_droop.sp
+     - S5
+     - resistors only
+     - 3.3 V
+
+Nothing else was run for these cases. In particular, S1 and S3 were not run at
+ss, S4 was not run at tt, and no deck ran the bcs resistor corner.
+
+S1. Abutted bias groups share one VCS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every cell carries the VCS and VBB tracks across its full width (apexcml
+architecture, Template), so a row of 64 cells in four groups of 16 ties all
+four bias_vcs outputs together. A follower can only source current, so the
+bias cell whose VEE sits highest takes over the net and every tail in the row
+is set against its VEE. The deck builds that row with the trunk sized so that
+group 1 just meets 5 mV (I·R = 0.0119 mV a segment, fed at cell 1), once with
+VCS shared and once broken between groups. bias_vcs is a beta-helper mirror
+against its own VEE, with a follower output (2 kΩ collector resistor, 4 kΩ
+pull-down), each client is a unit tail, and self-heating is off because the
+shared rows find no operating point with it. A third row puts the follower
+collectors straight on VCC, as the case assumes. That breaks R5 and is there
+only for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Case
+     - Run
+   * - VEE of bias cell 56 above cell 1
+     - 24 mV (1980·I·R)
+     - 24.1 mV (2021·I·R, the bias cells draw 1.3 mA)
+   * - followers that feed the shared VCS, collector resistor 2 kΩ
+     - group 4 alone
+     - group 4 (0.96 mA, saturated at Vce 0.12 V) and group 3 (0.38 mA)
+   * - followers that feed the shared VCS, collector on VCC
+     - group 4 alone
+     - group 4 alone (1.35 mA)
+   * - cell 1 tail, shared VCS
+     - about 6 % high
+     - 5.0 % high (collector resistor), 5.9 % high (collector on VCC)
+   * - cell 1 tail, VCS broken per group
+     - what 5 mV gives
+     - 1.2 % high at 5.1 mV
+
+The case held. With the collector resistor that R5 asks for, the winning
+follower saturates under the pull-downs of all four bias cells and the next
+one joins in, which trims the error a little but does not remove it. We add a
+break cell and a group rule to the bias-rail deck. Neither is built yet, so
+both are written as rules of their parts and listed as pending.
+
+* bias_break: a cell of the template height with no devices. It carries VCC,
+  VEE and their power taps across its width and stops the VCS and VBB tracks
+  inside its outline. It is the only place where a row may split its bias
+  groups.
+* Bias-rail deck: bias_break is the only cell whose VCS and VBB tracks do not
+  span its width. Along each continuous VCS track there is exactly one
+  bias_vcs and at most 16 cells in all, bias_vcs included. Along each
+  continuous VBB track there is at most one bias_vbb, with at most 16 ECL
+  clients.
+
+S2. cml_ao21 needs three levels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a two-level series-gated switch the level-2 pair tests one input X and
+steers the tail into one of two top pairs, each of which tests one input. The
+output is therefore Y = X ? f1 : f0, with f1 and f0 each a single input, its
+complement or a constant. For Y = (A & B) | C every choice of X leaves a
+two-input function on one side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input on level 2
+     - Y when it is 1
+     - Y when it is 0
+   * - C
+     - 1
+     - A & B
+   * - A
+     - B | C
+     - C
+   * - B
+     - A | C
+     - C
+
+So the gate needs a third level or a second switch. The deck builds a
+three-level stack at 3.135 V, 27 °C and wcs, with every input high, B taken to
+level 2 through a 0.3 mA follower and C to level 3 through the same follower
+and one diode below it. It runs the stack once on an ideal 1 mA sink, for the
+common emitter, and once on a unit tail whose VCS holds a replica's
+degeneration at 0.36 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Case
+     - Run
+   * - level-3 common emitter above VEE, 1 mA
+     - 0.57 V
+     - 0.569 V
+   * - headroom3 (common emitter − 0.3 V − 0.36 V)
+     - negative
+     - −91 mV
+   * - unit tail Vce under the stack
+     - under 0.3 V
+     - 0.22 V
+   * - unit tail base-collector forward bias
+     -
+     - 0.67 V
+   * - unit tail degeneration and current
+     -
+     - 0.353 V, 0.910 mA (replica 0.928 mA)
+
+The case held. The tail is saturated, with its base-collector junction 0.67 V
+forward, and still carries 98 % of the replica's current, so the stack shows
+no fault in its swing and only the tail-headroom row catches it. cml_ao21 is
+not built, so its rule goes into its description and the cell stays on the
+pending list:
+
+* cml_ao21 is two two-level switches in one cell, each on its own unit tail
+  with a fill resistor. The first forms X = A & B on internal L1 loads, as
+  cml_and2 does. The second forms Y = X | C with C on level 2 through a
+  follower and X on the top pair (Y = C ? 1 : X). Every return to a load goes
+  through a cascode on VCC. The cell has m = 2, and the path from A or B to Y
+  is two gate delays, from C one.
+
+The planted fault that swaps the C and A gates still changes the function of
+this form.
+
+S3. Tail current and supply current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet's tail current is measured as DC supply current, but the limit
+row holds it to m·I_unit within ±15 %, and ``apexcml rail`` reads the same
+figure as the load on the trunk. The deck is a unit cml_and2 switch at tt, with
+B on level 2 through two followers pulled down by 8.2 kΩ, and VCS made on a
+supply of its own so that the cell's own current is read alone. It sweeps all
+four input states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Case
+     - Run
+   * - tail current
+     - 1.0 mA
+     - 0.989 mA in every state
+   * - both followers
+     - 0.6 mA
+     - 0.561 mA
+   * - supply current, worst state
+     - 1.6 mA
+     - 1.549 mA
+   * - a 5 mV group droop sized on the tail
+     - 8 mV
+     - 7.8 mV
+   * - a 33 mV row droop sized on the tail
+     - 53 mV
+     - 51.7 mV
+
+The case held. We define two figures, and each consumer reads its own. The
+characterisation tool and the rail study are not built, so both rules are
+pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Used by
+   * - dc_CELL.tail_ma
+     - sum of the tail collector currents
+     - the tail-current row (m·I_unit within ±15 %) and the datasheet
+   * - supply_ma
+     - the whole cell's current from VCC in its worst input state, at tt,
+       ss and the bcs resistor corner
+     - ``apexcml rail`` (the bcs value) and the datasheet
+
+S4. VBB under the base current of its clients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VBB comes straight from a resistive replica node, so whatever base current the
+ECL reference devices draw shifts it. The deck takes the case's replica
+(0.25 mA into 940 Ω, VBB at VCC − 235 mV) at ss and hangs 16 ecl_nor4 on it,
+each with four unit inputs against a reference of Nx = 4, once with every
+input low and once with every input high. It repeats the loaded case with a
+replica of four times the current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Case
+     - Run
+   * - reference base current per client, inputs low
+     - about 3 µA
+     - 3.08 µA
+   * - base current of 16 clients
+     - 48 µA
+     - 49.3 µA
+   * - VBB error, inputs low
+     - −45 mV
+     - −46.3 mV
+   * - VBB error, inputs high
+     -
+     - −0.1 mV
+   * - low input below VBB
+     - 80 mV
+     - 78.7 mV
+   * - steering with inputs low
+     - under 0.90
+     - 0.883 (0.963 on an ideal VBB at the target)
+   * - replica of 1.0 mA into 235 Ω, inputs low
+     -
+     - −12.5 mV, steering 0.949
+
+The case held. The shift goes as the base current times 235 mV over the
+replica current, so at ss a replica needs at least 0.58 mA when the target
+sits midway between the two loads, and 1.16 mA when it sits at the unloaded
+value. bias_vbb is not built, so the rule goes into its description and the
+row stays pending:
+
+* The bias_vbb bench prints vbb_error_mv twice at each corner, with VBB
+  unloaded and with 16 ecl_nor4 on it with every input low. Both values must
+  lie within ±10 mV of the study's target, and a bias_vbb serves at most 16
+  ECL clients.
+
+Note that ecl_nor4 is first judged on a VBB from an ideal source, which cannot
+show this case.
+
+S5. Bias-group droop with current passing through
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's only ladder is an end-fed group, whose far-end droop is
+I·R·N(N+1)/2. Sizing for 5 mV over one group of 16 gives I·R = 0.0368 mV a
+segment. The deck puts that trunk under a row of 40 cells at 1 mA each, fed
+at cell 1 on both rails, with bias_vcs in cells 8, 24 and 36.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Case
+     - Run
+   * - far end of one end-fed group of 16
+     - 5 mV (136·I·R)
+     - 5.00 mV
+   * - far end of the row of 40
+     - 30 mV (820·I·R)
+     - 30.1 mV on VEE and on VCC
+   * - group 1, cell 8 to cell 16
+     - 8.4 mV (228·I·R)
+     - 8.38 mV
+   * - group 1, cell 8 to cell 1
+     -
+     - 9.26 mV (252·I·R)
+   * - group 2, cell 24 to cell 17
+     -
+     - 5.15 mV
+   * - group 3, cell 36 to cell 33
+     -
+     - 0.66 mV
+
+The case held, and the worst client of group 1 is cell 1, not cell 16. The
+segments between cell 1 and the bias cell carry the current of 33 to 39 cells,
+more than those beyond it. Group 2 also misses 5 mV. VCC shows the same
+figures as VEE. The rail study is not built, so the rule goes into its
+description and the row stays pending:
+
+* ``apexcml rail`` reports rail.bias_group_mv as the largest difference, on
+  VEE and on VCC, between a bias cell and any client of its group, over every
+  group of the full row ladder, with every cell drawing its supply_ma at the
+  bcs resistor corner and the current that passes through to later cells
+  included. The trunk width is the smallest that meets both this and the 1 %
+  row droop, and the ngspice ladder that checks the droops is the same full
+  row. Its hand-calculated test includes this 40-cell case (252·I·R in group
+  1).

@@ -1,0 +1,51 @@
+# apexcml
+
+apexcml is a current-mode logic (CML) cell kit for the IHP SG13G2 process, for the clock and
+data paths of a multi-gigabit link front end. Every cell is a block of height 48.30 µm built
+from npn13G2 current switches with rppd loads, and cells are placed by abutment. The circuits
+are those of the basic cells of "A large scale SiGe FPGA built from current-mode logic basic
+cells" (sections III and IV), sized again for npn13G2.
+
+## Set-up
+
+The machine needs KLayout, Magic, Netgen, ngspice and `signoff` on the PATH, the IHP SG13G2
+kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and make. Two commands do the
+rest on a fresh clone:
+
+| Command | What it does |
+|---|---|
+| `make demo` | builds the drawn cells, extracts them, and simulates two extracted cml_buf in a chain fed by an extracted bias_vcs |
+| `.ci/run` | installs the Python packages of `requirements.txt` and runs the test command, `make check` |
+
+`make check` runs the unit tests, rebuilds every cell from its Ruby macro, extracts it, and
+runs `signoff run signoff/apexcml.toml` whole. It prints the wall time of each stage.
+
+## Sign-off
+
+`signoff` is a required tool and the project's only sign-off. Only a run whose last line is
+`SIGNOFF PASS` is signed off. While signoff/pending holds rows, a clean run ends in
+`SIGNOFF OPEN`, which means that everything that failed is on that list with its reason. CI
+prints the list at the end of every run.
+
+## Cells
+
+| Cell | Function | State |
+|---|---|---|
+| cml_buf | Y = A, two unit tails | drawn, DRC and LVS clean |
+| bias_vcs | makes VCS for the tail sources | drawn, DRC and LVS clean |
+| abut_array | both cells abutted in both orientations, three rows | drawn, DRC and LVS clean |
+
+The rest of the plan's cells are listed in signoff/pending until they are drawn. The template
+is described in doc/template.rst and the review findings in doc/design_review.rst.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `python3 -m apexcml build CELL... --out DIR` | runs the Ruby macros in one `klayout -b` process and writes the GDS, the CDL and a block LEF of each cell under DIR |
+| `python3 -m apexcml check DIR --drc --lvs` | runs `signoff run signoff/apexcml.toml --only drc,lvs` on DIR and returns its verdict unchanged |
+| `make template-study` | draws the three-level column of the template study and runs the kit's DRC on it |
+
+Committed LEF files under lef/ are rebuilt and compared by `signoff` in every run. After a
+layout change, rebuild with `python3 -m apexcml build CELL --out build` and copy
+build/lef/CELL.lef to lef/.
