@@ -55,13 +55,13 @@ resistor XR1 takes up the rest of the supply, as the breakdown rule asks.
 The schematic decks benches/bias_vcs_typ.sp and benches/bias_vcs_wcs.sp run the CDL with a
 unit tail and sixteen client cells of two unit tails on VCS. Their last runs gave:
 
-=========================  =========  ==========  ==================  ============
-Models, temperature, VCC   Vdeg (mV)  I_unit (mA)  Largest Vce (V)    Load shift
-=========================  =========  ==========  ==================  ============
-typ, 27 °C, 3.300 V (tt)   365.2      1.019       1.244 (Q2)          0.57 mV
-wcs, 125 °C, 3.135 V (ss)  349.1      0.899       1.172 (Q2)          2.39 mV
-all 18 points              349–378    0.90–1.06   1.328 (Q1)          at most 2.4 mV
-=========================  =========  ==========  ==================  ============
+=========================  =========  ===========  ===============  ==============
+Models, temperature, VCC   Vdeg (mV)  I_unit (mA)  Largest Vce (V)  Load shift
+=========================  =========  ===========  ===============  ==============
+typ, 27 °C, 3.300 V (tt)   365.2      1.019        1.244 (Q2)       0.57 mV
+wcs, 125 °C, 3.135 V (ss)  349.1      0.899        1.172 (Q2)       2.39 mV
+all 18 points              349–378    0.90–1.06    1.328 (Q1)       at most 2.4 mV
+=========================  =========  ===========  ===============  ==============
 
 The 18 points are both model corners at −40, 27 and 125 °C and 3.135, 3.300 and 3.465 V. No
 junction was reverse biased at any of them. Vdeg follows the supply by about ±13 mV over that
@@ -78,8 +78,17 @@ finds no operating point at 125 °C for such a netlist. Benches and the logic ch
 Planned cells and tools
 -----------------------
 
-These rules come from the second review of the plan (design review, S1 to S5) and
-hold for the parts when they are built. Until then each part has a row in signoff/pending.
+These rules come from the second review of the plan and from the review of these changes
+(design review, S1 to S5 and P1 to P4). They hold for the parts when they are built, and until
+then each part has a row in signoff/pending.
+
+* The fill is set by the number of Vbe drops between VCC and the lowest common emitter, not by
+  the level count. One drop (cml_buf) takes 4·Runit/m. Two drops (cml_and2, cml_dff, cml_mux2,
+  each half of cml_ao21, and cml_buf_ef with its input followers) take 1.5·Runit/m, as three
+  segments of Runit/2m. The ECL gates, whose common emitter sits 0.235 V lower with every
+  input low, take 3.5·Runit/m. These values were checked at schematic level only.
+* The supply must ramp in 10 ns or more. A 1 ns ramp at −40 °C and 3.465 V took a client tail
+  to 2.24 V.
 
 * cml_ao21 is two two-level switches in one cell, each on its own unit tail with a fill
   resistor (m = 2). The first forms A & B on internal level-1 loads, and the second forms

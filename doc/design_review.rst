@@ -6,7 +6,8 @@ was drawn. The first review worked concrete cases with the kit's npn13G2 models
 at the corners and left seven findings, R1 to R7, whose fixes are now part of
 the plan. The second set of cases, S1 to S5, came from reading the plan alone.
 We ran each of them as a short ngspice deck and record below which held and
-what we do about them.
+what we do about them. A third pass, P1 to P4, reviewed the changes that the
+first two cells brought to the plan.
 
 A fix is a rule of the plan or of the part it names. When the bench or cell
 that tests a row is not built yet, the row names the issue that brings it, and
@@ -128,10 +129,11 @@ Two items of the plan had no measured figures to work from, so the first
 review made no finding on them.
 
 * CI time on two cores. The plan (apexcml architecture, Run budget) gives CI
-  60 minutes on two cores. From issue 2 (template, bias_vcs and cml_buf) on,
-  ``.ci/run`` prints the wall time of every stage, and the two-core estimate
-  is worked out from those times. Until then the budget is a plan, not a
-  measurement.
+  60 minutes on two cores. ``.ci/run`` prints the wall time of every stage.
+  With cml_buf, bias_vcs and the abutment array, a clean clone ran in 57 s
+  when held to two cores of this machine (``taskset -c 0,1 .ci/run``):
+  install 2 s, tests 8 s, build 6 s, extract 8 s and signoff 32 s. The
+  characterisation and the benches of the later issues are not in that time.
 * The repeater line. Nothing has run cml_buf_ef into a 700 µm line pair at
   the ring frequency yet. Its line bench comes with cml_buf_ef in a later
   issue.
@@ -522,3 +524,80 @@ description and the row stays pending:
   row droop, and the ngspice ladder that checks the droops is the same full
   row. Its hand-calculated test includes this 40-cell case (252·I·R in group
   1).
+
+Review of the plan changes
+--------------------------
+
+Building bias_vcs and cml_buf changed the plan in four places, which the Cells page states:
+the fill of a one-level cell is 4·Runit/m, every load equals its cell's degeneration so that
+Vsw = Vdeg, bias_vcs is a delta-Vbe loop around its follower, and the cases S1 to S5 above
+became rules of the parts not built yet. One fresh pass reviewed the changed plan, seeing only
+the requirements and the plan. It ran schematic-level decks of the two CDL netlists and of
+probe cells it wrote (two-level AND, repeater, ECL NOR), over typ and wcs at −40, 27 and
+125 °C and 3.135, 3.3 and 3.465 V, with VCS from a copy of bias_vcs that feeds 16 cml_buf. The
+decks are in ``benches/review/plan/`` and rerun with
+``benches/review/plan/run.sh RUNFOLDER [STUDY...]`` (about 5 minutes for the repeater and the
+operating-point studies on one core). Nothing here ran on an extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A two-level cell with a fill one level shorter (2·Runit/m) keeps its tail at 0.500 V
+       at tt and 0.530 V at ss, but 0.265 V (wcs) and 0.278 V (typ) at −40 °C and 3.135 V,
+       because a real level costs a Vbe that rises about 0.13 V from 27 °C to −40 °C while a
+       fill segment costs a fixed 2·Vdeg. Three segments fail at tt too (0.177 V).
+     - medium
+     - Two-level cells use 1.5·Runit/m (three segments of Runit/2m). The probe then kept
+       0.436 V to 0.968 V and a 345 mV to 377 mV swing over all 18 points (study grid2).
+     - Tail-headroom rows of cml_and2 (issue 4) and cml_dff (issue 5); the levels study
+       reports the cold points (issue 3).
+   * - P2
+     - cml_buf_ef is listed as one level, but its input followers drop the switch bases one
+       Vbe. With the one-level fill its tail sits at 0.096 V (tt) and 0.115 V (ss), its
+       current falls to 84 % and 86 % and its swing to 299 mV and 291 mV.
+     - high
+     - The fill is set by the Vbe drops between VCC and the lowest common emitter, not by the
+       level count. cml_buf_ef takes 1.5·Runit/m, which gave 0.436 V to 0.969 V and a 345 mV
+       to 377 mV swing at five points (study ef).
+     - Swing and tail-headroom rows of cml_buf_ef, with the cell in a later issue.
+   * - P3
+     - An ECL gate's common emitter sits 0.235 V lower than a cml_buf's with every input
+       low. With 4·Runit/m its tail keeps 0.407 V at tt and 0.403 V at ss but 0.255 V at
+       −40 °C and 3.135 V.
+     - medium
+     - ECL gates use 3.5·Runit/m. That gave 0.423 V to 0.769 V at five points with steering
+       of 0.955 or more (study ecl35).
+     - Tail-headroom and steering rows of ecl_nor4 (issue 4) and ecl_nor2.
+   * - P4
+     - A 1 ns supply ramp to 3.465 V at −40 °C (wcs) takes bias_vcs Q1 to 1.73 V and a client
+       cml_buf tail to 2.24 V. Ramps of 10 ns and 1 µs stay at or below 1.33 V.
+     - low
+     - The supply must ramp in 10 ns or more, and the breakdown study runs the ramp with
+       client cells on VCS.
+     - The breakdown study of issue 3 (study startup here).
+
+What held in the same runs:
+
+* cml_buf with the 4·Runit/m fill: tail 0.446 V to 0.764 V and swing 344 mV to 376 mV over
+  the 18 points (0.594 V at tt, 0.576 V at ss).
+* Vdeg from bias_vcs: 349 mV to 378 mV, 364.6 mV at tt and 348.9 mV at ss.
+* Rule 1: the full-switching differential of an Nx = 2 pair came out at 133.4 mV at tt and
+  172.6 mV at ss, so the margin is 2.73 and 2.01.
+* The extra fault (cml_buf tail from two units to three) leaves 0.096 V to 0.162 V on the tail
+  at every point, so it fails the tail-headroom row, and its swing of 443 mV to 526 mV fails
+  the swing row as well.
+* DC breakdown at the 18 points: bias_vcs Q1 at most 1.18 V and Q2 at most 1.32 V, an off
+  level-2 device at most 1.26 V, the off switch of cml_buf at most 0.95 V.
+* The bias_vcs loop with 16 clients had 16.7 dB to 19.8 dB of loop gain and 113° to 137° of
+  phase margin at four points (opened at the Q2 base, which leaves out Q2's load on sense),
+  and a 50 µA step on VCS dipped it by at most 4.3 mV.
+* Supply sweeps up and down and starts from VCS = 0 and from a saturated state reached the
+  same operating point. Starts from a high state did not converge at tt or ss, so they show
+  nothing either way.

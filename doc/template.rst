@@ -9,22 +9,24 @@ shares its rails and bias tracks without any routing. The template is drawn by
 Layers
 ------
 
-=============  ====================================================================
-Layer          Use in the cell
-=============  ====================================================================
-Metal1, Metal2 device wiring; VEE rail at y 0 to 2.00 µm and VCC rail at y 46.30 to
-               48.30 µm, both 2.00 µm on both layers and joined by a row of Via1
-Metal3         VCS track at y 6.92 to 7.72 µm and VBB track at y 29.45 to 30.25 µm,
-               across the whole width; otherwise only via landings in the pin band
-Metal4         signal pins, 0.26 µm wide, vertical, on x = 0.24 + 0.48 k µm, from
-               y 35.50 to 41.50 µm (the pin band); a differential pair takes
-               neighbouring tracks
-Metal5         nothing but the power-tap landings; left to block routing
-TopMetal1      one VCC and one VEE tap, 2.00 × 2.00 µm over each rail in the middle of
-               the cell, fed from the Metal2 rail through a Via2 to TopVia1 stack
-TopMetal2      not used in cells; block trunks along the row
-prBoundary     the cell outline (189/4), which the LEF's SIZE is taken from
-=============  ====================================================================
+================  ===================================================================
+Layer             Use in the cell
+================  ===================================================================
+Metal1, Metal2    device wiring; VEE rail at y 0 to 2.00 µm and VCC rail at y 46.30
+                  to 48.30 µm, both 2.00 µm on both layers and joined by a row of Via1
+Metal3            VCS track at y 6.92 to 7.72 µm and VBB track at y 29.45 to 30.25
+                  µm, across the whole width; otherwise only via landings
+Metal4            signal pins, 0.26 µm wide, vertical, on x = 0.24 + 0.48 k µm, from
+                  y 35.50 to 41.50 µm (the pin band); a differential pair takes
+                  neighbouring tracks
+Metal5            the power-tap landings and, in bias cells, the bottom plates of MIM
+                  capacitors; otherwise left to block routing
+TopMetal1         one VCC and one VEE tap, 2.00 × 2.00 µm over each rail in the middle
+                  of the cell, fed from the Metal2 rail through a Via2 to TopVia1
+                  stack; in bias cells also the MIM top plates
+TopMetal2         not used in cells; block trunks along the row
+prBoundary        the cell outline (189/4), which the LEF's SIZE is taken from
+================  ===================================================================
 
 The VCS track lies at the height of the tail bases, so a tail reaches it with one Via1 and one
 Via2 at the end of its base strip. The VBB track lies at the height of the level-1 bases, where

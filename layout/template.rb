@@ -153,6 +153,7 @@ module Apex
   # Node order of a closed walk over every ordered pair (i, j) of n nodes, i == j
   # included, so that n * n + 1 cells in a row show every left-right junction.
   def self.pair_sequence(n)
+    raise ArgumentError, "pair_sequence needs at least one node, got #{n.inspect}" unless n.is_a?(Integer) && n >= 1
     unused = (0...n).map { |i| (0...n).to_a }
     stack = [0]
     walk = []

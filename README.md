@@ -36,7 +36,8 @@ prints the list at the end of every run.
 | abut_array | both cells abutted in both orientations, three rows | drawn, DRC and LVS clean |
 
 The rest of the plan's cells are listed in signoff/pending until they are drawn. The template
-is described in doc/template.rst and the review findings in doc/design_review.rst.
+is described in doc/template.rst, the cells and the rules for the planned ones in
+doc/cells.rst, and the review findings in doc/design_review.rst.
 
 ## Commands
 
