@@ -1,4 +1,4 @@
-* demo: three extracted cml_buf in a chain, biased by an extracted bias_vcs, tt
+demo: three extracted cml_buf in a chain, biased by an extracted bias_vcs, tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

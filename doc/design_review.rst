@@ -6,7 +6,7 @@ was drawn. The first review worked concrete cases with the kit's npn13G2 models
 at the corners and left seven findings, R1 to R7, whose fixes are now part of
 the plan. The second set of cases, S1 to S5, came from reading the plan alone.
 We ran each of them as a short ngspice deck and record below which held and
-what we do about them. A third pass, P1 to P4, reviewed the changes that the
+what we do about them. A third pass, P1 to P4, looked for failures in the changes that the
 first two cells brought to the plan.
 
 A fix is a rule of the plan or of the part it names. When the bench or cell
@@ -531,7 +531,7 @@ Review of the plan changes
 Building bias_vcs and cml_buf changed the plan in four places, which the Cells page states:
 the fill of a one-level cell is 4·Runit/m, every load equals its cell's degeneration so that
 Vsw = Vdeg, bias_vcs is a delta-Vbe loop around its follower, and the cases S1 to S5 above
-became rules of the parts not built yet. One fresh pass reviewed the changed plan, seeing only
+became rules of the parts not built yet. One fresh pass looked for failures in the changed plan, seeing only
 the requirements and the plan. It ran schematic-level decks of the two CDL netlists and of
 probe cells it wrote (two-level AND, repeater, ECL NOR), over typ and wcs at −40, 27 and
 125 °C and 3.135, 3.3 and 3.465 V, with VCS from a copy of bias_vcs that feeds 16 cml_buf. The
