@@ -1,14 +1,15 @@
 #!/bin/sh
-# usage: make_deck.sh typ|wcs TEMP VCC
-corner=$1; temp=$2; vcc=$3
+# usage: grid2.sh typ|wcs TEMP VCC [ECL_PROBE]
+corner=$1; temp=$2; vcc=$3; ecl=${4:-ecl_nor4_probe}
 cat <<DECK
-* apexcml plan review grid point, ECL and fill variants $corner $temp $vcc
+* apexcml plan review grid point, ECL and fill variants, $ecl $corner $temp $vcc
 .lib cornerHBT.lib hbt_$corner
 .lib cornerRES.lib res_$corner
 .lib cornerCAP.lib cap_$corner
 .include ../cells/bias_vcs.cdl
 .include ../cells/cml_buf.cdl
 .include ../cells/probes.sp
+.include ../cells/group.sp
 .temp $temp
 .options gmin=1e-15
 
@@ -16,30 +17,13 @@ VCC VCC 0 $vcc
 VLO INL 0 {$vcc-0.36}
 
 * bias group, sixteen cml_buf on VCS
-XB VCS VBB VCC 0 bias_vcs
-RVBB VBB 0 1meg
-XBUF1 VCC INL Y1 Y1N VCS VBB VCC 0 cml_buf
-XBUF2 Y1 Y1N Y2 Y2N VCS VBB VCC 0 cml_buf
-XBUF3 Y2N Y2 Y3 Y3N VCS VBB VCC 0 cml_buf
-XC4 VCC INL c4 c4n VCS VBB VCC 0 cml_buf
-XC5 VCC INL c5 c5n VCS VBB VCC 0 cml_buf
-XC6 VCC INL c6 c6n VCS VBB VCC 0 cml_buf
-XC7 VCC INL c7 c7n VCS VBB VCC 0 cml_buf
-XC8 VCC INL c8 c8n VCS VBB VCC 0 cml_buf
-XC9 VCC INL c9 c9n VCS VBB VCC 0 cml_buf
-XC10 VCC INL c10 c10n VCS VBB VCC 0 cml_buf
-XC11 VCC INL c11 c11n VCS VBB VCC 0 cml_buf
-XC12 VCC INL c12 c12n VCS VBB VCC 0 cml_buf
-XC13 VCC INL c13 c13n VCS VBB VCC 0 cml_buf
-XC14 VCC INL c14 c14n VCS VBB VCC 0 cml_buf
-XC15 VCC INL c15 c15n VCS VBB VCC 0 cml_buf
-XC16 VCC INL c16 c16n VCS VBB VCC 0 cml_buf
+XG VCS VCC INL Y1 Y1N Y2 Y2N Y3 Y3N bias_group
 
 * probes on a buffered copy of VCS, so they do not load the group
 EVCS VCSP 0 VCS 0 1
 VBBI VBBR VCC -0.235
-XE0 LO LO LO LO E0 E0N VBBR VCSP VCC 0 ecl_nor4_probe
-XE1 VCC LO LO LO E1 E1N VBBR VCSP VCC 0 ecl_nor4_probe
+XE0 LO LO LO LO E0 E0N VBBR VCSP VCC 0 $ecl
+XE1 VCC LO LO LO E1 E1N VBBR VCSP VCC 0 $ecl
 VLO2 LO 0 {$vcc-0.36}
 XH11 Y1 Y1N Y1 Y1N H11 H11N VCSP VCC 0 and2_fill15
 XH00 Y1N Y1 Y1N Y1 H00 H00N VCSP VCC 0 and2_fill15
@@ -47,7 +31,7 @@ XH00 Y1N Y1 Y1N Y1 H00 H00N VCSP VCC 0 and2_fill15
 .control
 set num_threads = 1
 op
-let vdeg = v(xbuf2.te)
+let vdeg = v(xg.xbuf2.te)
 let tvce_ecl_lo = v(xe0.tc)-v(xe0.te)
 let tvce_ecl_hi = v(xe1.tc)-v(xe1.te)
 let steer_lo = (v(vcc)-v(e0n))/((v(vcc)-v(e0n))+(v(vcc)-v(e0)))

@@ -10,7 +10,7 @@ shift
 studies=${*:-"grid grid2 ef ecl35 switching loop startup opsearch"}
 
 mkdir -p "$run/cells"
-cp "$root/cells/bias_vcs/bias_vcs.cdl" "$root/cells/cml_buf/cml_buf.cdl" "$here/probes.sp" "$run/cells/"
+cp "$root/cells/bias_vcs/bias_vcs.cdl" "$root/cells/cml_buf/cml_buf.cdl" "$here/probes.sp" "$here/group.sp" "$run/cells/"
 
 grid18="typ,-40,3.135 typ,-40,3.3 typ,-40,3.465 typ,27,3.135 typ,27,3.3 typ,27,3.465 typ,125,3.135 typ,125,3.3 typ,125,3.465
 wcs,-40,3.135 wcs,-40,3.3 wcs,-40,3.465 wcs,27,3.135 wcs,27,3.3 wcs,27,3.465 wcs,125,3.135 wcs,125,3.3 wcs,125,3.465"
@@ -38,7 +38,10 @@ for study in $studies; do
     mkdir -p "$dir"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
     # decks name the cells one or two folders up, and the open-loop copy beside them
-    sh "$here/$study.sh" $args \
+    # the 3.5 Runit/m ECL study is grid2 with the other ECL probe
+    script=$study; extra=
+    [ "$study" = ecl35 ] && { script=grid2; extra=ecl_nor4_fill35; }
+    sh "$here/$script.sh" $args $extra \
       | sed -e 's#^\.include \.\./cells/#.include ../../cells/#' -e 's#^\.include bias_vcs_open\.cdl#.include ../bias_vcs_open.cdl#' \
       > "$dir/deck.sp"
     (cd "$dir" && PDK=ihp-sg13g2 ngspice -b deck.sp > log.txt 2>&1) || echo "run.sh: ngspice failed in $dir" >&2
