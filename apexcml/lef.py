@@ -27,7 +27,7 @@ BOUNDARY = (189, 4)
 
 OUTPUTS = {"Y", "Y_N", "Q", "Q_N"}
 BIAS = {"VCS", "VBB"}
-BIAS_MAKERS = {"bias_vcs": {"VCS"}, "bias_vbb": {"VBB"}}
+BIAS_MAKERS = {"bias_vcs": {"VCS"}, "bias_vbb": {"VBB"}, "abut_array": {"VCS"}}
 
 
 def microns(value, dbu):
@@ -120,12 +120,14 @@ def outline(layout, top, gds):
 
 
 def direction(pin, makers):
-    if pin == "VCC":
+    # An array names each row's copy of a rail or bias track with a suffix (VCC_B, VCS_M).
+    family = pin.split("_")[0]
+    if family == "VCC":
         return "INOUT", "POWER"
-    if pin == "VEE":
+    if family == "VEE":
         return "INOUT", "GROUND"
-    if pin in BIAS:
-        return ("OUTPUT" if pin in makers else "INPUT"), "ANALOG"
+    if family in BIAS:
+        return ("OUTPUT" if family in makers else "INPUT"), "ANALOG"
     if pin in OUTPUTS:
         return "OUTPUT", "SIGNAL"
     return "INPUT", "SIGNAL"

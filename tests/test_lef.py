@@ -85,3 +85,12 @@ def test_truncated_gds_fails(tmp_path):
     gds = layouts.write(tmp_path / "demo.gds")
     gds.write_bytes(gds.read_bytes()[:300])
     refused(lambda: lef.from_gds(gds, "demo", PORTS))
+
+
+def test_row_copies_of_rails_and_tracks_keep_their_use():
+    assert lef.direction("VCC_B", set()) == ("INOUT", "POWER")
+    assert lef.direction("VEE", set()) == ("INOUT", "GROUND")
+    assert lef.direction("VCS_M", {"VCS"}) == ("OUTPUT", "ANALOG")
+    assert lef.direction("VBB_T", {"VCS"}) == ("INPUT", "ANALOG")
+    assert lef.direction("Y_N", set()) == ("OUTPUT", "SIGNAL")
+    assert lef.direction("A_N", set()) == ("INPUT", "SIGNAL")
