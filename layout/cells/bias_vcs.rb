@@ -39,9 +39,11 @@ Apex.define("bias_vcs") do |cell|
   Apex.box(cell, :metal2, e.cx - 0.3, 7.02, e.cx + 0.3, e.y1 + 0.1)
   Apex.via(cell, :via2, nil, nil, e.cx, 7.32)
 
-  # drive: follower base to the clamp diode, which is tied base to collector
+  # drive: follower base to the clamp diode
   Apex.box(cell, :metal1, q_follow[:base].x2 - 0.1, q_follow[:base].y1, q_clamp[:base].x1 + 0.1, q_follow[:base].y2)
-  [[q_clamp, :base], [q_delta, :base]].each do |q, _|
+
+  # both diodes tied base to collector on their right side
+  [q_clamp, q_delta].each do |q|
     tie = q[:base].x2 + 0.33
     Apex.box(cell, :metal1, q[:base].x2 - 0.1, q[:base].y1, tie + 0.3, q[:base].y2)
     Apex.box(cell, :metal1, q[:collector].x2 - 0.1, q[:collector].y1, tie + 0.3, q[:collector].y2)
