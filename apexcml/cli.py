@@ -1,5 +1,6 @@
 """Command line: python3 -m apexcml build|check."""
 
+import argparse
 import os
 import re
 import shutil
@@ -8,11 +9,6 @@ import sys
 from pathlib import Path
 
 from . import ROOT, Error, cdl
-
-USAGE = """\
-usage: python3 -m apexcml build CELL... --out DIR
-       python3 -m apexcml check DIR [--drc] [--lvs]
-"""
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 TAIL_LINES = 20
@@ -36,38 +32,18 @@ def from_root(path):
         return str(path)
 
 
-def parse_build(words):
-    cells = []
-    out = None
-    index = 0
-    while index < len(words):
-        word = words[index]
-        if word == "--out" or word.startswith("--out="):
-            if out is not None:
-                raise Error("--out given twice")
-            if word == "--out":
-                index += 1
-                if index == len(words) or words[index].startswith("-"):
-                    raise Error("--out needs a folder")
-                out = words[index]
-            else:
-                out = word[len("--out="):]
-            if not out:
-                raise Error("--out needs a folder")
-        elif word.startswith("-"):
-            raise Error(f"unknown option {word} for build")
-        else:
-            if not CELL_NAME.fullmatch(word):
-                raise Error(f"{word!r} is not a cell name")
-            if word in cells:
-                raise Error(f"cell {word} given twice")
-            cells.append(word)
-        index += 1
+def parse_build(cells, outs):
+    for index, cell in enumerate(cells):
+        if not CELL_NAME.fullmatch(cell):
+            raise Error(f"{cell!r} is not a cell name")
+        if cell in cells[:index]:
+            raise Error(f"cell {cell} given twice")
+    if len(outs) > 1:
+        raise Error("--out given twice")
+    out = outs[0]
+    if not out:
+        raise Error("--out needs a folder")
 
-    if not cells:
-        raise Error("build needs at least one cell")
-    if out is None:
-        raise Error("build needs --out DIR")
     known = known_cells()
     unknown = [cell for cell in cells if cell not in known]
     if unknown:
@@ -75,11 +51,14 @@ def parse_build(words):
         raise Error(f"unknown cell {name} (no layout/cells/{name}.rb or layout/arrays/{name}.rb)")
     if os.path.exists(out) and not os.path.isdir(out):
         raise Error(f"{out} exists and is not a folder")
-    return cells, out
+    return out
 
 
-def build(words):
-    cells, out = parse_build(words)
+def build(args, spare):
+    # argparse takes the cells as one block, so cells given after --out
+    # arrive here as spare words.
+    cells = args.cells + spare
+    out = parse_build(cells, args.out)
 
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -141,34 +120,19 @@ def build(words):
     return 0
 
 
-def parse_check(words):
-    folder = None
-    groups = set()
-    for word in words:
-        if word in ("--drc", "--lvs"):
-            groups.add(word[2:])
-        elif word.startswith("-"):
-            raise Error(f"unknown option {word} for check")
-        elif folder is not None:
-            raise Error(f"check takes one build folder, got {folder} and {word}")
-        else:
-            folder = word
-
-    if folder is None:
-        raise Error("check needs a build folder")
-    if not groups:
+def check(args, spare):
+    if spare:
+        raise Error(f"check takes one build folder, got {args.folder} and {spare[0]}")
+    if not (args.drc or args.lvs):
         raise Error("check needs --drc, --lvs or both")
-    if not os.path.isdir(folder):
-        raise Error(f"build folder {folder} does not exist")
-    return folder, [group for group in ("drc", "lvs") if group in groups]
+    if not os.path.isdir(args.folder):
+        raise Error(f"build folder {args.folder} does not exist")
 
-
-def check(words):
-    folder, groups = parse_check(words)
+    groups = [group for group in ("drc", "lvs") if getattr(args, group)]
     command = [
         "signoff", "run", "signoff/apexcml.toml",
         "--only", ",".join(groups),
-        "-D", "build=" + from_root(folder),
+        "-D", "build=" + from_root(args.folder),
     ]
 
     # signoff's own output and status are the verdict, so both go through
@@ -182,22 +146,50 @@ def check(words):
     return status if status >= 0 else 128 - status
 
 
-VERBS = {"build": build, "check": check}
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise Error(message)
+
+
+def parser():
+    top = Parser(prog="python3 -m apexcml", allow_abbrev=False)
+    commands = top.add_subparsers(dest="command", metavar="COMMAND", required=True)
+
+    # build
+    command = commands.add_parser(
+        "build",
+        allow_abbrev=False,
+        help="build cells into a folder",
+        description="Run the Ruby macros of the cells in one klayout process and write GDS, CDL and LEF under DIR.",
+    )
+    command.add_argument("cells", nargs="+", metavar="CELL", help="cell name from layout/cells or layout/arrays")
+    command.add_argument("--out", action="append", required=True, metavar="DIR", help="build folder")
+    command.set_defaults(run=build)
+
+    # check
+    command = commands.add_parser(
+        "check",
+        allow_abbrev=False,
+        help="run signoff on a build folder",
+        description="Run the chosen signoff groups on DIR and return the status of signoff unchanged.",
+    )
+    command.add_argument("folder", metavar="DIR", help="build folder")
+    command.add_argument("--drc", action="store_true", help="run the DRC group")
+    command.add_argument("--lvs", action="store_true", help="run the LVS group")
+    command.set_defaults(run=check)
+    return top
 
 
 def main(argv=None):
     words = sys.argv[1:] if argv is None else list(argv)
-    if words and words[0] in ("-h", "--help", "help"):
-        sys.stdout.write(USAGE)
-        return 0
+    if words[:1] == ["help"]:
+        words = words[1:2] + ["--help"]
     try:
-        if not words:
-            raise Error("no command given (build or check)")
-        if words[0] not in VERBS:
-            if words[0].startswith("-"):
-                raise Error(f"unknown option {words[0]}")
-            raise Error(f"unknown command {words[0]} (known: build, check)")
-        return VERBS[words[0]](words[1:])
+        args, spare = parser().parse_known_args(words)
+        for word in spare:
+            if word.startswith("-"):
+                raise Error(f"unknown option {word} for {args.command}")
+        return args.run(args, spare)
     except Error as error:
         message = " ".join(str(error).splitlines())
         sys.stderr.write(f"apexcml: {message}\n")

@@ -77,6 +77,12 @@ def assert_refused(result, before, folder):
         ["check", "work"],
         ["check", "--drc"],
         ["check", "work", "work", "--lvs"],
+        ["build", "demo", "--ou", "out"],
+        ["build", "demo", "--out", "out", "no_such_cell"],
+        ["build", "demo", "--out", "-h"],
+        ["check", "work", "--dr"],
+        ["frobnicate", "-h"],
+        ["help", "frobnicate"],
     ],
 )
 def test_bad_arguments_are_refused(fake_repo, tmp_path, args):
@@ -91,6 +97,16 @@ def test_bad_arguments_are_refused(fake_repo, tmp_path, args):
 
     assert_refused(result, before, tmp_path)
     assert not log.exists()
+
+
+def test_abbreviated_and_late_words_are_named(fake_repo, tmp_path):
+    (tmp_path / "work").mkdir()
+
+    late = run_apexcml("build", "demo", "--out", "out", "no_such_cell", cwd=tmp_path, root=fake_repo)
+    abbreviated = run_apexcml("check", "work", "--dr", cwd=tmp_path, root=fake_repo)
+
+    assert late.stderr == "apexcml: unknown cell no_such_cell (no layout/cells/no_such_cell.rb or layout/arrays/no_such_cell.rb)\n"
+    assert abbreviated.stderr == "apexcml: unknown option --dr for check\n"
 
 
 def test_unknown_cell_and_verb_in_the_repository(tmp_path):
@@ -131,6 +147,62 @@ def test_build_without_cdl(fake_repo, tmp_path):
     assert not log.exists()
 
 
+# help
+
+@pytest.mark.parametrize("args", [["--help"], ["-h"], ["help"]])
+def test_help_names_the_commands(tmp_path, args):
+    result = run_apexcml(*args, cwd=tmp_path)
+
+    assert result.returncode == 0
+    assert result.stderr == ""
+    assert result.stdout.startswith("usage: python3 -m apexcml ")
+    assert "build" in result.stdout
+    assert "check" in result.stdout
+    assert files_under(tmp_path) == []
+
+
+@pytest.mark.parametrize(
+    "args, words",
+    [
+        (["build", "--help"], ["usage: python3 -m apexcml build ", "--out DIR", "CELL"]),
+        (["help", "build"], ["usage: python3 -m apexcml build ", "--out DIR", "CELL"]),
+        (["check", "--help"], ["usage: python3 -m apexcml check ", "--drc", "--lvs", "DIR"]),
+    ],
+)
+def test_command_help_names_the_options(tmp_path, args, words):
+    result = run_apexcml(*args, cwd=tmp_path)
+
+    assert result.returncode == 0
+    assert result.stderr == ""
+    for word in words:
+        assert word in result.stdout
+    assert files_under(tmp_path) == []
+
+
+# A -h that argparse reaches wins over the errors it would have found later,
+# and runs no tool.
+@pytest.mark.parametrize(
+    "args",
+    [
+        ["build", "demo", "--fast", "-h"],
+        ["build", "no_such_cell", "--out", "out", "-h"],
+        ["check", "missing", "-h"],
+    ],
+)
+def test_help_in_a_bad_command_line(fake_repo, tmp_path, args):
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+    make_tool(tmp_path / "bin", "signoff", SIGNOFF.format(status=0))
+    before = files_under(tmp_path)
+
+    result = run_apexcml(*args, cwd=tmp_path, root=fake_repo, path=tmp_path / "bin", env={"STUB_LOG": str(log)})
+
+    assert result.returncode == 0
+    assert result.stderr == ""
+    assert result.stdout.startswith(f"usage: python3 -m apexcml {args[0]} ")
+    assert files_under(tmp_path) == before
+
+
 # build with a stub klayout
 
 @pytest.mark.parametrize("inside", [False, True])
@@ -156,6 +228,22 @@ def test_build_runs_klayout_once_and_writes_cdl_and_lef(fake_repo, tmp_path, ins
     ]
     assert (out / "cdl" / "demo.cdl").read_bytes() == (CASES / "demo.cdl").read_bytes()
     assert (out / "lef" / "demo.lef").read_bytes() == (CASES / "demo.lef").read_bytes()
+
+
+@pytest.mark.parametrize("args", [["demo", "--out=out"], ["--out=out", "demo"], ["--out", "out", "demo"]])
+def test_build_takes_out_in_any_form_and_place(fake_repo, tmp_path, args):
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+
+    result = run_apexcml(
+        "build", *args,
+        cwd=tmp_path, root=fake_repo, path=tmp_path / "bin",
+        env={"PDK_ROOT": str(tmp_path), "STUB_LOG": str(log)},
+    )
+
+    assert result.returncode == 0, result.stderr
+    assert json.loads(log.read_text())["args"][-2:] == ["-rd", f"out={tmp_path / 'out'}"]
+    assert (tmp_path / "out" / "lef" / "demo.lef").is_file()
 
 
 def test_build_reports_klayout_failure(fake_repo, tmp_path):

@@ -45,6 +45,7 @@ doc/cells.rst, and the review findings in doc/design_review.rst.
 |---|---|
 | `python3 -m apexcml build CELL... --out DIR` | runs the Ruby macros in one `klayout -b` process and writes the GDS, the CDL and a block LEF of each cell under DIR |
 | `python3 -m apexcml check DIR --drc --lvs` | runs `signoff run signoff/apexcml.toml --only drc,lvs` on DIR and returns its verdict unchanged |
+| `python3 -m apexcml --help`, `python3 -m apexcml COMMAND --help` | lists the commands, or the arguments of one command |
 | `make template-study` | draws the three-level column of the template study and runs the kit's DRC on it |
 
 Committed LEF files under lef/ are rebuilt and compared by `signoff` in every run. After a
