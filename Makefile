@@ -39,15 +39,15 @@ pending:
 check: test signoff
 
 # Until the demonstrator block is drawn, the demo is three extracted cml_buf in a
-# chain fed by an extracted bias_vcs. Every figure must come out as a number.
+# chain fed by an extracted bias_vcs.
 demo: extract
 	@start=$$SECONDS; run=$(BUILD)/demo; rm -rf $$run; mkdir -p $$run; \
 	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/demo_chain.sp $$run/; \
 	(cd $$run && PDK=ihp-sg13g2 ngspice -b demo_chain.sp > demo.log 2>&1); \
-	grep -E '^demo\.' $$run/demo.log; \
-	figures=$$(grep -cE '^demo\.[a-z_]+ = -?[0-9.]+(e[-+]?[0-9]+)?$$' $$run/demo.log); \
-	echo "stage demo: $$((SECONDS - start)) s"; \
-	if [ "$$figures" != 5 ] || grep -q 'rror' $$run/demo.log; then echo "demo: failed, see $$run/demo.log"; exit 1; fi
+	simulated=$$?; \
+	if [ $$simulated != 0 ]; then echo "demo: ngspice exited with status $$simulated, see $$run/demo.log"; exit 1; fi; \
+	$(PYTHON) -m apexcml.demo $$run/demo.log || { echo "demo: failed, see $$run/demo.log"; false; }; \
+	status=$$?; echo "stage demo: $$((SECONDS - start)) s"; exit $$status
 
 template-study:
 	klayout -b -rm layout/kit.py -r layout/build.rb -rd cells=stack3 -rd out=$(BUILD)/study

@@ -75,10 +75,10 @@ module Apex
   end
 
   # a labelled port: drawing, pin shape and text
-  def self.pin(cell, metal, name, x1, y1, x2, y2)
+  def self.pin(cell, metal, name, x1, y1, x2, y2, label_y: nil)
     box(cell, metal, x1, y1, x2, y2)
     box(cell, :"#{metal}_pin", x1, y1, x2, y2)
-    text = RBA::Text.new(name, RBA::Trans.new(um((x1 + x2) / 2), um((y1 + y2) / 2)))
+    text = RBA::Text.new(name, RBA::Trans.new(um((x1 + x2) / 2), um(label_y || (y1 + y2) / 2)))
     cell.shapes(layer(cell.layout, :"#{metal}_text")).insert(text)
   end
 
@@ -105,10 +105,40 @@ module Apex
     box(cell, :metal2, x - 0.15, y - 0.145, x + 0.15, y + 0.145)
   end
 
-  def self.signal_pin(cell, name, track)
+  # The label goes where the cell's stack meets the pin, so that Magic takes the
+  # pin node there.
+  def self.signal_pin(cell, name, track, label_y: nil)
     x = track_x(track)
-    pin(cell, :metal4, name, x - PIN_WIDTH / 2, PIN_BAND[0], x + PIN_WIDTH / 2, PIN_BAND[1])
+    pin(cell, :metal4, name, x - PIN_WIDTH / 2, PIN_BAND[0], x + PIN_WIDTH / 2, PIN_BAND[1], label_y: label_y)
     x
+  end
+
+  # Metal1 at from_x up to the Metal4 track at x, with a column of cuts on every level
+  # between y1 and y2. A single cut is about 9 ohm, and an output's whole load current
+  # passes the stack in the extracted netlist, where the collector sits on the pin node.
+  VIA_PITCH = VIA + 0.22
+
+  def self.stack_to_pin(cell, from_x, x, y1, y2, columns: 1)
+    rows = ((y2 - y1 - 0.10 + 0.22) / VIA_PITCH).floor
+    raise "stack_to_pin: #{y1}..#{y2} holds no cut" if rows < 1
+    first = (y1 + y2) / 2 - VIA_PITCH * (rows - 1) / 2
+    ys = (0...rows).map { |i| first + VIA_PITCH * i }
+    offsets = columns == 2 ? [-VIA_PITCH / 2, VIA_PITCH / 2] : [0.0]
+    h = VIA / 2
+
+    ys.each do |y|
+      offsets.each { |dx| box(cell, :via1, from_x + dx - h, y - h, from_x + dx + h, y + h) }
+      [:via2, :via3].each { |cut| box(cell, cut, x - h, y - h, x + h, y + h) }
+    end
+
+    reach = offsets.max + h + 0.05
+    if x > from_x
+      box(cell, :metal2, from_x - reach, y1, x + h + 0.01, y2)
+    else
+      box(cell, :metal2, x - h - 0.01, y1, from_x + reach, y2)
+    end
+    box(cell, :metal3, x - PIN_WIDTH / 2, y1, x + PIN_WIDTH / 2, y2)
+    (y1 + y2) / 2
   end
 
   # rails, bias tracks, power taps and outline of a cell of the given width

@@ -37,9 +37,9 @@ Apex.define("cml_buf") do |cell|
 
   # degeneration to VEE, tail emitter to degeneration
   Apex.box(cell, :metal1, r_tail[:bottom].x1, Apex::RAIL - 0.1, r_tail[:bottom].x2, r_tail[:bottom].y2)
-  strap = [middle - 0.6, middle + 0.6]
+  strap = [middle - 0.8, middle + 0.8]
   Apex.box(cell, :metal2, strap[0], r_tail[:top].y1, strap[1], q_tail[:emitter].y2)
-  [-0.3, 0.3].each { |dx| Apex.via1(cell, middle + dx, r_tail[:top].cy) }
+  [-0.615, -0.205, 0.205, 0.615].each { |dx| Apex.via1(cell, middle + dx, r_tail[:top].cy) }
 
   # tail base to the VCS track
   base = q_tail[:base]
@@ -69,19 +69,20 @@ Apex.define("cml_buf") do |cell|
   # inputs: bases out to risers beside the common emitter bridge
   riser_a = q_a[:base].x2 + 0.85
   riser_an = q_an[:base].x1 - 0.85
+  bands = { "A" => [35.75, 36.95], "A_N" => [37.25, 38.20], "Y_N" => [38.50, 41.30], "Y" => [38.50, 41.30] }
   Apex.box(cell, :metal1, q_a[:base].x2 - 0.1, q_a[:base].y1, riser_a + 0.15, q_a[:base].y2)
   Apex.box(cell, :metal1, riser_an - 0.15, q_an[:base].y1, q_an[:base].x1 + 0.1, q_an[:base].y2)
-  Apex.box(cell, :metal1, riser_a - 0.15, q_a[:base].y1, riser_a + 0.15, 37.15)
-  Apex.box(cell, :metal1, riser_an - 0.15, q_an[:base].y1, riser_an + 0.15, 38.15)
+  Apex.box(cell, :metal1, riser_a - 0.15, q_a[:base].y1, riser_a + 0.15, bands["A"][1])
+  Apex.box(cell, :metal1, riser_an - 0.15, q_an[:base].y1, riser_an + 0.15, bands["A_N"][1])
 
-  # Metal4 pins, each pair on neighbouring tracks, reached by Metal2 jogs at their own heights
+  # Metal4 pins, each pair on neighbouring tracks, reached by cut columns in their own bands
   tracks = { "A" => 16, "A_N" => 17, "Y_N" => 20, "Y" => 21 }
-  sources = { "A" => [riser_a, 37.0], "A_N" => [riser_an, 38.0], "Y_N" => [q_a[:collector].cx, 39.0], "Y" => [q_an[:collector].cx, 40.0] }
+  sources = { "A" => [riser_a, 1], "A_N" => [riser_an, 1], "Y_N" => [q_a[:collector].cx, 2], "Y" => [q_an[:collector].cx, 2] }
   tracks.each do |name, track|
-    x = Apex.signal_pin(cell, name, track)
-    from_x, y = sources[name]
-    Apex.via1(cell, from_x, y)
-    Apex.box(cell, :metal2, from_x, y - 0.145, x, y + 0.145)
-    Apex.up_to_metal4(cell, x, y)
+    from_x, columns = sources[name]
+    y1, y2 = bands[name]
+    x = Apex.track_x(track)
+    middle_y = Apex.stack_to_pin(cell, from_x, x, y1, y2, columns: columns)
+    Apex.signal_pin(cell, name, track, label_y: middle_y)
   end
 end
