@@ -33,12 +33,75 @@ XR3–6    rppd 2 × 1.12 µm     fill, in series
 XR7      rppd 2 × 1.12 µm     degeneration to VEE
 =======  ===================  ==========================================
 
+Each pin is reached from its strap by a column of cuts on every level (two Via1 columns on the
+output straps, one on the input risers, and one column each of Via2 and Via3 under the Metal4
+track), and the pin label sits in the middle of the column. The tail emitter reaches its
+degeneration through four Via1 cuts. A single cut is about 9 Ω in Magic's extraction rules.
+Note that Magic attaches the collector of an npn13G2 to the node of its pin label, so the
+extracted netlist puts the whole stack from the pin down to the strap in series with the load.
+With single cuts that was 31 Ω against a 180 Ω load, and the demo chain showed a 421 mV swing.
+With the columns it is 6.1 Ω, which is about 3 % of the load.
+
 The cell is 18.24 µm × 48.30 µm. A DC run of the extracted cell at tt, with VCS from an ideal
-source at 1.24 V, gave a 359 mV swing, 2.00 mA and a tail collector-emitter voltage of 0.62 V.
-``make demo`` runs three extracted cml_buf in a chain on an extracted bias_vcs at tt. Its last
-run printed a 386 mV peak-to-peak output, 4.3 ps of delay a stage and 7.0 mA from VCC for the
-four cells. These are single runs, not the characterised figures, which come from
-``apexcml char``.
+source at 1.24 V, gave a 359 mV swing, 2.00 mA and a tail collector-emitter voltage of 0.62 V
+(C-only netlist, before the cut columns). These are single runs, not the characterised figures,
+which come from ``apexcml char``.
+
+Extraction and the demo chain
+-----------------------------
+
+Every cell is extracted with wire resistance as well as capacitance (``parasitics = "rc"`` in
+signoff/apexcml.toml), and Magic's resistance extraction works on all three drawn cells, so no
+cell keeps "c". The logic check, our benches and ``make demo`` all run on that netlist.
+
+``make demo`` simulates three extracted cml_buf in a chain on an extracted bias_vcs at tt. The
+supply ramps from 0 V to 3.3 V in 10 ns, and a 5 GHz differential clock with 20 ps edges starts
+at 13 ns, riding on VCC. From 14 ns on, the deck takes the delay of the middle stage from the
+zero crossing of its differential input to that of its differential output, averaged over six
+rising and six falling edges, and the swing as the settled differential amplitude of the middle
+stage, sampled 2 ps before each input edge. The middle stage has its own supply source, so its
+current is read apart (that is the tail current less the small switch base current).
+``python3 -m apexcml.demo`` reads the log and fails the target when a figure is missing or not
+a number, when ngspice reported an error, when a delay is not positive or not under a quarter
+period, when rise and fall differ by more than 10 %, when a delay does not fit its own edge
+(see below), or when the swing lies outside the swing row of the specification.
+
+The table compares the C-only and the RC netlists of the same layout at tt. Each column is one
+``make demo`` run, the first with ``parasitics = "c"`` set in a scratch copy of the repository.
+
+=======================  ==========  ==========
+Figure                   C only      RC
+=======================  ==========  ==========
+delay, rising (ps)       4.699       4.696
+delay, falling (ps)      4.556       4.559
+swing (mV)               368.0       374.3
+stage 2 current (mA)     2.051       2.036
+VCS (V)                  1.2526      1.2581
+=======================  ==========  ==========
+
+With the cut columns the wire resistance no longer moves the delay. The RC netlist has 6.1 Ω
+in each pin stack, which raises the swing by about 3 %, and 6.1 Ω in the tail emitter, which
+lowers the current by about as much. What is left of the difference comes from bias_vcs, where
+Magic puts the follower emitter on the label of the VCS track, so the track and its cuts
+sit in series with the top of the divider (24.5 Ω) and with the decoupling capacitor (20.1 Ω).
+A third run with those two resistors of the bias_vcs netlist set to 0.01 Ω gave VCS 1.2497 V,
+a 367.3 mV swing and 1.998 mA in stage 2, with the delays unchanged (4.703 and 4.565 ps).
+
+The deck steps at 0.5 ps at most. Run with 0.25 ps steps, the same deck gave delays 0.5 % lower
+(4.674 and 4.542 ps), and at 1 ps 0.4 % to 1.2 % higher.
+
+Hand check of the delay
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A CML stage is close to a single pole, the load resistance against the node capacitance. After
+a step such an edge crosses 50 % at 0.69 τ and takes 1.39 τ from 20 % to 80 %, so the delay is
+half of the 20–80 % transition. After a slow ramp the delay approaches τ, which is 0.72 of the
+transition. The RC run gave a 9.05 ps rising transition at the middle stage's output, so τ is
+6.5 ps and the delay should lie between 4.5 and 6.5 ps. The measured 4.70 ps lies at the step
+end of that range, as expected for an input edge (the first stage's output) that is as fast as
+the stage itself. A delay off by a factor of 2, or taken from the wrong edge (about 95 ps or
+negative at 5 GHz), falls well outside it. ``apexcml.demo`` holds every run to a delay between
+0.35 and 0.85 of its own transition.
 
 bias_vcs
 --------

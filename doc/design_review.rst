@@ -601,3 +601,28 @@ What held in the same runs:
 * Supply sweeps up and down and starts from VCS = 0 and from a saturated state reached the
   same operating point. Starts from a high state did not converge at tt or ss, so they show
   nothing either way.
+
+Findings while building
+-----------------------
+
+These came up while the cells were built, not from a review pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - Magic attaches an npn13G2's collector to the node of the pin label, so in the RC
+       netlist the stack from a cml_buf output strap up to its Metal4 pin sits in series with
+       the load. With single cuts that was 31 Ω against 180 Ω, and the demo chain showed a
+       421 mV swing at tt, outside the 324 mV to 396 mV swing row.
+     - high
+     - Every pin stack is a column of cuts on each level, with the label in the middle of the
+       column (6.1 Ω), and the tail emitter takes four cuts. The demo chain then gave 374 mV.
+     - ``make demo``, which fails on a swing outside the swing row, and the swing rows of
+       every cell once their DC benches exist.

@@ -14,11 +14,14 @@ rest on a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the drawn cells, extracts them, and simulates two extracted cml_buf in a chain fed by an extracted bias_vcs |
+| `make demo` | builds the drawn cells, extracts them, simulates three extracted cml_buf in a chain fed by an extracted bias_vcs, and checks the delay and swing it prints |
 | `.ci/run` | installs the Python packages of `requirements.txt` and runs the test command, `make check` |
 
 `make check` runs the unit tests, rebuilds every cell from its Ruby macro, extracts it, and
 runs `signoff run signoff/apexcml.toml` whole. It prints the wall time of each stage.
+
+Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"`). Magic's
+resistance extraction works on every drawn cell, so none keeps the C-only netlist.
 
 ## Sign-off
 
