@@ -52,22 +52,48 @@ Runits set Vdeg. The clamp diode Q4 keeps Q2 under 1.6 V while the supply comes 
 drive to sense compensates the loop, and XC1 decouples VCS to VEE. The follower's collector
 resistor XR1 takes up the rest of the supply, as the breakdown rule asks.
 
-The schematic decks benches/bias_vcs_typ.sp and benches/bias_vcs_wcs.sp run the CDL with a
-unit tail and sixteen client cells of two unit tails on VCS. Their last runs gave:
+The testbench benches/dc_bias_vcs.sp is the sign-off bench dc_bias_vcs, so signoff runs it on
+the extracted cell at every corner and judges the unit tail and breakdown rows on its figures.
+One bias_vcs drives a unit tail (npn13G2 of Nx = 1 over one Runit) and sixteen client cells of
+two unit tails, and an idle copy drives the unit tail alone. The device voltages are the worse
+of the two copies. Besides the operating point, the bench prints the impedance of VCS, the
+response to a 100 µA load step and a start-up from 0 V over a 10 ns supply ramp (the shortest
+allowed) and over a 1 µs ramp. Start-up figures carry the run's name (startup_vce_max_v), so
+the breakdown rows judge only the DC figure vce_max_v. Each row below was printed by ``signoff sim signoff/apexcml.toml dc_bias_vcs`` with the options in its first column:
 
-=========================  =========  ===========  ===============  ==============
-Models, temperature, VCC   Vdeg (mV)  I_unit (mA)  Largest Vce (V)  Load shift
-=========================  =========  ===========  ===============  ==============
-typ, 27 °C, 3.300 V (tt)   365.2      1.019        1.244 (Q2)       0.57 mV
-wcs, 125 °C, 3.135 V (ss)  349.1      0.899        1.172 (Q2)       2.39 mV
-all 18 points              349–378    0.90–1.06    1.328 (Q1)       at most 2.4 mV
-=========================  =========  ===========  ===============  ==============
+==============================  =========  ===========  ===============  ==========  ================
+Options                         Vdeg (mV)  I_unit (mA)  Largest Vce (V)  Load shift  Start-up Vce (V)
+==============================  =========  ===========  ===============  ==========  ================
+``--corner tt``                 369.7      1.032        1.249 (Q2)       0.58 mV     1.261
+``--corner ss``                 352.9      0.909        1.176 (Q2)       2.44 mV     1.185
+``--corner tt --at vdd=3.465``  382.5      1.067        1.279 (Q1)       0.58 mV     1.279
+``--corner ss --at vdd=3.465``  381.9      0.983        1.293 (Q1)       2.41 mV     1.293
+==============================  =========  ===========  ===============  ==========  ================
 
-The 18 points are both model corners at −40, 27 and 125 °C and 3.135, 3.300 and 3.465 V. No
-junction was reverse biased at any of them. Vdeg follows the supply by about ±13 mV over that
-range, because the amplifier is fed by a resistor from VCC. A 1 ns ramp of the supply to
-3.465 V at −40 °C takes Q1 to 1.63 V for a moment, and a 2 ns ramp keeps it at 1.39 V. The
-binding figures are judged on the extracted cell by the DC bench of the level study.
+At tt (ss), VCS has 10.3 Ω (14.9 Ω) at 1 MHz and a peak of 99 Ω (116 Ω) near 1 GHz. The load
+step dips VCS by 7.0 mV (8.4 mV) and it settles within 0.5 mV in 0.57 ns (0.73 ns). After the
+10 ns ramp starts, VCS is within 2 mV of its final value in 29 ns (27 ns). No junction is
+reverse biased. Over both corners at −40, 27 and 125 °C and 3.135, 3.300 and 3.465 V
+(``--at temp=-40,27,125 --at vdd=3.135,3.3,3.465``), Vdeg stays within 353–383 mV and I_unit
+within 0.91–1.07 mA, and the largest Vce is 1.334 V (Q1, tt, 125 °C, 3.465 V). Vdeg follows
+the supply by about ±13 mV, because the amplifier is fed by a resistor from VCC.
+
+With ``--schematic`` the bench gives 365.2 mV and 1.019 mA at tt and 349.1 mV and 0.899 mA at
+ss, the figures of the earlier schematic decks. On the extracted cell, Vdeg is 4.5 mV (tt) and
+3.8 mV (ss) higher and I_unit about 1 % higher. Two wires account for nearly all of it. The 24.5 Ω strap
+between the VCS pin at the emitter of Q1 and the top of the divider carries the divider's
+0.29 mA, so the loop holds a point about 7 mV below the pin. The 15.8 Ω in series with XR3
+works the other way. At tt, the extracted netlist with the strap set to zero gave 362.9 mV
+(6.8 mV less), and with the 15.8 Ω set to zero 372.1 mV (2.4 mV more).
+
+Faster ramps are a stress study, which no row reads. ``--at stress_ramp_ns=1`` adds a start-up
+over a 1 ns ramp, whose figures are printed under names that begin with ``stress_``. For
+example::
+
+    signoff sim signoff/apexcml.toml dc_bias_vcs --corner ss --at temp=-40 --at vdd=3.465 --at stress_ramp_ns=1
+
+At −40 °C and 3.465 V, the 1 ns ramp takes Q1 to 1.66 V (tt) and 1.77 V (ss) for a moment,
+while the 10 ns ramp keeps every device at or below 1.34 V.
 
 The cell is 28.80 µm × 48.30 µm. Both MIM capacitors lie over the devices, so the lower part of
 the cell is blocked on Metal5 and TopMetal1 for block routing.
