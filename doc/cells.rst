@@ -82,8 +82,8 @@ VCS (V)                  1.2526      1.2581
 With the cut columns the wire resistance no longer moves the delay. The RC netlist has 6.1 Ω
 in each pin stack, which raises the swing by about 3 %, and 6.1 Ω in the tail emitter, which
 lowers the current by about as much. What is left of the difference comes from bias_vcs, where
-Magic puts the follower emitter on the label of the VCS track, so the track and its cuts
-sit in series with the top of the divider (24.5 Ω) and with the decoupling capacitor (20.1 Ω).
+the VCS track and its single cuts lie between the follower emitter and the top of the divider
+(24.5 Ω) and the decoupling capacitor (20.1 Ω), as described under bias_vcs below.
 A third run with those two resistors of the bias_vcs netlist set to 0.01 Ω gave VCS 1.2497 V,
 a 367.3 mV swing and 1.998 mA in stage 2, with the delays unchanged (4.703 and 4.565 ps).
 
