@@ -29,6 +29,8 @@ def make_tool(folder, name, body):
 def run_apexcml(*args, cwd, root=ROOT, path=None, env=None):
     environment = dict(os.environ)
     environment["PYTHONPATH"] = str(root)
+    # A byte-code cache in the copied package would count as a written file.
+    environment["PYTHONDONTWRITEBYTECODE"] = "1"
     if path is not None:
         environment["PATH"] = os.pathsep.join([str(path), environment.get("PATH", "")])
     environment.update(env or {})
