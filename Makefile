@@ -4,11 +4,12 @@ SHELL := bash
 PYTHON ?= python3
 BUILD ?= build
 CELLS := cml_buf bias_vcs abut_array
+LOGIC_CELLS := cml_buf
 CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells extract signoff test check demo template-study pending
+.PHONY: all cells extract char signoff test check demo template-study pending
 
 all: cells
 
@@ -22,7 +23,14 @@ extract: cells
 	signoff extract $(CONFIG) $(CELLS); \
 	status=$$?; echo "stage extract: $$((SECONDS - start)) s"; exit $$status
 
-signoff: extract
+# Liberty and datasheet rows, from every logic cell at both corners
+char: extract
+	@start=$$SECONDS; \
+	$(PYTHON) -m apexcml char $(LOGIC_CELLS) --build $(BUILD) && \
+	$(PYTHON) -m apexcml datasheet $(BUILD)/char/datasheet.csv; \
+	status=$$?; echo "stage char: $$((SECONDS - start)) s"; exit $$status
+
+signoff: char
 	@start=$$SECONDS; \
 	signoff run $(CONFIG); \
 	status=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$status

@@ -1,6 +1,7 @@
-"""Command line: python3 -m apexcml build|check."""
+"""Command line: python3 -m apexcml build|check|char|verilog|datasheet."""
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -146,6 +147,69 @@ def check(args, spare):
     return status if status >= 0 else 128 - status
 
 
+def char(args, spare):
+    if spare:
+        raise Error(f"char takes cells, not {spare[0]}")
+    from . import char as characteriser
+    from . import datasheet, liberty
+
+    for index, cell in enumerate(args.cells):
+        if not CELL_NAME.fullmatch(cell):
+            raise Error(f"{cell!r} is not a cell name")
+        if cell in args.cells[:index]:
+            raise Error(f"cell {cell} given twice")
+        if cell not in characteriser.LOGIC:
+            raise Error(f"{cell} is not a logic cell that char knows (known: {', '.join(sorted(characteriser.LOGIC))})")
+    words = args.corner or list(characteriser.CORNER_WORDS)
+    if len(set(words)) != len(words):
+        raise Error("a corner is given twice")
+    build = Path(args.build)
+    if not build.is_dir():
+        raise Error(f"build folder {build} does not exist")
+
+    if args.jobs < 1:
+        raise Error(f"-j needs a count of 1 or more, not {args.jobs}")
+    characteriser.characterise(args.cells, words, build, args.jobs)
+
+    # libraries and datasheet from every result in the build folder
+    everything = []
+    for path in sorted((build / "char").glob("*/*/result.json")):
+        everything.append(json.loads(path.read_text()))
+    (build / "lib").mkdir(exist_ok=True)
+    for corner in sorted({data["corner"] for data in everything}):
+        text = liberty.library(corner, [data for data in everything if data["corner"] == corner])
+        (build / "lib" / f"apexcml_{corner}.lib").write_text(text)
+        print(f"wrote {build / 'lib' / f'apexcml_{corner}.lib'}")
+    (build / "char" / "datasheet.csv").write_text(datasheet.write(everything))
+    print(f"wrote {build / 'char' / 'datasheet.csv'}")
+    return 0
+
+
+def verilog(args, spare):
+    if spare:
+        raise Error(f"verilog takes no {spare[0]}")
+    from . import char as characteriser
+    from . import liberty
+
+    text = liberty.read(args.lib)
+    for cell in sorted(characteriser.LOGIC):
+        target = ROOT / "cells" / cell / f"{cell}.v"
+        target.write_text(liberty.verilog(text, cell, args.lib))
+        print(f"wrote {target.relative_to(ROOT)}")
+    return 0
+
+
+def sheet(args, spare):
+    if spare:
+        raise Error(f"datasheet takes one file, not {spare[0]}")
+    from . import char as characteriser
+    from . import datasheet
+
+    rows = datasheet.check(args.file, sorted(characteriser.LOGIC), list(characteriser.CORNER_WORDS.values()))
+    print(f"{args.file}: {len(rows)} rows, every cell at every corner, minimum and maximum in order")
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise Error(message)
@@ -177,6 +241,41 @@ def parser():
     command.add_argument("--drc", action="store_true", help="run the DRC group")
     command.add_argument("--lvs", action="store_true", help="run the LVS group")
     command.set_defaults(run=check)
+
+    # char
+    command = commands.add_parser(
+        "char",
+        allow_abbrev=False,
+        help="characterise logic cells on their extracted netlists",
+        description="Extract the cells with signoff, simulate each at each corner in ngspice, and write "
+        "Liberty under BUILD/lib and the datasheet rows under BUILD/char.",
+    )
+    command.add_argument("cells", nargs="+", metavar="CELL", help="logic cell")
+    command.add_argument("--corner", action="append", choices=["typ", "slow"], help="typ (tt) or slow (ss); both if not given")
+    command.add_argument("--pex", choices=["magic"], default="magic", help="extractor (signoff extract runs Magic)")
+    command.add_argument("--build", default="build", metavar="DIR", help="build folder with the cells' GDS and LEF")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, metavar="N", help="sessions at once (default: the cores present)")
+    command.set_defaults(run=char)
+
+    # verilog
+    command = commands.add_parser(
+        "verilog",
+        allow_abbrev=False,
+        help="write the Verilog models of the logic cells from a Liberty file",
+        description="Write cells/CELL/CELL.v for every logic cell, with delays from the Liberty file.",
+    )
+    command.add_argument("--lib", default="lib/apexcml_tt.lib", metavar="LIB", help="Liberty file (default lib/apexcml_tt.lib)")
+    command.set_defaults(run=verilog)
+
+    # datasheet
+    command = commands.add_parser(
+        "datasheet",
+        allow_abbrev=False,
+        help="check the datasheet rows",
+        description="Read the datasheet back and fail on a missing, unreadable or disordered row.",
+    )
+    command.add_argument("file", metavar="FILE", help="datasheet CSV")
+    command.set_defaults(run=sheet)
     return top
 
 

@@ -1,0 +1,158 @@
+"""Second look at the datasheet figures that signoff does not simulate again.
+
+For each characterised cell and corner, a separate ngspice session measures one
+degeneration-sized rppd and repeats the toggle run just below and just above the
+reported rate, with more periods and a finer step. The tail current is then held
+against Vdeg over that resistance, the swing against the tail current times it, and the
+toggle rate must sit between the two runs.
+"""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import Error, char
+
+TOLERANCE = 0.05
+TOGGLE_SPAN = 0.05
+PERIODS = 20
+MEASURED_PERIODS = 5
+POINTS_PER_PERIOD = 400
+# the pin stack that the extracted netlist puts in series with each load
+STACK_OHM = 6.1
+
+
+def deck(cell, corner, folder, extracted):
+    text = char.sweep_deck(cell, corner, extracted).rstrip().removesuffix(".end")
+    toggle = corner["toggle_ghz"]
+    lines = [
+        text,
+        "* one load-sized resistor on 1 mA",
+        f"Xprobe probe 0 0 rppd w={cell.units}u l=1.12u b=0",
+        "Iprobe 0 probe 1m",
+        ".control",
+        "set num_threads = 1",
+        "op",
+        "let probe_ohm = v(probe) / 1m",
+        "echo \"check.resistor_ohm = $&probe_ohm\"",
+    ]
+    outputs = [output.lower() for output in cell.functions]
+    for name, ghz in (("below", toggle * (1 - TOGGLE_SPAN)), ("above", toggle * (1 + TOGGLE_SPAN))):
+        period = 1e-9 / ghz
+        stop = PERIODS * period
+        step = period / POINTS_PER_PERIOD
+        lines += [
+            f"alter @vdiff[sin] = [ 0 {char.SWING} {char.number(ghz * 1e9)} ]",
+            f"tran {char.number(step)} {char.number(stop)} 0 {char.number(step)}",
+            f"let output = v({outputs[0]}) - v({outputs[1]})",
+            f"meas tran top max output from={char.number((PERIODS - MEASURED_PERIODS) * period)} to={char.number(stop)}",
+            f"meas tran bottom min output from={char.number((PERIODS - MEASURED_PERIODS) * period)} to={char.number(stop)}",
+            "let amplitude_mv = 500 * (top - bottom)",
+            f"echo \"check.{name}_mv = $&amplitude_mv\"",
+        ]
+    lines += ["echo \"check.done = 1\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read(text):
+    figures = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if "Error" in line or line.endswith("failed!"):
+            raise Error(f"ngspice reported an error: {line}")
+        if line.startswith("check."):
+            name, _, word = line.partition(" = ")
+            try:
+                figures[name[len("check."):]] = float(word)
+            except ValueError:
+                raise Error(f"{name} is not a number: {word!r}") from None
+    for name in ("resistor_ohm", "below_mv", "above_mv", "done"):
+        if name not in figures:
+            raise Error(f"the check printed no check.{name}")
+    return figures
+
+
+def near(found, expected, what):
+    if expected <= 0 or abs(found - expected) > TOLERANCE * expected:
+        raise Error(f"{what}: {found:.4g} against {expected:.4g} by hand, more than {100 * TOLERANCE:.0f} % apart")
+
+
+def judge(data, figures):
+    """Raises Error on the first figure that disagrees; returns lines for the log."""
+    resistor = figures["resistor_ohm"]
+    lines = []
+    for state in ("high", "low"):
+        tail = data["tail_ma"][state]
+        vdeg = data["vdeg_mv"][state]
+        swing = data["swing_mv"][state]
+        near(tail, vdeg / resistor, f"{data['cell']} {data['corner']} {state}: tail current (mA)")
+        near(swing, tail * (resistor + STACK_OHM), f"{data['cell']} {data['corner']} {state}: swing (mV)")
+        lines.append(
+            f"{data['cell']} {data['corner']} {state}: tail {tail:.4g} mA against {vdeg / resistor:.4g}, "
+            f"swing {swing:.4g} mV against {tail * (resistor + STACK_OHM):.4g}"
+        )
+    limit = char.RULE1_FACTOR * data["full_switch_mv"]
+    below, above = figures["below_mv"], figures["above_mv"]
+    rate = data["toggle_ghz"]
+    if not below >= limit > above:
+        raise Error(
+            f"{data['cell']} {data['corner']}: the toggle rate {rate:g} GHz does not lie between the second runs "
+            f"({below:.1f} mV at -{100 * TOGGLE_SPAN:.0f} %, {above:.1f} mV at +{100 * TOGGLE_SPAN:.0f} %, "
+            f"rule-1 swing {limit:.1f} mV)"
+        )
+    lines.append(
+        f"{data['cell']} {data['corner']}: toggle {rate:g} GHz, {below:.1f} mV below and {above:.1f} mV above "
+        f"against {limit:.1f} mV"
+    )
+    return lines
+
+
+def run(build):
+    build = Path(build)
+    paths = sorted((build / "char").glob("*/*/result.json"))
+    if not paths:
+        raise Error(f"no results under {build / 'char'}; run python3 -m apexcml char first")
+    table = char.corners()
+    for path in paths:
+        data = json.loads(path.read_text())
+        cell = char.LOGIC[data["cell"]]
+        cell.ports = char.cdl.subckt_ports(char.ROOT / "cells" / cell.name / f"{cell.name}.cdl", cell.name)
+        corner = table[data["corner"]] | {"name": data["corner"], "toggle_ghz": data["toggle_ghz"]}
+        folder = build / "crosscheck" / data["cell"] / data["corner"]
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        extracted = [str((char.ROOT / "build" / "extracted" / f"{name}.spice").resolve()) for name in (cell.name, char.FIXTURE)]
+        if cell.name != "cml_buf":
+            extracted.insert(1, str((char.ROOT / "build" / "extracted" / "cml_buf.spice").resolve()))
+        init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        shutil.copyfile(init, folder / ".spiceinit")
+        (folder / "check.sp").write_text(deck(cell, corner, folder, extracted))
+        with open(folder / "check.log", "w") as log:
+            status = subprocess.call(
+                ["ngspice", "-b", "check.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
+            )
+        if status != 0:
+            raise Error(f"ngspice exited with status {status}, see {folder / 'check.log'}")
+        for line in judge(data, read((folder / "check.log").read_text(errors="replace"))):
+            print(line)
+
+
+def main(argv=None):
+    words = sys.argv[1:] if argv is None else list(argv)
+    try:
+        if len(words) != 1:
+            raise Error("usage: python3 -m apexcml.crosscheck BUILD")
+        run(words[0])
+    except Error as error:
+        sys.stderr.write(f"crosscheck: {error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
