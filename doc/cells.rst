@@ -42,10 +42,80 @@ extracted netlist puts the whole stack from the pin down to the strap in series 
 With single cuts that was 31 Ω against a 180 Ω load, and the demo chain showed a 421 mV swing.
 With the columns it is 6.1 Ω, which is about 3 % of the load.
 
-The cell is 18.24 µm × 48.30 µm. A DC run of the extracted cell at tt, with VCS from an ideal
-source at 1.24 V, gave a 359 mV swing, 2.00 mA and a tail collector-emitter voltage of 0.62 V
-(C-only netlist, before the cut columns). These are single runs, not the characterised figures,
-which come from ``apexcml char``.
+The cell is 18.24 µm × 48.30 µm.
+
+DC bench
+~~~~~~~~
+
+The sign-off bench dc_cml_buf (benches/dc_cml_buf.sp) runs the extracted cell on an extracted
+bias_vcs, as the logic check does, with VBB held at VCC − 0.18 V. The cell has a supply source
+of its own. Both inputs are L1 levels about a common mode of VCC − 0.18 V and ride on the
+supply, so the high input sits at VCC and the low one at VCC − 0.36 V at every supply voltage.
+In each of the two input states the bench prints the differential output swing (swing_mv) and
+the tail current (tail_ma), so signoff judges both states against both bounds of these rows.
+The tail current is the cell's supply current plus the base current that the input sources
+deliver to the switch pair, which makes it the collector current of Q3. Over both states the
+bench also prints the largest collector-emitter and reverse base-emitter voltage of Q1, Q2 and
+Q3, the least collector-emitter voltage of Q3, and supply_ma, the cell's largest supply current.
+
+For the switching margin the bench sweeps the input differential from −500 mV to 500 mV in
+1 mV steps at the same common mode. Device currents can't be probed in the extracted netlist,
+so we take the current of each side from the voltage across its load, and the two loads are
+equal. The full-switching differential is where 98 % of the current is on one side. It is
+found in both directions and the larger magnitude counts. The margin is the smaller swing of
+the two states over that differential. Every measured result feeds a later line, so a measure
+that finds no crossing voids the run instead of leaving a figure out.
+
+Each row below was printed by ``signoff sim signoff/apexcml.toml dc_cml_buf`` with the options
+in its first column. The swing is given for both input states, and Q1 and Q2 share the
+largest Vce.
+
+==============================  =============  =========  ==============  ======  ===========  ===========
+Options                         Swing (mV)     Tail (mA)  Full switching  Margin  Largest      Tail
+                                                          (mV)                    Vce (V)      Vce (V)
+==============================  =============  =========  ==============  ======  ===========  ===========
+``--corner tt``                 370.2, 370.4   2.013      133.4           2.78    0.881        0.579
+``--corner ss``                 353.1, 353.2   1.782      172.6           2.05    0.811        0.562
+``--corner tt --at vdd=3.465``  383.2, 383.4   2.084      134.5           2.85    0.883        0.677
+``--corner ss --at vdd=3.465``  382.3, 382.4   1.930      175.5           2.18    0.817        0.740
+==============================  =============  =========  ==============  ======  ===========  ===========
+
+The largest Vce belongs to the off switch, whose collector sits at VCC and whose emitter lies
+one Vbe below the high input. No junction is reverse biased. The off switch keeps 0.52 V (tt)
+and 0.45 V (ss) of forward bias, so vbe_rev_max_v is negative. supply_ma is 2.010 mA at tt and
+1.774 mA at ss, below tail_ma by the base current of the switch pair (3 µA and 8 µA).
+
+Over both corners at −40, 27 and 125 °C and 3.135, 3.300 and 3.465 V
+(``--at temp=-40,27,125 --at vdd=3.135,3.3,3.465``) every cml_buf row holds. The swing stays
+within 353.1–383.9 mV and the tail current within 1.782–2.088 mA. The full-switching
+differential runs from 108.7 mV (tt, −40 °C, 3.135 V) to 175.5 mV (ss, 125 °C, 3.465 V), and
+the margin is at least 2.05. The largest Vce is 0.943 V (ss, −40 °C, 3.465 V), the least tail
+Vce is 0.430 V (ss, −40 °C, 3.135 V), and vbe_rev_max_v is −0.439 V or less. The swing follows
+the supply by about ±13 mV, as Vdeg of bias_vcs does. The lowest tail current is that of the ss
+corner itself, 1.782 mA, which is 4.8 % above the floor of its row.
+
+Hand check of the swing and the tail current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Q3 is twice the unit device at twice the unit current, so it has the Vbe of the unit tail of
+dc_bias_vcs and sees nearly the same Vdeg, 369.7 mV at tt. That bench puts 1.032 mA through one Runit,
+so Runit is 358 Ω. In the extracted cell the tail current passes Runit/2 and 8.6 Ω of wiring
+(6.1 Ω in the emitter strap and 2.5 Ω to the VEE pin). The current of the on side passes a load
+of Runit/2 and 9.0 Ω (6.1 Ω in the pin stack and 2.8 Ω of VCC rail). The kit's rppd model
+lowers the head resistance of a resistor in an extracted netlist (``postsim = 1``), by 4.5 Ω at
+w = 2 µm.
+
+=============  ======================================  =========
+Figure         Hand calculation                        Bench, tt
+=============  ======================================  =========
+tail path      179 Ω − 4.5 Ω + 8.6 Ω = 183.1 Ω
+load path      179 Ω − 4.5 Ω + 9.0 Ω = 183.5 Ω
+tail current   369.7 mV / 183.1 Ω = 2.019 mA           2.013 mA
+swing          2.019 mA × 183.5 Ω = 370.5 mV           370.3 mV
+=============  ======================================  =========
+
+The swing is Vdeg times the ratio of the two paths, which is 1.002. A tail of one unit
+(about 1 mA and 185 mV) or a load of a whole Runit (about 740 mV) would be a factor of 2 away.
 
 Extraction and the demo chain
 -----------------------------
