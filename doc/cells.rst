@@ -117,6 +117,28 @@ swing          2.019 mA × 183.5 Ω = 370.5 mV           370.3 mV
 The swing is Vdeg times the ratio of the two paths, which is 1.002. A tail of one unit
 (about 1 mA and 185 mV) or a load of a whole Runit (about 740 mV) would be a factor of 2 away.
 
+Planted faults
+~~~~~~~~~~~~~~
+
+Two [[fault]] entries in signoff/apexcml.toml change the tail of cml_buf in the layout and in the
+schematic together (patches in tests/faults/), so LVS still matches and only the DC rows can
+catch them. The figures come from ``signoff run signoff/apexcml.toml --only spec,faults -v``.
+
+=================  =====================================  ======================  =========  =========
+Fault              Change                                 Row that must fail      tt         ss
+=================  =====================================  ======================  =========  =========
+tail_two_to_one    tail Nx = 1, degeneration w = 1 µm     swing_cml_buf           189.3 mV   180.3 mV
+tail_two_to_three  tail Nx = 3, degeneration w = 3 µm     tail_headroom_cml_buf   0.117 V    0.129 V
+=================  =====================================  ======================  =========  =========
+
+In scratch copies with each patch applied, ``signoff run --only lvs`` passed. With the layout of the
+one-unit fault alone it failed on the emitter count of Q3 and the width of its degeneration. The
+same copies under ``signoff sim`` showed more. With one unit the tail current falls to 1.03 mA
+(tt) and 0.91 mA (ss), and the margin at ss to 1.16. With three units the tail current rises to
+2.67 mA (tt) and 2.35 mA (ss), and the swing to 491 mV and 465 mV, so the swing row would catch
+that fault as well. Its tail Vce lies within the 0.096–0.162 V of the schematic probe in the
+design review (Review of the plan changes).
+
 Extraction and the demo chain
 -----------------------------
 

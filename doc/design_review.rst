@@ -16,8 +16,9 @@ the row stays on the pending list until then.
 First review
 ------------
 
-The severities are those of the Design review of the architecture. None of the
-tests in the last column exists yet.
+The severities are those of the Design review of the architecture. The last
+column names the test of each row, and the issue that brings it where the test
+is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -78,10 +79,11 @@ tests in the last column exists yet.
      - The swing rows are a ±10 % band around Vsw. The fault is planted as a
        decrease (two unit tails to one, which halves the swing), and the
        tail-headroom row catches an increase, kept as an extra fault.
-     - A [[fault]] for two units to one, which must fail dc_cml_buf.swing_mv,
-       and a [[fault]] for two units to three, which must fail
-       dc_cml_buf.tail_vce_min_v (at least 0.3 V). Both come with issue 3
-       (device, swing and level study).
+     - The [[fault]] entries tail_two_to_one and tail_two_to_three, both
+       judged on the DC bench dc_cml_buf. With one unit the swing row fails
+       (dc_cml_buf.swing_mv 189.3 mV at tt, 180.3 mV at ss), and with three
+       units the tail-headroom row fails (dc_cml_buf.tail_vce_min_v 0.117 V
+       at tt, 0.129 V at ss).
    * - R5
      - The VCS follower, with its collector on VCC and its emitter at about
        1.17 V, sees 2.13 V at tt. A second follower making L3 with its
