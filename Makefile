@@ -27,7 +27,8 @@ extract: cells
 char: extract
 	@start=$$SECONDS; \
 	$(PYTHON) -m apexcml char $(LOGIC_CELLS) --build $(BUILD) && \
-	$(PYTHON) -m apexcml datasheet $(BUILD)/char/datasheet.csv; \
+	$(PYTHON) -m apexcml datasheet $(BUILD)/char/datasheet.csv && \
+	$(PYTHON) -m apexcml.crosscheck $(BUILD); \
 	status=$$?; echo "stage char: $$((SECONDS - start)) s"; exit $$status
 
 signoff: char

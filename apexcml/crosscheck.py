@@ -12,6 +12,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import Error, char
@@ -110,18 +111,24 @@ def judge(data, figures):
     return lines
 
 
-def run(build):
+def run(build, jobs=1):
     build = Path(build)
     paths = sorted((build / "char").glob("*/*/result.json"))
     if not paths:
         raise Error(f"no results under {build / 'char'}; run python3 -m apexcml char first")
     table = char.corners()
+    sessions = []
     for path in paths:
         data = json.loads(path.read_text())
+        if data["cell"] not in char.LOGIC:
+            raise Error(f"{path} holds {data['cell']}, which char does not know")
         cell = char.LOGIC[data["cell"]]
         cell.ports = char.cdl.subckt_ports(char.ROOT / "cells" / cell.name / f"{cell.name}.cdl", cell.name)
         corner = table[data["corner"]] | {"name": data["corner"], "toggle_ghz": data["toggle_ghz"]}
-        folder = build / "crosscheck" / data["cell"] / data["corner"]
+        sessions.append((data, cell, corner, build / "crosscheck" / data["cell"] / data["corner"]))
+
+    def one(session):
+        data, cell, corner, folder = session
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -131,15 +138,22 @@ def run(build):
         init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copyfile(init, folder / ".spiceinit")
         (folder / "check.sp").write_text(deck(cell, corner, folder, extracted))
-        with open(folder / "check.log", "w") as log:
-            status = subprocess.call(
-                ["ngspice", "-b", "check.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
-            )
+        try:
+            with open(folder / "check.log", "w") as log:
+                status = subprocess.call(
+                    ["ngspice", "-b", "check.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                    env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
+                )
+        except FileNotFoundError:
+            raise Error("ngspice is not on PATH") from None
         if status != 0:
             raise Error(f"ngspice exited with status {status}, see {folder / 'check.log'}")
-        for line in judge(data, read((folder / "check.log").read_text(errors="replace"))):
-            print(line)
+        return judge(data, read((folder / "check.log").read_text(errors="replace")))
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for lines in pool.map(one, sessions):
+            for line in lines:
+                print(line)
 
 
 def main(argv=None):
@@ -147,7 +161,7 @@ def main(argv=None):
     try:
         if len(words) != 1:
             raise Error("usage: python3 -m apexcml.crosscheck BUILD")
-        run(words[0])
+        run(words[0], os.cpu_count() or 1)
     except Error as error:
         sys.stderr.write(f"crosscheck: {error}\n")
         return 1

@@ -1,0 +1,66 @@
+import json
+
+import pytest
+from conftest import CASES
+
+from apexcml import Error, crosscheck
+
+TT = json.loads((CASES / "char" / "cml_buf_tt.json").read_text())
+# the second session's figures for the recorded tt result
+SECOND = {"resistor_ohm": 179.735, "below_mv": 211.3, "above_mv": 196.4, "done": 1}
+
+
+def figures(**changes):
+    return dict(SECOND, **changes)
+
+
+def test_the_recorded_result_agrees():
+    lines = crosscheck.judge(TT, figures())
+    assert any("toggle 50.68 GHz" in line for line in lines)
+
+
+@pytest.mark.parametrize("ohm", [120.0, 300.0, 89.45, 357.8])
+def test_a_tail_current_far_from_vdeg_over_r_fails(ohm):
+    with pytest.raises(Error, match="tail current"):
+        crosscheck.judge(TT, figures(resistor_ohm=ohm))
+
+
+def test_just_inside_and_just_past_five_percent():
+    vdeg = TT["vdeg_mv"]["high"]
+    tail = TT["tail_ma"]["high"]
+    inside = vdeg / (tail * 0.953)
+    past = vdeg / (tail * 0.951)
+    data = dict(TT, swing_mv={"high": tail * (inside + crosscheck.STACK_OHM), "low": tail * (inside + crosscheck.STACK_OHM)})
+    crosscheck.judge(data, figures(resistor_ohm=inside))
+    with pytest.raises(Error, match="tail current"):
+        crosscheck.judge(data, figures(resistor_ohm=past))
+
+
+@pytest.mark.parametrize("state", ["high", "low"])
+def test_a_swing_off_by_a_factor_of_two_fails_in_either_state(state):
+    data = dict(TT, swing_mv=dict(TT["swing_mv"], **{state: TT["swing_mv"][state] / 2}))
+    with pytest.raises(Error, match=f"{state}: swing"):
+        crosscheck.judge(data, figures())
+
+
+@pytest.mark.parametrize(
+    "below, above",
+    [(200.0, 196.4), (211.3, 205.0), (196.4, 211.3)],
+)
+def test_a_toggle_rate_outside_the_second_runs_fails(below, above):
+    with pytest.raises(Error, match="does not lie between"):
+        crosscheck.judge(TT, figures(below_mv=below, above_mv=above))
+
+
+@pytest.mark.parametrize("missing", ["resistor_ohm", "below_mv", "above_mv", "done"])
+def test_a_session_without_a_figure_fails(missing):
+    text = "\n".join(f"check.{name} = {value}" for name, value in SECOND.items() if name != missing)
+    with pytest.raises(Error, match=f"no check.{missing}"):
+        crosscheck.read(text)
+
+
+def test_a_garbled_or_failed_session_fails():
+    with pytest.raises(Error, match="not a number"):
+        crosscheck.read("check.resistor_ohm = abc\n")
+    with pytest.raises(Error, match="ngspice reported"):
+        crosscheck.read("check.resistor_ohm = 179\nError: measure top failed\n")
