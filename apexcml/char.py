@@ -314,6 +314,8 @@ def sweep_deck(cell, corner, extracted):
         f"E{second.lower()} {second.lower()} cm diff 0 -0.5",
         instance("Xdut", cell, cell_nets(cell)),
         f"Xload {outputs[0].lower()} {outputs[1].lower()} far far_n vcs vbb vcc vee cml_buf",
+        "* an unloaded copy for the DC sweep, where a load's base current would tilt the side share",
+        instance("Xbare", cell, cell_nets(cell, prefix="bare_", supply="vcc")),
         ".end",
         "",
     ]
@@ -325,8 +327,8 @@ def sweep_control(cell, corner):
     control = [
         # side share from the load drops; the loads are equal
         "dc vdiff -0.4 0.4 0.5m",
-        f"let drop_first = v(vcc_cell) - v({outputs[0]})",
-        f"let drop_second = v(vcc_cell) - v({outputs[1]})",
+        f"let drop_first = v(vcc) - v(bare_{outputs[0]})",
+        f"let drop_second = v(vcc) - v(bare_{outputs[1]})",
         "let share = drop_second / (drop_first + drop_second)",
         "meas dc full_up when share=0.98",
         "meas dc full_down when share=0.02",

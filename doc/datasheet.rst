@@ -1,0 +1,101 @@
+Datasheet
+=========
+
+Every logic cell is characterised on the netlist that ``signoff extract`` writes, with wire
+resistance and capacitance, at the two corners of the specification (tt: typ models, 3.3 V,
+27 °C; ss: wcs models, 3.135 V, 125 °C). ``python3 -m apexcml char CELL`` runs one ngspice
+session for each cell and corner, one thread each, in build/char/CELL/CORNER, with the cell's
+VCS made by an extracted bias_vcs and VBB held at VCC − 0.18 V. It writes Liberty under
+build/lib and the datasheet rows below under build/char. The committed copies are lib/ and
+doc/datasheet.csv, and ``signoff run`` compares lib/ with the rebuilt files.
+
+Figures
+-------
+
+The rows below are doc/datasheet.csv, from ``make char`` on the current layout.
+
+=========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
+Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 delay  Toggle      Input
+                               (mA)                   switching          (ps)       rate (GHz)  (fF)
+                                                      (mV)
+=========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
+cml_buf    tt      370.2       2.013     2.010        FULL_TT    MARG_TT 4.58       TOG_TT      19.5
+cml_buf    ss      353.1       1.782     1.774        FULL_SS    MARG_SS 5.94       TOG_SS      21.9
+=========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
+
+The figures are taken as follows.
+
+* Swing is the settled differential output, |V(Y) − V(Y_N)|, in each input state. The row
+  gives the least and the greatest state, which are equal to 0.1 mV for cml_buf.
+* Tail current is the cell's current from VCC plus the switch base currents that its inputs
+  supply. Supply current is the cell's own VCC current in its worst state, which
+  ``apexcml rail`` will use.
+* Full switching is the input differential at which 98 % of the tail current flows on one side,
+  taken from the load drops of an unloaded copy of the cell in a DC sweep. The margin is the
+  least swing over it, and rule 1 of the plan asks for 1.5.
+* The fanout-of-one delay runs a cml_buf driver, the cell and a cml_buf load. The driver gets
+  an 8 ps (20 % to 80 %) ramp, and the delay runs from the zero crossing of the cell's
+  differential input to that of its differential output, as the mean of the rising and falling
+  edges.
+* The toggle rate is the highest input frequency at which the output still reaches the rule-1
+  swing (1.5 times full switching). A differential sine of the full level-1 swing drives the
+  cell, which has a cml_buf load, for six periods at each step of 5 GHz from 5 GHz, and the
+  amplitude is taken over the last two. The sweep stops at the first miss, and the figure is
+  the linear crossing between that step and the one before.
+* The input capacitance is the charge that an input source delivers over an 8 ps edge into a
+  10 fF load, less its settled base current, over the 0.36 V swing.
+
+The toggle rate at ss is half that at tt. The output loses amplitude the same way at both
+corners, but rule 1 asks for more at ss, 274 mV of a 353 mV swing against 204 mV of 370 mV at tt.
+
+Liberty
+-------
+
+lib/apexcml_tt.lib and lib/apexcml_ss.lib hold 5 × 5 tables of delay and transition against
+input transition (2 to 32 ps) and load (1 to 40 fF on each output). A timing tool reads a
+single pin, so the tables are single-ended. Delays run from 50 % of the input swing to 50 %
+of the output's own settled swing, and transitions from 20 % to 80 % of it. Both inputs of a
+pair ramp together over the level-1 swing, and both outputs carry the load. The single-ended
+edges are not alike. At 4 ps and 10 fF, Y falls in 3.9 ps and rises in 6.1 ps, because the
+switch pulls the falling side down with its whole tail current while the load resistor lifts
+the rising side. The plan's differential zero crossing therefore stands only in the datasheet.
+
+``signoff run`` simulates the tables again at a grid point and at their bends, and agreed
+within 0.5 % at both corners (arcs, 23 of 25 items at each corner, the two misses being the
+leakage items below). It also holds the input capacitance within its factor of 1.35, where it
+measured 18.4 fF at tt and 19.0 fF at ss against our 19.5 fF and 21.9 fF.
+
+The leakage power of a CML cell is its static power, the VCC current times the supply, which
+is 6.634 mW at tt and 5.562 mW at ss for cml_buf. signoff counts every source of the logic
+fixture, including the bias_vcs that makes VCS, and so finds 9.338 mW and 7.911 mW. That item
+stays on signoff/pending with its reason, and the cell's own current is held by the dc_cml_buf
+rows and the second look below.
+
+The Verilog models carry one delay for each arc, from the tt table at 8 ps and 20 fF.
+``python3 -m apexcml verilog`` writes them from lib/apexcml_tt.lib, and a test checks that the
+committed models equal what it writes.
+
+Second look
+-----------
+
+signoff does not simulate the datasheet's swing, tail current or toggle rate again, so
+``python3 -m apexcml.crosscheck build`` repeats each at one point, and ``make char`` fails if it
+disagrees. It measures one degeneration-sized rppd (w = m µm, l = 1.12 µm) on 1 mA and holds the
+tail current within 5 % of the cell's degeneration voltage over that resistance, and the swing
+within 5 % of the tail current times the same resistance plus the 6.1 Ω of the pin stack. It
+then runs the toggle sine 5 % below and 5 % above the reported rate, for 20 periods with 400
+points each, and the rule-1 swing must lie between the two amplitudes. Its last run printed:
+
+CROSSCHECK
+
+A factor of 2 in either current or swing, or a toggle rate off by more than 5 %, fails it.
+
+Against the kit's cells
+-----------------------
+
+The kit has only CMOS cells. Its smallest buffer, sg13g2_buf_1, takes 7.26 µm², loads its input
+with 2.3 fF, and has 50 ps of delay at its smallest grid point (18.6 ps input, 1 fF load) and
+115 ps at 23 fF, with 110 pW of leakage (the kit's typical Liberty at 1.20 V and 25 °C). cml_buf
+takes 881 µm², 121 times the area, and 6.6 mW at any frequency, and it switches a fanout of one
+in 4.6 ps with a 370 mV swing. A chain of kit buffers would toggle near 5 GHz at best, while
+cml_buf keeps the rule-1 swing up to TOG_TT GHz at tt.
