@@ -1,0 +1,155 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+from conftest import CASES, ROOT
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE | re.MULTILINE)
+
+# Headroom of each input state in mV, state = 4A + 2B + C. In the first two the same pair of
+# states is lowest and second lowest, in opposite orders; the third sits just under zero.
+STATES_LOW2 = [40, 25, -3.5, 30, 22, 12, 35, 50]
+STATES_LOW5 = [40, 25, 12, 30, 22, -3.5, 35, 50]
+STATES_EDGE = [5, 5, 5, 5, 5, 5, -0.2, 5]
+
+
+def without(text, name):
+    """The deck with its own subcircuit NAME taken out, so that a stand-in can take its place."""
+    pattern = re.compile(rf"^\.subckt {name}\b.*?^\.ends\n", re.MULTILINE | re.DOTALL)
+    text, count = pattern.subn("", text)
+    assert count == 1, name
+    return text
+
+
+def start(folder, bench, standin, own, params):
+    """Starts ngspice on a bench with stand-ins for the cell and its own subcircuits, as signoff would at tt."""
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    for name in own:
+        body = without(body, name)
+    header = [
+        title,
+        f".lib {KIT}/models/cornerHBT.lib hbt_typ",
+        f".lib {KIT}/models/cornerRES.lib res_typ",
+        f".lib {KIT}/models/cornerCAP.lib cap_typ",
+        ".temp 27",
+        ".param vdd=3.3",
+        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+    ]
+    folder.mkdir(parents=True)
+    shutil.copyfile(os.path.join(KIT, ".spiceinit"), folder / ".spiceinit")
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + standin + body)
+    return subprocess.Popen(
+        ["ngspice", "-b", "run.sp"],
+        cwd=folder,
+        env=dict(os.environ, PDK="ihp-sg13g2"),
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+
+
+def states(values):
+    return {f"h{index}": value for index, value in enumerate(values)}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    top = tmp_path_factory.mktemp("levels")
+    stack = (CASES / "levels_standin.sp").read_text()
+    pair = (CASES / "pair_standin.sp").read_text()
+    stack_own = ("stack3", "unit_tail")
+    started = {
+        "low2": start(top / "low2", "levels", stack, stack_own, states(STATES_LOW2)),
+        "low5": start(top / "low5", "levels", stack, stack_own, states(STATES_LOW5)),
+        "edge": start(top / "edge", "levels", stack, stack_own, states(STATES_EDGE)),
+        "no_c2": start(top / "no_c2", "levels", re.sub(r"^Bc2 .*\n", "", stack, flags=re.MULTILINE),
+                       stack_own, states(STATES_LOW2)),
+        "rise": start(top / "rise", "pair", pair, ("pair",), dict(reach=1, offset=0.005, vt=0.026)),
+        "fall": start(top / "fall", "pair", pair, ("pair",), dict(reach=1, offset=-0.005, vt=0.026)),
+        "reach_981": start(top / "reach_981", "pair", pair, ("pair",), dict(reach=0.962, offset=0, vt=0.026)),
+        "reach_979": start(top / "reach_979", "pair", pair, ("pair",), dict(reach=0.958, offset=0, vt=0.026)),
+        "no_te": start(top / "no_te", "pair", re.sub(r"^Bte .*\n", "", pair, flags=re.MULTILINE),
+                       ("pair",), dict(reach=1, offset=0, vt=0.026)),
+    }
+    results = {}
+    for name, process in started.items():
+        log, _ = process.communicate(timeout=120)
+        results[name] = (process.returncode, log)
+    return results
+
+
+def figures(log):
+    return {name: float(value) for name, value in FIGURE.findall(log)}
+
+
+def errors(log):
+    return [line for line in log.splitlines() if "error" in line.lower()]
+
+
+def clean(runs, name):
+    status, log = runs[name]
+    assert status == 0 and not errors(log), log[-2000:]
+    return figures(log)
+
+
+@pytest.mark.parametrize("name, values, worst", [
+    ("low2", STATES_LOW2, 2),
+    ("low5", STATES_LOW5, 5),
+])
+def test_worst_state_is_picked(runs, name, values, worst):
+    printed = clean(runs, name)
+    assert printed["headroom3_state"] == worst
+    for figure in ("headroom3_mv", "headroom3_ideal_mv"):
+        assert printed[figure] == pytest.approx(values[worst], abs=1e-3), figure
+    # half the 0.36 V degeneration comes back with the load at twice the degeneration
+    assert printed["headroom3_ratio2_mv"] == pytest.approx(values[worst] + 180, abs=1e-3)
+    assert printed["ce3_ideal_min_v"] == pytest.approx(0.36 + 0.3 + values[worst] / 1000, abs=1e-6)
+    assert printed["follower_vce_max_v"] == pytest.approx(0.36 + 0.85, abs=1e-6)
+
+
+def test_headroom_just_under_zero_stays_negative(runs):
+    printed = clean(runs, "edge")
+    assert printed["headroom3_state"] == 6
+    assert printed["headroom3_mv"] == pytest.approx(-0.2, abs=1e-3)
+    assert printed["headroom3_mv"] < 0
+
+
+def test_stack_without_a_follower_net_fails(runs):
+    status, log = runs["no_c2"]
+    assert status != 0 or errors(log), log[-2000:]
+    assert "follower_vce_max_v" not in figures(log)
+
+
+def crossing(vt, units, reach, offset):
+    """Input differential at which the stand-in puts 98 % of its tail on one side."""
+    half = 2 * vt * units * math.atanh(0.96 / reach)
+    return (half + abs(offset)) * 1000
+
+
+@pytest.mark.parametrize("name, offset", [("rise", 0.005), ("fall", -0.005)])
+def test_full_switch_takes_the_wider_side(runs, name, offset):
+    printed = clean(runs, name)
+    for units in (1, 2):
+        expected = crossing(0.026, units, 1, offset)
+        assert printed[f"full_switch_nx{units}_mv"] == pytest.approx(expected, abs=0.05)
+    assert printed["full_switch_nx2_mv"] > printed["full_switch_nx1_mv"]
+    assert printed["vdeg_mv"] == pytest.approx(360, abs=1e-6)
+
+
+def test_share_just_past_98_percent_is_found(runs):
+    printed = clean(runs, "reach_981")
+    assert printed["full_switch_nx1_mv"] == pytest.approx(crossing(0.026, 1, 0.962, 0), abs=0.5)
+
+
+@pytest.mark.parametrize("name, figure", [
+    ("reach_979", "full_switch_nx1_mv"),
+    ("no_te", "margin_nx2"),
+])
+def test_broken_pair_voids_the_run(runs, name, figure):
+    status, log = runs[name]
+    assert status != 0 or errors(log), log[-2000:]
+    assert figure not in figures(log)
