@@ -16,8 +16,8 @@ the row stays on the pending list until then.
 First review
 ------------
 
-The severities are those of the Design review of the architecture. None of the
-tests in the last column exists yet.
+The severities are those of the Design review of the architecture. A test in the
+last column that names an issue comes with that issue.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,9 @@ tests in the last column exists yet.
      - A [[fault]] for two units to one, which must fail dc_cml_buf.swing_mv,
        and a [[fault]] for two units to three, which must fail
        dc_cml_buf.tail_vce_min_v (at least 0.3 V). Both come with issue 3
-       (device, swing and level study).
+       (device, swing and level study). The levels bench prints the tail Vce
+       that the 4 Runit/m fill leaves a correct two-unit tail, 0.425 V to 0.745 V
+       over the points of doc/levels.rst.
    * - R5
      - The VCS follower, with its collector on VCC and its emitter at about
        1.17 V, sees 2.13 V at tt. A second follower making L3 with its
@@ -90,10 +92,12 @@ tests in the last column exists yet.
      - Bias followers carry a collector resistor that takes up the rest of
        the supply. L3 is taken one diode below L2, or from a follower whose
        collector sits on the L2 node.
-     - Breakdown rows over every device: dc_bias_vcs.vce_max_v with issue 3
-       (device, swing and level study), dc_bias_vbb.vce_max_v with a later
-       issue. L3 first appears in the three-level gates of the next release,
-       whose benches come with a later issue.
+     - Breakdown rows over every device: dc_bias_vcs.vce_max_v (bench
+       dc_bias_vcs, at most 1.334 V on Q1 up to 3.465 V, doc/levels.rst),
+       dc_bias_vbb.vce_max_v with a later issue. L3 first appears in the
+       three-level gates of the next release. Until then the levels bench
+       makes L3 one diode below L2 and prints follower_vce_max_v (at most
+       1.274 V).
    * - R6
      - Each tail returns to its own VEE while VCS is made against the bias
        cell's VEE. With a trunk sized for the paper's 1 % (33 mV), the
@@ -119,6 +123,9 @@ tests in the last column exists yet.
        the bcs corner. S3 below splits that current into two figures.
      - Tail-current rows at tt and ss: dc_cml_buf.tail_ma and
        dc_bias_vcs.unit_ma with issue 3 (device, swing and level study),
+       the unit tail at the rppd corners from ``benches/study/device.py``
+       (1.139 mA at bcs, 0.958 mA at wcs, 3.3 V, 27 °C, and 1.184 mA at bcs
+       and 3.465 V, outside ±15 %, doc/levels.rst),
        cml_and2 and ecl_nor4 with issue 4, cml_dff with issue 5, the rest with
        a later issue. The bcs current in ``apexcml rail`` with issue 6.
 
@@ -556,8 +563,8 @@ operating-point studies on one core). Nothing here ran on an extracted netlist.
      - medium
      - Two-level cells use 1.5·Runit/m (three segments of Runit/2m). The probe then kept
        0.436 V to 0.968 V and a 345 mV to 377 mV swing over all 18 points (study grid2).
-     - Tail-headroom rows of cml_and2 (issue 4) and cml_dff (issue 5); the levels study
-       reports the cold points (issue 3).
+     - Tail-headroom rows of cml_and2 (issue 4) and cml_dff (issue 5). The levels bench
+       reports the cold points, 0.420 V at wcs, −40 °C, 3.135 V (doc/levels.rst).
    * - P2
      - cml_buf_ef is listed as one level, but its input followers drop the switch bases one
        Vbe. With the one-level fill its tail sits at 0.096 V (tt) and 0.115 V (ss), its
@@ -581,7 +588,8 @@ operating-point studies on one core). Nothing here ran on an extracted netlist.
      - low
      - The supply must ramp in 10 ns or more, and the breakdown study runs the ramp with
        client cells on VCS.
-     - The breakdown study of issue 3 (study startup here).
+     - The breakdown study of issue 3 (study startup here). dc_bias_vcs runs the 10 ns
+       ramp but prints only the bias cell's devices, so the client side is still open.
 
 What held in the same runs:
 

@@ -40,7 +40,8 @@ prints the list at the end of every run.
 
 The rest of the plan's cells are listed in signoff/pending until they are drawn. The template
 is described in doc/template.rst, the cells and the rules for the planned ones in
-doc/cells.rst, and the review findings in doc/design_review.rst.
+doc/cells.rst, the device, swing and level study in doc/levels.rst, and the review findings
+in doc/design_review.rst.
 
 ## Commands
 
