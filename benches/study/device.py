@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Vbe and fT of npn13G2 Nx = 1 against collector current, and the unit tail at the rppd corners.
+"""Vbe and fT of npn13G2 against collector current, and the unit tail at the rppd corners.
 
-usage: python3 benches/study/device.py RUNFOLDER
-Run after `make extract`, from the repository root. Every deck runs in a folder of its own under
-RUNFOLDER with one ngspice thread, and the tables are printed at the end.
+usage: python3 benches/study/device.py RUNFOLDER   (from the repository root, after make extract)
 """
 import os
 import re
@@ -145,9 +143,22 @@ def at_current(rows, column, current):
     raise SystemExit(f"device.py: {current} A lies outside the sweep")
 
 
+def peak_and_window(rows):
+    """The row of highest fT at 10 GHz and the first and last rows of the unbroken run around it
+    that stay within 10 % of it."""
+    top = max(range(len(rows)), key=lambda index: rows[index][2])
+    floor = 0.9 * rows[top][2]
+    first = last = top
+    while first > 0 and rows[first - 1][2] >= floor:
+        first -= 1
+    while last < len(rows) - 1 and rows[last + 1][2] >= floor:
+        last += 1
+    return rows[top], rows[first], rows[last]
+
+
 def main():
     if len(sys.argv) != 2:
-        raise SystemExit(__doc__.strip().splitlines()[2])
+        raise SystemExit(__doc__.strip().splitlines()[2].split("   ")[0])
     if not EXTRACTED.exists():
         raise SystemExit(f"device.py: {EXTRACTED} is missing, run make extract first")
     folder = Path(sys.argv[1]).resolve()
@@ -166,18 +177,16 @@ def main():
     for corner in CORNERS:
         for bias in BIASES:
             rows = curve(logs[f"ft_{corner}_{bias}"])
-            peak = max(rows, key=lambda row: row[2])
+            peak, first, last = peak_and_window(rows)
             print(f"\n{corner}, {BIASES[bias]}")
             print("Ic (mA)  Vbe (V)  fT at 10 GHz (GHz)  fT at 40 GHz (GHz)  unity (GHz)")
             for current in CURRENTS_MA:
                 values = [at_current(rows, column, current * 1e-3) for column in (0, 2, 3, 4)]
                 print(f"{current:7.2f}  {values[0]:.4f}  {values[1] / 1e9:18.1f}  {values[2] / 1e9:18.1f}  {values[3] / 1e9:11.1f}")
             print(f"peak fT at 10 GHz: {peak[2] / 1e9:.1f} GHz at {peak[1] * 1e3:.2f} mA (Vbe {peak[0]:.3f} V)")
-            half = [row for row in rows if row[2] >= 0.9 * peak[2]]
-            print(f"fT within 10 % of its peak from {half[0][1] * 1e3:.2f} mA to {half[-1][1] * 1e3:.2f} mA")
+            print(f"fT within 10 % of its peak from {first[1] * 1e3:.2f} mA to {last[1] * 1e3:.2f} mA")
 
-    rows = curve(logs["ft_tt_vce12_nx4"])
-    peak = max(rows, key=lambda row: row[2])
+    peak, _, _ = peak_and_window(curve(logs["ft_tt_vce12_nx4"]))
     print(f"\nNx = 4, tt, Vce = 1.2 V: peak fT {peak[2] / 1e9:.1f} GHz at 10 GHz, {peak[3] / 1e9:.1f} GHz at 40 GHz, "
           f"at {peak[1] * 1e3:.2f} mA")
 
