@@ -12,15 +12,16 @@ doc/datasheet.csv, and ``signoff run`` compares lib/ with the rebuilt files.
 Figures
 -------
 
-The rows below are doc/datasheet.csv, from ``make char`` on the current layout.
+The rows below are doc/datasheet.csv, from ``python3 -m apexcml char cml_buf``, which ``make char``
+runs, on the current layout.
 
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 delay  Toggle      Input
                                (mA)                   switching          (ps)       rate (GHz)  (fF)
                                                       (mV)
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
-cml_buf    tt      370.2       2.013     2.010        FULL_TT    MARG_TT 4.58       TOG_TT      19.5
-cml_buf    ss      353.1       1.782     1.774        FULL_SS    MARG_SS 5.94       TOG_SS      21.9
+cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.58       51.9        19.5
+cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 
 The figures are taken as follows.
@@ -46,7 +47,7 @@ The figures are taken as follows.
   10 fF load, less its settled base current, over the 0.36 V swing.
 
 The toggle rate at ss is half that at tt. The output loses amplitude the same way at both
-corners, but rule 1 asks for more at ss, 274 mV of a 353 mV swing against 204 mV of 370 mV at tt.
+corners, but rule 1 asks for more at ss, 259 mV of a 353 mV swing against 200 mV of 370 mV at tt.
 
 Liberty
 -------
@@ -86,7 +87,17 @@ within 5 % of the tail current times the same resistance plus the 6.1 Ω of the 
 then runs the toggle sine 5 % below and 5 % above the reported rate, for 20 periods with 400
 points each, and the rule-1 swing must lie between the two amplitudes. Its last run printed:
 
-CROSSCHECK
+======  =====================  ======================  ==============================
+Corner  Tail (mA), by hand     Swing (mV), by hand     Toggle: rule-1 swing between
+======  =====================  ======================  ==============================
+tt      2.013 against 2.063    370.3 against 374.2     207.5 and 192.9 mV (200.1 mV)
+ss      1.782 against 1.833    353.2 against 357.0     266.2 and 251.2 mV (258.8 mV)
+======  =====================  ======================  ==============================
+
+The rppd measured 179.7 Ω at tt and 194.2 Ω at ss. The hand figures run high. The tail current
+is 2.5 % high because the degeneration voltage is taken at the tail emitter, ahead of the 6.1 Ω
+of wiring to the resistor, and the swing is 1 % high because the extracted loads carry
+postsim = 1, which takes 4.5 Ω of head resistance off each load.
 
 A factor of 2 in either current or swing, or a toggle rate off by more than 5 %, fails it.
 
@@ -96,6 +107,6 @@ Against the kit's cells
 The kit has only CMOS cells. Its smallest buffer, sg13g2_buf_1, takes 7.26 µm², loads its input
 with 2.3 fF, and has 50 ps of delay at its smallest grid point (18.6 ps input, 1 fF load) and
 115 ps at 23 fF, with 110 pW of leakage (the kit's typical Liberty at 1.20 V and 25 °C). cml_buf
-takes 881 µm², 121 times the area, and 6.6 mW at any frequency, and it switches a fanout of one
-in 4.6 ps with a 370 mV swing. A chain of kit buffers would toggle near 5 GHz at best, while
-cml_buf keeps the rule-1 swing up to TOG_TT GHz at tt.
+takes 881 µm², 121 times the area, and 6.6 mW at any frequency. It switches a fanout of one in
+4.6 ps with a 370 mV swing, about a tenth of the kit buffer's delay at its lightest load, and
+keeps the rule-1 swing up to 51.9 GHz at tt.

@@ -23,7 +23,9 @@ Testbench or script                    What it prints
 =====================================  ==========================================================
 
 Both benches take VCS from the extracted bias_vcs. ``signoff run`` runs levels at tt and ss
-for the row headroom_level3. No row reads pair, so it runs only under ``signoff sim``. The
+for the row headroom_level3, and pair for the rows full_switch_pair_nx2 and
+full_switch_pair_nx1, which hold the full-switching differential under 240 mV (rule 1 at the
+nominal 360 mV swing). The
 points below come from one command per bench or script (after ``make extract``)::
 
     signoff sim signoff/apexcml.toml levels --corner tt,ss --at temp=-40,27,125 --at vdd=3.135,3.3,3.465 -j 8
@@ -324,16 +326,21 @@ junction comes near the 1.0 V reverse limit.
 cml_buf
 ~~~~~~~
 
-The cml_buf figures come from the DC bench dc_cml_buf, which sweeps both input states on the
-extracted cell. Its rows are filled in from that bench's run over the same points.
+The cml_buf figures come from the DC bench dc_cml_buf, which sets both input states on the
+extracted cell, over the same 18 points::
 
-=======================  ===============  =======  ======================  =======
-Device                   Largest Vce (V)  Where    Reverse Vbe, most (V)   Where
-=======================  ===============  =======  ======================  =======
-XQ1 (switch, A)
-XQ2 (switch, A_N)
-XQ3 (tail)
-=======================  ===============  =======  ======================  =======
+    signoff sim signoff/apexcml.toml dc_cml_buf --corner tt,ss --at temp=-40,27,125 --at vdd=3.135,3.3,3.465 -j 8
+
+=======================  ===============  ==================  ======================  ==================
+Device                   Largest Vce (V)  Where               Reverse Vbe, most (V)   Where
+=======================  ===============  ==================  ======================  ==================
+XQ1 (switch, A)          0.943            wcs, −40 °C, 3.465  −0.439                  typ, 125 °C, 3.135
+XQ2 (switch, A_N)        0.943            wcs, −40 °C, 3.465  −0.439                  typ, 125 °C, 3.135
+XQ3 (tail)               0.751            typ, 125 °C, 3.465  −0.798                  typ, 125 °C, 3.135
+=======================  ===============  ==================  ======================  ==================
+
+The off switch keeps about 0.44 V of forward bias, the swing less than its Vbe, so no junction
+of cml_buf is reverse biased. The least tail Vce is 0.430 V (wcs, −40 °C, 3.135 V).
 
 Supply ramp
 -----------

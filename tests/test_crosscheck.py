@@ -7,7 +7,7 @@ from apexcml import Error, crosscheck
 
 TT = json.loads((CASES / "char" / "cml_buf_tt.json").read_text())
 # the second session's figures for the recorded tt result
-SECOND = {"resistor_ohm": 179.735, "below_mv": 211.3, "above_mv": 196.4, "done": 1}
+SECOND = {"resistor_ohm": 179.735, "below_mv": 207.5, "above_mv": 192.9, "done": 1}
 
 
 def figures(**changes):
@@ -16,7 +16,7 @@ def figures(**changes):
 
 def test_the_recorded_result_agrees():
     lines = crosscheck.judge(TT, figures())
-    assert any("toggle 50.68 GHz" in line for line in lines)
+    assert any("toggle 51.91 GHz" in line for line in lines)
 
 
 @pytest.mark.parametrize("ohm", [120.0, 300.0, 89.45, 357.8])
@@ -45,7 +45,7 @@ def test_a_swing_off_by_a_factor_of_two_fails_in_either_state(state):
 
 @pytest.mark.parametrize(
     "below, above",
-    [(200.0, 196.4), (211.3, 205.0), (196.4, 211.3)],
+    [(199.0, 192.9), (207.5, 201.0), (192.9, 207.5)],
 )
 def test_a_toggle_rate_outside_the_second_runs_fails(below, above):
     with pytest.raises(Error, match="does not lie between"):

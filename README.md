@@ -17,8 +17,9 @@ rest on a fresh clone:
 | `make demo` | builds the drawn cells, extracts them, simulates three extracted cml_buf in a chain fed by an extracted bias_vcs, and checks the delay and swing it prints |
 | `.ci/run` | installs the Python packages of `requirements.txt` and runs the test command, `make check` |
 
-`make check` runs the unit tests, rebuilds every cell from its Ruby macro, extracts it, and
-runs `signoff run signoff/apexcml.toml` whole. It prints the wall time of each stage.
+`make check` runs the unit tests, rebuilds every cell from its Ruby macro, extracts it,
+characterises the logic cells at tt and ss, and runs `signoff run signoff/apexcml.toml` whole.
+It prints the wall time of each stage.
 
 Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"`). Magic's
 resistance extraction works on every drawn cell, so none keeps the C-only netlist.
@@ -34,14 +35,14 @@ prints the list at the end of every run.
 
 | Cell | Function | State |
 |---|---|---|
-| cml_buf | Y = A, two unit tails | drawn, DRC and LVS clean |
+| cml_buf | Y = A, two unit tails | drawn, DRC and LVS clean, characterised at tt and ss |
 | bias_vcs | makes VCS for the tail sources | drawn, DRC and LVS clean |
 | abut_array | both cells abutted in both orientations, three rows | drawn, DRC and LVS clean |
 
 The rest of the plan's cells are listed in signoff/pending until they are drawn. The template
 is described in doc/template.rst, the cells and the rules for the planned ones in
-doc/cells.rst, the device, swing and level study in doc/levels.rst, and the review findings
-in doc/design_review.rst.
+doc/cells.rst, the device, swing and level study in doc/levels.rst, the characterised figures
+and the Liberty files in doc/datasheet.rst, and the review findings in doc/design_review.rst.
 
 ## Commands
 
@@ -50,8 +51,15 @@ in doc/design_review.rst.
 | `python3 -m apexcml build CELL... --out DIR` | runs the Ruby macros in one `klayout -b` process and writes the GDS, the CDL and a block LEF of each cell under DIR |
 | `python3 -m apexcml check DIR --drc --lvs` | runs `signoff run signoff/apexcml.toml --only drc,lvs` on DIR and returns its verdict unchanged |
 | `python3 -m apexcml --help`, `python3 -m apexcml COMMAND --help` | lists the commands, or the arguments of one command |
+| `python3 -m apexcml char CELL... [--corner typ\|slow]` | extracts the cells with `signoff extract`, runs one ngspice session for each cell and corner, and writes Liberty under build/lib and the datasheet rows in build/char/datasheet.csv |
+| `python3 -m apexcml datasheet FILE` | reads the datasheet rows back and fails on a missing, unreadable or disordered row |
+| `python3 -m apexcml verilog` | writes the Verilog model of each logic cell, with its delays from lib/apexcml_tt.lib |
+| `python3 -m apexcml.crosscheck build` | repeats the swing, tail current and toggle rate of each datasheet row at one point |
+| `make char` | runs char on every logic cell, the datasheet check and the crosscheck |
 | `make template-study` | draws the three-level column of the template study and runs the kit's DRC on it |
 
-Committed LEF files under lef/ are rebuilt and compared by `signoff` in every run. After a
-layout change, rebuild with `python3 -m apexcml build CELL --out build` and copy
-build/lef/CELL.lef to lef/.
+Committed LEF files under lef/ and Liberty files under lib/ are rebuilt and compared by
+`signoff` in every run. After a layout change, rebuild with `python3 -m apexcml build CELL --out
+build` and copy build/lef/CELL.lef to lef/. After a change that moves the figures, run
+`make char`, copy build/lib/*.lib to lib/ and build/char/datasheet.csv to doc/, and run
+`python3 -m apexcml verilog`.
