@@ -66,9 +66,10 @@ is not built yet.
        the centre of the window, and the nominal swing is 360 mV.
      - ECL steering rows (dc_CELL.steer_min at least 0.90): ecl_nor4 with
        issue 4, ecl_nor2 with a later issue. Swing rows (dc_CELL.swing_mv):
-       cml_buf with issue 3 (device, swing and level study), cml_and2 and
-       ecl_nor4 with issue 4, cml_dff with issue 5, the rest with a later
-       issue.
+       dc_cml_buf (370.2 mV at tt, 353.1 mV at ss), cml_and2 and ecl_nor4
+       with issue 4, cml_dff with issue 5, the rest with a later issue. The
+       pair bench holds the full-switching differential under 240 mV
+       (133.8 mV at tt, 173.0 mV at ss).
    * - R4
      - The fill resistor limits the tail current. Doubling cml_buf's tail
        device and halving its degeneration saturates the tail (Vce 0.07 V),
@@ -124,8 +125,8 @@ is not built yet.
      - Only the swing and the fill drop cancel the resistor corner. The
        tail-current rows allow ±15 %, and the rail study takes its current at
        the bcs corner. S3 below splits that current into two figures.
-     - Tail-current rows at tt and ss: dc_cml_buf.tail_ma and
-       dc_bias_vcs.unit_ma with issue 3 (device, swing and level study),
+     - Tail-current rows at tt and ss: dc_cml_buf.tail_ma (2.013 mA and
+       1.782 mA) and dc_bias_vcs.unit_ma (1.032 mA and 0.909 mA),
        the unit tail at the rppd corners from ``benches/study/device.py``
        (1.139 mA at bcs, 0.958 mA at wcs, 3.3 V, 27 °C, and 1.184 mA at bcs
        and 3.465 V, outside ±15 %, doc/levels.rst),
@@ -195,7 +196,8 @@ built. The severities of S1 to S5 are our own rating.
        1.549 mA from VCC, 1.57 times as much.
      - Two figures, tail_ma for the limit row and supply_ma for the rail
        study.
-     - Pending: ``apexcml char`` and ``apexcml rail`` are not built.
+     - ``apexcml char`` reports tail_ma and supply_ma apart in every
+       datasheet row. Pending: ``apexcml rail`` is not built.
    * - S4
      - VBB from a resistive replica falls under the base current of its ECL
        clients, and steering at ss drops below 0.90.
@@ -637,3 +639,28 @@ These came up while the cells were built, not from a review pass.
        column (6.1 Ω), and the tail emitter takes four cuts. The demo chain then gave 374 mV.
      - ``make demo``, which fails on a swing outside the swing row, and the swing rows of
        every cell once their DC benches exist.
+   * - B2
+     - The plan takes delay at the differential zero crossing and transition
+       between 20 % and 80 % of the swing. A timing tool and the arcs check
+       read one pin at a time, and the single-ended edges of a CML output
+       differ: at 4 ps and 10 fF, Y falls in 3.9 ps and rises in 6.1 ps, so a
+       differential transition in Liberty would miss the single-ended one by
+       more than 2 ps.
+     - medium
+     - Liberty tables are single-ended, each output at 50 % and 20 % to 80 % of
+       its own settled swing. The datasheet keeps the plan's differential
+       fanout-of-one delay.
+     - signoff's arcs check, within 0.5 % of its own ngspice runs at both
+       corners; doc/datasheet.rst.
+   * - B3
+     - The plan allows ±15 % on the tail current for the resistor corner and
+       up to 5 % from supply and temperature. bias_vcs feeds its amplifier from
+       VCC, so Vdeg rises about 13 mV at 3.465 V, and with bcs rppd the unit
+       tail reaches 1.184 mA at 125 °C and 1.171 mA at −40 °C, outside ±15 %.
+     - medium
+     - None in this release. The tail-current rows are judged at tt and ss,
+       where the unit tail stays between 0.91 mA and 1.08 mA, and the rail
+       study takes its current at bcs. A supply-independent feed for the
+       bias_vcs amplifier would remove most of the rise.
+     - ``benches/study/device.py`` (doc/levels.rst, Unit tail at the resistor
+       corners).
