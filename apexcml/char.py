@@ -8,6 +8,7 @@ is read back here, judged for completeness and written as JSON, Liberty and data
 rows.
 """
 
+import itertools
 import json
 import math
 import os
@@ -53,23 +54,97 @@ FIGURE = re.compile(r"char\.([A-Za-z0-9_.]+) = (\S*)")
 
 @dataclass
 class Logic:
-    """What the characteriser needs to know of a logic cell."""
+    """What the characteriser needs to know of a logic cell.
+
+    Each input is a differential pair (A, A_N), whose two pins move together, or a
+    single-ended pin against VBB. Functions are Liberty expressions over the pins.
+    """
 
     name: str
-    pairs: list
+    inputs: list
     functions: dict
-    arcs: list
     units: int
+    vbb_below_vdd: float = 0.18
+    tail_emitter: str = "te"
     area: float = 0.0
     ports: list = field(default_factory=list)
+
+    @property
+    def outputs(self):
+        return list(self.functions)
+
+    def pins(self):
+        return [pin for group in self.inputs for pin in group]
+
+    def states(self):
+        """Every input state, as a tuple of 0 and 1, one for each input."""
+        return list(itertools.product((0, 1), repeat=len(self.inputs)))
+
+    def values(self, state):
+        found = {}
+        for group, level in zip(self.inputs, state):
+            found[group[0]] = level
+            if len(group) == 2:
+                found[group[1]] = 1 - level
+        return found
+
+    def output(self, name, state):
+        return evaluate(self.functions[name], self.values(state))
+
+    def sides(self, index):
+        """The states of the other inputs under which input `index` moves some output."""
+        found = []
+        for state in self.states():
+            if state[index] != 0:
+                continue
+            high = state[:index] + (1,) + state[index + 1:]
+            if any(self.output(name, state) != self.output(name, high) for name in self.outputs):
+                found.append(state)
+        return found
+
+    def arcs(self):
+        """(related pin, output, sense, input index) for every pin an output depends on."""
+        found = []
+        for name, function in self.functions.items():
+            for index, group in enumerate(self.inputs):
+                for pin in group:
+                    if not re.search(rf"\b{pin}\b", function):
+                        continue
+                    rises = set()
+                    for state in self.sides(index):
+                        high = state[:index] + (1,) + state[index + 1:]
+                        low_out, high_out = self.output(name, state), self.output(name, high)
+                        if low_out != high_out:
+                            moves_with_pin = (high_out > low_out) == (pin == group[0])
+                            rises.add(moves_with_pin)
+                    if not rises:
+                        continue
+                    if len(rises) > 1:
+                        raise Error(f"{self.name}: {name} is not unate in {pin}")
+                    sense = "positive_unate" if rises.pop() else "negative_unate"
+                    found.append((pin, name, sense, index))
+        return found
+
+
+def evaluate(function, values):
+    text = function
+    for pin in sorted(values, key=len, reverse=True):
+        text = re.sub(rf"\b{pin}\b", str(values[pin]), text)
+    if not re.fullmatch(r"[01!&|() ]*", text):
+        raise Error(f"cannot evaluate {function!r}")
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(text, {"__builtins__": {}})))
+
+
+def state_name(state):
+    return "".join(str(level) for level in state)
 
 
 LOGIC = {
     "cml_buf": Logic(
         name="cml_buf",
-        pairs=[("A", "A_N")],
+        inputs=[("A", "A_N")],
         functions={"Y": "A", "Y_N": "A_N"},
-        arcs=[("A", "Y", "positive_unate"), ("A_N", "Y_N", "positive_unate")],
         units=2,
     ),
 }
@@ -100,7 +175,7 @@ def number(value):
 
 # decks
 
-def header(title, corner, extracted):
+def header(title, cell, corner, extracted):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [
         title,
@@ -119,7 +194,7 @@ def header(title, corner, extracted):
         "Vvcc vcc 0 {vdd}",
         "Vcell vcc vcc_cell 0",
         "Vvee vee 0 0",
-        f"Vvbb vbb 0 {{vdd-{VBB_BELOW_VDD}}}",
+        f"Vvbb vbb 0 {{vdd-{number(cell.vbb_below_vdd)}}}",
         f"Xbias vcs vbb vcc vee {FIXTURE}",
     ]
     return lines
@@ -129,12 +204,11 @@ def instance(name, cell, nets):
     return f"{name} " + " ".join(nets[port] for port in cell.ports) + f" {cell.name}"
 
 
-def cell_nets(cell, prefix="", supply="vcc_cell"):
+def cell_nets(cell, prefix="", supply="vcc_cell", inputs=None):
     nets = {"VCC": supply, "VEE": "vee", "VCS": "vcs", "VBB": "vbb"}
-    for pair in cell.pairs:
-        for port in pair:
-            nets[port] = port.lower()
-    for output in cell.functions:
+    for pin in cell.pins():
+        nets[pin] = (inputs or {}).get(pin, pin.lower())
+    for output in cell.outputs:
         nets[output] = prefix + output.lower()
     return nets
 
@@ -143,156 +217,180 @@ def pwl(values):
     return "[ " + " ".join(number(value) for value in values) + " ]"
 
 
-def table_deck(cell, corner, extracted):
+def levels(corner):
     vdd = corner["vdd"]
-    high, low = vdd, vdd - SWING
-    lines = header(f"char {cell.name}: tables, {corner['name']}", corner, extracted)
+    return vdd - SWING, vdd
+
+
+def hold(cell, state, corner, moving=None):
+    """alter lines that put every input of a state on its level, but the moving input."""
+    low, high = levels(corner)
+    lines = []
+    for pin, level in cell.values(state).items():
+        if moving is not None and pin in cell.inputs[moving]:
+            continue
+        value = high if level else low
+        lines.append(f"alter @v{pin.lower()}[pwl] = {pwl([0, value, 1, value])}")
+    return lines
+
+
+def table_deck(cell, corner, extracted):
+    low, high = levels(corner)
+    mid_in = (low + high) / 2
+    lines = header(f"char {cell.name}: tables, {corner['name']}", cell, corner, extracted)
     lines.append("")
     lines.append("* inputs and loads")
-    for first, second in cell.pairs:
-        lines.append(f"V{first.lower()} {first.lower()} 0 pwl(0 {number(high)} 1 {number(high)})")
-        lines.append(f"V{second.lower()} {second.lower()} 0 pwl(0 {number(low)} 1 {number(low)})")
+    for pin in cell.pins():
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 {number(low)} 1 {number(low)})")
     lines.append(instance("Xdut", cell, cell_nets(cell)))
-    for output in cell.functions:
+    for output in cell.outputs:
         lines.append(f"Cload_{output.lower()} {output.lower()} 0 1f")
 
     control = [".control", "set num_threads = 1"]
-    (first, second), = cell.pairs
-    source, partner = f"v{first.lower()}", f"v{second.lower()}"
+    first, second = (output.lower() for output in cell.outputs)
+    sources = " ".join(f"- i(v{pin.lower()})" for pin in cell.pins())
 
-    # DC states: the first input of the pair high, then low
-    for state, (a, b) in (("high", (high, low)), ("low", (low, high))):
-        control += [
-            f"alter @{source}[pwl] = {pwl([0, a, 1, a])}",
-            f"alter @{partner}[pwl] = {pwl([0, b, 1, b])}",
+    # DC in every input state
+    for state in cell.states():
+        name = state_name(state)
+        control += hold(cell, state, corner) + [
             "op",
-            f"let cell_ma = 1000 * i(vcell)",
-            f"let tail_ma = 1000 * (i(vcell) - i({source}) - i({partner}))",
-            f"let power_uw = 1e6 * {number(vdd)} * i(vcell)",
-            "let vdeg_mv = 1000 * v(xdut.te)",
-            f"echo \"char.dc.{state}.vdeg_mv = $&vdeg_mv\"",
-            f"echo \"char.dc.{state}.supply_ma = $&cell_ma\"",
-            f"echo \"char.dc.{state}.tail_ma = $&tail_ma\"",
-            f"echo \"char.dc.{state}.power_uw = $&power_uw\"",
+            "let cell_ma = 1000 * i(vcell)",
+            f"let tail_ma = 1000 * (i(vcell) {sources})",
+            f"let power_uw = 1e6 * {number(corner['vdd'])} * i(vcell)",
+            f"let vdeg_mv = 1000 * v(xdut.{cell.tail_emitter})",
+            f"let swing_mv = 1000 * abs(v({first}) - v({second}))",
         ]
-        for output in cell.functions:
+        for key in ("supply_ma", "tail_ma", "power_uw", "vdeg_mv", "swing_mv"):
+            vector = "cell_ma" if key == "supply_ma" else key
+            control.append(f"echo \"char.dc.{name}.{key} = $&{vector}\"")
+        for output in cell.outputs:
             node = output.lower()
             control += [
                 f"let level = v({node})",
-                f"set {state}_{node} = $&level",
-                f"echo \"char.dc.{state}.{output} = $&level\"",
+                f"set level_{name}_{node} = $&level",
+                f"echo \"char.dc.{name}.{output} = $&level\"",
             ]
-        outputs = list(cell.functions)
-        control += [
-            f"let swing_mv = 1000 * abs(v({outputs[0].lower()}) - v({outputs[1].lower()}))",
-            f"echo \"char.dc.{state}.swing_mv = $&swing_mv\"",
-        ]
 
-    # output thresholds from the settled levels: 50 % for delay, 20 % and 80 % for transition
-    for output in cell.functions:
-        node = output.lower()
-        control += [
-            f"let lo = min($high_{node}, $low_{node})",
-            f"let hi = max($high_{node}, $low_{node})",
-            "let mid = (lo + hi) / 2",
-            "let p20 = lo + 0.2 * (hi - lo)",
-            "let p80 = lo + 0.8 * (hi - lo)",
-            f"set mid_{node} = $&mid",
-            f"set p20_{node} = $&p20",
-            f"set p80_{node} = $&p80",
-        ]
-
-    mid_in = vdd - SWING / 2
+    # one transient for each moving input, side state, input transition, load and edge
     start = EDGE_START_PS * 1e-12
-    for slew in SLEWS_PS:
-        ramp = slew / 0.6 * 1e-12
-        stop = start + ramp + SETTLE_PS * 1e-12
-        for load in LOADS_FF:
-            for direction, (a0, a1) in (("rise", (low, high)), ("fall", (high, low))):
+    arcs = cell.arcs()
+    for index, group in enumerate(cell.inputs):
+        for side_number, side in enumerate(cell.sides(index)):
+            before, after = side, side[:index] + (1,) + side[index + 1:]
+            moved = [arc for arc in arcs if arc[3] == index and cell.output(arc[1], before) != cell.output(arc[1], after)]
+            # output thresholds between the two settled states
+            for output in {arc[1] for arc in moved}:
+                node = output.lower()
                 control += [
-                    f"alter @{source}[pwl] = {pwl([0, a0, start, a0, start + ramp, a1, 1, a1])}",
-                    f"alter @{partner}[pwl] = {pwl([0, a1, start, a1, start + ramp, a0, 1, a0])}",
+                    f"let lo = min($level_{state_name(before)}_{node}, $level_{state_name(after)}_{node})",
+                    f"let hi = max($level_{state_name(before)}_{node}, $level_{state_name(after)}_{node})",
+                    "let mid = (lo + hi) / 2",
+                    "let p20 = lo + 0.2 * (hi - lo)",
+                    "let p80 = lo + 0.8 * (hi - lo)",
+                    f"set mid_{node} = $&mid",
+                    f"set p20_{node} = $&p20",
+                    f"set p80_{node} = $&p80",
                 ]
-                for output in cell.functions:
-                    control.append(f"alter cload_{output.lower()} = {number(load * 1e-15)}")
-                control.append(f"tran {number(STEP_PS * 1e-12)} {number(stop)} 0 {number(STEP_PS * 1e-12)}")
-                for related, output, _ in cell.arcs:
-                    node = output.lower()
-                    moving = "rise" if (related == first) == (direction == "rise") else "fall"
-                    edge_in = direction if related == first else ("fall" if direction == "rise" else "rise")
-                    key = f"{related}.{output}.{moving}.{slew}.{load}"
-                    tag = f"m_{related.lower()}_{node}_{moving}"
-                    if moving == "rise":
-                        slew_trig, slew_targ = f"$p20_{node}", f"$p80_{node}"
-                    else:
-                        slew_trig, slew_targ = f"$p80_{node}", f"$p20_{node}"
-                    control += [
-                        f"meas tran {tag}_d trig v({related.lower()}) val={number(mid_in)} {edge_in}=1"
-                        f" targ v({node}) val=$mid_{node} {moving}=1",
-                        f"meas tran {tag}_t trig v({node}) val={slew_trig} {moving}=1"
-                        f" targ v({node}) val={slew_targ} {moving}=1",
-                        f"let delay_ps = 1e12 * {tag}_d",
-                        f"let transition_ps = 1e12 * {tag}_t",
-                        f"echo \"char.delay.{key} = $&delay_ps\"",
-                        f"echo \"char.transition.{key} = $&transition_ps\"",
-                    ]
-                if (slew, load) == CAPACITANCE_POINT:
-                    # charge each input source delivers over the run, less its settled base
-                    # current before and after the middle of its edge
-                    end = stop - 1e-12
-                    middle = start + ramp / 2
-                    for pin, src in ((first, source), (second, partner)):
-                        tag = f"q_{pin.lower()}"
-                        control += [
-                            f"meas tran {tag} integ i({src}) from={number(start)} to={number(end)}",
-                            f"meas tran {tag}_i0 find i({src}) at={number(start)}",
-                            f"meas tran {tag}_i1 find i({src}) at={number(end)}",
-                            f"let settled = {tag}_i0 * {number(middle - start)} + {tag}_i1 * {number(end - middle)}",
-                            f"let cap_ff = 1e15 * abs({tag} - settled) / {SWING}",
-                            f"echo \"char.capacitance.{pin}.{direction} = $&cap_ff\"",
-                        ]
-    control += [f"source chain.cir", *chain_control(cell, corner), "source sweep.cir", *sweep_control(cell, corner)]
+            for slew in SLEWS_PS:
+                ramp = slew / 0.6 * 1e-12
+                stop = start + ramp + SETTLE_PS * 1e-12
+                for load in LOADS_FF:
+                    for direction in ("rise", "fall"):
+                        control += hold(cell, before, corner, moving=index)
+                        for position, pin in enumerate(group):
+                            up = (direction == "rise") == (position == 0)
+                            a0, a1 = (low, high) if up else (high, low)
+                            control.append(
+                                f"alter @v{pin.lower()}[pwl] = {pwl([0, a0, start, a0, start + ramp, a1, 1, a1])}"
+                            )
+                        for output in cell.outputs:
+                            control.append(f"alter cload_{output.lower()} = {number(load * 1e-15)}")
+                        control.append(f"tran {number(STEP_PS * 1e-12)} {number(stop)} 0 {number(STEP_PS * 1e-12)}")
+                        for pin, output, sense, _ in moved:
+                            node = output.lower()
+                            pin_up = (direction == "rise") == (pin == group[0])
+                            edge_in = "rise" if pin_up else "fall"
+                            out_up = pin_up == (sense == "positive_unate")
+                            moving = "rise" if out_up else "fall"
+                            key = f"{pin}.{output}.{moving}.{slew}.{load}.{side_number}"
+                            tag = f"m_{pin.lower()}_{node}"
+                            trig, targ = (f"$p20_{node}", f"$p80_{node}") if out_up else (f"$p80_{node}", f"$p20_{node}")
+                            control += [
+                                f"meas tran {tag}_d trig v({pin.lower()}) val={number(mid_in)} {edge_in}=1"
+                                f" targ v({node}) val=$mid_{node} {moving}=1",
+                                f"meas tran {tag}_t trig v({node}) val={trig} {moving}=1 targ v({node}) val={targ} {moving}=1",
+                                f"let delay_ps = 1e12 * {tag}_d",
+                                f"let transition_ps = 1e12 * {tag}_t",
+                                f"echo \"char.delay.{key} = $&delay_ps\"",
+                                f"echo \"char.transition.{key} = $&transition_ps\"",
+                            ]
+                        if (slew, load) == CAPACITANCE_POINT and side_number == 0:
+                            # charge each input source delivers over the run, less its settled base
+                            # current before and after the middle of its edge
+                            end = stop - 1e-12
+                            middle = start + ramp / 2
+                            for pin in group:
+                                tag = f"q_{pin.lower()}"
+                                control += [
+                                    f"meas tran {tag} integ i(v{pin.lower()}) from={number(start)} to={number(end)}",
+                                    f"meas tran {tag}_i0 find i(v{pin.lower()}) at={number(start)}",
+                                    f"meas tran {tag}_i1 find i(v{pin.lower()}) at={number(end)}",
+                                    f"let settled = {tag}_i0 * {number(middle - start)} + {tag}_i1 * {number(end - middle)}",
+                                    f"let cap_ff = 1e15 * abs({tag} - settled) / {SWING}",
+                                    f"echo \"char.capacitance.{pin}.{direction} = $&cap_ff\"",
+                                ]
+    control += ["source chain.cir", *chain_control(cell, corner), "source sweep.cir", *sweep_control(cell, corner)]
     control += ["echo \"char.done = 1\"", ".endc", ".end", ""]
     return "\n".join(lines + [""] + control)
 
 
+def first_arc(cell):
+    """The input, side state and driven pins that the chain and the sweeps use."""
+    index = 0
+    side = cell.sides(index)[0]
+    return index, side
+
+
 def chain_deck(cell, corner, extracted):
-    vdd = corner["vdd"]
-    high, low = vdd, vdd - SWING
-    lines = header(f"char {cell.name}: fanout-of-one chain, {corner['name']}", corner, extracted)
-    (first, second), = cell.pairs
-    outputs = list(cell.functions)
-    lines += [
-        "",
-        "* driver, cell and load, each a cml_buf but the cell",
-        f"Vin in 0 pwl(0 {number(low)} 1 {number(low)})",
-        f"Vin_n in_n 0 pwl(0 {number(high)} 1 {number(high)})",
-        "Xdriver in in_n " + f"{first.lower()} {second.lower()} vcs vbb vcc vee cml_buf",
-        instance("Xdut", cell, cell_nets(cell)),
-        f"Xload {outputs[0].lower()} {outputs[1].lower()} far far_n vcs vbb vcc vee cml_buf",
-        ".end",
-        "",
-    ]
+    low, high = levels(corner)
+    index, side = first_arc(cell)
+    group = cell.inputs[index]
+    driven = {group[0]: "drive"}
+    if len(group) == 2:
+        driven[group[1]] = "drive_n"
+    lines = header(f"char {cell.name}: fanout-of-one chain, {corner['name']}", cell, corner, extracted)
+    lines += ["", "* a cml_buf driver and load around the cell, the other inputs held"]
+    lines.append(f"Vin in 0 pwl(0 {number(low)} 1 {number(low)})")
+    lines.append(f"Vin_n in_n 0 pwl(0 {number(high)} 1 {number(high)})")
+    lines.append("Xdriver in in_n drive drive_n vcs vbb vcc vee cml_buf")
+    for pin, level in cell.values(side).items():
+        if pin not in group:
+            lines.append(f"V{pin.lower()} {pin.lower()} 0 {number(high if level else low)}")
+    first, second = (output.lower() for output in cell.outputs)
+    lines.append(instance("Xdut", cell, cell_nets(cell, inputs=driven)))
+    lines.append(f"Xload {first} {second} far far_n vcs vbb vcc vee cml_buf")
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
 def chain_control(cell, corner):
-    vdd = corner["vdd"]
-    high, low = vdd, vdd - SWING
-    (first, second), = cell.pairs
-    outputs = [output.lower() for output in cell.functions]
+    low, high = levels(corner)
+    first, second = (output.lower() for output in cell.outputs)
     start = EDGE_START_PS * 1e-12
     ramp = CHAIN_SLEW_PS / 0.6 * 1e-12
     back = start + ramp + SETTLE_PS * 1e-12
     stop = back + ramp + SETTLE_PS * 1e-12
+    # timed from the driver's differential zero crossing, for a single-ended input too
+    entry = ["let input = v(drive) - v(drive_n)"]
     return [
         f"alter @vin[pwl] = {pwl([0, low, start, low, start + ramp, high, back, high, back + ramp, low, 1, low])}",
         f"alter @vin_n[pwl] = {pwl([0, high, start, high, start + ramp, low, back, low, back + ramp, high, 1, high])}",
         f"tran {number(STEP_PS * 1e-12)} {number(stop)} 0 {number(STEP_PS * 1e-12)}",
-        f"let input = v({first.lower()}) - v({second.lower()})",
-        f"let output = v({outputs[0]}) - v({outputs[1]})",
-        "meas tran chain_rise trig input val=0 rise=1 targ output val=0 rise=1",
-        "meas tran chain_fall trig input val=0 fall=1 targ output val=0 fall=1",
+        *entry,
+        f"let output = v({first}) - v({second})",
+        f"meas tran chain_rise trig input val=0 rise=1 targ output val=0 cross=1",
+        f"meas tran chain_fall trig input val=0 fall=1 targ output val=0 cross=2",
         "let rise_ps = 1e12 * chain_rise",
         "let fall_ps = 1e12 * chain_fall",
         "echo \"char.fo1.rise_ps = $&rise_ps\"",
@@ -301,21 +399,32 @@ def chain_control(cell, corner):
 
 
 def sweep_deck(cell, corner, extracted):
-    vdd = corner["vdd"]
-    (first, second), = cell.pairs
-    outputs = list(cell.functions)
-    lines = header(f"char {cell.name}: DC and toggle sweeps, {corner['name']}", corner, extracted)
+    low, high = levels(corner)
+    index, side = first_arc(cell)
+    group = cell.inputs[index]
+    driven = {group[0]: "ref"}
+    if len(group) == 2:
+        driven[group[1]] = "ref_n"
+    first, second = (output.lower() for output in cell.outputs)
+    lines = header(f"char {cell.name}: DC and toggle sweeps, {corner['name']}", cell, corner, extracted)
     lines += [
         "",
-        "* differential input around the middle of level 1, and a load",
-        f"Vcm cm 0 {number(vdd - SWING / 2)}",
+        "* differential input around the middle of level 1",
+        f"Vcm cm 0 {number((low + high) / 2)}",
         f"Vdiff diff 0 dc 0 sin(0 {SWING} 1g)",
-        f"E{first.lower()} {first.lower()} cm diff 0 0.5",
-        f"E{second.lower()} {second.lower()} cm diff 0 -0.5",
-        instance("Xdut", cell, cell_nets(cell)),
-        f"Xload {outputs[0].lower()} {outputs[1].lower()} far far_n vcs vbb vcc vee cml_buf",
-        "* an unloaded copy for the DC sweep, where a load's base current would tilt the side share",
-        instance("Xbare", cell, cell_nets(cell, prefix="bare_", supply="vcc")),
+        "Eref ref cm diff 0 0.5",
+        "Eref_n ref_n cm diff 0 -0.5",
+    ]
+    for pin, level in cell.values(side).items():
+        if pin not in group:
+            lines.append(f"V{pin.lower()} {pin.lower()} 0 {number(high if level else low)}")
+    lines += [
+        "* the cell with a cml_buf load for the toggle sweep",
+        instance("Xdut", cell, cell_nets(cell, inputs=driven)),
+        f"Xload {first} {second} far far_n vcs vbb vcc vee cml_buf",
+        "* The full-switching differential is that of the receiver, an unloaded cml_buf, where a",
+        "* load's base current would tilt the side share.",
+        "Xbare ref ref_n bare_y bare_y_n vcs vbb vcc vee cml_buf",
         ".end",
         "",
     ]
@@ -323,12 +432,12 @@ def sweep_deck(cell, corner, extracted):
 
 
 def sweep_control(cell, corner):
-    outputs = [output.lower() for output in cell.functions]
+    first, second = (output.lower() for output in cell.outputs)
     control = [
         # side share from the load drops; the loads are equal
         "dc vdiff -0.4 0.4 0.5m",
-        f"let drop_first = v(vcc) - v(bare_{outputs[0]})",
-        f"let drop_second = v(vcc) - v(bare_{outputs[1]})",
+        "let drop_first = v(vcc) - v(bare_y)",
+        "let drop_second = v(vcc) - v(bare_y_n)",
         "let share = drop_second / (drop_first + drop_second)",
         "meas dc full_up when share=0.98",
         "meas dc full_down when share=0.02",
@@ -351,7 +460,7 @@ def sweep_control(cell, corner):
         "  set step = $&step",
         f"  alter @vdiff[sin] = [ 0 {SWING} $&hertz ]",
         "  tran $step $stop 0 $step",
-        f"  let output = v({outputs[0]}) - v({outputs[1]})",
+        f"  let output = v({first}) - v({second})",
         "  meas tran top max output from=$measured to=$stop",
         "  meas tran bottom min output from=$measured to=$stop",
         "  let amplitude_mv = 500 * (top - bottom)",
@@ -392,18 +501,33 @@ def read_figures(text):
     return figures
 
 
+def table_keys(cell):
+    """Figure names of every table entry, by arc and edge, with their side states."""
+    keys = {}
+    for pin, output, sense, index in cell.arcs():
+        group = cell.inputs[index]
+        for side_number, side in enumerate(cell.sides(index)):
+            high = side[:index] + (1,) + side[index + 1:]
+            if cell.output(output, side) == cell.output(output, high):
+                continue
+            for moving in ("rise", "fall"):
+                for slew in SLEWS_PS:
+                    for load in LOADS_FF:
+                        keys.setdefault((pin, output, moving, slew, load), []).append(
+                            f"{pin}.{output}.{moving}.{slew}.{load}.{side_number}"
+                        )
+    return keys
+
+
 def expected_names(cell):
     names = ["done", "full_switch_mv", "fo1.rise_ps", "fo1.fall_ps"]
-    outputs = list(cell.functions)
-    for state in ("high", "low"):
-        names += [f"dc.{state}.{key}" for key in ("supply_ma", "tail_ma", "power_uw", "vdeg_mv", "swing_mv", *outputs)]
-    for related, output, _ in cell.arcs:
-        for moving in ("rise", "fall"):
-            for slew in SLEWS_PS:
-                for load in LOADS_FF:
-                    key = f"{related}.{output}.{moving}.{slew}.{load}"
-                    names += [f"delay.{key}", f"transition.{key}"]
-    for pin in cell.pairs[0]:
+    for state in cell.states():
+        name = state_name(state)
+        names += [f"dc.{name}.{key}" for key in ("supply_ma", "tail_ma", "power_uw", "vdeg_mv", "swing_mv", *cell.outputs)]
+    for entries in table_keys(cell).values():
+        for key in entries:
+            names += [f"delay.{key}", f"transition.{key}"]
+    for pin in cell.pins():
         names += [f"capacitance.{pin}.rise", f"capacitance.{pin}.fall"]
     return names
 
@@ -429,32 +553,40 @@ def results(cell, corner, figures):
     missing = [name for name in expected_names(cell) if name not in figures]
     if missing:
         raise Error(f"the session printed no char.{missing[0]}")
-    outputs = list(cell.functions)
-    states = ("high", "low")
+    states = [state_name(state) for state in cell.states()]
     full = figures["full_switch_mv"]
     amplitudes = {ghz: figures[f"toggle.{ghz}"] for ghz in TOGGLE_GHZ if f"toggle.{ghz}" in figures}
-    expected = TOGGLE_GHZ[: len(amplitudes)]
-    if tuple(sorted(amplitudes)) != expected:
+    if tuple(sorted(amplitudes)) != TOGGLE_GHZ[: len(amplitudes)]:
         raise Error(f"{cell.name} at {corner['name']}: the toggle sweep skipped a frequency")
     swings = [figures[f"dc.{state}.swing_mv"] for state in states]
     tails = [figures[f"dc.{state}.tail_ma"] for state in states]
+
+    # each entry is the slowest side state's delay, with that state's transition
+    keys = table_keys(cell)
     tables = {}
-    for related, output, sense in cell.arcs:
+    for pin, output, sense, _ in cell.arcs():
         arc = {"sense": sense}
-        for kind in ("delay", "transition"):
-            for moving in ("rise", "fall"):
-                arc[f"{kind}_{moving}"] = [
-                    [round(figures[f"{kind}.{related}.{output}.{moving}.{slew}.{load}"], 4) for load in LOADS_FF]
-                    for slew in SLEWS_PS
-                ]
-        tables[f"{related}>{output}"] = arc
+        for moving in ("rise", "fall"):
+            delays, transitions = [], []
+            for slew in SLEWS_PS:
+                delay_row, transition_row = [], []
+                for load in LOADS_FF:
+                    entries = keys[(pin, output, moving, slew, load)]
+                    slowest = max(entries, key=lambda key: figures[f"delay.{key}"])
+                    delay_row.append(round(figures[f"delay.{slowest}"], 4))
+                    transition_row.append(round(figures[f"transition.{slowest}"], 4))
+                delays.append(delay_row)
+                transitions.append(transition_row)
+            arc[f"delay_{moving}"] = delays
+            arc[f"transition_{moving}"] = transitions
+        tables[f"{pin}>{output}"] = arc
     for name, values in tables.items():
         for kind, grid in values.items():
             if kind != "sense" and min(min(row) for row in grid) <= 0:
                 raise Error(f"{cell.name} at {corner['name']}: {kind} of {name} is not positive everywhere")
     capacitance = {
         pin: round((figures[f"capacitance.{pin}.rise"] + figures[f"capacitance.{pin}.fall"]) / 2, 4)
-        for pin in cell.pairs[0]
+        for pin in cell.pins()
     }
     return {
         "cell": cell.name,
@@ -471,7 +603,7 @@ def results(cell, corner, figures):
         "vdeg_mv": {state: round(figures[f"dc.{state}.vdeg_mv"], 3) for state in states},
         "tail_ma": {state: round(figures[f"dc.{state}.tail_ma"], 5) for state in states},
         "swing_mv": {state: round(figures[f"dc.{state}.swing_mv"], 3) for state in states},
-        "levels": {state: {output: figures[f"dc.{state}.{output}"] for output in outputs} for state in states},
+        "levels": {state: {output: figures[f"dc.{state}.{output}"] for output in cell.outputs} for state in states},
         "full_switch_mv": round(full, 3),
         "delay_ps": round((figures["fo1.rise_ps"] + figures["fo1.fall_ps"]) / 2, 4),
         "delay_rise_ps": round(figures["fo1.rise_ps"], 4),

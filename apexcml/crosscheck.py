@@ -85,7 +85,7 @@ def judge(data, figures):
     """Raises Error on the first figure that disagrees; returns lines for the log."""
     resistor = figures["resistor_ohm"]
     lines = []
-    for state in ("high", "low"):
+    for state in sorted(data["tail_ma"]):
         tail = data["tail_ma"][state]
         vdeg = data["vdeg_mv"][state]
         swing = data["swing_mv"][state]

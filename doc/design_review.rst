@@ -141,10 +141,11 @@ review made no finding on them.
 
 * CI time on two cores. The plan (apexcml architecture, Run budget) gives CI
   60 minutes on two cores. ``.ci/run`` prints the wall time of every stage.
-  With cml_buf, bias_vcs and the abutment array, a clean clone ran in 57 s
-  when held to two cores of this machine (``taskset -c 0,1 .ci/run``):
-  install 2 s, tests 8 s, build 6 s, extract 8 s and signoff 32 s. The
-  characterisation and the benches of the later issues are not in that time.
+  With cml_buf, bias_vcs and the abutment array characterised and signed off,
+  a clean clone held to two cores of this machine (``taskset -c 0,1 .ci/run``,
+  empty HOME) took 462 s: install 3 s, tests 74 s, build 5 s, extract 25 s,
+  char 106 s (within its 15-minute share) and signoff 249 s, of which the two
+  planted faults take about a minute.
 * The repeater line. Nothing has run cml_buf_ef into a 700 µm line pair at
   the ring frequency yet. Its line bench comes with cml_buf_ef in a later
   issue.

@@ -52,7 +52,7 @@ def test_a_figure_printed_twice_fails():
         char.read_figures(FIGURES + "char.full_switch_mv = 135\n")
 
 
-@pytest.mark.parametrize("name", ["delay.A.Y.rise.8.20", "transition.A_N.Y_N.fall.32.40", "dc.low.tail_ma", "capacitance.A_N.fall", "fo1.fall_ps"])
+@pytest.mark.parametrize("name", ["delay.A.Y.rise.8.20.0", "transition.A_N.Y_N.fall.32.40.0", "dc.0.tail_ma", "capacitance.A_N.fall", "fo1.fall_ps"])
 def test_a_missing_figure_fails(name):
     with pytest.raises(Error, match=f"no char.{name}"):
         char.results(CELL, CORNER, char.read_figures(without(name)))
@@ -65,10 +65,10 @@ def test_a_skipped_toggle_point_fails():
 
 def test_a_table_entry_that_is_not_positive_fails():
     with pytest.raises(Error, match="not positive"):
-        char.results(CELL, CORNER, char.read_figures(with_line("delay.A.Y.fall.16.10", "-0.2")))
+        char.results(CELL, CORNER, char.read_figures(with_line("delay.A.Y.fall.16.10.0", "-0.2")))
 
 
-@pytest.mark.parametrize("order", [("high", "low"), ("low", "high")])
+@pytest.mark.parametrize("order", [("1", "0"), ("0", "1")])
 def test_least_and_greatest_of_unequal_states_in_both_orders(order):
     small, large = order
     text = with_line(f"dc.{small}.swing_mv", "340.5", with_line(f"dc.{large}.swing_mv", "380.25"))
@@ -130,7 +130,7 @@ def test_corners_file_without_ss_fails(tmp_path):
 
 def test_liberty_tables_read_back_equal_the_results():
     text = liberty.library("tt", [TT])
-    for related, output, _ in CELL.arcs:
+    for related, output, _, _ in CELL.arcs():
         for group, key in (("cell_rise", "delay_rise"), ("fall_transition", "transition_fall")):
             for i, slew in enumerate(char.SLEWS_PS):
                 for j, load in enumerate(char.LOADS_FF):
@@ -171,3 +171,74 @@ def test_area_comes_from_the_lef_size(tmp_path):
     lef.write_text("MACRO x\nEND x\n")
     with pytest.raises(Error, match="no SIZE"):
         char.area_of(lef)
+
+
+# cells described by their inputs and functions
+
+AND2 = char.Logic("and2", [("A", "A_N"), ("B", "B_N")], {"Y": "A&B", "Y_N": "A_N|B_N"}, 1)
+NOR2 = char.Logic("nor2", [("A",), ("B",)], {"Y": "!(A|B)", "Y_N": "A|B"}, 1)
+MUX2 = char.Logic("mux2", [("A", "A_N"), ("B", "B_N"), ("S", "S_N")], {"Y": "(S&B)|(S_N&A)", "Y_N": "(S&B_N)|(S_N&A_N)"}, 1)
+
+
+def test_a_pair_moves_both_pins_and_a_single_pin_alone():
+    assert AND2.values((1, 0)) == {"A": 1, "A_N": 0, "B": 0, "B_N": 1}
+    assert NOR2.values((0, 1)) == {"A": 0, "B": 1}
+    assert len(AND2.states()) == 4 and len(MUX2.states()) == 8
+
+
+def test_side_states_are_the_non_controlling_values():
+    assert AND2.sides(0) == [(0, 1)]
+    assert AND2.sides(1) == [(1, 0)]
+    assert NOR2.sides(1) == [(0, 0)]
+    assert MUX2.sides(0) == [(0, 0, 0), (0, 1, 0)]
+
+
+def test_senses_follow_the_function():
+    arcs = {(pin, output): sense for pin, output, sense, _ in NOR2.arcs()}
+    assert arcs[("A", "Y")] == "negative_unate"
+    assert arcs[("B", "Y_N")] == "positive_unate"
+    arcs = {(pin, output): sense for pin, output, sense, _ in AND2.arcs()}
+    assert arcs == {("A", "Y"): "positive_unate", ("B", "Y"): "positive_unate",
+                    ("A_N", "Y_N"): "positive_unate", ("B_N", "Y_N"): "positive_unate"}
+
+
+def test_a_select_that_is_not_unate_is_refused():
+    with pytest.raises(Error, match="not unate in S"):
+        MUX2.arcs()
+
+
+@pytest.mark.parametrize("function", ["A+B", "A&&C", "import os"])
+def test_a_function_that_cannot_be_read_fails(function):
+    cell = char.Logic("odd", [("A",), ("B",)], {"Y": function, "Y_N": "A"}, 1)
+    with pytest.raises(Error, match="cannot evaluate"):
+        cell.output("Y", (1, 1))
+
+
+def test_the_slowest_side_state_sets_each_entry():
+    cell = char.Logic("x", [("A", "A_N"), ("B", "B_N")], {"Y": "A|B", "Y_N": "A_N&B_N"}, 1)
+    keys = char.table_keys(cell)
+    assert keys[("A", "Y", "rise", 8, 20)] == ["A.Y.rise.8.20.0"]
+    assert len(char.table_keys(char.Logic("m", [("A",), ("B",), ("C",)], {"Y": "A|(B&C)", "Y_N": "!(A|(B&C))"}, 1))[("A", "Y", "rise", 8, 20)]) == 3
+
+
+OR_AND = char.Logic("or_and", [("A",), ("B",), ("C",)], {"Y": "A|(B&C)", "Y_N": "!(A|(B&C))"}, 1)
+
+
+def synthetic(cell):
+    figures = {name: 1.0 for name in char.expected_names(cell)}
+    figures["full_switch_mv"] = 100.0
+    for ghz, amplitude in ((5, 380.0), (10, 120.0)):
+        figures[f"toggle.{ghz}"] = amplitude
+    return figures
+
+
+@pytest.mark.parametrize("slow", [0, 1, 2])
+def test_results_keep_the_slowest_side_state_whichever_it_is(slow):
+    figures = synthetic(OR_AND)
+    for side in range(3):
+        figures[f"delay.A.Y.rise.8.20.{side}"] = 5.0 + (2.5 if side == slow else 0.1 * side)
+        figures[f"transition.A.Y.rise.8.20.{side}"] = 10.0 + side
+    data = char.results(OR_AND, CORNER, figures)
+    i, j = char.SLEWS_PS.index(8), char.LOADS_FF.index(20)
+    assert data["tables"]["A>Y"]["delay_rise"][i][j] == 7.5
+    assert data["tables"]["A>Y"]["transition_rise"][i][j] == 10.0 + slow

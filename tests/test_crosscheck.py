@@ -26,17 +26,17 @@ def test_a_tail_current_far_from_vdeg_over_r_fails(ohm):
 
 
 def test_just_inside_and_just_past_five_percent():
-    vdeg = TT["vdeg_mv"]["high"]
-    tail = TT["tail_ma"]["high"]
+    vdeg = TT["vdeg_mv"]["1"]
+    tail = TT["tail_ma"]["1"]
     inside = vdeg / (tail * 0.953)
     past = vdeg / (tail * 0.951)
-    data = dict(TT, swing_mv={"high": tail * (inside + crosscheck.STACK_OHM), "low": tail * (inside + crosscheck.STACK_OHM)})
+    data = dict(TT, swing_mv={"1": tail * (inside + crosscheck.STACK_OHM), "0": tail * (inside + crosscheck.STACK_OHM)})
     crosscheck.judge(data, figures(resistor_ohm=inside))
     with pytest.raises(Error, match="tail current"):
         crosscheck.judge(data, figures(resistor_ohm=past))
 
 
-@pytest.mark.parametrize("state", ["high", "low"])
+@pytest.mark.parametrize("state", ["1", "0"])
 def test_a_swing_off_by_a_factor_of_two_fails_in_either_state(state):
     data = dict(TT, swing_mv=dict(TT["swing_mv"], **{state: TT["swing_mv"][state] / 2}))
     with pytest.raises(Error, match=f"{state}: swing"):
