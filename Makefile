@@ -59,5 +59,5 @@ demo: extract
 	status=$$?; echo "stage demo: $$((SECONDS - start)) s"; exit $$status
 
 template-study:
-	klayout -b -rm layout/kit.py -r layout/build.rb -rd cells=stack3 -rd out=$(BUILD)/study
+	TMPDIR=$$(mktemp -d) klayout -b -rm layout/kit.py -r layout/build.rb -rd cells=stack3 -rd out=$(BUILD)/study
 	signoff run signoff/template_study.toml --only drc

@@ -10,7 +10,6 @@ rows.
 
 import itertools
 import json
-import math
 import os
 import re
 import shutil
@@ -20,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, Error, cdl
+from . import ROOT, Error, cdl, printed
 
 CONFIG = "signoff/apexcml.toml"
 LIMITS = ROOT / "signoff" / "apexcml.limits.toml"
@@ -49,7 +48,6 @@ EDGE_START_PS = 20
 SETTLE_PS = 150
 STEP_PS = 0.25
 
-FIGURE = re.compile(r"char\.([A-Za-z0-9_.]+) = (\S*)")
 
 
 @dataclass
@@ -476,26 +474,7 @@ def sweep_control(cell, corner):
 # session
 
 def read_figures(text):
-    figures = {}
-    for number_, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if "Error" in line or line.endswith("failed!") or "no such vector" in line:
-            raise Error(f"ngspice reported an error on line {number_}: {line}")
-        if not line.startswith("char."):
-            continue
-        match = FIGURE.fullmatch(line)
-        if not match:
-            raise Error(f"line {number_} is not a figure: {line}")
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise Error(f"char.{name} is not a number: {word!r}") from None
-        if not math.isfinite(value):
-            raise Error(f"char.{name} is not a number: {word!r}")
-        if name in figures:
-            raise Error(f"char.{name} is printed twice")
-        figures[name] = value
+    figures = printed.read(text, "char")
     if figures.get("done") != 1:
         raise Error("the session ended before its last figure")
     return figures
@@ -615,31 +594,43 @@ def results(cell, corner, figures):
     }
 
 
-def run_session(cell, corner, folder, extracted):
+def netlists(cell):
+    """The extracted netlists that a session of the cell includes: the cell, cml_buf and the fixture."""
+    names = list(dict.fromkeys([cell.name, "cml_buf", FIXTURE]))
+    return [str((ROOT / "build" / "extracted" / f"{name}.spice").resolve()) for name in names]
+
+
+def ngspice(folder, decks, main):
+    """Runs ngspice on the main deck in an emptied folder of its own; returns the log text."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copyfile(init, folder / ".spiceinit")
-    (folder / "char.sp").write_text(table_deck(cell, corner, extracted))
-    (folder / "chain.cir").write_text(chain_deck(cell, corner, extracted))
-    (folder / "sweep.cir").write_text(sweep_deck(cell, corner, extracted))
-
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+    log_path = folder / (Path(main).stem + ".log")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        with open(folder / "char.log", "w") as log:
-            status = subprocess.call(
-                ["ngspice", "-b", "char.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment
-            )
+        with open(log_path, "w") as log:
+            status = subprocess.call(["ngspice", "-b", main], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     except FileNotFoundError:
         raise Error("ngspice is not on PATH") from None
-    text = (folder / "char.log").read_text(errors="replace")
     if status != 0:
-        raise Error(f"ngspice exited with status {status} for {cell.name} at {corner['name']}, see {folder / 'char.log'}")
+        raise Error(f"ngspice exited with status {status}, see {log_path}")
+    return log_path.read_text(errors="replace")
+
+
+def run_session(cell, corner, folder, extracted):
+    decks = {
+        "char.sp": table_deck(cell, corner, extracted),
+        "chain.cir": chain_deck(cell, corner, extracted),
+        "sweep.cir": sweep_deck(cell, corner, extracted),
+    }
     try:
-        return read_figures(text)
+        return read_figures(ngspice(folder, decks, "char.sp"))
     except Error as error:
-        raise Error(f"{cell.name} at {corner['name']}: {error} (see {folder / 'char.log'})") from None
+        raise Error(f"{cell.name} at {corner['name']}: {error}") from None
 
 
 def extract(cells):
@@ -674,9 +665,7 @@ def characterise(names, corner_words, build, jobs=1):
 
     sessions = []
     for cell in cells:
-        extracted = [str((ROOT / "build" / "extracted" / f"{name}.spice").resolve()) for name in (cell.name, FIXTURE)]
-        if cell.name != "cml_buf":
-            extracted.insert(1, str((ROOT / "build" / "extracted" / "cml_buf.spice").resolve()))
+        extracted = netlists(cell)
         for corner in chosen:
             sessions.append((cell, corner, build / "char" / cell.name / corner["name"], extracted))
 

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import ROOT, Error, cdl
@@ -88,10 +89,15 @@ def build(args, spare):
         "-rd", "cells=" + ",".join(cells),
         "-rd", "out=" + target,
     ]
+    # The kit's PCell library writes its preprocessed modules under a fixed name in the
+    # temporary folder and deletes them after loading, so two klayout runs that share that
+    # folder can take each other's files away. Each run gets a folder of its own.
     try:
-        run = subprocess.run(
-            command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace"
-        )
+        with tempfile.TemporaryDirectory(prefix="apexcml-klayout-") as scratch:
+            run = subprocess.run(
+                command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                env=dict(os.environ, TMPDIR=scratch),
+            )
     except FileNotFoundError:
         raise Error("klayout is not on PATH") from None
     tail = run.stdout.splitlines()[-TAIL_LINES:]

@@ -9,13 +9,11 @@ toggle rate must sit between the two runs.
 
 import json
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import Error, char
+from . import Error, char, printed
 
 TOLERANCE = 0.05
 TOGGLE_SPAN = 0.05
@@ -59,17 +57,7 @@ def deck(cell, corner, folder, extracted):
 
 
 def read(text):
-    figures = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if "Error" in line or line.endswith("failed!"):
-            raise Error(f"ngspice reported an error: {line}")
-        if line.startswith("check."):
-            name, _, word = line.partition(" = ")
-            try:
-                figures[name[len("check."):]] = float(word)
-            except ValueError:
-                raise Error(f"{name} is not a number: {word!r}") from None
+    figures = printed.read(text, "check")
     for name in ("resistor_ohm", "below_mv", "above_mv", "done"):
         if name not in figures:
             raise Error(f"the check printed no check.{name}")
@@ -129,26 +117,8 @@ def run(build, jobs=1):
 
     def one(session):
         data, cell, corner, folder = session
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        extracted = [str((char.ROOT / "build" / "extracted" / f"{name}.spice").resolve()) for name in (cell.name, char.FIXTURE)]
-        if cell.name != "cml_buf":
-            extracted.insert(1, str((char.ROOT / "build" / "extracted" / "cml_buf.spice").resolve()))
-        init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        shutil.copyfile(init, folder / ".spiceinit")
-        (folder / "check.sp").write_text(deck(cell, corner, folder, extracted))
-        try:
-            with open(folder / "check.log", "w") as log:
-                status = subprocess.call(
-                    ["ngspice", "-b", "check.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                    env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
-                )
-        except FileNotFoundError:
-            raise Error("ngspice is not on PATH") from None
-        if status != 0:
-            raise Error(f"ngspice exited with status {status}, see {folder / 'check.log'}")
-        return judge(data, read((folder / "check.log").read_text(errors="replace")))
+        text = char.ngspice(folder, {"check.sp": deck(cell, corner, folder, char.netlists(cell))}, "check.sp")
+        return judge(data, read(text))
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for lines in pool.map(one, sessions):

@@ -1,14 +1,11 @@
 """Figures of the demo chain, read from its ngspice log and judged."""
 
-import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
-from . import ROOT, Error
+from . import ROOT, Error, printed
 
-FIGURE = re.compile(r"demo\.([a-z0-9_]+) = (\S*)")
 NAMES = (
     "vcs_v", "supply_ma", "stage_ma", "swing_mv",
     "delay_rise_ps", "delay_fall_ps", "trans_rise_ps", "trans_fall_ps", "half_period_ps",
@@ -27,27 +24,7 @@ DELAY_OVER_TRANSITION = (0.35, 0.85)
 
 
 def read(text):
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if "Error" in line or line.endswith("failed!"):
-            raise Error(f"ngspice reported an error on line {number}: {line}")
-        if not line.startswith("demo."):
-            continue
-        match = FIGURE.fullmatch(line)
-        if not match:
-            raise Error(f"line {number} is not a figure: {line}")
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise Error(f"demo.{name} is not a number: {word!r}") from None
-        if not math.isfinite(value):
-            raise Error(f"demo.{name} is not a number: {word!r}")
-        if name in figures:
-            raise Error(f"demo.{name} is printed twice")
-        figures[name] = value
-
+    figures = printed.read(text, "demo")
     missing = [name for name in NAMES if name not in figures]
     if missing:
         raise Error(f"the log holds no demo.{missing[0]}")

@@ -11,7 +11,7 @@ sys.path.insert(0, {str(CASES)!r})
 
 args = sys.argv[1:]
 with open(os.environ["STUB_LOG"], "w") as log:
-    json.dump({{"args": args, "cwd": os.getcwd()}}, log)
+    json.dump({{"args": args, "cwd": os.getcwd(), "tmpdir": os.environ.get("TMPDIR")}}, log)
 
 values = dict(args[i + 1].split("=", 1) for i, word in enumerate(args) if word == "-rd")
 mode = os.environ.get("STUB_MODE", "ok")
@@ -324,3 +324,21 @@ def test_check_without_signoff(tmp_path):
 
     assert result.returncode != 0
     assert result.stderr == "apexcml: signoff is not on PATH\n"
+
+
+def test_each_klayout_run_has_a_temporary_folder_of_its_own(fake_repo, tmp_path):
+    # The kit's PCell library shares fixed file names in the temporary folder.
+    log = tmp_path / "stub.json"
+    make_tool(tmp_path / "bin", "klayout", KLAYOUT)
+    folders = []
+    for out in ("one", "two"):
+        result = run_apexcml(
+            "build", "demo", "--out", out,
+            cwd=tmp_path, root=fake_repo, path=tmp_path / "bin",
+            env={"PDK_ROOT": str(tmp_path), "STUB_LOG": str(log)},
+        )
+        assert result.returncode == 0, result.stderr
+        folders.append(json.loads(log.read_text())["tmpdir"])
+    assert all(Path(folder).name.startswith("apexcml-klayout-") for folder in folders)
+    assert folders[0] != folders[1]
+    assert not any(Path(folder).exists() for folder in folders)

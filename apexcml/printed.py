@@ -1,0 +1,32 @@
+"""Figures that an ngspice control block echoes as "PREFIX.NAME = value"."""
+
+import math
+import re
+
+from . import Error
+
+
+def read(text, prefix):
+    """Every figure under the prefix; raises Error on an ngspice error or a line it cannot read."""
+    pattern = re.compile(rf"{re.escape(prefix)}\.([A-Za-z0-9_.]+) = (\S*)")
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if "Error" in line or line.endswith("failed!") or "no such vector" in line:
+            raise Error(f"ngspice reported an error on line {number}: {line}")
+        if not line.startswith(prefix + "."):
+            continue
+        match = pattern.fullmatch(line)
+        if not match:
+            raise Error(f"line {number} is not a figure: {line}")
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise Error(f"{prefix}.{name} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise Error(f"{prefix}.{name} is not a number: {word!r}")
+        if name in figures:
+            raise Error(f"{prefix}.{name} is printed twice")
+        figures[name] = value
+    return figures
