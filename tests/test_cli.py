@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 from conftest import CASES, ROOT, files_under, make_tool, run_apexcml
