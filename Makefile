@@ -5,11 +5,12 @@ PYTHON ?= python3
 BUILD ?= build
 CELLS := cml_buf bias_vcs abut_array
 LOGIC_CELLS := cml_buf
+BLOCKS := abut_array
 CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells extract char signoff test check demo template-study pending
+.PHONY: all cells bias-rail bias-groups extract char signoff test check demo template-study pending
 
 all: cells
 
@@ -17,6 +18,20 @@ cells:
 	@start=$$SECONDS; \
 	$(PYTHON) -m apexcml build $(CELLS) --out $(BUILD); \
 	status=$$?; echo "stage build: $$((SECONDS - start)) s"; exit $$status
+
+# the bias-rail deck, rules 1 to 4 on every cell, in one klayout session
+bias-rail: cells
+	@start=$$SECONDS; mkdir -p $(BUILD)/bias_rail; \
+	klayout -b -r decks/bias_rail.drc -rd "input=$(CELLS:%=$(BUILD)/gds/%.gds)" \
+		-rd report=$(BUILD)/bias_rail/template.lyrdb; \
+	status=$$?; echo "stage bias-rail: $$((SECONDS - start)) s"; exit $$status
+
+# design review S1 (one bias_vcs and at most 16 clients on a VCS track), on blocks only
+bias-groups: cells
+	@start=$$SECONDS; mkdir -p $(BUILD)/bias_rail; \
+	klayout -b -r decks/bias_rail.drc -rd checks=groups -rd "input=$(BLOCKS:%=$(BUILD)/gds/%.gds)" \
+		-rd report=$(BUILD)/bias_rail/groups.lyrdb; \
+	status=$$?; echo "stage bias-groups: $$((SECONDS - start)) s"; exit $$status
 
 extract: cells
 	@start=$$SECONDS; \
@@ -45,7 +60,7 @@ pending:
 	@echo "signoff/pending, open items:"; sed 's/^/  /' signoff/pending
 
 # the README's test command
-check: test signoff
+check: test bias-rail signoff
 
 # Until the demonstrator block is drawn, the demo is three extracted cml_buf in a
 # chain fed by an extracted bias_vcs.
