@@ -88,3 +88,50 @@ does not change from here on. The study column is not wired and is not a library
 wiring over the frames and between the rows is shown by cml_buf, which uses the degeneration,
 tail, level-1 and load rows and fills the level-2 and level-3 rows with its fill resistor, and
 passes the kit's DRC and LVS in the full signoff run.
+
+Bias-rail deck
+--------------
+
+``decks/bias_rail.drc`` is our own check of the template, written in KLayout's DRC language. It
+reads a cell or a block from GDS and cuts its prBoundary into rows of 48.30 µm. A single cell is
+one upright row. In a block, every placed cell with a prBoundary of its own must fill one row,
+upright (R0, M90) or mirrored (M0, R180), and the abutted cells of a row form one stretch of
+track. The track heights are taken from the bottom of the row, or from its top in a mirrored
+row. Each stretch of track must pass the rules below.
+
+====  ==========================================================================================
+Rule  What the deck requires
+====  ==========================================================================================
+1     The VCS and VBB tracks are Metal3 drawing (30/0) at the heights in the layer table above,
+      and no Metal3 joins a track outside those heights.
+2     Each track runs the whole width of the cell, or of the row's abutted cells in a block.
+3     Each track carries a Metal3 label (30/25) of the top cell: VCS or VBB in a cell, and VCS
+      or VCS_x, VBB or VBB_x in a block. A track holds one name only, no name is given to two
+      tracks, and every VCS or VBB label of the top cell lies on its track.
+4     Neither track is on the net of a VCC or VEE label or of a Metal1 rail, and VCS is not on
+      the net of VBB. Metal1 to TopMetal2 are connected through their vias, with pin shapes
+      counted as metal. A TopVia1 over a MIM joins TopMetal1 to the top plate and not to
+      Metal5, as in the kit's LVS. The cell must carry a VCC and a VEE label on metal and both
+      rails.
+S1    On each VCS net there is exactly one bias_vcs and at most 16 other cells (design review,
+      S1). This is the separate ``groups`` check, and it only runs on blocks.
+====  ==========================================================================================
+
+``make bias-rail`` runs rules 1 to 4 on every cell of the library in one klayout session, and
+``make check`` runs it before sign-off. ``make bias-groups`` runs the S1 check on the blocks.
+The markers go to build/bias_rail/ as KLayout report databases. To run the deck by hand::
+
+    klayout -b -r decks/bias_rail.drc -rd input=build/gds/cml_buf.gds -rd report=cml_buf.lyrdb
+    klayout -b -r decks/bias_rail.drc -rd checks=groups -rd input=build/gds/abut_array.gds
+
+``input`` takes several files separated by commas or spaces, ``top_cell`` picks the cell in a
+file with several top cells, and ``checks`` is ``template`` (the default), ``groups`` or both.
+The deck prints one line per input and one per violation. It exits with 0 when every input is
+clean, 1 on a violation, and 2 when an input can't be checked (a missing file, a file that is
+not GDS or can't be read, no single top cell, no rectangular prBoundary, a height that is not a
+whole number of rows) or the report can't be written.
+
+KLayout takes about 4 s to start, and the checks themselves take under 0.1 s on cml_buf and
+bias_vcs and under 0.5 s on abut_array. On the library as drawn, rules 1 to 4 are clean on cml_buf, bias_vcs and
+abut_array. The S1 check fails on abut_array, where each row holds eight bias_vcs and nine
+cml_buf on one VCS track, because bias_break is not drawn yet.
