@@ -3,8 +3,8 @@
 SHELL := bash
 PYTHON ?= python3
 BUILD ?= build
-CELLS := cml_buf bias_vcs abut_array
-LOGIC_CELLS := cml_buf
+CELLS := cml_buf bias_vcs ecl_nor4 abut_array
+LOGIC_CELLS := cml_buf ecl_nor4
 CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk

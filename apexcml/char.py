@@ -147,6 +147,14 @@ LOGIC = {
         functions={"Y": "A", "Y_N": "A_N"},
         units=2,
     ),
+    "ecl_nor4": Logic(
+        name="ecl_nor4",
+        inputs=[("A",), ("B",), ("C",), ("D",)],
+        functions={"Y": "!(A|B|C|D)", "Y_N": "A|B|C|D"},
+        units=1,
+        vbb_below_vdd=0.219,
+        tail_emitter="te",
+    ),
 }
 
 
