@@ -139,11 +139,192 @@ same copies under ``signoff sim`` showed more. With one unit the tail current fa
 that fault as well. Its tail Vce lies within the 0.096–0.162 V of the schematic probe in the
 design review (Review of the plan changes).
 
+ecl_nor4
+--------
+
+Y = !(A | B | C | D) and Y_N = A | B | C | D on one unit tail (m = 1, 1 mA). The four inputs
+are single-ended level-1 signals. Each drives its own npn13G2 of Nx = 1, and the four
+collectors share the Y load. The reference device XQ5 is four units wide, with its base on VBB
+and its collector on the Y_N load. All five emitters share the common emitter, which reaches
+the tail collector through a fill of 3.5 Runit (three unit segments and one of half a unit in
+series, 1.25 kΩ). That is half a unit less than the fill of cml_buf, because with every input
+low the common emitter sits one Vbe below VBB, about 0.2 V lower than in cml_buf (design
+review, P3). When any input is high, its device takes the tail and pulls Y down. With every
+input low, the reference takes it and pulls Y_N down.
+
+=======  ===================  ==========================================
+Device   Size                 Connects
+=======  ===================  ==========================================
+XQ1–4    npn13G2 Nx = 1       Y, inputs A to D, common emitter
+XQ5      npn13G2 Nx = 4       Y_N, VBB, common emitter (reference)
+XQ6      npn13G2 Nx = 1       tail: fill, VCS, degeneration
+XR1, 2   rppd 1 × 1.12 µm     loads from VCC to Y and Y_N
+XR3–5    rppd 1 × 1.12 µm     fill, in series from the common emitter
+XR6      rppd 2 × 1.12 µm     fill, half a unit, on the tail collector
+XR7      rppd 1 × 1.12 µm     degeneration to VEE
+=======  ===================  ==========================================
+
+The five switches sit in the level-1 row with their frames abutted, A to D from the left and
+the reference at the right end, where its base strip reaches the VBB track through a Via1 and
+a Via2 beside the device. The tail, its degeneration and the fill stand in one column under
+the boundary of C and D. The collector of D runs straight up to the Y load, and those of A to
+C join it on a Metal2 bar above the devices, so the input risers pass under the bar on Metal1.
+Y and Y_N take neighbouring tracks (57 and 58) between D and the reference, each reached by two
+Via1 columns, and the inputs take tracks 12, 26, 40 and 54. The tail emitter lands on a Metal1
+pad over the degeneration head that holds four Via1 cuts. The cell is 40.32 µm × 48.30 µm.
+
+In the RC netlist the Y and Y_N pin stacks are 8.6 Ω each and the VCC side of the loads 5.4 Ω.
+The tail emitter has 8.7 Ω to its degeneration and 5.1 Ω on to VEE. These are higher than in
+cml_buf because a 1 µm rppd head holds half the contacts of a 2 µm one.
+
+Choosing VBB
+~~~~~~~~~~~~
+
+A single-ended gate switches only as well as VBB sits between its input levels. With every
+input low, the reference must win against four input devices 0.36 V − x below it, where VBB is
+VCC − x. With one input high, that input must win against the reference from x above it. The
+two states pull x in opposite directions, and the best VBB is the one where both steer alike.
+
+The study ``benches/study/vbb_window.py`` sweeps x from 50 mV to 350 mV in 1 mV steps in
+every one of the 16 input states, with the inputs at VCC − 0.36 V and VCC and VCS from a
+bias_vcs, over both model sets at −40, 27 and 125 °C and 3.135, 3.3 and 3.465 V. Steering is
+the share of the load current on the side the logic wants, from the two load drops. At each x
+the least over the states counts, and the chosen x is the one where the least over every point
+is highest. The table comes from the extracted cell (after ``make extract``)::
+
+    python3 benches/study/vbb_window.py /tmp/vbb_window --extracted
+
+It prints the 90 % window as the range of x in which every state steers at least 0.90. The low
+end is how far a high input must sit above VBB, and 360 mV less the high end how far a low input
+must sit below it. The 98 % columns are taken the same way from each side alone.
+
+=====================  ======  =========  ===============  ===============  ===============  ==========
+Point                  Best x  Least      90 % window,     90 %, below /    98 %, below /    Least at
+                       (mV)    steering   x (mV)           above VBB (mV)   above VBB (mV)   x = 219 mV
+=====================  ======  =========  ===============  ===============  ===============  ==========
+tt                     211     0.9947     124.2 to 295.7   64.3 / 124.2     111.0 / 172.9    0.9931
+ss                     218     0.9762     159.9 to 274.6   85.4 / 159.9     148.1 / 224.6    0.9759
+typ, −40 °C, 3.135 V   207     0.9988     101.5 to 309.4   50.6 / 101.5     86.7 / 139.6     0.9981
+wcs, −40 °C, 3.465 V   210     0.9986     108.7 to 307.7   52.3 / 108.7     88.7 / 147.7     0.9980
+typ, 125 °C, 3.465 V   218     0.9766     158.9 to 274.8   85.2 / 158.9     147.9 / 223.6    0.9760
+wcs, 125 °C, 3.465 V   219     0.9749     162.6 to 273.9   86.1 / 162.6     148.9 / 227.7    0.9749
+=====================  ======  =========  ===============  ===============  ===============  ==========
+
+Over all 18 points the least steering is highest, 0.9749, at x = 219 mV, and the 90 % windows
+overlap from 162.6 mV to 273.9 mV, whose centre is 218 mV. The two binding corners alone give
+218 mV and 0.9762. The target is therefore VBB = VCC − 0.219 V. It leaves 56 mV on the
+high-input side and 55 mV on the low-input side of the worst point's window, which bias_vbb
+must keep within ±10 mV, loaded or not. The schematic (the same command without
+``--extracted``) gave the same target and 0.9753. At every 125 °C point the 98 % figures add up
+to more than the 360 mV swing, so no VBB steers 98 % there. That is the case of design
+review R3, which is why ECL gates are judged at 90 %.
+
+The reference size moves the window and hardly changes its width. The study was run once on
+a scratch copy of the schematic at ss with the reference at Nx = 1, 2, 4 and 8, on the two
+states that bound the window (every input low, and A alone high):
+
+=========  ===========  ==============  ===============
+Reference  Best x (mV)  Least steering  90 % window, x
+=========  ===========  ==============  ===============
+Nx = 1     155          0.967           108 to 201 mV
+Nx = 2     189          0.974           135 to 242 mV
+Nx = 4     218          0.977           160 to 274 mV
+Nx = 8     245          0.978           185 to 303 mV
+=========  ===========  ==============  ===============
+
+A larger reference gains a little, and the gain flattens beyond Nx = 4, which we keep.
+
+DC bench
+~~~~~~~~
+
+The sign-off bench dc_ecl_nor4 (benches/dc_ecl_nor4.sp) runs the extracted cell on an extracted
+bias_vcs with VBB from an ideal source at VCC − 0.219 V. The cell has supply and VBB sources of
+its own. A DC sweep of one state source over 0 to 15 sets the inputs (A the highest bit), each
+riding on VCC − 0.36 V and rising by 0.36 V when its bit is set. In every one of the 16 states
+the bench prints the differential swing (swing_mv), the tail current (tail_ma) and the steering.
+The tail current is the cell's VCC current plus the base currents from the four inputs and VBB.
+Over the states it prints the least steering (steer_min), the largest collector-emitter and
+reverse base-emitter voltage of the inputs, the reference and the tail, the least tail Vce and
+the largest supply current. The four inputs share their collector and emitter nets, so one Vce
+stands for all four.
+
+The outputs drive differential inputs, so the switching margin is the least swing over the
+full-switching differential of the input they drive. The bench sweeps an unloaded cml_buf on
+the same VCS, as ``apexcml char`` does, and finds where 98 % of its current is on one side.
+The ECL inputs themselves are judged by the steering row.
+
+Each row was printed by ``signoff sim signoff/apexcml.toml dc_ecl_nor4`` with the options in its
+first column.
+
+==============================  =============  =============  ========  ===========  ======  =======  =======
+Options                         Swing (mV)     Tail (mA)      Least     Full         Margin  Largest  Tail
+                                                              steering  switching            Vce (V)  Vce (V)
+                                                                        (mV)
+==============================  =============  =============  ========  ===========  ======  =======  =======
+``--corner tt``                 364.4 – 370.4  1.019 – 1.023  0.9931    133.4        2.73    1.036    0.602
+``--corner ss``                 335.6 – 351.6  0.901 – 0.905  0.9759    172.6        1.94    0.944    0.593
+``--corner tt --at vdd=3.465``  377.2 – 383.4  1.055 – 1.059  0.9930    134.5        2.80    1.037    0.707
+``--corner ss --at vdd=3.465``  363.0 – 380.7  0.976 – 0.980  0.9749    175.5        2.07    0.998    0.788
+==============================  =============  =============  ========  ===========  ======  =======  =======
+
+The four states with one input high steer alike, and at the centre of the window they steer
+about as the state with every input low does (0.9768 and 0.9759 at ss). The least swing
+belongs to the state with every input low, whose steering takes 2 × 2.4 % off the swing at ss.
+More inputs high steer better (0.9968 at ss with all four), so the greatest swing has every
+input high. The largest Vce
+belongs to an off input device (the tail at ss and 3.465 V), whose collector sits at VCC and
+whose emitter one Vbe below VBB. No junction is reverse biased. The least forward bias is that
+of a low input with another input high, 0.39 V at ss.
+
+Over both corners at −40, 27 and 125 °C and 3.135, 3.300 and 3.465 V
+(``--at temp=-40,27,125 --at vdd=3.135,3.3,3.465``) every ecl_nor4 row holds. The swing stays
+within 335.6–383.4 mV and the tail current within 0.901–1.062 mA. The least steering is 0.9749
+(wcs, 125 °C, 3.465 V), and the margin is at least 1.94 (ss). The largest Vce is 1.103 V (an
+input, wcs, −40 °C, 3.465 V), the least tail Vce 0.440 V (typ, −40 °C, 3.135 V), which is the
+figure the 3.5 Runit fill was chosen for (design review, P3). Before the cell was drawn, the
+same command with ``--schematic`` gave the same largest Vce and a least tail Vce of 0.460 V.
+
+Hand check of the swing and the tail current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt with every input high, ``apexcml char`` found 371.7 mV at the tail emitter and 1.0234 mA.
+A schematic rppd of 1 × 1.12 µm measures 357.8 Ω on 1 mA at typ, and ``postsim = 1`` takes
+9.0 Ω off it in the extracted netlist.
+
+=============  ===========================================  =========
+Figure         Hand calculation                             char, tt
+=============  ===========================================  =========
+tail path      357.8 Ω − 9.0 Ω + 8.7 Ω + 5.1 Ω = 362.6 Ω
+load path      357.8 Ω − 9.0 Ω + 8.6 Ω + 5.4 Ω = 362.8 Ω
+tail current   371.7 mV / 362.6 Ω = 1.025 mA                1.023 mA
+swing          1.025 mA × 362.8 Ω × 0.9984 = 371.3 mV       370.4 mV
+=============  ===========================================  =========
+
+The factor 0.9984 is 2s − 1 for the steering s = 0.9992 that dc_ecl_nor4 printed for that
+state. The remaining 0.2 % is about the base current of the on inputs, which is part of the
+tail current but never passes the load.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+``apexcml char ecl_nor4`` runs every input as a single pin against VBB, with VBB at
+VCC − 0.219 V. Its figures are in doc/datasheet.csv: a fanout-of-one delay of 10.85 ps (tt) and
+13.73 ps (ss), a toggle rate of 19.9 GHz and 9.1 GHz, and 8.4 fF and 9.4 fF of input
+capacitance. The cell is about half as fast as cml_buf. Its loads are a whole Runit, twice
+those of cml_buf, and they carry four input collectors on Y and a four-unit collector on Y_N,
+with a cml_buf input of about 20 fF as the fanout. ``signoff run`` reproduced every delay and
+transition table within its 5 % or 2 ps (arcs), except the leakage items of signoff/pending.
+
+Until bias_vbb is drawn, VBB is an ideal source at the target in the logic fixture
+(signoff/apexcml.toml), in dc_ecl_nor4 and in ``apexcml char``, and signoff/pending says so.
+The base current of the reference (about 3 µA with every input low, design review S4) then
+cannot move VBB, and that case is left to the loaded row of bias_vbb.
+
 Extraction and the demo chain
 -----------------------------
 
 Every cell is extracted with wire resistance as well as capacitance (``parasitics = "rc"`` in
-signoff/apexcml.toml), and Magic's resistance extraction works on all three drawn cells, so no
+signoff/apexcml.toml), and Magic's resistance extraction works on all four drawn cells, so no
 cell keeps "c". The logic check, our benches and ``make demo`` all run on that netlist.
 
 ``make demo`` simulates three extracted cml_buf in a chain on an extracted bias_vcs at tt. The
@@ -267,7 +448,8 @@ then each part has a row in signoff/pending.
   the level count. One drop (cml_buf) takes 4·Runit/m. Two drops (cml_and2, cml_dff, cml_mux2,
   each half of cml_ao21, and cml_buf_ef with its input followers) take 1.5·Runit/m, as three
   segments of Runit/2m. The ECL gates, whose common emitter sits 0.235 V lower with every
-  input low, take 3.5·Runit/m. These values were checked at schematic level only.
+  input low, take 3.5·Runit/m. The one-drop and ECL fills hold on the drawn cml_buf and
+  ecl_nor4, and the two-drop fill was checked at schematic level only.
 * The supply must ramp in 10 ns or more. A 1 ns ramp at −40 °C and 3.465 V took a client tail
   to 2.24 V.
 

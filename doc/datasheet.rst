@@ -5,15 +5,16 @@ Every logic cell is characterised on the netlist that ``signoff extract`` writes
 resistance and capacitance, at the two corners of the specification (tt: typ models, 3.3 V,
 27 °C; ss: wcs models, 3.135 V, 125 °C). ``python3 -m apexcml char CELL`` runs one ngspice
 session for each cell and corner, one thread each, in build/char/CELL/CORNER, with the cell's
-VCS made by an extracted bias_vcs and VBB held at VCC − 0.18 V. It writes Liberty under
+VCS made by an extracted bias_vcs and VBB held at VCC − 0.18 V (VCC − 0.219 V for ecl_nor4, the
+target of its window study in doc/cells.rst). It writes Liberty under
 build/lib and the datasheet rows below under build/char. The committed copies are lib/ and
 doc/datasheet.csv, and ``signoff run`` compares lib/ with the rebuilt files.
 
 Figures
 -------
 
-The rows below are doc/datasheet.csv, from ``python3 -m apexcml char cml_buf``, which ``make char``
-runs, on the current layout.
+The rows below are doc/datasheet.csv, from ``python3 -m apexcml char cml_buf ecl_nor4``, which
+``make char`` runs, on the current layout.
 
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 delay  Toggle      Input
@@ -22,18 +23,22 @@ Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 del
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.58       51.9        19.5
 cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
+ecl_nor4   tt      364.5       1.018     1.022        133.4      2.73    10.85      19.9        8.4
+ecl_nor4   ss      335.7       0.898     0.902        172.5      1.95    13.73      9.1         9.4
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 
 The figures are taken as follows.
 
-* Swing is the settled differential output, |V(Y) − V(Y_N)|, in each input state. The row
-  gives the least and the greatest state, which are equal to 0.1 mV for cml_buf.
+* Swing is the settled differential output, \|V(Y) − V(Y_N)\|, in each input state. The table
+  gives the least state. For cml_buf the greatest lies within 0.1 mV of it, and for ecl_nor4
+  it is 370.4 mV at tt and 351.7 mV at ss, with every input high. The tail current is given
+  the same way (ecl_nor4: up to 1.023 mA and 0.905 mA).
 * Tail current is the cell's current from VCC plus the switch base currents that its inputs
   supply. Supply current is the cell's own VCC current in its worst state, which
   ``apexcml rail`` will use.
 * Full switching is the input differential at which 98 % of the tail current flows on one side,
-  taken from the load drops of an unloaded copy of the cell in a DC sweep. The margin is the
-  least swing over it, and rule 1 of the plan asks for 1.5.
+  taken from the load drops of an unloaded cml_buf, the receiver, in a DC sweep. The margin is
+  the least swing over it, and rule 1 of the plan asks for 1.5.
 * The fanout-of-one delay runs a cml_buf driver, the cell and a cml_buf load. The driver gets
   an 8 ps (20 % to 80 %) ramp, and the delay runs from the zero crossing of the cell's
   differential input to that of its differential output, as the mean of the rising and falling
@@ -70,7 +75,8 @@ The leakage power of a CML cell is its static power, the VCC current times the s
 is 6.634 mW at tt and 5.562 mW at ss for cml_buf. signoff counts every source of the logic
 fixture, including the bias_vcs that makes VCS, and so finds 9.338 mW and 7.911 mW. That item
 stays on signoff/pending with its reason, and the cell's own current is held by the dc_cml_buf
-rows and the second look below.
+rows and the second look below. The same goes for ecl_nor4 (3.358 mW against 6.051 mW at tt
+with every input low), whose own current dc_ecl_nor4 holds.
 
 The Verilog models carry one delay for each arc, from the tt table at 8 ps and 20 fF.
 ``python3 -m apexcml verilog`` writes them from lib/apexcml_tt.lib, and a test checks that the
@@ -100,6 +106,16 @@ of wiring to the resistor, and the swing is 1 % high because the extracted loads
 postsim = 1, which takes 4.5 Ω of head resistance off each load.
 
 A factor of 2 in either current or swing, or a toggle rate off by more than 5 %, fails it.
+
+For ecl_nor4 the check fails at ss. Its swing in the four states with one input high is
+336.8 mV against 354.8 mV by hand, 5.1 % apart. The hand figure takes the whole tail on one
+side, and the gate steers only 0.977 of it there (doc/cells.rst, ecl_nor4), so its swing is
+(2 × 0.977 − 1) of I·R. Every other ecl_nor4 figure lies within the check's bounds: the tail
+current is 1.5 % (tt) and 1.9 % to 2.3 % (ss) under the hand figure, and the toggle rates of
+19.85 GHz and 9.13 GHz lie between the two second runs (209.1 and 191.8 mV against 200.1 mV at
+tt, 266.2 and 253.2 mV against 258.8 mV at ss). These were read from the check's logs in
+build/crosscheck/ecl_nor4, because the check stops at its first miss. signoff/pending lists
+the miss.
 
 Against the kit's cells
 -----------------------

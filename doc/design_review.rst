@@ -51,10 +51,10 @@ is not built yet.
      - bias_vbb takes VBB straight from a replica node (a scaled tail current
        into a scaled load), decoupled to VCC by a cap_cmim, with no follower.
      - VBB position row (dc_bias_vbb.vbb_error_mv) with bias_vbb in a later
-       issue, measured loaded as S4 asks. The logic check of ecl_nor4 comes
-       with issue 4 on a VBB from an ideal source at the study's target, and
-       takes bias_vbb into its fixture in a later issue. ecl_nor2 comes with a
-       later issue.
+       issue, measured loaded as S4 asks. The logic check of ecl_nor4 and its
+       bench dc_ecl_nor4 run on a VBB from an ideal source at VCC − 0.219 V,
+       the target of ``benches/study/vbb_window.py``, and take bias_vbb into
+       their fixtures in a later issue. ecl_nor2 comes with a later issue.
    * - R3
      - At ss a unit reference device needs the inputs 226 mV below VBB to
        steer 98 % of the tail. Rule 1 would then ask for a 452 mV swing, which
@@ -64,12 +64,15 @@ is not built yet.
      - ECL gates are judged at 90 % steering in every input state. The
        reference device is larger than an input device (Nx = 4), VBB sits at
        the centre of the window, and the nominal swing is 360 mV.
-     - ECL steering rows (dc_CELL.steer_min at least 0.90): ecl_nor4 with
-       issue 4, ecl_nor2 with a later issue. Swing rows (dc_CELL.swing_mv):
-       dc_cml_buf (370.2 mV at tt, 353.1 mV at ss), cml_and2 and ecl_nor4
-       with issue 4, cml_dff with issue 5, the rest with a later issue. The
-       pair bench holds the full-switching differential under 240 mV
-       (133.8 mV at tt, 173.0 mV at ss).
+     - ECL steering rows (dc_CELL.steer_min at least 0.90): dc_ecl_nor4
+       (0.993 at tt, 0.976 at ss), ecl_nor2 with a later issue. The window
+       study ``benches/study/vbb_window.py`` sets VBB and reports the 90 %
+       window (doc/cells.rst, ecl_nor4). Swing rows (dc_CELL.swing_mv):
+       dc_cml_buf (370.2 mV at tt, 353.1 mV at ss), dc_ecl_nor4 (364.4 mV at
+       tt, 335.6 mV at ss, the least state), cml_and2 with issue 4, cml_dff
+       with issue 5, the rest with a later issue. The pair bench holds the
+       full-switching differential under 240 mV (133.8 mV at tt, 173.0 mV at
+       ss).
    * - R4
      - The fill resistor limits the tail current. Doubling cml_buf's tail
        device and halving its degeneration saturates the tail (Vce 0.07 V),
@@ -587,7 +590,8 @@ operating-point studies on one core). Nothing here ran on an extracted netlist.
      - medium
      - ECL gates use 3.5·Runit/m. That gave 0.423 V to 0.769 V at five points with steering
        of 0.955 or more (study ecl35).
-     - Tail-headroom and steering rows of ecl_nor4 (issue 4) and ecl_nor2.
+     - Tail-headroom and steering rows of ecl_nor4 (dc_ecl_nor4: tail Vce at least 0.440 V
+       and steering at least 0.975 over the 18 points) and of ecl_nor2 in a later issue.
    * - P4
      - A 1 ns supply ramp to 3.465 V at −40 °C (wcs) takes bias_vcs Q1 to 1.73 V and a client
        cml_buf tail to 2.24 V. Ramps of 10 ns and 1 µs stay at or below 1.33 V.

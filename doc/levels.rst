@@ -9,7 +9,7 @@ fill resistor. This page gives the figures behind those choices: the device curv
 I_unit, the full-switching differential that sets the floor of the swing, the tail headroom
 that the fills leave, the headroom of a three-level stack, and the largest device voltages.
 
-Every figure names the run that made it. Two sign-off benches and a script do the work:
+Every figure names the run that made it. Two sign-off benches and two scripts do the work:
 
 =====================================  ==========================================================
 Testbench or script                    What it prints
@@ -20,6 +20,8 @@ Testbench or script                    What it prints
                                        swing, margin, on-side base-collector forward bias
 ``benches/study/device.py``            Vbe and fT of npn13G2 against collector current, I_unit
                                        of the extracted bias_vcs at the rppd corners
+``benches/study/vbb_window.py``        least steering of ecl_nor4 over its 16 input states
+                                       against VBB = VCC − x, and the 90 % and 98 % windows
 =====================================  ==========================================================
 
 Both benches take VCS from the extracted bias_vcs. ``signoff run`` runs levels at tt and ss
@@ -31,10 +33,12 @@ points below come from one command per bench or script (after ``make extract``):
     signoff sim signoff/apexcml.toml levels --corner tt,ss --at temp=-40,27,125 --at vdd=3.135,3.3,3.465 -j 8
     signoff sim signoff/apexcml.toml pair --corner tt,ss --at temp=-40,27,125 --at vdd=3.135,3.3,3.465 -j 8
     python3 benches/study/device.py /tmp/device_study
+    python3 benches/study/vbb_window.py /tmp/vbb_window --extracted
 
 A single levels run takes about 12 s and a pair run about 4 s on one core. The device script
-runs its 13 decks side by side in a few seconds. The model set in the tables is that of the
-corner (typ for tt, wcs for ss), whatever the temperature and supply of the point.
+runs its 13 decks side by side in a few seconds, and the window study its 18 in about 20 s.
+The model set in the tables is that of the corner (typ for tt, wcs for ss), whatever the
+temperature and supply of the point.
 
 Device and unit current
 -----------------------
@@ -204,16 +208,19 @@ The plan's three rules then bound Vsw as follows.
 
 1. Output swing at least 1.5 times the full-switching differential: at least 201 mV at tt and
    260 mV at ss (Nx = 1, the wider pair).
-2. ECL steering of 90 % or more in every input state: ecl_nor4 comes with a later cell, so
-   this rests on the design review. With an Nx = 4 reference the ss window is 86 mV below and
-   196 mV above VBB, 282 mV in all (R3), and with the 3.5 Runit/m fill the ECL probe steered
-   0.955 or more at five points (P3).
+2. ECL steering of 90 % or more in every input state: on the extracted ecl_nor4 (reference
+   Nx = 4, inputs at VCC and VCC − 0.36 V), the window study finds that every state steers
+   90 % when a low input sits 85.4 mV below VBB and a high input 159.9 mV above it at ss,
+   245 mV in all (64.3 and 124.2 mV, 189 mV, at tt). The widest need over the 18 points is
+   86.1 and 162.6 mV, 249 mV (wcs, 125 °C, 3.465 V). With VBB at VCC − 0.219 V, the least
+   steering is 0.993 at tt, 0.976 at ss and 0.975 at the worst point (doc/cells.rst,
+   ecl_nor4).
 3. On-side base-collector forward bias at most 0.4 V: the on-side base sits at VCC and its
    collector one load drop lower, so the forward bias is the swing itself. The pair bench
    prints it as vbc_on_nx2_v and vbc_on_nx1_v. It is at most 0.382 V over the 18 points
    (typ, 125 °C, 3.465 V), and bcs rppd adds about 3 mV to Vdeg.
 
-Vsw = 360 mV stands. It lies between the 282 mV that rule 2 needs and the 400 mV of rule 3,
+Vsw = 360 mV stands. It lies between the 249 mV that rule 2 needs and the 400 mV of rule 3,
 and the Vdeg that bias_vcs actually makes (352.9 mV to 382.5 mV, 389.4 mV at bcs and
 3.465 V) stays inside both and inside the swing rows (324 mV to 396 mV).
 
@@ -341,6 +348,26 @@ XQ3 (tail)               0.751            typ, 125 °C, 3.465  −0.798         
 
 The off switch keeps about 0.44 V of forward bias, the swing less than its Vbe, so no junction
 of cml_buf is reverse biased. The least tail Vce is 0.430 V (wcs, −40 °C, 3.135 V).
+
+ecl_nor4
+~~~~~~~~
+
+The ecl_nor4 figures come from its DC bench dc_ecl_nor4, which sets all 16 input states on the
+extracted cell with VBB at VCC − 0.219 V, over the same 18 points::
+
+    signoff sim signoff/apexcml.toml dc_ecl_nor4 --corner tt,ss --at temp=-40,27,125 --at vdd=3.135,3.3,3.465 -j 8
+
+=======================  ===============  ==================  ======================  ==================
+Device                   Largest Vce (V)  Where               Reverse Vbe, most (V)   Where
+=======================  ===============  ==================  ======================  ==================
+XQ1–4 (inputs)           1.103            wcs, −40 °C, 3.465  −0.380                  typ, 125 °C, 3.135
+XQ5 (reference)          0.943            wcs, −40 °C, 3.465  −0.508                  typ, 125 °C, 3.135
+XQ6 (tail)               1.004            typ, 125 °C, 3.465  −0.797                  typ, 125 °C, 3.135
+=======================  ===============  ==================  ======================  ==================
+
+An off input sees VCC on its collector and one reference Vbe below VBB on its emitter, so it
+carries the largest Vce. No junction of ecl_nor4 is reverse biased, and the least tail Vce is
+0.440 V (typ, −40 °C, 3.135 V).
 
 Supply ramp
 -----------

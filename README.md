@@ -36,6 +36,7 @@ prints the list at the end of every run.
 | Cell | Function | State |
 |---|---|---|
 | cml_buf | Y = A, two unit tails | drawn, DRC and LVS clean, characterised at tt and ss |
+| ecl_nor4 | Y = !(A \| B \| C \| D), one unit tail, single-ended inputs against VBB | drawn, DRC and LVS clean, characterised at tt and ss; VBB from an ideal source until bias_vbb is drawn |
 | bias_vcs | makes VCS for the tail sources | drawn, DRC and LVS clean |
 | abut_array | both cells abutted in both orientations, three rows | drawn, DRC and LVS clean |
 
