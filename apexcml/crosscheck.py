@@ -70,19 +70,31 @@ def near(found, expected, what):
 
 
 def judge(data, figures):
-    """Raises Error on the first figure that disagrees; returns lines for the log."""
+    """Raises Error on the first figure that disagrees; returns lines for the log.
+
+    The tail current is held in every state. The hand swing takes the whole tail on one
+    side, which holds where the cell switches completely, so it is held in the state of
+    the greatest swing, and the other states are only printed.
+    """
     resistor = figures["resistor_ohm"]
     lines = []
     for state in sorted(data["tail_ma"]):
         tail = data["tail_ma"][state]
         vdeg = data["vdeg_mv"][state]
-        swing = data["swing_mv"][state]
         near(tail, vdeg / resistor, f"{data['cell']} {data['corner']} {state}: tail current (mA)")
-        near(swing, tail * (resistor + STACK_OHM), f"{data['cell']} {data['corner']} {state}: swing (mV)")
+        lines.append(f"{data['cell']} {data['corner']} {state}: tail {tail:.4g} mA against {vdeg / resistor:.4g}")
+    for state in sorted(data["swing_mv"]):
+        swing = data["swing_mv"][state]
+        hand = data["tail_ma"][state] * (resistor + STACK_OHM)
         lines.append(
-            f"{data['cell']} {data['corner']} {state}: tail {tail:.4g} mA against {vdeg / resistor:.4g}, "
-            f"swing {swing:.4g} mV against {tail * (resistor + STACK_OHM):.4g}"
+            f"{data['cell']} {data['corner']} {state}: swing {swing:.4g} mV against {hand:.4g}, "
+            f"{100 * (swing - hand) / hand:+.1f} %"
         )
+    widest = max(data["swing_mv"], key=lambda state: data["swing_mv"][state])
+    near(
+        data["swing_mv"][widest], data["tail_ma"][widest] * (resistor + STACK_OHM),
+        f"{data['cell']} {data['corner']} {widest}: swing (mV)",
+    )
     limit = char.RULE1_FACTOR * data["full_switch_mv"]
     below, above = figures["below_mv"], figures["above_mv"]
     rate = data["toggle_ghz"]

@@ -37,10 +37,21 @@ def test_just_inside_and_just_past_five_percent():
 
 
 @pytest.mark.parametrize("state", ["1", "0"])
-def test_a_swing_off_by_a_factor_of_two_fails_in_either_state(state):
-    data = dict(TT, swing_mv=dict(TT["swing_mv"], **{state: TT["swing_mv"][state] / 2}))
+def test_a_swing_off_by_a_factor_of_two_fails_in_the_widest_state(state):
+    other = "0" if state == "1" else "1"
+    swing = dict(TT["swing_mv"])
+    swing[state] = TT["swing_mv"][state] / 2
+    swing[other] = TT["swing_mv"][state] / 2.1
     with pytest.raises(Error, match=f"{state}: swing"):
-        crosscheck.judge(data, figures())
+        crosscheck.judge(dict(TT, swing_mv=swing), figures())
+
+
+@pytest.mark.parametrize("state", ["1", "0"])
+def test_a_state_that_steers_less_is_printed_and_the_widest_state_is_held(state):
+    swing = dict(TT["swing_mv"])
+    swing[state] = TT["swing_mv"][state] * 0.94
+    lines = crosscheck.judge(dict(TT, swing_mv=swing), figures())
+    assert any(f" {state}: swing" in line and "-" in line.split(",")[-1] for line in lines)
 
 
 @pytest.mark.parametrize(
