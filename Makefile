@@ -3,8 +3,8 @@
 SHELL := bash
 PYTHON ?= python3
 BUILD ?= build
-CELLS := cml_buf bias_vcs abut_array
-LOGIC_CELLS := cml_buf
+CELLS := cml_buf cml_and2 bias_vcs abut_array
+LOGIC_CELLS := cml_buf cml_and2
 CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk

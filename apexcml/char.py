@@ -147,6 +147,13 @@ LOGIC = {
         functions={"Y": "A", "Y_N": "A_N"},
         units=2,
     ),
+    "cml_and2": Logic(
+        name="cml_and2",
+        inputs=[("A", "A_N"), ("B", "B_N")],
+        functions={"Y": "A&B", "Y_N": "A_N|B_N"},
+        units=1,
+        tail_emitter="TE",
+    ),
 }
 
 

@@ -143,7 +143,7 @@ Extraction and the demo chain
 -----------------------------
 
 Every cell is extracted with wire resistance as well as capacitance (``parasitics = "rc"`` in
-signoff/apexcml.toml), and Magic's resistance extraction works on all three drawn cells, so no
+signoff/apexcml.toml), and Magic's resistance extraction works on every drawn cell, so no
 cell keeps "c". The logic check, our benches and ``make demo`` all run on that netlist.
 
 ``make demo`` simulates three extracted cml_buf in a chain on an extracted bias_vcs at tt. The
@@ -255,6 +255,205 @@ the cell is blocked on Metal5 and TopMetal1 for block routing.
 
 Note that a cell whose VBB track is left floating has no DC path on that net, and ngspice
 finds no operating point at 125 °C for such a netlist. Benches and the logic check tie VBB.
+
+cml_and2
+--------
+
+Y = A & B on one unit tail (m = 1, 1 mA), series-gated on two levels. The A pair Q1 and Q2
+sits on level 1 with its collectors on the loads. The B pair Q3 and Q4 sits on level 2 under
+it, fed by the followers Q6 (B) and Q7 (B_N). With B high the tail current flows through Q3
+into the A pair, which steers it to Y_N when A is high (Y = 1) and to Y when A is low. With B
+low it flows through Q4 and returns to Y through the cascode Q5, whose base is on VCC.
+
+The cascode is there for breakdown (design review R1). Q4 is off whenever B is high, and its
+emitter then sits a follower Vbe and a switch Vbe below VCC. If its collector were on Y it
+would see about 1.7 V. With Q5 in between, Q4's small off current also flows in Q5, whose Vbe
+at that current equals Q4's, so Q4's collector sits as far below VCC as its base does. Q4 then
+sees what the follower on the low input sees, 0.36 V plus a follower Vbe (1.18 V at tt). Q3,
+when it is off, sees the same through the A pair. The cascode also matches the two level-2 branches, because each
+of them reaches its load through one common-base stage (Q3 through the A pair, Q4 through Q5).
+The fill of 1.5 Runit (three segments of Runit/2) between the common emitter of the B pair and
+the tail collector takes up the rest of the supply.
+
+Each follower is pulled down by a resistor, two rppd segments of 0.5 µm × 7.5 µm in series
+(7.9 kΩ at typ). It carries 0.31 mA with its input high and 0.27 mA with its input low at tt,
+which moves the follower Vbe by about 4 mV. We chose the resistor over an npn sink. A sink on
+VCS would need about 1.4 kΩ of degeneration for 0.3 mA, and from a follower output at up to
+2.6 V it would see more than 2 V unless a headroom resistor of at least 1.9 kΩ took up the
+rest. That saves little resistance, and it adds two npn13G2 (6.7 µm each), two devices to hold
+under 1.6 V and base current on VCS.
+
+=========  =====================  =====================================================
+Device     Size                   Connects
+=========  =====================  =====================================================
+XQ1        npn13G2 Nx = 1         Y_N, A, CE1
+XQ2        npn13G2 Nx = 1         Y, A_N, CE1
+XQ3        npn13G2 Nx = 1         CE1, B2, CE2
+XQ4        npn13G2 Nx = 1         CB, BN2, CE2 (the return device)
+XQ5        npn13G2 Nx = 1         cascode: Y, VCC, CB
+XQ6        npn13G2 Nx = 1         follower: VCC, B, B2
+XQ7        npn13G2 Nx = 1         follower: VCC, B_N, BN2
+XQ8        npn13G2 Nx = 1         tail: TC, VCS, TE
+XR1, 2     rppd 1 × 1.12 µm       loads from VCC to Y_N and Y
+XR3–5      rppd 2 × 1.12 µm       fill from CE2 to TC, in series
+XR6        rppd 1 × 1.12 µm       degeneration from TE to VEE
+XR7–10     rppd 0.5 × 7.5 µm      pull-downs, two in series from B2 and from BN2 to VEE
+=========  =====================  =====================================================
+
+The cell is 27.36 µm × 48.30 µm. Q1, Q2 and Q5 fill the level-1 row, and the level-2 row holds
+Q6, Q3, Q4 and Q7 in that order, so each follower's emitter is next to the base it drives.
+The tail and its degeneration lie on the middle line under the fill, and the pull-downs hang
+under the followers. The loads sit over Q1 and Q2, and Q5's collector joins Q2's. The B and
+B_N risers run up the cell edges and across to their pins in the middle. The pin stacks are
+those of cml_buf (columns of cuts, label in the middle), but the loads are 1 µm wide with
+fewer head contacts, so each output stack is 8.6 Ω in the RC netlist against 6.1 Ω in
+cml_buf, and the tail emitter reaches its degeneration through 8.7 Ω.
+
+A mirrored copy of the cell abutted to itself, to cml_buf and to bias_vcs passed the kit's DRC
+decks with no marker in a scratch row (seven cells, not committed). The cell is not in
+abut_array yet.
+
+Schematic check
+~~~~~~~~~~~~~~~
+
+Before the layout was drawn, ``python3 benches/study/cml_and2.py RUNFOLDER`` ran the CDL on the
+schematic of bias_vcs in all four input states, with typ and wcs models at −40, 27 and 125 °C
+and 3.135, 3.3 and 3.465 V (18 points, 4 s on 8 cores). Every device stayed at or below 1.245 V
+(Q3, Q4 and the followers, wcs, −40 °C, 3.465 V), the cascode below 0.59 V, the tail at or
+above 0.436 V (wcs, −40 °C, 3.135 V), the swing within 346.1–377.5 mV and the tail current
+within 0.900–1.063 mA. No junction was reverse biased.
+
+DC bench
+~~~~~~~~
+
+The sign-off bench dc_cml_and2 (benches/dc_cml_and2.sp) has the form of dc_cml_buf. Both
+inputs are L1 pairs riding on the supply, and the bench sets the four states 00, 10, 01 and 11
+(A first) in one sweep. In each state it prints the swing (swing_mv), the tail current
+(tail_ma) and the collector-emitter voltage of the return device Q4 (return_vce_v). The tail
+current is the collector current of Q8, probed as ``@q.xdut.xq8.qnpn13g2[ic]``, because the
+cell's VCC current also carries the followers. It then prints the largest Vce and reverse Vbe
+of each of the eight devices over the states, their worst (vce_max_v, vbe_rev_max_v), the
+least tail Vce and supply_ma. The full-switching differential is taken for A with B high and
+for B with A high, from the load drops as in dc_cml_buf, and the margin is the least swing over
+the wider of the two.
+
+Each row below was printed by ``signoff sim signoff/apexcml.toml dc_cml_and2`` with the options
+in its first column. The return device's Vce is given with B low and with B high.
+
+==============================  =============  =========  ================  ======  ===========  ============  ===========
+Options                         Swing (mV)     Tail (mA)  Full switching    Margin  Largest      Q4 Vce (V)    Tail
+                                                          A, B (mV)                 Vce (V)                    Vce (V)
+==============================  =============  =========  ================  ======  ===========  ============  ===========
+``--corner tt``                 368.8–369.1    1.020      134.6, 134.5      2.74    1.180        0.824, 1.180  0.664
+``--corner ss``                 350.8–351.0    0.903      173.9, 176.5      1.99    1.095        0.742, 1.095  0.690
+``--corner tt --at vdd=3.465``  381.9–382.2    1.057      135.8, 135.4      2.81    1.183        0.826, 1.183  0.791
+``--corner ss --at vdd=3.465``  380.2–380.4    0.979      176.9, 178.9      2.13    1.101        0.747, 1.101  0.934
+==============================  =============  =========  ================  ======  ===========  ============  ===========
+
+The largest Vce belongs to whichever level-2 device is off, Q3 or Q4, and to the follower whose
+input is low, which agree within 0.1 mV as described above. supply_ma is 1.598 mA at tt and
+1.402 mA at ss, of which the followers draw 0.58 mA and 0.50 mA. With ``--schematic`` the bench
+gives a swing of 363.5 mV at tt and 346.1 mV at ss with the same tail current within 0.1 %, so
+the extracted wiring raises the swing by 1.4 %.
+
+Over both corners at −40, 27 and 125 °C and 3.135, 3.300 and 3.465 V
+(``--at temp=-40,27,125 --at vdd=3.135,3.3,3.465``) every cml_and2 row holds:
+
+=========================  =========================  ==================================
+Figure                     Range                      Worst point
+=========================  =========================  ==================================
+swing                      350.8–382.9 mV             ss (3.135 V) and tt, 125 °C, 3.465 V
+tail current               0.903–1.061 mA             ss corner itself, 6.3 % above the floor
+margin                     at least 1.99              ss
+Vce, Q3, Q4, Q6, Q7        at most 1.245 V            wcs, −40 °C, 3.465 V
+Vce, Q1, Q2                at most 0.943 V            wcs, −40 °C, 3.465 V
+Vce, cascode Q5            at most 0.587 V            wcs, −40 °C, 3.465 V
+Vce, tail Q8               0.421–0.954 V              wcs, −40 °C, 3.135 V (least)
+reverse Vbe                at most −0.086 V           Q2, typ, 125 °C, 3.135 V
+=========================  =========================  ==================================
+
+The return device Q4 thus stays 0.36 V under the 1.6 V row and 0.16 V under the 1.4 V stretch
+row at its worst point. No junction is reverse biased.
+
+Hand check of the swing and the tail current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+As for cml_buf, the tail runs at the unit device's own current, so its Vdeg is that of
+dc_bias_vcs, 369.7 mV at tt, and Runit is 358 Ω. The extracted netlist takes 9.0 Ω of head
+resistance off a 1 µm rppd (postsim = 1), adds 8.7 Ω in the tail emitter and 5.1 Ω to the VEE
+pin, and on each load side 8.6 Ω of pin stack and about 5.4 Ω of VCC rail. The output current
+passes two devices in series (Q3 and Q1, or Q4 and Q5), whose base currents take 0.3 % of it
+(the schematic gave 1.0159 mA in Q1 against 1.0191 mA in the tail).
+
+=============  ===============================================  =========
+Figure         Hand calculation                                 Bench, tt
+=============  ===============================================  =========
+tail path      358 Ω − 9.0 Ω + 8.7 Ω + 5.1 Ω = 362.8 Ω
+load path      358 Ω − 9.0 Ω + 8.6 Ω + 5.4 Ω = 363.0 Ω
+tail current   369.7 mV / 362.8 Ω = 1.019 mA                    1.020 mA
+swing          1.020 mA × 0.997 × 363.0 Ω = 369.2 mV            368.8 mV
+=============  ===============================================  =========
+
+Wirings
+~~~~~~~
+
+NAND, OR and NOR are cml_and2 with other pins fed and taken. Nothing in the cell changes, so
+the four wirings put the devices through the same four states, and dc_cml_and2 covers all of
+them.
+
+========  =============================================  ============
+Function  Inputs fed (X, Z)                              Output taken
+========  =============================================  ============
+AND       X on A (X_N on A_N), Z on B (Z_N on B_N)       Y
+NAND      X on A (X_N on A_N), Z on B (Z_N on B_N)       Y_N
+OR        X on A_N (X_N on A), Z on B_N (Z_N on B)       Y_N
+NOR       X on A_N (X_N on A), Z on B_N (Z_N on B)       Y
+========  =============================================  ============
+
+The bench func_cml_and2 (benches/func_cml_and2.sp) wires four extracted cml_and2 this way, each
+with a cml_buf on its taken output, on one extracted bias_vcs. X and Z step through 00, 10, 01
+and 11, 250 ps each with 10 ps edges. Twenty picoseconds before the inputs move on, it reads
+the taken output less its complement. A state is wrong when that differential does not have
+the sign of the function or is smaller than 324 mV, the floor of the swing rows. The bench
+prints the four differentials (and_mv, nand_mv, or_mv, nor_mv) and the wrong states of each
+wiring (wrong_and and so on), and the rows function_*_cml_and2 in signoff/apexcml.toml allow
+none. ``signoff sim signoff/apexcml.toml func_cml_and2 --corner tt,ss`` printed:
+
+==========  ======================================  ======================================  =====
+Wiring      tt, states 00, 10, 01, 11 (mV)          ss, states 00, 10, 01, 11 (mV)          Wrong
+==========  ======================================  ======================================  =====
+AND         −367.5, −367.5, −367.9, +367.8          −347.0, −347.0, −347.6, +347.1          0, 0
+NAND        +367.5, +367.5, +367.9, −367.8          +347.0, +347.0, +347.6, −347.1          0, 0
+OR          −367.8, +367.6, +367.1, +367.8          −347.1, +347.1, +346.3, +347.6          0, 0
+NOR         +367.8, −367.6, −367.1, −367.8          +347.1, −347.1, −346.3, −347.6          0, 0
+==========  ======================================  ======================================  =====
+
+The differentials lie 0.3 % (tt) and 1 % (ss) under the DC swing because each output carries
+the base current of its cml_buf.
+
+Timing
+~~~~~~
+
+``make char`` characterises cml_and2 like cml_buf (doc/datasheet.rst). The A input moves the
+output through the level-1 pair alone, and B through its follower and the level-2 pair, so B
+is the slower input. At 8 ps and 20 fF the Liberty tables give, at tt:
+
+==========  ==========  ==========
+Arc         Rise (ps)   Fall (ps)
+==========  ==========  ==========
+A to Y      9.16        7.79
+A_N to Y_N  8.20        7.04
+B to Y      11.26       11.94
+B_N to Y_N  11.63       13.13
+==========  ==========  ==========
+
+Y is about 1 ps slower than Y_N on A's arcs, because it carries Q5's collector and the strap
+to it as well as Q2's. The differential fanout-of-one delay of the datasheet is taken on A (with B
+high) and is even, 7.17 ps rising and 7.25 ps falling at tt. The same chain with B moving
+(A high), written by char's own chain-deck function and run once outside the repository, gave 11.88 ps rising and 10.66 ps
+falling at tt, and 15.26 ps and 14.10 ps at ss. The rising edge is the slower because its
+current enters the A pair, whose common emitter carries two emitters and Q3's collector, where
+the falling edge enters the cascode's emitter alone.
 
 Planned cells and tools
 -----------------------

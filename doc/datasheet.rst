@@ -12,8 +12,8 @@ doc/datasheet.csv, and ``signoff run`` compares lib/ with the rebuilt files.
 Figures
 -------
 
-The rows below are doc/datasheet.csv, from ``python3 -m apexcml char cml_buf``, which ``make char``
-runs, on the current layout.
+The rows below are doc/datasheet.csv, from ``python3 -m apexcml char cml_buf cml_and2``, which
+``make char`` runs, on the current layouts.
 
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 delay  Toggle      Input
@@ -22,11 +22,34 @@ Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 del
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.58       51.9        19.5
 cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
+cml_and2   tt      368.8       1.599     1.598        133.4      2.76    7.21       25.5        13.1
+cml_and2   ss      350.8       1.404     1.402        172.5      2.03    9.11       13.6        14.3
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
+
+The tail column of cml_and2 is not its tail current. char takes the tail current as the cell's
+VCC current plus the base currents that its inputs supply, which for cml_and2 includes the
+0.58 mA (tt) and 0.50 mA (ss) of its two followers. The tail alone is 1.020 mA at tt and
+0.903 mA at ss (dc_cml_and2, doc/cells.rst). This is open, and the second look below fails on it.
+
+NAND, OR and NOR are cml_and2 wired as in doc/cells.rst (Wirings), and their rows are the
+cml_and2 row with the same figures. Every wiring puts the same devices through the same four
+states, so the swing, the currents and the input capacitance cannot differ. The delay, the
+toggle rate and the full switching are taken on the A pair with the B pair conducting, which is
+the same circuit in every wiring. In OR and NOR a rising output is the AND's falling one, so
+only rise and fall trade places, and the row gives their mean.
+
+========  ================================  ============
+Function  Inputs fed                        Row
+========  ================================  ============
+AND       A, B (Y taken)                    cml_and2
+NAND      A, B (Y_N taken)                  cml_and2
+OR        A_N, B_N (Y_N taken)              cml_and2
+NOR       A_N, B_N (Y taken)                cml_and2
+========  ================================  ============
 
 The figures are taken as follows.
 
-* Swing is the settled differential output, |V(Y) − V(Y_N)|, in each input state. The row
+* Swing is the settled differential output, \|V(Y) − V(Y_N)\|, in each input state. The row
   gives the least and the greatest state, which are equal to 0.1 mV for cml_buf.
 * Tail current is the cell's current from VCC plus the switch base currents that its inputs
   supply. Supply current is the cell's own VCC current in its worst state, which
@@ -37,7 +60,8 @@ The figures are taken as follows.
 * The fanout-of-one delay runs a cml_buf driver, the cell and a cml_buf load. The driver gets
   an 8 ps (20 % to 80 %) ramp, and the delay runs from the zero crossing of the cell's
   differential input to that of its differential output, as the mean of the rising and falling
-  edges.
+  edges. It is taken on the cell's first input (A of cml_and2, with B high). The B input of
+  cml_and2 is slower (doc/cells.rst, Timing).
 * The toggle rate is the highest input frequency at which the output still reaches the rule-1
   swing (1.5 times full switching). A differential sine of the full level-1 swing drives the
   cell, which has a cml_buf load, for six periods at each step of 5 GHz from 5 GHz, and the
@@ -61,16 +85,22 @@ edges are not alike. At 4 ps and 10 fF, Y falls in 3.9 ps and rises in 6.1 ps, b
 switch pulls the falling side down with its whole tail current while the load resistor lifts
 the rising side. The plan's differential zero crossing therefore stands only in the datasheet.
 
-``signoff run`` simulates the tables again at a grid point and at their bends, and agreed
-within 0.5 % at both corners (arcs, 23 of 25 items at each corner, the two misses being the
-leakage items below). It also holds the input capacitance within its factor of 1.35, where it
-measured 18.4 fF at tt and 19.0 fF at ss against our 19.5 fF and 21.9 fF.
+``signoff run`` simulates the tables again at a grid point and at their bends. In the run
+with cml_and2 they agreed within 0.6 % at tt and 0.7 % at ss for cml_buf (arcs, 23 of 25 items
+at each corner) and within 0.7 % for cml_and2 (45 of 48 items at tt, 45 of 47 at ss). Every
+miss is a leakage item (below). It also holds the input capacitance within its factor of 1.35,
+where it measured 18.4 fF at tt and 19.0 fF at ss for cml_buf against our 19.5 fF and 21.9 fF.
+For A of cml_and2 it measured 9.8 fF to 12.5 fF at tt and 10.5 fF to 12.8 fF at ss against our
+13.0 fF and 14.2 fF. The low end is the state with B low, where the A pair carries no current,
+while char takes the input with B high.
 
 The leakage power of a CML cell is its static power, the VCC current times the supply, which
-is 6.634 mW at tt and 5.562 mW at ss for cml_buf. signoff counts every source of the logic
-fixture, including the bias_vcs that makes VCS, and so finds 9.338 mW and 7.911 mW. That item
-stays on signoff/pending with its reason, and the cell's own current is held by the dc_cml_buf
-rows and the second look below.
+is 6.634 mW at tt and 5.562 mW at ss for cml_buf, and 5.270 mW to 5.275 mW at tt and 4.383 mW
+to 4.396 mW at ss for cml_and2 over its states. signoff counts every source of the logic
+fixture, including the bias_vcs that makes VCS, and so finds 9.338 mW and 7.911 mW for
+cml_buf and 7.966 mW and 6.713 mW for cml_and2. Those items
+stay on signoff/pending with their reason, and the cells' own currents are held by the
+dc_cml_buf and dc_cml_and2 rows and, for cml_buf, the second look below.
 
 The Verilog models carry one delay for each arc, from the tt table at 8 ps and 20 fF.
 ``python3 -m apexcml verilog`` writes them from lib/apexcml_tt.lib, and a test checks that the
@@ -100,6 +130,14 @@ of wiring to the resistor, and the swing is 1 % high because the extracted loads
 postsim = 1, which takes 4.5 Ω of head resistance off each load.
 
 A factor of 2 in either current or swing, or a toggle rate off by more than 5 %, fails it.
+
+For cml_and2 the second look fails at its first state (``cml_and2 ss 00: tail current (mA):
+1.404 against 0.9207 by hand, more than 5 % apart``), because char's tail figure carries the
+followers (see Figures), so ``make char`` ends in an error and prints no cml_buf lines either.
+With the tail alone (0.903 mA) the hand figure would agree within 2 %. The 6.1 Ω of the swing
+check is cml_buf's pin stack. cml_and2 has 8.6 Ω in each output stack, 0.7 % of its load,
+well inside the 5 % tolerance. The probe rppd of w = m µm (1 µm) is cml_and2's load and
+degeneration width.
 
 Against the kit's cells
 -----------------------

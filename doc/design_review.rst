@@ -39,9 +39,13 @@ is not built yet.
        to a cascode with its base on VCC, so every direct return goes through
        such a cascode.
      - Breakdown rows (dc_CELL.vce_max_v at most 1.6 V, every device in every
-       input state). dc_cml_and2 comes with issue 4 and sweeps the devices
-       that the NAND, OR and NOR wirings use. cml_ao21, cml_mux2 and the
-       demonstrator come with a later issue.
+       input state). dc_cml_and2 sets all four input states of cml_and2,
+       which are also those of its NAND, OR and NOR wirings, and prints the
+       return device Q4's Vce in each (return_vce_v). Q4 sees at most
+       1.180 V at tt, 1.095 V at ss and 1.245 V over the 18 points of
+       doc/cells.rst (wcs, −40 °C, 3.465 V), behind the cascode Q5 (at most
+       0.587 V). cml_ao21, cml_mux2 and the demonstrator come with a later
+       issue.
    * - R2
      - A follower's output sits one Vbe below a base that can't rise above
        VCC, so a follower-made VBB lands 0.75 V to 1.03 V below VCC. Every L1
@@ -66,8 +70,9 @@ is not built yet.
        the centre of the window, and the nominal swing is 360 mV.
      - ECL steering rows (dc_CELL.steer_min at least 0.90): ecl_nor4 with
        issue 4, ecl_nor2 with a later issue. Swing rows (dc_CELL.swing_mv):
-       dc_cml_buf (370.2 mV at tt, 353.1 mV at ss), cml_and2 and ecl_nor4
-       with issue 4, cml_dff with issue 5, the rest with a later issue. The
+       dc_cml_buf (370.2 mV at tt, 353.1 mV at ss), dc_cml_and2 (368.8 mV
+       at tt, 350.8 mV at ss), ecl_nor4 with issue 4, cml_dff with issue 5,
+       the rest with a later issue. The
        pair bench holds the full-switching differential under 240 mV
        (133.8 mV at tt, 173.0 mV at ss).
    * - R4
@@ -130,8 +135,9 @@ is not built yet.
        the unit tail at the rppd corners from ``benches/study/device.py``
        (1.139 mA at bcs, 0.958 mA at wcs, 3.3 V, 27 °C, and 1.184 mA at bcs
        and 3.465 V, outside ±15 %, doc/levels.rst),
-       cml_and2 and ecl_nor4 with issue 4, cml_dff with issue 5, the rest with
-       a later issue. The bcs current in ``apexcml rail`` with issue 6.
+       dc_cml_and2.tail_ma (1.020 mA and 0.903 mA), ecl_nor4 with issue 4,
+       cml_dff with issue 5, the rest with a later issue. The bcs current in
+       ``apexcml rail`` with issue 6.
 
 Not judged
 ~~~~~~~~~~
@@ -198,7 +204,11 @@ built. The severities of S1 to S5 are our own rating.
      - Two figures, tail_ma for the limit row and supply_ma for the rail
        study.
      - ``apexcml char`` reports tail_ma and supply_ma apart in every
-       datasheet row. Pending: ``apexcml rail`` is not built.
+       datasheet row, but its tail figure is the VCC current plus the input
+       base currents, which for cml_and2 includes the followers (1.599 mA
+       at tt). dc_cml_and2 prints the tail alone, probed at the tail device
+       (1.020 mA), and supply_ma (1.598 mA). Pending: char's tail figure for
+       cells with followers, and ``apexcml rail``, which is not built.
    * - S4
      - VBB from a resistive replica falls under the base current of its ECL
        clients, and steering at ss drops below 0.90.
@@ -569,8 +579,9 @@ operating-point studies on one core). Nothing here ran on an extracted netlist.
      - medium
      - Two-level cells use 1.5·Runit/m (three segments of Runit/2m). The probe then kept
        0.436 V to 0.968 V and a 345 mV to 377 mV swing over all 18 points (study grid2).
-     - Tail-headroom rows of cml_and2 (issue 4) and cml_dff (issue 5). The levels bench
-       reports the cold points, 0.420 V at wcs, −40 °C, 3.135 V (doc/levels.rst).
+     - Tail-headroom rows of cml_and2 (dc_cml_and2: 0.664 V at tt, 0.690 V at ss, at least
+       0.421 V at wcs, −40 °C, 3.135 V) and cml_dff (issue 5). The levels bench reports the
+       cold points, 0.420 V at wcs, −40 °C, 3.135 V (doc/levels.rst).
    * - P2
      - cml_buf_ef is listed as one level, but its input followers drop the switch bases one
        Vbe. With the one-level fill its tail sits at 0.096 V (tt) and 0.115 V (ss), its

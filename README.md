@@ -36,6 +36,7 @@ prints the list at the end of every run.
 | Cell | Function | State |
 |---|---|---|
 | cml_buf | Y = A, two unit tails | drawn, DRC and LVS clean, characterised at tt and ss |
+| cml_and2 | Y = A & B, one unit tail; NAND, OR and NOR by wiring | drawn, DRC and LVS clean, characterised at tt and ss (its datasheet tail column is open, see signoff/pending) |
 | bias_vcs | makes VCS for the tail sources | drawn, DRC and LVS clean |
 | abut_array | both cells abutted in both orientations, three rows | drawn, DRC and LVS clean |
 
