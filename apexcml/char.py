@@ -63,6 +63,7 @@ class Logic:
     functions: dict
     units: int
     vbb_below_vdd: float = 0.18
+    tail: str = "xq3"
     tail_emitter: str = "te"
     area: float = 0.0
     ports: list = field(default_factory=list)
@@ -150,6 +151,7 @@ LOGIC = {
         inputs=[("A", "A_N"), ("B", "B_N")],
         functions={"Y": "A&B", "Y_N": "A_N|B_N"},
         units=1,
+        tail="xq8",
         tail_emitter="TE",
     ),
     "ecl_nor4": Logic(
@@ -158,6 +160,7 @@ LOGIC = {
         functions={"Y": "!(A|B|C|D)", "Y_N": "A|B|C|D"},
         units=1,
         vbb_below_vdd=0.219,
+        tail="xq6",
         tail_emitter="te",
     ),
 }
@@ -261,7 +264,6 @@ def table_deck(cell, corner, extracted):
 
     control = [".control", "set num_threads = 1"]
     first, second = (output.lower() for output in cell.outputs)
-    sources = " ".join(f"- i(v{pin.lower()})" for pin in cell.pins())
 
     # DC in every input state
     for state in cell.states():
@@ -269,7 +271,7 @@ def table_deck(cell, corner, extracted):
         control += hold(cell, state, corner) + [
             "op",
             "let cell_ma = 1000 * i(vcell)",
-            f"let tail_ma = 1000 * (i(vcell) {sources})",
+            f"let tail_ma = 1000 * @q.xdut.{cell.tail}.qnpn13g2[ic]",
             f"let power_uw = 1e6 * {number(corner['vdd'])} * i(vcell)",
             f"let vdeg_mv = 1000 * v(xdut.{cell.tail_emitter})",
             f"let swing_mv = 1000 * abs(v({first}) - v({second}))",
