@@ -26,7 +26,9 @@ def test_the_recorded_sheet_passes():
 
 
 def test_the_committed_sheet_passes():
-    datasheet.check(ROOT / "doc" / "datasheet.csv", CELLS, CORNERS)
+    from apexcml import char
+
+    datasheet.check(ROOT / "doc" / "datasheet.csv", sorted(char.LOGIC), CORNERS)
 
 
 @pytest.mark.parametrize("low, high", [("swing_min_mv", "swing_max_mv"), ("tail_min_ma", "tail_max_ma")])
