@@ -1,13 +1,15 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 from conftest import CASES, ROOT
 
+import decks
+from decks import MODELS, collect, errors, launch, parameters
+
 DECK = ROOT / "benches" / "dc_bias_vcs.sp"
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+
+# Looser than the shared pattern, so the .meas results, which pad the "=" and may end in an at= field,
+# are read too and count in the checks that a figure is missing.
 FIGURE = re.compile(r"^(\w+)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)", re.IGNORECASE | re.MULTILINE)
 
 # Offsets of the stand-in's inner nets. In A the worst Vce is Q1 and the worst
@@ -51,28 +53,9 @@ def start(folder, case, standin=None, late=""):
     """Starts ngspice on the deck with the stand-in cell, as signoff would at tt."""
     title, body = DECK.read_text().split("\n", 1)
     body, tail = body.rsplit(".end", 1)
-    params = " ".join(f"{name}={value}" for name, value in case.items())
-    header = [
-        title,
-        f".lib {KIT}/models/cornerHBT.lib hbt_typ",
-        f".lib {KIT}/models/cornerRES.lib res_typ",
-        f".lib {KIT}/models/cornerCAP.lib cap_typ",
-        ".temp 27",
-        ".param vdd=3.3",
-        f".param {params}",
-    ]
+    header = [title, *MODELS, ".temp 27", ".param vdd=3.3", parameters(case)]
     cell = standin if standin is not None else (CASES / "bias_vcs_standin.sp").read_text()
-    folder.mkdir(parents=True)
-    shutil.copyfile(os.path.join(KIT, ".spiceinit"), folder / ".spiceinit")
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + cell + body + late + ".end" + tail)
-    return subprocess.Popen(
-        ["ngspice", "-b", "run.sp"],
-        cwd=folder,
-        env=dict(os.environ, PDK="ihp-sg13g2"),
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-    )
+    return launch(folder, "\n".join(header) + "\n" + cell + body + late + ".end" + tail)
 
 
 @pytest.fixture(scope="module")
@@ -86,19 +69,11 @@ def runs(tmp_path_factory):
         "still": start(top / "still", CASE_STILL),
         "no_sink": start(top / "no_sink", CASE_A, standin=standin.replace("Bsink sink ", "Bsink pull ")),
     }
-    results = {}
-    for name, process in started.items():
-        log, _ = process.communicate(timeout=300)
-        results[name] = (process.returncode, log)
-    return results
+    return collect(started, seconds=300)
 
 
 def figures(log):
-    return {name: float(value) for name, value in FIGURE.findall(log)}
-
-
-def errors(log):
-    return [line for line in log.splitlines() if "error" in line.lower()]
+    return decks.figures(log, FIGURE)
 
 
 @pytest.mark.parametrize("name, case, vce_worst, rev_worst", [

@@ -1,17 +1,13 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 from conftest import CASES, ROOT
 
+from decks import collect, errors, launch, parameters, printed
+
 DECK = ROOT / "benches" / "dc_ecl_nor4.sp"
 LIMITS = ROOT / "signoff" / "apexcml.limits.toml"
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE | re.MULTILINE)
 VDD = 3.3
 VBB = VDD - 0.219
 VCS = 0.38 * VDD
@@ -85,19 +81,8 @@ def expected(case):
 def start(folder, case, standin=None):
     """Starts ngspice on the deck with the stand-in cells, as signoff would at 3.3 V."""
     title, body = DECK.read_text().split("\n", 1)
-    params = " ".join(f"{name}={value}" for name, value in case.items())
     cells = standin if standin is not None else (CASES / "ecl_nor4_standin.sp").read_text()
-    folder.mkdir(parents=True)
-    shutil.copyfile(os.path.join(KIT, ".spiceinit"), folder / ".spiceinit")
-    (folder / "run.sp").write_text("\n".join([title, ".temp 27", f".param vdd={VDD}", f".param {params}", cells, body]))
-    return subprocess.Popen(
-        ["ngspice", "-b", "run.sp"],
-        cwd=folder,
-        env=dict(os.environ, PDK="ihp-sg13g2"),
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-    )
+    return launch(folder, "\n".join([title, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body]))
 
 
 @pytest.fixture(scope="module")
@@ -112,23 +97,7 @@ def runs(tmp_path_factory):
         "out_of_sweep": start(top / "out_of_sweep", CASE_OUT_OF_SWEEP),
         "no_ce": start(top / "no_ce", CASE_A, standin=standin.replace("Bce ce ", "Bce common ")),
     }
-    results = {}
-    for name, process in started.items():
-        log, _ = process.communicate(timeout=120)
-        results[name] = (process.returncode, log)
-    return results
-
-
-def printed(log):
-    """Every value printed under each name, in order."""
-    values = {}
-    for name, value in FIGURE.findall(log):
-        values.setdefault(name, []).append(float(value))
-    return values
-
-
-def errors(log):
-    return [line for line in log.splitlines() if "error" in line.lower()]
+    return collect(started, seconds=120)
 
 
 def row(name):

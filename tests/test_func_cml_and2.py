@@ -1,17 +1,13 @@
-import os
-import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 from conftest import CASES, ROOT
 
+from decks import collect, errors, launch, printed
+
 DECK = ROOT / "benches" / "func_cml_and2.sp"
 CONFIG = ROOT / "signoff" / "apexcml.toml"
 STANDIN = CASES / "cml_and2_func_standin.sp"
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE | re.MULTILINE)
 VDD = 3.3
 WIRINGS = ("and", "nand", "or", "nor")
 
@@ -24,15 +20,9 @@ OR_TRUTH = {"and": (0, 1, 1, 1), "nand": (1, 0, 0, 0), "or": (0, 0, 0, 1), "nor"
 def start(folder, swing, or_fault=0, standin=None):
     title, body = DECK.read_text().split("\n", 1)
     cells = standin if standin is not None else STANDIN.read_text()
-    folder.mkdir(parents=True)
-    shutil.copyfile(os.path.join(KIT, ".spiceinit"), folder / ".spiceinit")
-    (folder / "run.sp").write_text("\n".join([
+    return launch(folder, "\n".join([
         title, ".temp 27", f".param vdd={VDD}", f".param swing={swing} or_fault={or_fault}", cells, body,
     ]))
-    return subprocess.Popen(
-        ["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
 
 
 @pytest.fixture(scope="module")
@@ -45,22 +35,7 @@ def runs(tmp_path_factory):
         "above": start(top / "above", 0.3245),
         "no_cell": start(top / "no_cell", 0.36, standin=STANDIN.read_text().replace(".subckt cml_and2 ", ".subckt cml_or2 ")),
     }
-    results = {}
-    for name, process in started.items():
-        log, _ = process.communicate(timeout=120)
-        results[name] = (process.returncode, log)
-    return results
-
-
-def printed(log):
-    values = {}
-    for name, value in FIGURE.findall(log):
-        values.setdefault(name, []).append(float(value))
-    return values
-
-
-def errors(log):
-    return [line for line in log.splitlines() if "error" in line.lower()]
+    return collect(started, seconds=120)
 
 
 @pytest.mark.parametrize("name, truth, wrong", [("right", TRUTH, 0), ("or", OR_TRUTH, 2)])

@@ -1,13 +1,14 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 from conftest import CASES, ROOT
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+import decks
+from decks import MODELS, collect, errors, launch, parameters
+
+# Looser than the shared pattern, so the .meas results, which pad the "=", are read too and count
+# in the checks that a figure is missing.
 FIGURE = re.compile(r"^(\w+)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE | re.MULTILINE)
 
 # Headroom of each input state in mV, state = 4A + 2B + C. In the first two the same pair of
@@ -30,26 +31,8 @@ def start(folder, bench, standin, own, params):
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     for name in own:
         body = without(body, name)
-    header = [
-        title,
-        f".lib {KIT}/models/cornerHBT.lib hbt_typ",
-        f".lib {KIT}/models/cornerRES.lib res_typ",
-        f".lib {KIT}/models/cornerCAP.lib cap_typ",
-        ".temp 27",
-        ".param vdd=3.3",
-        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
-    ]
-    folder.mkdir(parents=True)
-    shutil.copyfile(os.path.join(KIT, ".spiceinit"), folder / ".spiceinit")
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + standin + body)
-    return subprocess.Popen(
-        ["ngspice", "-b", "run.sp"],
-        cwd=folder,
-        env=dict(os.environ, PDK="ihp-sg13g2"),
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-    )
+    header = [title, *MODELS, ".temp 27", ".param vdd=3.3", parameters(params)]
+    return launch(folder, "\n".join(header) + "\n" + standin + body)
 
 
 def states(values):
@@ -75,19 +58,11 @@ def runs(tmp_path_factory):
         "no_te": start(top / "no_te", "pair", re.sub(r"^Bte .*\n", "", pair, flags=re.MULTILINE),
                        ("pair",), dict(reach=1, offset=0, vt=0.026)),
     }
-    results = {}
-    for name, process in started.items():
-        log, _ = process.communicate(timeout=120)
-        results[name] = (process.returncode, log)
-    return results
+    return collect(started, seconds=120)
 
 
 def figures(log):
-    return {name: float(value) for name, value in FIGURE.findall(log)}
-
-
-def errors(log):
-    return [line for line in log.splitlines() if "error" in line.lower()]
+    return decks.figures(log, FIGURE)
 
 
 def clean(runs, name):

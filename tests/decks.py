@@ -1,0 +1,67 @@
+"""Bench decks run on ngspice with stand-in cells."""
+import os
+import re
+import shutil
+import subprocess
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+MODELS = [
+    f".lib {KIT}/models/cornerHBT.lib hbt_typ",
+    f".lib {KIT}/models/cornerRES.lib res_typ",
+    f".lib {KIT}/models/cornerCAP.lib cap_typ",
+]
+
+# a figure as the benches echo it, alone on its line
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE | re.MULTILINE)
+
+
+def parameters(values):
+    return ".param " + " ".join(f"{name}={value}" for name, value in values.items())
+
+
+def launch(folder, deck):
+    """Writes the deck as run.sp in a new folder beside the kit's .spiceinit and starts ngspice on it."""
+    folder.mkdir(parents=True)
+    shutil.copyfile(os.path.join(KIT, ".spiceinit"), folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    return subprocess.Popen(
+        ["ngspice", "-b", "run.sp"],
+        cwd=folder,
+        env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+
+
+def collect(started, seconds):
+    """Status and log of every started run, by name."""
+    results = {}
+    try:
+        for name, process in started.items():
+            log, _ = process.communicate(timeout=seconds)
+            results[name] = (process.returncode, log)
+    finally:
+        # A run past its time-out fails the fixture, so the runs still going are stopped rather than left behind.
+        for process in started.values():
+            if process.poll() is None:
+                process.kill()
+                process.communicate()
+    return results
+
+
+def figures(log, pattern=FIGURE):
+    """The last value printed under each name."""
+    return {name: float(value) for name, value in pattern.findall(log)}
+
+
+def printed(log, pattern=FIGURE):
+    """Every value printed under each name, in order."""
+    values = {}
+    for name, value in pattern.findall(log):
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+def errors(log):
+    return [line for line in log.splitlines() if "error" in line.lower()]
