@@ -262,7 +262,14 @@ def test_bias_group_rule_fails(runs, name, expected):
 
 def test_abutment_array_breaks_the_bias_group_rule(runs):
     findings = [line.split(" (x")[0] for line in runs["groups"].findings("abut_array.gds")]
-    assert findings == [f"S1 group: VCS track (VCS_{row}) holds 8 bias_vcs, not exactly one" for row in "BMT"]
+    # each row of the array holds 16 bias_vcs and 49 logic cells on one VCS track
+    expected = []
+    for row in "BMT":
+        expected += [
+            f"S1 group: VCS track (VCS_{row}) holds 16 bias_vcs, not exactly one",
+            f"S1 group: VCS track (VCS_{row}) holds 49 clients, more than 16",
+        ]
+    assert sorted(findings) == sorted(expected)
 
 
 def test_group_check_refuses_a_single_cell(runs):

@@ -22,8 +22,9 @@ deck on it, extracts it, characterises the logic cells at tt and ss, and runs
 `signoff run signoff/apexcml.toml` whole.
 It prints the wall time of each stage.
 
-Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"`). Magic's
-resistance extraction works on every drawn cell, so none keeps the C-only netlist.
+Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"`), which
+Magic manages on every drawn cell. The abutment array alone keeps the C-only netlist, because
+nothing simulates it and its resistance extraction takes minutes (doc/cells.rst, Extraction).
 
 ## Sign-off
 
