@@ -326,8 +326,9 @@ Extraction and the demo chain
 Every cell is extracted with wire resistance as well as capacitance (``parasitics = "rc"`` in
 signoff/apexcml.toml), and Magic's resistance extraction works on every drawn cell. The logic
 check, our benches, ``apexcml char`` and ``make demo`` all run on that netlist. The abutment
-array alone keeps "c". Nothing simulates its netlist, and the resistance extraction of its 195
-cells took 7 minutes of a signoff run on this machine, against seconds for the C-only one.
+array alone keeps "c". Nothing simulates its netlist, and with "rc" the pex step of a whole
+signoff run took 459 s on this machine, most of it on the array's 195 cells, against 119 s with
+the array on "c".
 
 ``make demo`` simulates three extracted cml_buf in a chain on an extracted bias_vcs at tt. The
 supply ramps from 0 V to 3.3 V in 10 ns, and a 5 GHz differential clock with 20 ps edges starts

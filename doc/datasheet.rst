@@ -87,14 +87,25 @@ edges are not alike. At 4 ps and 10 fF, Y falls in 3.9 ps and rises in 6.1 ps, b
 switch pulls the falling side down with its whole tail current while the load resistor lifts
 the rising side. The plan's differential zero crossing therefore stands only in the datasheet.
 
-``signoff run`` simulates the tables again at a grid point and at their bends. In the run
-with cml_and2 they agreed within 0.6 % at tt and 0.7 % at ss for cml_buf (arcs, 23 of 25 items
-at each corner) and within 0.7 % for cml_and2 (45 of 48 items at tt, 45 of 47 at ss). Every
-miss is a leakage item (below). It also holds the input capacitance within its factor of 1.35,
-where it measured 18.4 fF at tt and 19.0 fF at ss for cml_buf against our 19.5 fF and 21.9 fF.
-For A of cml_and2 it measured 9.8 fF to 12.5 fF at tt and 10.5 fF to 12.8 fF at ss against our
-13.0 fF and 14.2 fF. The low end is the state with B low, where the A pair carries no current,
-while char takes the input with B high.
+``signoff run`` simulates the tables again at a grid point and at their bends. In the last
+whole run the delays and transitions agreed within 0.6 % (tt) and 0.7 % (ss) for cml_buf, 0.7 %
+for cml_and2 and 1.5 % (tt) and 3.1 % (ss) for ecl_nor4, against the 5 % or 2 ps it allows (arcs,
+258 of 273 items, every miss a leakage item, below). It holds the input capacitance within a
+factor of 1.35 of the charge over the swing in its own runs, which span the input states:
+
+=========  ====  ======================  ======================
+Cell       Pin   tt: ours, signoff (fF)  ss: ours, signoff (fF)
+=========  ====  ======================  ======================
+cml_buf    A     19.5, 18.3 to 18.4      21.9, 18.9 to 19.0
+cml_and2   A     13.0, 9.8 to 12.5       14.2, 10.5 to 12.8
+cml_and2   B     10.5, 10.3 to 10.5      10.8, 10.6 to 10.7
+ecl_nor4   A     7.9, 6.2 to 7.4         9.0, 6.6 to 7.9
+=========  ====  ======================  ======================
+
+char takes the charge in the side state that lets the pin switch the output, where the pair
+under it carries current. The low end of signoff's range is a state where it carries none (B low
+for A of cml_and2), so our figure sits at the high end, and for A of cml_and2 and ecl_nor4 at
+ss it is about 1.36 times the lowest state.
 
 The leakage power of a CML cell is its static power, the VCC current times the supply: for
 cml_buf, cml_and2 and ecl_nor4, 6.634, 5.272 and 3.370 mW at tt and 5.562, 4.390 and 2.823 mW at
