@@ -137,8 +137,8 @@ is not built yet.
        the unit tail at the rppd corners from ``benches/study/device.py``
        (1.139 mA at bcs, 0.958 mA at wcs, 3.3 V, 27 °C, and 1.184 mA at bcs
        and 3.465 V, outside ±15 %, doc/levels.rst),
-       dc_cml_and2.tail_ma (1.020 mA and 0.903 mA), ecl_nor4 with issue 4,
-       cml_dff with issue 5, the rest with a later issue. The bcs current in
+       dc_cml_and2.tail_ma (1.020 mA and 0.903 mA), dc_ecl_nor4.tail_ma
+       (1.019 mA and 0.901 mA at the least), cml_dff with issue 5, the rest with a later issue. The bcs current in
        ``apexcml rail`` with issue 6.
 
 Not judged
@@ -187,7 +187,8 @@ built. The severities of S1 to S5 are our own rating.
        collectors on VCC), against about 6 % in the case.
      - A break cell that stops VCS and VBB, and a bias-rail deck rule of one
        bias_vcs and at most 16 cells per continuous VCS track.
-     - Pending: bias_break and the deck are not built.
+     - The deck's groups check (``make bias-groups``) is built and tested
+       on its own cases; pending: bias_break, so no block passes it yet.
    * - S2
      - No two-level series-gated switch forms Y = (A & B) | C, and a
        three-level stack has no headroom at 3.135 V, 27 °C, wcs.
