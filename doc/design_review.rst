@@ -149,11 +149,13 @@ review made no finding on them.
 
 * CI time on two cores. The plan (apexcml architecture, Run budget) gives CI
   60 minutes on two cores. ``.ci/run`` prints the wall time of every stage.
-  With cml_buf, bias_vcs and the abutment array characterised and signed off,
+  With cml_buf, cml_and2, ecl_nor4, bias_vcs and the four-cell abutment array,
   a clean clone held to two cores of this machine (``taskset -c 0,1 .ci/run``,
-  empty HOME) took 462 s: install 3 s, tests 74 s, build 5 s, extract 25 s,
-  char 106 s (within its 15-minute share) and signoff 249 s, of which the two
-  planted faults take about a minute.
+  empty HOME) took 1284 s: install 3 s, tests 110 s, build 6 s, bias-rail
+  6 s, extract 95 s, char 719 s and signoff 345 s (with three planted
+  faults). char is at four fifths of its 15-minute share, most of it in
+  ecl_nor4's four inputs, so it must be made cheaper (a coarser grid where
+  the tables are flat, or fewer side runs) before the next logic cell joins.
 * The repeater line. Nothing has run cml_buf_ef into a 700 µm line pair at
   the ring frequency yet. Its line bench comes with cml_buf_ef in a later
   issue.
