@@ -107,6 +107,15 @@ module Apex
 
   # The label goes where the cell's stack meets the pin, so that Magic takes the
   # pin node there.
+  # A tail's base strip out to its right, down to the VCS track through Via1 and Via2
+  def self.tail_to_vcs(cell, base)
+    box(cell, :metal1, base.x2 - 0.1, base.y1, base.x2 + 0.60, base.y2)
+    x = base.x2 + 0.38
+    box(cell, :via1, x - 0.095, base.cy - 0.095, x + 0.095, base.cy + 0.095)
+    box(cell, :metal2, x - 0.145, VCS_TRACK[0], x + 0.145, VCS_TRACK[1])
+    box(cell, :via2, x - 0.095, VCS_TRACK[0] + 0.2, x + 0.095, VCS_TRACK[0] + 0.39)
+  end
+
   def self.signal_pin(cell, name, track, label_y: nil)
     x = track_x(track)
     pin(cell, :metal4, name, x - PIN_WIDTH / 2, PIN_BAND[0], x + PIN_WIDTH / 2, PIN_BAND[1], label_y: label_y)

@@ -45,12 +45,7 @@ Apex.define("ecl_nor4") do |cell|
   Apex.box(cell, :metal2, column - 0.5, top.y1, column + 0.5, q_tail[:emitter].y2)
 
   # tail base to the VCS track
-  base = q_tail[:base]
-  Apex.box(cell, :metal1, base.x2 - 0.1, base.y1, base.x2 + 0.60, base.y2)
-  vcs_x = base.x2 + 0.38
-  Apex.box(cell, :via1, vcs_x - 0.095, base.cy - 0.095, vcs_x + 0.095, base.cy + 0.095)
-  Apex.box(cell, :metal2, vcs_x - 0.145, Apex::VCS_TRACK[0], vcs_x + 0.145, Apex::VCS_TRACK[1])
-  Apex.box(cell, :via2, vcs_x - 0.095, Apex::VCS_TRACK[0] + 0.2, vcs_x + 0.095, Apex::VCS_TRACK[0] + 0.39)
+  Apex.tail_to_vcs(cell, q_tail[:base])
 
   # tail collector to the bottom of the fill
   Apex.box(cell, :metal1, column - 0.5, q_tail[:collector].y1, column + 0.5, fill[0][:bottom].y2)
