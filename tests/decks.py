@@ -3,6 +3,8 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
+from pathlib import Path
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 MODELS = [
@@ -13,6 +15,16 @@ MODELS = [
 
 # a figure as the benches echo it, alone on its line
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE | re.MULTILINE)
+
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "apexcml.limits.toml"
+VDD = 3.3
+
+
+def spec_row(name):
+    """A row of the locked specification, by name."""
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return next(entry for entry in rows if entry["name"] == name)
 
 
 def parameters(values):
@@ -32,6 +44,13 @@ def launch(folder, deck):
         stderr=subprocess.STDOUT,
         text=True,
     )
+
+
+def start_bench(folder, deck, case, cells):
+    """Starts a DC bench on stand-in cells, as signoff would at tt: its title, the corner, the case's
+    parameters, the cells and the rest of the deck."""
+    title, body = Path(deck).read_text().split("\n", 1)
+    return launch(folder, "\n".join([title, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body]))
 
 
 def collect(started, seconds):

@@ -1,15 +1,12 @@
 import math
-import tomllib
 
 import pytest
 from conftest import CASES, ROOT
 
-from decks import collect, errors, launch, parameters, printed
+from decks import VDD, collect, errors, printed, spec_row, start_bench
 
 DECK = ROOT / "benches" / "dc_cml_and2.sp"
-LIMITS = ROOT / "signoff" / "apexcml.limits.toml"
 STANDIN = CASES / "cml_and2_standin.sp"
-VDD = 3.3
 VCS = 0.38 * VDD
 HIGH, LOW = VDD, VDD - 0.36
 STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
@@ -102,10 +99,7 @@ def expected(case):
 
 
 def start(folder, case, standin=None):
-    """Starts ngspice on the deck with the stand-in cells, as signoff would at 3.3 V."""
-    title, body = DECK.read_text().split("\n", 1)
-    cells = standin if standin is not None else STANDIN.read_text()
-    return launch(folder, "\n".join([title, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body]))
+    return start_bench(folder, DECK, case, standin if standin is not None else STANDIN.read_text())
 
 
 @pytest.fixture(scope="module")
@@ -121,11 +115,6 @@ def runs(tmp_path_factory):
         "no_tail_device": start(top / "no_tail_device", CASE_A, standin=standin.replace("XQ8 ", "XQ9 ")),
     }
     return collect(started, seconds=120)
-
-
-def row(name):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(entry for entry in rows if entry["name"] == name)
 
 
 @pytest.mark.parametrize("name, case, vce_worst, rev_worst, least_state, supply_state, headroom_state, wider", [
@@ -167,17 +156,17 @@ def test_a_figure_just_past_its_limit_is_printed_past_it(runs):
     assert status == 0 and not errors(log), log[-2000:]
     values = printed(log)
 
-    swing = row("swing_cml_and2")
+    swing = spec_row("swing_cml_and2")
     assert swing["max"] < max(values["swing_mv"]) < swing["max"] + 1
     assert swing["min"] < min(values["swing_mv"]) < swing["max"]
-    tail = row("tail_cml_and2")
+    tail = spec_row("tail_cml_and2")
     assert tail["max"] < max(values["tail_ma"]) < tail["max"] + 0.005
     assert tail["min"] < min(values["tail_ma"]) < tail["max"]
-    assert row("margin_cml_and2")["min"] - 0.01 < values["margin"][0] < row("margin_cml_and2")["min"]
-    assert row("breakdown_cml_and2")["max"] < values["vce_max_v"][0] < row("breakdown_cml_and2")["max"] + 0.005
+    assert spec_row("margin_cml_and2")["min"] - 0.01 < values["margin"][0] < spec_row("margin_cml_and2")["min"]
+    assert spec_row("breakdown_cml_and2")["max"] < values["vce_max_v"][0] < spec_row("breakdown_cml_and2")["max"] + 0.005
     assert values["vce_max_v"] == values["vce_q4_v"]
-    assert row("vbe_reverse_cml_and2")["max"] < values["vbe_rev_max_v"][0] < row("vbe_reverse_cml_and2")["max"] + 0.005
-    headroom = row("tail_headroom_cml_and2")["min"]
+    assert spec_row("vbe_reverse_cml_and2")["max"] < values["vbe_rev_max_v"][0] < spec_row("vbe_reverse_cml_and2")["max"] + 0.005
+    headroom = spec_row("tail_headroom_cml_and2")["min"]
     assert headroom - 0.005 < values["tail_vce_min_v"][0] < headroom
 
 

@@ -1,15 +1,12 @@
 import math
 import re
-import tomllib
 
 import pytest
 from conftest import CASES, ROOT
 
-from decks import collect, errors, launch, parameters, printed
+from decks import VDD, collect, errors, printed, spec_row, start_bench
 
 DECK = ROOT / "benches" / "dc_cml_buf.sp"
-LIMITS = ROOT / "signoff" / "apexcml.limits.toml"
-VDD = 3.3
 VCS = 0.38 * VDD
 
 # In A the least swing, the least tail Vce and the largest supply current fall
@@ -61,10 +58,7 @@ def expected(case):
 
 
 def start(folder, case, standin=None):
-    """Starts ngspice on the deck with the stand-in cells, as signoff would at 3.3 V."""
-    title, body = DECK.read_text().split("\n", 1)
-    cells = standin if standin is not None else (CASES / "cml_buf_standin.sp").read_text()
-    return launch(folder, "\n".join([title, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body]))
+    return start_bench(folder, DECK, case, standin if standin is not None else (CASES / "cml_buf_standin.sp").read_text())
 
 
 @pytest.fixture(scope="module")
@@ -79,11 +73,6 @@ def runs(tmp_path_factory):
         "no_ce": start(top / "no_ce", CASE_A, standin=standin.replace("Bce ce ", "Bce common ")),
     }
     return collect(started, seconds=120)
-
-
-def row(name):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(entry for entry in rows if entry["name"] == name)
 
 
 @pytest.mark.parametrize("name, case, vce_worst, rev_worst, least_state", [
@@ -117,16 +106,16 @@ def test_a_figure_just_past_its_limit_is_printed_past_it(runs):
     assert status == 0 and not errors(log), log[-2000:]
     values = printed(log)
 
-    swing = row("swing_cml_buf")
+    swing = spec_row("swing_cml_buf")
     assert swing["max"] < max(values["swing_mv"]) < swing["max"] + 1
     assert swing["min"] < min(values["swing_mv"]) < swing["max"]
-    tail = row("tail_cml_buf")
+    tail = spec_row("tail_cml_buf")
     assert tail["max"] < max(values["tail_ma"]) < tail["max"] + 0.005
     assert tail["min"] < min(values["tail_ma"]) < tail["max"]
-    assert row("margin_cml_buf")["min"] - 0.01 < values["margin"][0] < row("margin_cml_buf")["min"]
-    assert row("breakdown_cml_buf")["max"] < values["vce_max_v"][0] < row("breakdown_cml_buf")["max"] + 0.005
-    assert row("vbe_reverse_cml_buf")["max"] < values["vbe_rev_max_v"][0] < row("vbe_reverse_cml_buf")["max"] + 0.005
-    headroom = row("tail_headroom_cml_buf")["min"]
+    assert spec_row("margin_cml_buf")["min"] - 0.01 < values["margin"][0] < spec_row("margin_cml_buf")["min"]
+    assert spec_row("breakdown_cml_buf")["max"] < values["vce_max_v"][0] < spec_row("breakdown_cml_buf")["max"] + 0.005
+    assert spec_row("vbe_reverse_cml_buf")["max"] < values["vbe_rev_max_v"][0] < spec_row("vbe_reverse_cml_buf")["max"] + 0.005
+    headroom = spec_row("tail_headroom_cml_buf")["min"]
     assert headroom - 0.005 < values["tail_vce_min_v"][0] < headroom
 
 

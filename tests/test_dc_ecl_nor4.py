@@ -1,14 +1,11 @@
 import math
-import tomllib
 
 import pytest
 from conftest import CASES, ROOT
 
-from decks import collect, errors, launch, parameters, printed
+from decks import VDD, collect, errors, printed, spec_row, start_bench
 
 DECK = ROOT / "benches" / "dc_ecl_nor4.sp"
-LIMITS = ROOT / "signoff" / "apexcml.limits.toml"
-VDD = 3.3
 VBB = VDD - 0.219
 VCS = 0.38 * VDD
 INPUTS = "ABCD"
@@ -79,10 +76,7 @@ def expected(case):
 
 
 def start(folder, case, standin=None):
-    """Starts ngspice on the deck with the stand-in cells, as signoff would at 3.3 V."""
-    title, body = DECK.read_text().split("\n", 1)
-    cells = standin if standin is not None else (CASES / "ecl_nor4_standin.sp").read_text()
-    return launch(folder, "\n".join([title, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body]))
+    return start_bench(folder, DECK, case, standin if standin is not None else (CASES / "ecl_nor4_standin.sp").read_text())
 
 
 @pytest.fixture(scope="module")
@@ -98,11 +92,6 @@ def runs(tmp_path_factory):
         "no_ce": start(top / "no_ce", CASE_A, standin=standin.replace("Bce ce ", "Bce common ")),
     }
     return collect(started, seconds=120)
-
-
-def row(name):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(entry for entry in rows if entry["name"] == name)
 
 
 @pytest.mark.parametrize("name, case, least_steer, least_swing, vce_worst, rev_worst", [
@@ -143,27 +132,27 @@ def test_a_figure_just_past_its_limit_is_printed_past_it(runs):
     assert status == 0 and not errors(log), log[-2000:]
     values = printed(log)
 
-    swing = row("swing_ecl_nor4")
+    swing = spec_row("swing_ecl_nor4")
     assert swing["max"] < max(values["swing_mv"]) < swing["max"] + 1
     assert sum(value > swing["max"] for value in values["swing_mv"]) == 1
     assert swing["min"] < min(values["swing_mv"])
-    tail = row("tail_ecl_nor4")
+    tail = spec_row("tail_ecl_nor4")
     assert tail["max"] < max(values["tail_ma"]) < tail["max"] + 0.005
     assert sum(value > tail["max"] for value in values["tail_ma"]) == 1
     assert tail["min"] < min(values["tail_ma"])
-    assert row("margin_ecl_nor4")["min"] - 0.01 < values["margin"][0] < row("margin_ecl_nor4")["min"]
-    assert row("breakdown_ecl_nor4")["max"] < values["vce_max_v"][0] < row("breakdown_ecl_nor4")["max"] + 0.005
-    assert row("vbe_reverse_ecl_nor4")["max"] < values["vbe_rev_max_v"][0] < row("vbe_reverse_ecl_nor4")["max"] + 0.005
-    headroom = row("tail_headroom_ecl_nor4")["min"]
+    assert spec_row("margin_ecl_nor4")["min"] - 0.01 < values["margin"][0] < spec_row("margin_ecl_nor4")["min"]
+    assert spec_row("breakdown_ecl_nor4")["max"] < values["vce_max_v"][0] < spec_row("breakdown_ecl_nor4")["max"] + 0.005
+    assert spec_row("vbe_reverse_ecl_nor4")["max"] < values["vbe_rev_max_v"][0] < spec_row("vbe_reverse_ecl_nor4")["max"] + 0.005
+    headroom = spec_row("tail_headroom_ecl_nor4")["min"]
     assert headroom - 0.005 < values["tail_vce_min_v"][0] < headroom
-    assert values["steer_min"][0] > row("steer_ecl_nor4")["min"]
+    assert values["steer_min"][0] > spec_row("steer_ecl_nor4")["min"]
 
 
 def test_steering_just_under_its_limit_is_printed_under_it(runs):
     status, log = runs["steer_edge"]
     assert status == 0 and not errors(log), log[-2000:]
     values = printed(log)
-    limit = row("steer_ecl_nor4")["min"]
+    limit = spec_row("steer_ecl_nor4")["min"]
     assert limit - 0.001 < values["steer_min"][0] < limit
     assert sum(value < limit for value in values["steer"]) == 1
     assert values["steer"][0] == values["steer_min"][0]
