@@ -367,21 +367,30 @@ def first_arc(cell):
     return index, side
 
 
-def chain_deck(cell, corner, extracted):
+def first_input(cell, corner, net):
+    """Nets of the first input, driven from net and net_n, and sources holding the others on
+    the levels of its first side state."""
     low, high = levels(corner)
     index, side = first_arc(cell)
     group = cell.inputs[index]
-    driven = {group[0]: "drive"}
-    if len(group) == 2:
-        driven[group[1]] = "drive_n"
+    driven = dict(zip(group, (net, f"{net}_n")))
+    held = [
+        f"V{pin.lower()} {pin.lower()} 0 {number(high if level else low)}"
+        for pin, level in cell.values(side).items()
+        if pin not in group
+    ]
+    return driven, held
+
+
+def chain_deck(cell, corner, extracted):
+    low, high = levels(corner)
+    driven, held = first_input(cell, corner, "drive")
     lines = header(f"char {cell.name}: fanout-of-one chain, {corner['name']}", cell, corner, extracted)
     lines += ["", "* a cml_buf driver and load around the cell, the other inputs held"]
     lines.append(f"Vin in 0 pwl(0 {number(low)} 1 {number(low)})")
     lines.append(f"Vin_n in_n 0 pwl(0 {number(high)} 1 {number(high)})")
     lines.append("Xdriver in in_n drive drive_n vcs vbb vcc vee cml_buf")
-    for pin, level in cell.values(side).items():
-        if pin not in group:
-            lines.append(f"V{pin.lower()} {pin.lower()} 0 {number(high if level else low)}")
+    lines += held
     first, second = (output.lower() for output in cell.outputs)
     lines.append(instance("Xdut", cell, cell_nets(cell, inputs=driven)))
     lines.append(f"Xload {first} {second} far far_n vcs vbb vcc vee cml_buf")
@@ -396,13 +405,12 @@ def chain_control(cell, corner):
     ramp = CHAIN_SLEW_PS / 0.6 * 1e-12
     back = start + ramp + SETTLE_PS * 1e-12
     stop = back + ramp + SETTLE_PS * 1e-12
-    # timed from the driver's differential zero crossing, for a single-ended input too
-    entry = ["let input = v(drive) - v(drive_n)"]
     return [
         f"alter @vin[pwl] = {pwl([0, low, start, low, start + ramp, high, back, high, back + ramp, low, 1, low])}",
         f"alter @vin_n[pwl] = {pwl([0, high, start, high, start + ramp, low, back, low, back + ramp, high, 1, high])}",
         f"tran {number(STEP_PS * 1e-12)} {number(stop)} 0 {number(STEP_PS * 1e-12)}",
-        *entry,
+        # timed from the driver's differential zero crossing, for a single-ended input too
+        "let input = v(drive) - v(drive_n)",
         f"let output = v({first}) - v({second})",
         f"meas tran chain_rise trig input val=0 rise=1 targ output val=0 cross=1",
         f"meas tran chain_fall trig input val=0 fall=1 targ output val=0 cross=2",
@@ -415,11 +423,7 @@ def chain_control(cell, corner):
 
 def sweep_deck(cell, corner, extracted):
     low, high = levels(corner)
-    index, side = first_arc(cell)
-    group = cell.inputs[index]
-    driven = {group[0]: "ref"}
-    if len(group) == 2:
-        driven[group[1]] = "ref_n"
+    driven, held = first_input(cell, corner, "ref")
     first, second = (output.lower() for output in cell.outputs)
     lines = header(f"char {cell.name}: DC and toggle sweeps, {corner['name']}", cell, corner, extracted)
     lines += [
@@ -430,9 +434,7 @@ def sweep_deck(cell, corner, extracted):
         "Eref ref cm diff 0 0.5",
         "Eref_n ref_n cm diff 0 -0.5",
     ]
-    for pin, level in cell.values(side).items():
-        if pin not in group:
-            lines.append(f"V{pin.lower()} {pin.lower()} 0 {number(high if level else low)}")
+    lines += held
     lines += [
         "* the cell with a cml_buf load for the toggle sweep",
         instance("Xdut", cell, cell_nets(cell, inputs=driven)),
