@@ -5,14 +5,13 @@ usage: python3 benches/study/cml_and2.py RUNFOLDER   (from the repository root)
 """
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+sys.path.insert(0, str(ROOT))
+from apexcml import Error, char  # noqa: E402
 MODELS = ("typ", "wcs")
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (3.135, 3.3, 3.465)
@@ -106,14 +105,11 @@ def lets():
 
 
 def run(folder, hbt, temp, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(KIT / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(DECK.format(hbt=hbt, temp=temp, vdd=vdd, root=ROOT, lets=lets()))
-    with open(folder / "log.txt", "w") as log:
-        status = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                 env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    text = (folder / "log.txt").read_text(errors="replace")
-    if status != 0 or "error" in text.lower():
+    try:
+        text = char.ngspice(folder, {"deck.sp": DECK.format(hbt=hbt, temp=temp, vdd=vdd, root=ROOT, lets=lets())}, "deck.sp")
+    except Error as error:
+        raise SystemExit(f"cml_and2 study: {error}") from None
+    if "error" in text.lower():
         raise SystemExit(f"cml_and2 study: ngspice failed in {folder}")
     figures = {}
     for name, value in FIGURE.findall(text):

@@ -5,14 +5,14 @@ usage: python3 benches/study/device.py RUNFOLDER   (from the repository root, af
 """
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+sys.path.insert(0, str(ROOT))
+from apexcml import Error, char  # noqa: E402
+
 EXTRACTED = ROOT / "build" / "extracted" / "bias_vcs.spice"
 
 CORNERS = {"tt": ("typ", 27, 3.3), "ss": ("wcs", 125, 3.135)}
@@ -101,20 +101,11 @@ echo "vdeg_mv = $&vdeg_mv"
 def run(folder, name, deck):
     """Runs one deck in its own folder and returns its log."""
     place = folder / name
-    place.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(KIT / ".spiceinit", place / ".spiceinit")
-    (place / "run.sp").write_text(deck)
-    done = subprocess.run(
-        ["ngspice", "-b", "run.sp"],
-        cwd=place,
-        env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
-        capture_output=True,
-        text=True,
-        timeout=600,
-    )
-    log = done.stdout + done.stderr
-    (place / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
+    try:
+        log = char.ngspice(place, {"run.sp": deck}, "run.sp")
+    except Error as error:
+        raise SystemExit(f"device.py: {error}") from None
+    if re.search(r"^Error", log, re.MULTILINE):
         raise SystemExit(f"device.py: ngspice failed in {place}")
     return log
 

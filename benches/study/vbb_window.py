@@ -6,14 +6,14 @@ usage: python3 benches/study/vbb_window.py RUNFOLDER [--extracted]   (from the r
 import itertools
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+sys.path.insert(0, str(ROOT))
+from apexcml import Error, char  # noqa: E402
+
 SCHEMATIC = {"cell": ROOT / "cells" / "ecl_nor4" / "ecl_nor4.cdl", "bias": ROOT / "cells" / "bias_vcs" / "bias_vcs.cdl"}
 EXTRACTED = {"cell": ROOT / "build" / "extracted" / "ecl_nor4.spice", "bias": ROOT / "build" / "extracted" / "bias_vcs.spice"}
 
@@ -171,22 +171,11 @@ def at(values, x_mv):
 
 def run(folder, point, netlists):
     place = folder / re.sub(r"[^a-z0-9.]+", "_", f"{point[0]}_{point[1]}_{point[2]}")
-    if place.exists():
-        shutil.rmtree(place)
-    place.mkdir(parents=True)
-    shutil.copyfile(KIT / ".spiceinit", place / ".spiceinit")
-    (place / "run.sp").write_text(deck(point, netlists))
-    done = subprocess.run(
-        ["ngspice", "-b", "run.sp"],
-        cwd=place,
-        env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
-        capture_output=True,
-        text=True,
-        timeout=600,
-    )
-    log = done.stdout + done.stderr
-    (place / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
+    try:
+        log = char.ngspice(place, {"run.sp": deck(point, netlists)}, "run.sp")
+    except Error as error:
+        raise SystemExit(f"vbb_window.py: {error}") from None
+    if re.search(r"^Error", log, re.MULTILINE):
         raise SystemExit(f"vbb_window.py: ngspice failed in {place}")
     return {state: read_curve(place / f"steer_{state}.txt") for state in STATES}
 
