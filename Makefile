@@ -4,7 +4,7 @@ SHELL := bash
 PYTHON ?= python3
 BUILD ?= build
 CELLS := cml_buf cml_and2 bias_vcs ecl_nor4 abut_array
-LOGIC_CELLS := cml_buf cml_and2 ecl_nor4
+LOGIC_CELLS := cml_buf cml_and2 ecl_nor4 cml_dff
 BLOCKS := abut_array
 CONFIG := signoff/apexcml.toml
 

@@ -662,25 +662,34 @@ def extract(cells):
         raise Error(f"signoff extract exited with status {run.returncode}, its last lines follow", run.stdout.splitlines()[-20:])
 
 
+def characterised():
+    """Every cell that char knows, logic cells and flip-flops, by name."""
+    from .flipflop import FLOPS
+
+    return LOGIC | FLOPS
+
+
 def characterise(names, corner_words, build, jobs=1):
-    known = [name for name in names if name in LOGIC]
-    unknown = [name for name in names if name not in LOGIC]
+    from . import flipflop
+
+    everything = characterised()
+    unknown = [name for name in names if name not in everything]
     if unknown:
-        raise Error(f"{unknown[0]} is not a logic cell that char knows (known: {', '.join(sorted(LOGIC))})")
+        raise Error(f"{unknown[0]} is not a cell that char knows (known: {', '.join(sorted(everything))})")
     table = corners()
     chosen = [table[CORNER_WORDS[word]] | {"name": CORNER_WORDS[word]} for word in corner_words]
 
     build = Path(build)
     cells = []
-    for name in known:
-        cell = LOGIC[name]
+    for name in names:
+        cell = everything[name]
         cell.ports = cdl.subckt_ports(ROOT / "cells" / name / f"{name}.cdl", name)
         gds = build / "gds" / f"{name}.gds"
         if not gds.is_file():
             raise Error(f"no {gds}; build the cell first (python3 -m apexcml build {name} --out {build})")
         cell.area = area_of(build / "lef" / f"{name}.lef")
         cells.append(cell)
-    extract(sorted({cell.name for cell in cells} | {FIXTURE}))
+    extract(sorted({cell.name for cell in cells} | {FIXTURE, "cml_buf"}))
 
     sessions = []
     for cell in cells:
@@ -691,11 +700,15 @@ def characterise(names, corner_words, build, jobs=1):
     # one ngspice thread for each session, as many sessions at once as there are jobs
     def one(session):
         cell, corner, folder, extracted = session
-        figures = run_session(cell, corner, folder, extracted)
-        data = results(cell, corner, figures)
+        if cell.name in flipflop.FLOPS:
+            data = flipflop.results(cell, corner, flipflop.run_session(cell, corner, folder, extracted))
+        else:
+            data = results(cell, corner, run_session(cell, corner, folder, extracted))
         (folder / "result.json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
         return data
 
+    # the longest sessions first, so that a short one fills the last gap
+    sessions.sort(key=lambda session: session[0].name not in flipflop.FLOPS)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         written = list(pool.map(one, sessions))
     for data in written:

@@ -164,8 +164,8 @@ def char(args, spare):
             raise Error(f"{cell!r} is not a cell name")
         if cell in args.cells[:index]:
             raise Error(f"cell {cell} given twice")
-        if cell not in characteriser.LOGIC:
-            raise Error(f"{cell} is not a logic cell that char knows (known: {', '.join(sorted(characteriser.LOGIC))})")
+        if cell not in characteriser.characterised():
+            raise Error(f"{cell} is not a cell that char knows (known: {', '.join(sorted(characteriser.characterised()))})")
     words = args.corner or list(characteriser.CORNER_WORDS)
     if len(set(words)) != len(words):
         raise Error("a corner is given twice")
@@ -198,7 +198,7 @@ def verilog(args, spare):
     from . import liberty
 
     text = liberty.read(args.lib)
-    for cell in sorted(characteriser.LOGIC):
+    for cell in sorted(characteriser.characterised()):
         target = ROOT / "cells" / cell / f"{cell}.v"
         target.write_text(liberty.verilog(text, cell, args.lib))
         print(f"wrote {target.relative_to(ROOT)}")
@@ -211,7 +211,7 @@ def sheet(args, spare):
     from . import char as characteriser
     from . import datasheet
 
-    rows = datasheet.check(args.file, sorted(characteriser.LOGIC), list(characteriser.CORNER_WORDS.values()))
+    rows = datasheet.check(args.file, sorted(characteriser.characterised()), list(characteriser.CORNER_WORDS.values()))
     print(f"{args.file}: {len(rows)} rows, every cell at every corner, minimum and maximum in order")
     return 0
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import Error
 from .char import LOADS_FF, SLEWS_PS, VERILOG_POINT
+from .flipflop import CONSTRAINT_SLEWS_PS, FLOPS
 
 GENERATOR = "python3 -m apexcml char"
 
@@ -13,8 +14,8 @@ def row(values):
     return '"' + ", ".join(f"{value:g}" for value in values) + '"'
 
 
-def table(name, grid):
-    lines = [f"          {name} (delay_template) {{", "            values ( \\"]
+def table(name, grid, template="delay_template"):
+    lines = [f"          {name} ({template}) {{", "            values ( \\"]
     rows = [row(values) for values in grid]
     for index, text in enumerate(rows):
         lines.append("              " + text + (", \\" if index < len(rows) - 1 else " \\"))
@@ -71,9 +72,15 @@ def library(corner, cells):
         f"    index_1 ({row(SLEWS_PS)});",
         f"    index_2 ({row(LOADS_FF)});",
         "  }",
+        "  lu_table_template (constraint_template) {",
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f"    index_1 ({row(CONSTRAINT_SLEWS_PS)});",
+        f"    index_2 ({row(CONSTRAINT_SLEWS_PS)});",
+        "  }",
     ]
     for data in sorted(cells, key=lambda item: item["cell"]):
-        lines += cell_group(data)
+        lines += flop_group(data) if data.get("kind") == "ff" else cell_group(data)
     lines += ["}", ""]
     return "\n".join(lines)
 
@@ -95,32 +102,9 @@ def cell_group(data):
             f"      value : {power[state]:g};",
             "    }",
         ]
-    lines += [
-        "    pg_pin (VCC) {",
-        "      voltage_name : VCC;",
-        "      pg_type : primary_power;",
-        "    }",
-        "    pg_pin (VEE) {",
-        "      voltage_name : VEE;",
-        "      pg_type : primary_ground;",
-        "    }",
-        "    pin (VCS) {",
-        "      direction : input;",
-        "    }",
-        "    pin (VBB) {",
-        "      direction : input;",
-        "    }",
-    ]
+    lines += supply_pins()
     for pin in cell.pins():
-        capacitance = data["capacitance_ff"][pin]
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : input;",
-            "      related_power_pin : VCC;",
-            "      related_ground_pin : VEE;",
-            f"      capacitance : {capacitance:g};",
-            "    }",
-        ]
+        lines += input_pin(pin, data["capacitance_ff"][pin])
     for output, function in cell.functions.items():
         lines += [
             f"    pin ({output}) {{",
@@ -148,6 +132,92 @@ def cell_group(data):
                 lines += table(group, arc[key])
             lines.append("      }")
         lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def supply_pins():
+    return [
+        "    pg_pin (VCC) {",
+        "      voltage_name : VCC;",
+        "      pg_type : primary_power;",
+        "    }",
+        "    pg_pin (VEE) {",
+        "      voltage_name : VEE;",
+        "      pg_type : primary_ground;",
+        "    }",
+        "    pin (VCS) {",
+        "      direction : input;",
+        "    }",
+        "    pin (VBB) {",
+        "      direction : input;",
+        "    }",
+    ]
+
+
+def input_pin(pin, capacitance, extra=()):
+    return [
+        f"    pin ({pin}) {{",
+        "      direction : input;",
+        *extra,
+        "      related_power_pin : VCC;",
+        "      related_ground_pin : VEE;",
+        f"      capacitance : {capacitance:g};",
+        "    }",
+    ]
+
+
+def flop_group(data):
+    """A rising-edge D flip-flop: clock-to-Q arcs on both outputs, setup and hold on D."""
+    flop = FLOPS[data["cell"]]
+    clock, data_pin = flop.clock[0], flop.data[0]
+    power = data["power_uw"]
+    lines = [
+        f"  cell ({flop.name}) {{",
+        f"    area : {data['area']:g};",
+        f"    cell_leakage_power : {sum(power.values()) / len(power):g};",
+        "    ff (IQ, IQN) {",
+        f'      clocked_on : "{clock}";',
+        f'      next_state : "{data_pin}";',
+        "    }",
+    ]
+    lines += supply_pins()
+    for pin in flop.pins():
+        extra = ["      clock : true;"] if pin == clock else []
+        body = input_pin(pin, data["capacitance_ff"][pin], extra)
+        if pin == data_pin:
+            timing = []
+            for kind in ("setup", "hold"):
+                timing += [
+                    "      timing () {",
+                    f'        related_pin : "{clock}";',
+                    f"        timing_type : {kind}_rising;",
+                ]
+                for edge in ("rise", "fall"):
+                    timing += table(f"{edge}_constraint", data["constraints"][f"{kind}_{edge}"], "constraint_template")
+                timing.append("      }")
+            body = body[:-1] + timing + body[-1:]
+        lines += body
+    for output, function in zip(flop.outputs, ("IQ", "IQN")):
+        arc = data["clock_tables"][output]
+        lines += [
+            f"    pin ({output}) {{",
+            "      direction : output;",
+            f'      function : "{function}";',
+            "      related_power_pin : VCC;",
+            "      related_ground_pin : VEE;",
+            "      timing () {",
+            f'        related_pin : "{clock}";',
+            "        timing_type : rising_edge;",
+        ]
+        for group, key in (
+            ("cell_rise", "delay_rise"),
+            ("rise_transition", "transition_rise"),
+            ("cell_fall", "delay_fall"),
+            ("fall_transition", "transition_fall"),
+        ):
+            lines += table(group, arc[key])
+        lines += ["      }", "    }"]
     lines.append("  }")
     return lines
 
@@ -195,9 +265,73 @@ def arc_value(text, cell, output, related, group, point):
     raise Error(f"{cell} has no arc from {related} to {output}")
 
 
+def constraint_value(text, cell, pin, kind, point):
+    """The larger of the rise and fall constraint of a pin at a (clock, data) transition point."""
+    body = cell_text(text, cell)
+    found = re.search(rf"^    pin \({re.escape(pin)}\) \{{$(.*?)^    \}}$", body, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise Error(f"cell {cell} has no pin {pin}")
+    template = re.search(r"lu_table_template \(constraint_template\) \{(.*?)\}", text, re.DOTALL)
+    if not template:
+        raise Error("the Liberty file has no constraint_template")
+    related, constrained = indices(template.group(1))
+    values = []
+    for timing in re.finditer(r"timing \(\) \{(.*?)\n      \}", found.group(1), re.DOTALL):
+        if f"timing_type : {kind};" not in timing.group(1):
+            continue
+        for edge in ("rise", "fall"):
+            table = re.search(rf"{edge}_constraint \(constraint_template\) \{{\s*values \((.*?)\);", timing.group(1), re.DOTALL)
+            if not table:
+                raise Error(f"{cell} {pin} {kind} has no {edge}_constraint")
+            rows = [[float(word) for word in line.split(",")] for line in re.findall(r'"([^"]*)"', table.group(1))]
+            try:
+                values.append(rows[related.index(point[0])][constrained.index(point[1])])
+            except (ValueError, IndexError):
+                raise Error(f"{cell} {pin} {kind}: no {edge}_constraint entry at {point[0]} and {point[1]} ps") from None
+    if not values:
+        raise Error(f"{cell} {pin} has no {kind} timing")
+    return max(values)
+
+
+def flop_verilog(text, cell, source):
+    from .flipflop import CONSTRAINT_POINT
+
+    flop = FLOPS[cell]
+    clock, data = flop.clock[0], flop.data[0]
+    slew, load = VERILOG_POINT
+    setup = constraint_value(text, cell, data, "setup_rising", CONSTRAINT_POINT)
+    hold = constraint_value(text, cell, data, "hold_rising", CONSTRAINT_POINT)
+    lines = [
+        f"// {cell}: generated by python3 -m apexcml verilog from {source}; edit the generator, not this file",
+        f"// Clock-to-Q delays in ps from the tables at {slew} ps clock transition and {load} fF load;",
+        f"// setup and hold, the larger of rise and fall at {CONSTRAINT_POINT[0]} ps clock and {CONSTRAINT_POINT[1]} ps data transition.",
+        "`timescale 1ps/10fs",
+        f"module {cell} ({', '.join(flop.pins() + list(flop.outputs))});",
+        f"  input {', '.join(flop.pins())};",
+        f"  output {', '.join(flop.outputs)};",
+        "  reg stored;",
+        "",
+        "  // power-up state, as in the cell's start entry for signoff",
+        "  initial stored = 1'b0;",
+        f"  always @(posedge {clock}) stored <= {data};",
+        f"  assign {flop.outputs[0]} = stored;",
+        f"  assign {flop.outputs[1]} = ~stored;",
+        "",
+        "  specify",
+    ]
+    for output, polarity in zip(flop.outputs, ("+", "-")):
+        rise = arc_value(text, cell, output, clock, "cell_rise", VERILOG_POINT)
+        fall = arc_value(text, cell, output, clock, "cell_fall", VERILOG_POINT)
+        lines.append(f"    (posedge {clock} => ({output} {polarity}: {data})) = ({rise:.2f}, {fall:.2f});")
+    lines += [f"    $setuphold(posedge {clock}, {data}, {setup:.2f}, {hold:.2f});", "  endspecify", "endmodule", ""]
+    return "\n".join(lines)
+
+
 def verilog(text, cell, source):
     from .char import LOGIC
 
+    if cell in FLOPS:
+        return flop_verilog(text, cell, source)
     logic = LOGIC[cell]
     inputs = logic.pins()
     outputs = logic.outputs

@@ -161,7 +161,7 @@ def test_verilog_refuses_a_liberty_without_the_arc():
 
 def test_committed_verilog_is_generated_from_the_committed_liberty():
     text = (ROOT / "lib" / "apexcml_tt.lib").read_text()
-    for cell in char.LOGIC:
+    for cell in char.characterised():
         assert (ROOT / "cells" / cell / f"{cell}.v").read_text() == liberty.verilog(text, cell, "lib/apexcml_tt.lib")
 
 

@@ -28,7 +28,7 @@ def test_the_recorded_sheet_passes():
 def test_the_committed_sheet_passes():
     from apexcml import char
 
-    datasheet.check(ROOT / "doc" / "datasheet.csv", sorted(char.LOGIC), CORNERS)
+    datasheet.check(ROOT / "doc" / "datasheet.csv", sorted(char.characterised()), CORNERS)
 
 
 @pytest.mark.parametrize("low, high", [("swing_min_mv", "swing_max_mv"), ("tail_min_ma", "tail_max_ma")])

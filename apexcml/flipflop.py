@@ -1,0 +1,687 @@
+"""Characterisation of cml_dff on its extracted netlist.
+
+One ngspice session for each corner walks the latch through its states for the DC
+figures, measures clock-to-Q on a grid of clock transitions and loads, searches the
+setup and hold limits of D by bisection, measures the pin capacitances, and runs a
+fanout-of-one chain and the divide-by-two sweep. Results have the keys of a logic cell's,
+so the datasheet and the crosscheck read both alike, plus the clock-to-Q and constraint
+tables.
+"""
+
+from dataclasses import dataclass, field
+
+from . import Error, printed
+from .char import (
+    CAPACITANCE_POINT, FIXTURE, LOADS_FF, RULE1_FACTOR, SLEWS_PS, STEP_PS, SWING,
+    header, levels, ngspice, number, pwl,
+)
+
+# clock-to-Q trial, times of the 50 % points in ps
+QUICK_PS = 4
+DATA_MOVE_PS = 60
+FIRST_CLOCK_PS = 150
+CLOCK_BACK_PS = 300
+DATA_BACK_PS = 320
+SECOND_CLOCK_PS = 450
+TABLE_STOP_PS = 600
+
+# setup and hold: constraint grid, bisection bracket and the push-out that sets the limit
+CONSTRAINT_SLEWS_PS = (4, 8, 16)
+CONSTRAINT_POINT = (8, 8)
+PREAMBLE_PS = (20, 70)
+HOLD_FIRST_PS = 120
+TEST_CLOCK_PS = 200
+CONSTRAINT_STOP_PS = 350
+GAP_PS = (-40, 60)
+FAR_GAP_PS = 100
+BISECTIONS = 8
+WARM_PS = 6
+WARM_BISECTIONS = 4
+# a limit moves by less than this step, and a search trial costs half as much as at 0.25 ps
+CONSTRAINT_STEP_PS = 0.5
+PUSH_OUT = 0.10
+ENDS_RIGHT = 0.3
+
+# DC walk: (CLK, D) steps from power-up with Q low
+WALK = ((0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1))
+WALK_STEP_PS = 100
+
+# divide-by-two sweep: coarse steps to the first miss, then fine steps from the last pass
+DIVIDER_START_GHZ = 20
+DIVIDER_COARSE_GHZ = 10
+DIVIDER_FINE_GHZ = 1
+DIVIDER_LAST_GHZ = 200
+DIVIDER_SETTLE_PERIODS = 8
+DIVIDER_WINDOW_PERIODS = 16
+DIVIDER_POINTS_PER_PERIOD = 50
+
+
+@dataclass
+class Flop:
+    """A D flip-flop with differential data and clock, and its two latch tails."""
+
+    name: str
+    data: tuple = ("D", "D_N")
+    clock: tuple = ("CLK", "CLK_N")
+    outputs: tuple = ("Q", "Q_N")
+    tails: tuple = ("xq9", "xq16")
+    tail_emitters: tuple = ("mte", "ste")
+    units: int = 2
+    vbb_below_vdd: float = 0.18
+    area: float = 0.0
+    ports: list = field(default_factory=list)
+
+    def pins(self):
+        return [*self.data, *self.clock]
+
+
+FLOPS = {"cml_dff": Flop(name="cml_dff")}
+
+
+def walk_states():
+    """(CLK, D, Q) after each step of the walk."""
+    stored, shown, found = 0, 0, []
+    for clock, data in WALK:
+        if clock == 0:
+            stored = data
+        elif not found or found[-1][0] == 0:
+            shown = stored
+        found.append((clock, data, shown))
+    return found
+
+
+def state_name(state):
+    clock, data, stored = state
+    return f"c{clock}d{data}q{stored}"
+
+
+def ramp_ps(slew):
+    return slew / 0.6
+
+
+def edges(start_level, moves, corner):
+    """PWL points of a pin from its start level and (centre time, slew) of each move, in ps."""
+    low, high = levels(corner)
+    level = start_level
+    points = [0, high if level else low]
+    for centre, slew in moves:
+        half = ramp_ps(slew) / 2 * 1e-12
+        value = high if level else low
+        level = 1 - level
+        points += [centre * 1e-12 - half, value, centre * 1e-12 + half, high if level else low]
+    return points + [1, high if level else low]
+
+
+def drive(pair, start_level, moves, corner):
+    """alter lines moving a differential pair together."""
+    return [
+        f"alter @v{pair[0].lower()}[pwl] = {pwl(edges(start_level, moves, corner))}",
+        f"alter @v{pair[1].lower()}[pwl] = {pwl(edges(1 - start_level, moves, corner))}",
+    ]
+
+
+def loads(flop, farads):
+    return [f"alter cload_{output.lower()} = {number(farads)}" for output in flop.outputs]
+
+
+def tran(stop_ps, step_ps=STEP_PS):
+    step = number(step_ps * 1e-12)
+    return f"tran {step} {number(stop_ps * 1e-12)} 0 {step}"
+
+
+# decks
+
+def circuit(flop, corner, extracted):
+    low, high = levels(corner)
+    lines = header(f"char {flop.name}: states, tables and constraints, {corner['name']}", flop, corner, extracted)
+    lines += ["", "* inputs and loads"]
+    for pin in flop.pins():
+        lines.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 {number(low)} 1 {number(low)})")
+    nets = {"VCC": "vcc_cell", "VEE": "vee", "VCS": "vcs", "VBB": "vbb"}
+    nets |= {pin: pin.lower() for pin in flop.pins() + list(flop.outputs)}
+    lines.append("Xdut " + " ".join(nets[port] for port in flop.ports) + f" {flop.name}")
+    for output in flop.outputs:
+        lines.append(f"Cload_{output.lower()} {output.lower()} 0 1f")
+    # power-up with Q low, so that the latch never starts from its balanced point
+    lines.append(f".ic v(q)={number(low)} v(q_n)={number(high)}")
+    return lines
+
+
+def walk_control(flop, corner):
+    tails = " ".join(f"@q.xdut.{tail}.qnpn13g2[ic]" for tail in flop.tails)
+    control = [f"save all {tails}"]
+    clock_moves, data_moves = [], []
+    for step, (clock, data) in enumerate(WALK[1:], 1):
+        before = WALK[step - 1]
+        if clock != before[0]:
+            clock_moves.append((step * WALK_STEP_PS, QUICK_PS))
+        if data != before[1]:
+            data_moves.append((step * WALK_STEP_PS, QUICK_PS))
+    control += drive(flop.clock, WALK[0][0], clock_moves, corner)
+    control += drive(flop.data, WALK[0][1], data_moves, corner)
+    control += loads(flop, LOADS_FF[0] * 1e-15)
+    control.append(tran(len(WALK) * WALK_STEP_PS))
+    tail_sum = " + ".join(f"@q.xdut.{tail}.qnpn13g2[ic]" for tail in flop.tails)
+    control += [
+        f"let tails = {tail_sum}",
+        "let cell = i(vcell)",
+        "let swing = abs(v(q) - v(q_n))",
+    ]
+    names = set()
+    for step, state in enumerate(walk_states()):
+        name = state_name(state)
+        if name in names:
+            continue
+        names.add(name)
+        at = walk_at(name)
+        control += [
+            f"meas tran w_tail find tails at={at}",
+            f"meas tran w_cell find cell at={at}",
+            f"meas tran w_swing find swing at={at}",
+            f"meas tran w_q find v(q) at={at}",
+            f"meas tran w_qn find v(q_n) at={at}",
+            f"meas tran w_me find v(xdut.{flop.tail_emitters[0]}) at={at}",
+            f"meas tran w_se find v(xdut.{flop.tail_emitters[1]}) at={at}",
+            "let tail_ma = 1000 * w_tail",
+            "let supply_ma = 1000 * w_cell",
+            f"let power_uw = 1e6 * {number(corner['vdd'])} * w_cell",
+            "let vdeg_mv = 500 * (w_me + w_se)",
+            "let swing_mv = 1000 * w_swing",
+        ]
+        for key in ("tail_ma", "supply_ma", "power_uw", "vdeg_mv", "swing_mv"):
+            control.append(f"echo \"char.dc.{name}.{key} = $&{key}\"")
+        control += [f"echo \"char.dc.{name}.Q = $&w_q\"", f"echo \"char.dc.{name}.Q_N = $&w_qn\""]
+    return control
+
+
+def threshold_control():
+    """Middle and 20 / 80 % levels of each output, from the walk's settled levels."""
+    high, low = walk_at("c1d1q1"), walk_at("c1d0q0")
+    control = []
+    for output, (top, bottom) in (("q", (high, low)), ("q_n", (low, high))):
+        control += [
+            f"meas tran l_top find v({output}) at={top}",
+            f"meas tran l_bottom find v({output}) at={bottom}",
+            "let mid = (l_top + l_bottom) / 2",
+            "let p20 = l_bottom + 0.2 * (l_top - l_bottom)",
+            "let p80 = l_bottom + 0.8 * (l_top - l_bottom)",
+            f"set mid_{output} = \"$&mid\"",
+            f"set p20_{output} = \"$&p20\"",
+            f"set p80_{output} = \"$&p80\"",
+        ]
+    return control
+
+
+def walk_at(name):
+    for step, state in enumerate(walk_states()):
+        if state_name(state) == name:
+            return number(((step + 1) * WALK_STEP_PS - 5) * 1e-12)
+    raise Error(f"the walk never reaches {name}")
+
+
+def table_control(flop, corner):
+    """Q rises at the first clock edge (D high) and falls at the second (D low)."""
+    control = []
+    clock_names = ("first", "second")
+    for slew in SLEWS_PS:
+        for load in LOADS_FF:
+            clock_moves = [(FIRST_CLOCK_PS, slew), (CLOCK_BACK_PS, QUICK_PS), (SECOND_CLOCK_PS, slew)]
+            data_moves = [(DATA_MOVE_PS, QUICK_PS), (DATA_BACK_PS, QUICK_PS)]
+            control += drive(flop.clock, 0, clock_moves, corner)
+            control += drive(flop.data, 0, data_moves, corner)
+            control += loads(flop, load * 1e-15)
+            control.append(tran(TABLE_STOP_PS))
+            for which, centre in zip(clock_names, (FIRST_CLOCK_PS, SECOND_CLOCK_PS)):
+                since = number((centre - ramp_ps(slew) / 2) * 1e-12)
+                for output in ("q", "q_n"):
+                    moving = "rise" if (output == "q") == (which == "first") else "fall"
+                    trig, targ = ("p20", "p80") if moving == "rise" else ("p80", "p20")
+                    key = f"{output.upper()}.{moving}.{slew}.{load}"
+                    control += [
+                        f"meas tran t_mid when v({output})=$mid_{output} {moving}=1 td={since}",
+                        f"meas tran t_a when v({output})=${trig}_{output} {moving}=1 td={since}",
+                        f"meas tran t_b when v({output})=${targ}_{output} {moving}=1 td={since}",
+                        f"let delay_ps = 1e12 * (t_mid - {number(centre * 1e-12)})",
+                        "let transition_ps = 1e12 * (t_b - t_a)",
+                        f"echo \"char.clock.delay.{key} = $&delay_ps\"",
+                        f"echo \"char.clock.transition.{key} = $&transition_ps\"",
+                    ]
+    return control
+
+
+def capacitance_control(flop, corner):
+    """Charge of each input source over one edge at the capacitance point, less its settled base current."""
+    slew, load = CAPACITANCE_POINT
+    control = []
+    start, stop = 100, 300
+    for pair, other in ((flop.data, flop.clock), (flop.clock, flop.data)):
+        for direction, first in (("rise", 0), ("fall", 1)):
+            control += drive(pair, first, [(start, slew)], corner)
+            control += drive(other, 0, [], corner)
+            control += loads(flop, load * 1e-15)
+            control.append(tran(stop))
+            begin = (start - ramp_ps(slew) / 2) * 1e-12
+            end = (stop - 1) * 1e-12
+            middle = start * 1e-12
+            for pin in pair:
+                tag = f"q_{pin.lower()}"
+                control += [
+                    f"meas tran {tag} integ i(v{pin.lower()}) from={number(begin)} to={number(end)}",
+                    f"meas tran {tag}_i0 find i(v{pin.lower()}) at={number(begin)}",
+                    f"meas tran {tag}_i1 find i(v{pin.lower()}) at={number(end)}",
+                    f"let settled = {tag}_i0 * {number(middle - begin)} + {tag}_i1 * {number(end - middle)}",
+                    f"let cap_ff = 1e15 * abs({tag} - settled) / {SWING}",
+                    f"echo \"char.capacitance.{pin}.{direction} = $&cap_ff\"",
+                ]
+    return control
+
+
+def constraint_trial(flop, corner, kind, edge, clock_slew, data_slew, gap):
+    """alter and tran lines of one trial; gap is a control-language expression in seconds.
+
+    D moves to the level of the edge, gap before the test clock (setup) or gap after it
+    (hold). For setup the preamble stores the other level, for hold the edge's own level
+    while D takes the other one early, so Q switches at the test clock either way.
+    """
+    low, high = levels(corner)
+    level = 1 if edge == "rise" else 0
+    clock_moves = [(PREAMBLE_PS[0], QUICK_PS), (PREAMBLE_PS[1], QUICK_PS), (TEST_CLOCK_PS, clock_slew)]
+    control = drive(flop.clock, 0, clock_moves, corner)
+    clock = number(TEST_CLOCK_PS * 1e-12)
+    if kind == "setup":
+        start, early, centre = 1 - level, [], f"({clock} - {gap})"
+    else:
+        start, early, centre = level, [(HOLD_FIRST_PS, QUICK_PS)], f"({clock} + {gap})"
+    half = number(ramp_ps(data_slew) / 2 * 1e-12)
+    control += [f"let t_a = {centre} - {half}", f"let t_b = {centre} + {half}"]
+    for pin, inverted in zip(flop.data, (0, 1)):
+        before = [number(value) for value in edges(start ^ inverted, early, corner)[:-2]]
+        after = number(high if level ^ inverted else low)
+        other = number(low if level ^ inverted else high)
+        words = before + ["$&t_a", other, "$&t_b", after, "1", after]
+        control.append(f"alter @v{pin.lower()}[pwl] = [ " + " ".join(words) + " ]")
+    control += loads(flop, LOADS_FF[0] * 1e-15)
+    control.append(tran(CONSTRAINT_STOP_PS, CONSTRAINT_STEP_PS))
+    return control
+
+
+def constraint_control(flop, corner):
+    """Bisection of each setup and hold limit on the constraint grid.
+
+    A trial passes when Q ends within 30 % of its swing from the new level and its last
+    crossing of the middle comes no more than 10 % later than with D moved far from the
+    clock. The first point of each grid is searched over the whole bracket, and every later
+    one about its neighbour's limit. Both ends of each bracket are simulated and printed,
+    and the search keeps the passing end, so a limit is on the safe side by one step.
+    """
+    low, high = levels(corner)
+    control = []
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            q_new = 1 if (edge == "rise") == (kind == "setup") else 0
+            moving = "rise" if q_new else "fall"
+            judge = [
+                f"meas tran q_end find v(q) at={number((CONSTRAINT_STOP_PS - 1) * 1e-12)}",
+                f"let away = abs(q_end - {number(high if q_new else low)}) / {SWING}",
+                "let delay = 1",
+                f"if away lt {ENDS_RIGHT}",
+                f"  meas tran t_q when v(q)=$mid_q {moving}=last",
+                f"  let delay = t_q - {number(TEST_CLOCK_PS * 1e-12)}",
+                "end",
+                f"let passed = (away lt {ENDS_RIGHT}) * (delay le $limit)",
+            ]
+            first = True
+            for clock_slew in CONSTRAINT_SLEWS_PS:
+                far = f"{kind}.{edge}.{clock_slew}"
+
+                def trial(gap, clock_slew=clock_slew, data_slew=CONSTRAINT_SLEWS_PS[0]):
+                    return constraint_trial(flop, corner, kind, edge, clock_slew, data_slew, gap)
+
+                control += trial(number(FAR_GAP_PS * 1e-12)) + judge[:-1] + [
+                    f"let limit = {1 + PUSH_OUT} * delay",
+                    "set limit = \"$&limit\"",
+                    "let far_ps = 1e12 * delay",
+                    f"echo \"char.far.{far} = $&far_ps\"",
+                ]
+                for data_slew in CONSTRAINT_SLEWS_PS:
+                    key = f"{kind}.{edge}.{clock_slew}.{data_slew}"
+                    if first:
+                        control += [f"set lo = {number(GAP_PS[0] * 1e-12)}", f"set hi = {number(GAP_PS[1] * 1e-12)}"]
+                        steps = BISECTIONS
+                    else:
+                        control += [
+                            f"let bound = $hi - {number(WARM_PS * 1e-12)}",
+                            "set lo = \"$&bound\"",
+                            f"let bound = $hi + {number(WARM_PS * 1e-12)}",
+                            "set hi = \"$&bound\"",
+                        ]
+                        steps = WARM_BISECTIONS
+                    first = False
+                    for end in ("lo", "hi"):
+                        control += trial(f"${end}", data_slew=data_slew) + judge
+                        control.append(f"echo \"char.bracket.{end}.{key} = $&passed\"")
+                    control.append(f"repeat {steps}")
+                    control += ["  let middle = ($lo + $hi) / 2", "  set gap = \"$&middle\""]
+                    control += ["  " + line for line in trial("$gap", data_slew=data_slew) + judge]
+                    control += [
+                        "  if passed",
+                        "    set hi = $gap",
+                        "  else",
+                        "    set lo = $gap",
+                        "  end",
+                        "end",
+                        "let limit_ps = 1e12 * $hi",
+                        f"echo \"char.{key} = $&limit_ps\"",
+                    ]
+    return control
+
+
+def chain_deck(flop, corner, extracted):
+    """A cml_buf drives the clock, D comes from a source, and a cml_buf loads Q."""
+    low, high = levels(corner)
+    lines = header(f"char {flop.name}: fanout-of-one chain, {corner['name']}", flop, corner, extracted)
+    lines += [
+        "",
+        f"Vin in 0 pwl(0 {number(low)} 1 {number(low)})",
+        f"Vin_n in_n 0 pwl(0 {number(high)} 1 {number(high)})",
+        "Xdriver in in_n drive drive_n vcs vbb vcc vee cml_buf",
+        f"Vd d 0 pwl(0 {number(low)} 1 {number(low)})",
+        f"Vd_n d_n 0 pwl(0 {number(high)} 1 {number(high)})",
+        instance(flop, {"D": "d", "D_N": "d_n", "CLK": "drive", "CLK_N": "drive_n", "Q": "q", "Q_N": "q_n"}),
+        "Xload q q_n far far_n vcs vbb vcc vee cml_buf",
+        f".ic v(q)={number(low)} v(q_n)={number(high)}",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+CHAIN_CLOCK_PS = (50, 200, 350)
+CHAIN_DATA_PS = (120,)
+CHAIN_STOP_PS = 500
+
+
+def chain_control(flop, corner):
+    from .char import CHAIN_SLEW_PS
+
+    clock = [(centre, CHAIN_SLEW_PS) for centre in CHAIN_CLOCK_PS]
+    return [
+        *drive(("in", "in_n"), 0, clock, corner),
+        *drive(("d", "d_n"), 1, [(centre, QUICK_PS) for centre in CHAIN_DATA_PS], corner),
+        tran(CHAIN_STOP_PS),
+        "let input = v(drive) - v(drive_n)",
+        "let output = v(q) - v(q_n)",
+        "meas tran chain_rise trig input val=0 rise=1 targ output val=0 rise=1",
+        "meas tran chain_fall trig input val=0 rise=2 targ output val=0 fall=1",
+        "let rise_ps = 1e12 * chain_rise",
+        "let fall_ps = 1e12 * chain_fall",
+        "echo \"char.fo1.rise_ps = $&rise_ps\"",
+        "echo \"char.fo1.fall_ps = $&fall_ps\"",
+    ]
+
+
+def instance(flop, nets):
+    nets = {"VCC": "vcc", "VEE": "vee", "VCS": "vcs", "VBB": "vbb"} | nets
+    return "Xdut " + " ".join(nets[port] for port in flop.ports) + f" {flop.name}"
+
+
+def bare_deck(flop, corner, extracted):
+    """The receiver on its own, for the full-switching differential."""
+    low, high = levels(corner)
+    lines = header(f"char {flop.name}: receiver's full switching, {corner['name']}", flop, corner, extracted)
+    lines += [
+        "",
+        f"Vcm cm 0 {number((low + high) / 2)}",
+        "Vdiff diff 0 0",
+        "Eref ref cm diff 0 0.5",
+        "Eref_n ref_n cm diff 0 -0.5",
+        "Xbare ref ref_n bare_y bare_y_n vcs vbb vcc vee cml_buf",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def bare_control():
+    return [
+        "dc vdiff -0.4 0.4 0.5m",
+        "let drop_first = v(vcc) - v(bare_y)",
+        "let drop_second = v(vcc) - v(bare_y_n)",
+        "let share = drop_second / (drop_first + drop_second)",
+        "meas dc full_up when share=0.98",
+        "meas dc full_down when share=0.02",
+        "let full_mv = 1000 * max(full_up, -full_down)",
+        "echo \"char.full_switch_mv = $&full_mv\"",
+        "set full_mv = \"$&full_mv\"",
+    ]
+
+
+def divider_deck(flop, corner, extracted):
+    """cml_dff as a divide-by-two on a differential sine, loaded by the next stage of a divider."""
+    low, high = levels(corner)
+    lines = header(f"char {flop.name}: divide-by-two sweep, {corner['name']}", flop, corner, extracted)
+    lines += [
+        "",
+        f"Vcm cm 0 {number((low + high) / 2)}",
+        f"Vdiff diff 0 dc 0 sin(0 {SWING} 1g)",
+        "Eref ref cm diff 0 0.5",
+        "Eref_n ref_n cm diff 0 -0.5",
+        instance(flop, {"D": "q_n", "D_N": "q", "CLK": "ref", "CLK_N": "ref_n", "Q": "q", "Q_N": "q_n"}),
+        "Xnext next_n next q q_n next next_n vcs vbb vcc vee " + flop.name,
+        f".ic v(q)={number(low)} v(q_n)={number(high)} v(next)={number(low)} v(next_n)={number(high)}",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def divider_control():
+    """Coarse steps up to the first miss, then fine steps from the last pass.
+
+    A point passes when Q - Q_N rises through zero exactly once for every two input periods
+    of the window and its amplitude reaches the rule-1 swing.
+    """
+    window = DIVIDER_WINDOW_PERIODS
+    total = DIVIDER_SETTLE_PERIODS + window
+    return [
+        f"let limit_mv = {RULE1_FACTOR} * $full_mv",
+        "set limit_mv = \"$&limit_mv\"",
+        f"set ghz = {DIVIDER_START_GHZ}",
+        f"set step = {DIVIDER_COARSE_GHZ}",
+        "set last = 0",
+        "set fine = 0",
+        f"set failed = {DIVIDER_LAST_GHZ + DIVIDER_COARSE_GHZ}",
+        "while 1",
+        f"  if $ghz gt {DIVIDER_LAST_GHZ}",
+        "    break",
+        "  end",
+        "  if $ghz ge $failed",
+        "    break",
+        "  end",
+        "  let hertz = $ghz * 1e9",
+        "  let period = 1 / hertz",
+        f"  let stop = {total} * period",
+        f"  let time_step = period / {DIVIDER_POINTS_PER_PERIOD}",
+        f"  let begin = {DIVIDER_SETTLE_PERIODS} * period",
+        "  set stop = \"$&stop\"",
+        "  set tstep = \"$&time_step\"",
+        "  set begin = \"$&begin\"",
+        f"  alter @vdiff[sin] = [ 0 {SWING} $&hertz ]",
+        "  tran $tstep $stop 0 $tstep",
+        "  let output = v(q) - v(q_n)",
+        "  let points = length(output)",
+        "  let above = output gt 0",
+        "  let inside = time gt $begin",
+        "  let ups = (above[1,points-1] - above[0,points-2]) gt 0",
+        "  let count = mean(ups * inside[1,points-1]) * (points - 1)",
+        "  let amplitude_mv = 500 * (vecmax(output * inside) - vecmin(output * inside))",
+        "  echo \"char.divider.count.$ghz = $&count\"",
+        "  echo \"char.divider.amplitude.$ghz = $&amplitude_mv\"",
+        f"  let passed = (abs(count - {window // 2}) lt 0.5) * (amplitude_mv ge $limit_mv)",
+        "  if passed",
+        "    set last = $ghz",
+        "    let next = $ghz + $step",
+        "    set ghz = \"$&next\"",
+        "  else",
+        "    if $fine eq 1",
+        "      break",
+        "    end",
+        "    if $last eq 0",
+        "      break",
+        "    end",
+        "    set failed = $ghz",
+        "    set fine = 1",
+        f"    set step = {DIVIDER_FINE_GHZ}",
+        "    let next = $last + $step",
+        "    set ghz = \"$&next\"",
+        "  end",
+        "end",
+    ]
+
+
+def session_decks(flop, corner, extracted):
+    control = [".control", "set num_threads = 1"]
+    control += walk_control(flop, corner)
+    control += threshold_control()
+    control += table_control(flop, corner)
+    control += capacitance_control(flop, corner)
+    control += constraint_control(flop, corner)
+    control += ["source chain.cir", *chain_control(flop, corner)]
+    control += ["source bare.cir", *bare_control()]
+    control += ["source divider.cir", *divider_control()]
+    control += ["echo \"char.done = 1\"", ".endc", ".end", ""]
+    return {
+        "char.sp": "\n".join(circuit(flop, corner, extracted) + [""] + control),
+        "chain.cir": chain_deck(flop, corner, extracted),
+        "bare.cir": bare_deck(flop, corner, extracted),
+        "divider.cir": divider_deck(flop, corner, extracted),
+    }
+
+
+def run_session(flop, corner, folder, extracted):
+    try:
+        figures = printed.read(ngspice(folder, session_decks(flop, corner, extracted), "char.sp"), "char")
+        if figures.get("done") != 1:
+            raise Error("the session ended before its last figure")
+        return figures
+    except Error as error:
+        raise Error(f"{flop.name} at {corner['name']}: {error}") from None
+
+
+# results
+
+def divider_rate(counts, amplitudes, limit_mv):
+    """Highest passing frequency of the sweep, whose next fine step was run and missed."""
+    if sorted(counts) != sorted(amplitudes):
+        raise Error("the divider sweep printed counts and amplitudes at different frequencies")
+    if not counts:
+        raise Error("the divider sweep is empty")
+    passing = {ghz: abs(counts[ghz] - DIVIDER_WINDOW_PERIODS // 2) < 0.5 and amplitudes[ghz] >= limit_mv for ghz in counts}
+    first = min(counts)
+    if first != DIVIDER_START_GHZ:
+        raise Error(f"the divider sweep starts at {first:g} GHz, not {DIVIDER_START_GHZ} GHz")
+    if not passing[first]:
+        raise Error(f"the divider misses already at {first:g} GHz")
+    best = max(ghz for ghz, good in passing.items() if good)
+    above = best + DIVIDER_FINE_GHZ
+    if above not in counts and above + DIVIDER_COARSE_GHZ - DIVIDER_FINE_GHZ > DIVIDER_LAST_GHZ:
+        raise Error(f"the divider still divides at {best:g} GHz, the end of the sweep")
+    if above not in counts or passing[above]:
+        raise Error(f"the divider sweep has no missed point {DIVIDER_FINE_GHZ} GHz above its best, {best:g} GHz")
+    return best
+
+
+def expected_names(flop):
+    names = ["done", "full_switch_mv", "fo1.rise_ps", "fo1.fall_ps"]
+    for state in dict.fromkeys(state_name(state) for state in walk_states()):
+        names += [f"dc.{state}.{key}" for key in ("supply_ma", "tail_ma", "power_uw", "vdeg_mv", "swing_mv", *flop.outputs)]
+    for output in flop.outputs:
+        for moving in ("rise", "fall"):
+            for slew in SLEWS_PS:
+                for load in LOADS_FF:
+                    key = f"{output}.{moving}.{slew}.{load}"
+                    names += [f"clock.delay.{key}", f"clock.transition.{key}"]
+    for pin in flop.pins():
+        names += [f"capacitance.{pin}.rise", f"capacitance.{pin}.fall"]
+    for key in constraint_keys():
+        names += [key, f"far.{key.rsplit('.', 1)[0]}", f"bracket.lo.{key}", f"bracket.hi.{key}"]
+    return names
+
+
+def constraint_keys():
+    return [f"{kind}.{edge}.{clock}.{data}" for kind in ("setup", "hold") for edge in ("rise", "fall")
+            for clock in CONSTRAINT_SLEWS_PS for data in CONSTRAINT_SLEWS_PS]
+
+
+def results(flop, corner, figures):
+    missing = [name for name in expected_names(flop) if name not in figures]
+    if missing:
+        raise Error(f"{flop.name} at {corner['name']}: the session printed no char.{missing[0]}")
+    where = f"{flop.name} at {corner['name']}"
+    states = list(dict.fromkeys(state_name(state) for state in walk_states()))
+    swings = [figures[f"dc.{state}.swing_mv"] for state in states]
+    tails = [figures[f"dc.{state}.tail_ma"] for state in states]
+
+    for key in constraint_keys():
+        if figures[f"bracket.lo.{key}"] != 0 or figures[f"bracket.hi.{key}"] != 1:
+            raise Error(f"{where}: the {key} search does not fail at the low end of its bracket and pass at the high end")
+        far = key.rsplit(".", 1)[0]
+        if not 0 < figures[f"far.{far}"] < FAR_GAP_PS:
+            raise Error(f"{where}: Q does not switch in the far {far} trial")
+
+    clock = {}
+    for output in flop.outputs:
+        arc = {}
+        for moving in ("rise", "fall"):
+            for kind in ("delay", "transition"):
+                grid = [[round(figures[f"clock.{kind}.{output}.{moving}.{slew}.{load}"], 4) for load in LOADS_FF] for slew in SLEWS_PS]
+                if min(min(row) for row in grid) <= 0:
+                    raise Error(f"{where}: {kind} of CLK to {output} {moving} is not positive everywhere")
+                arc[f"{kind}_{moving}"] = grid
+        clock[output] = arc
+    constraints = {}
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            constraints[f"{kind}_{edge}"] = [
+                [round(figures[f"{kind}.{edge}.{clock_slew}.{data_slew}"], 3) for data_slew in CONSTRAINT_SLEWS_PS]
+                for clock_slew in CONSTRAINT_SLEWS_PS
+            ]
+    counts = {int(name.rsplit(".", 1)[1]): value for name, value in figures.items() if name.startswith("divider.count.")}
+    amplitudes = {int(name.rsplit(".", 1)[1]): value for name, value in figures.items() if name.startswith("divider.amplitude.")}
+    full = figures["full_switch_mv"]
+    try:
+        toggle = divider_rate(counts, amplitudes, RULE1_FACTOR * full)
+    except Error as error:
+        raise Error(f"{where}: {error}") from None
+    capacitance = {
+        pin: round((figures[f"capacitance.{pin}.rise"] + figures[f"capacitance.{pin}.fall"]) / 2, 4)
+        for pin in flop.pins()
+    }
+    return {
+        "cell": flop.name,
+        "kind": "ff",
+        "corner": corner["name"],
+        "vdd": corner["vdd"],
+        "temp": corner["temp"],
+        "area": flop.area,
+        "swing_min_mv": round(min(swings), 3),
+        "swing_max_mv": round(max(swings), 3),
+        "tail_min_ma": round(min(tails), 5),
+        "tail_max_ma": round(max(tails), 5),
+        "supply_ma": round(max(figures[f"dc.{state}.supply_ma"] for state in states), 5),
+        "power_uw": {state: round(figures[f"dc.{state}.power_uw"], 2) for state in states},
+        "vdeg_mv": {state: round(figures[f"dc.{state}.vdeg_mv"], 3) for state in states},
+        "tail_ma": {state: round(figures[f"dc.{state}.tail_ma"], 5) for state in states},
+        "swing_mv": {state: round(figures[f"dc.{state}.swing_mv"], 3) for state in states},
+        "levels": {state: {output: figures[f"dc.{state}.{output}"] for output in flop.outputs} for state in states},
+        "full_switch_mv": round(full, 3),
+        "delay_ps": round((figures["fo1.rise_ps"] + figures["fo1.fall_ps"]) / 2, 4),
+        "delay_rise_ps": round(figures["fo1.rise_ps"], 4),
+        "delay_fall_ps": round(figures["fo1.fall_ps"], 4),
+        "toggle_ghz": float(toggle),
+        "divider_count": {str(ghz): counts[ghz] for ghz in sorted(counts)},
+        "divider_mv": {str(ghz): round(amplitudes[ghz], 3) for ghz in sorted(amplitudes)},
+        "capacitance_ff": capacitance,
+        "clock_tables": clock,
+        "constraints": constraints,
+    }
