@@ -3,7 +3,7 @@
 SHELL := bash
 PYTHON ?= python3
 BUILD ?= build
-CELLS := cml_buf cml_and2 bias_vcs ecl_nor4 abut_array
+CELLS := cml_buf cml_and2 bias_vcs ecl_nor4 cml_dff abut_array
 LOGIC_CELLS := cml_buf cml_and2 ecl_nor4
 BLOCKS := abut_array
 CONFIG := signoff/apexcml.toml
