@@ -1,0 +1,252 @@
+import math
+import re
+
+import pytest
+from conftest import CASES, ROOT
+
+from decks import collect, errors, printed, spec_row, start_bench
+
+DECK = ROOT / "benches" / "toggle_cml_dff.sp"
+STANDIN = CASES / "cml_dff_toggle_standin.sp"
+GRID = tuple(range(20, 201, 2))
+AMPLITUDE = 0.36
+
+
+def full_switch_mv(case):
+    return (abs(case["receiver_offset"]) + case["receiver_slope"] * math.log(49)) * 1000
+
+
+def rule1_mv(case):
+    return 1.5 * full_switch_mv(case)
+
+
+def least_peak_mv(case, ghz, tau=None):
+    """Least peak of Q - Q_N on the bench's grid of 40 points a period.
+
+    A square wave of +-A through one pole of tau settles to peaks of p = A tanh(T / 2 tau), T being
+    the time between flips, one clock period. The stand-in flips half a grid step after a grid
+    point, so the highest point read lies T / 80 before the peak."""
+    tau = case["output_tau"] if tau is None else tau
+    period = 1e-9 / ghz
+    amplitude = case["amplitude"]
+    peak = amplitude * math.tanh(period / (2 * tau))
+    read = amplitude - (amplitude + peak) * math.exp(-(period - period / 80) / tau)
+    return read * 1000 - abs(case["offset"]) * 1000
+
+
+def output_tau(case, ghz, margin_mv):
+    """Output time constant that puts the least peak read at ghz margin_mv above the rule-1 swing."""
+    low, high = 1e-13, 1e-9
+    for _ in range(200):
+        middle = (low + high) / 2
+        if least_peak_mv(case, ghz, middle) > rule1_mv(case) + margin_mv:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def clock_tau(threshold, ghz):
+    """Clock low-pass whose output amplitude, 0.36 V / sqrt(1 + (w tau)^2), falls to the threshold at ghz."""
+    return math.sqrt((0.36 / threshold) ** 2 - 1) / (2 * math.pi * ghz * 1e9)
+
+
+def last_pass(passes):
+    """Last grid point before the first failing one."""
+    for low, high in zip(GRID, GRID[1:]):
+        if not passes(high):
+            return low
+    raise AssertionError("the stand-in passes the whole grid")
+
+
+# The flips come T / 80 after the clock's zero crossings, half a grid step past a grid point.
+FLIP_THRESHOLD = 0.36 * math.sin(math.pi / 40)
+
+BASE = dict(
+    clock_tau=1e-18, clock_threshold=FLIP_THRESHOLD, amplitude=AMPLITUDE, offset=0, glitch=0,
+    envelope_start=0, envelope_end=0, envelope_tau=1e-10, output_tau=0,
+    receiver_offset=0.004, receiver_slope=0.026,
+)
+RULE1_V = rule1_mv(BASE) / 1000
+
+
+def stops_after(ghz, **changes):
+    """Flat outputs, and a clock that no longer reaches a 0.2 V threshold past ghz + 1."""
+    return dict(BASE, clock_threshold=0.2, clock_tau=clock_tau(0.2, ghz + 1), **changes)
+
+
+# The divider stops one step above the floor and the stretch goal, or at them.
+CASE_LIMIT = stops_after(60)
+CASE_UNDER = stops_after(58)
+CASE_STRETCH = stops_after(110)
+CASE_STRETCH_UNDER = stops_after(108)
+
+# Flat outputs 0.5 mV over or under the rule-1 swing
+CASE_OVER = stops_after(70, amplitude=RULE1_V + 0.0005)
+CASE_SHORT = stops_after(70, amplitude=RULE1_V - 0.0005)
+
+# Q - Q_N 20 mV above or under its middle, and the receiver's offset either way
+CASE_OFFSET_UP = stops_after(70, amplitude=RULE1_V + 0.0205, offset=0.02, receiver_offset=0.004)
+CASE_OFFSET_DOWN = stops_after(70, amplitude=RULE1_V + 0.0205, offset=-0.02, receiver_offset=-0.004)
+
+# Outputs through one pole that leaves the least peak read at 60 GHz 4 mV over the rule-1 swing
+CASE_POLE = dict(BASE, output_tau=output_tau(BASE, 60, 4))
+
+# The clock itself on the output: Q - Q_N crosses zero upward once a clock period.
+CASE_GLITCH = dict(BASE, glitch=0.5)
+
+# An envelope that rises or falls through the window, so the first or the last span is the least:
+# rising, the divider falls short at high frequencies, where the window comes early; falling, it
+# falls short already at 20 GHz.
+CASE_RISING = dict(BASE, amplitude=0.2, envelope_start=0.5)
+CASE_FALLING = dict(BASE, amplitude=0.2, envelope_end=0.3)
+
+# Flat outputs and a clock that never stops: every point passes.
+CASE_ENDLESS = dict(BASE)
+
+# The receiver's 98 % point at 451 mV lies outside the sweep of +-400 mV.
+CASE_RECEIVER_OUT = dict(BASE, receiver_offset=0.35)
+
+
+def envelope(case, seconds):
+    decay = math.exp(-seconds / case["envelope_tau"])
+    return 1 - case["envelope_start"] * decay - case["envelope_end"] * (1 - decay)
+
+
+def start(folder, case, standin=None):
+    return start_bench(folder, DECK, case, standin if standin is not None else STANDIN.read_text())
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    top = tmp_path_factory.mktemp("toggle_cml_dff")
+    cases = {
+        "limit": CASE_LIMIT, "under": CASE_UNDER, "stretch": CASE_STRETCH, "stretch_under": CASE_STRETCH_UNDER,
+        "over": CASE_OVER, "short": CASE_SHORT, "offset_up": CASE_OFFSET_UP, "offset_down": CASE_OFFSET_DOWN,
+        "pole": CASE_POLE, "glitch": CASE_GLITCH, "rising": CASE_RISING, "falling": CASE_FALLING,
+        "endless": CASE_ENDLESS, "receiver_out": CASE_RECEIVER_OUT,
+    }
+    started = {name: start(top / name, case) for name, case in cases.items()}
+    no_receiver = STANDIN.read_text().replace(".subckt cml_buf ", ".subckt cml_buf_standin ")
+    started["no_receiver"] = start(top / "no_receiver", CASE_LIMIT, standin=no_receiver)
+    return collect(started, seconds=240)
+
+
+def passing(status, log):
+    assert status == 0 and not errors(log), log[-2000:]
+    return printed(log)
+
+
+def swept_to(ghz):
+    return list(GRID[: GRID.index(ghz) + 1])
+
+
+@pytest.mark.parametrize("name, expected, row, met", [
+    ("limit", 60, "toggle_cml_dff", True),
+    ("under", 58, "toggle_cml_dff", False),
+    ("stretch", 110, "toggle_cml_dff_stretch", True),
+    ("stretch_under", 108, "toggle_cml_dff_stretch", False),
+])
+def test_a_divider_that_stops_fails_on_its_count(runs, name, expected, row, met):
+    values = passing(*runs[name])
+    assert values["max_ghz"] == [expected]
+    assert (values["max_ghz"][0] >= spec_row(row)["min"]) is met
+
+    # The sweep runs from 20 GHz in 2 GHz steps and stops at the first failing point.
+    swept = swept_to(expected + 2)
+    assert values["point_ghz"] == swept
+    assert values["point_crossings"] == [4] * (len(swept) - 1) + [0]
+    assert values["point_amplitude_mv"][:-1] == pytest.approx([AMPLITUDE * 1000] * (len(swept) - 1), abs=0.01)
+
+
+@pytest.mark.parametrize("name, case", [("over", CASE_OVER), ("offset_up", CASE_OFFSET_UP), ("offset_down", CASE_OFFSET_DOWN)])
+def test_the_least_peak_just_over_the_rule1_swing_passes_in_both_orders(runs, name, case):
+    values = passing(*runs[name])
+    assert values["full_switch_mv"] == [pytest.approx(full_switch_mv(case), abs=0.02)]
+    assert values["rule1_mv"] == [pytest.approx(rule1_mv(case), abs=0.03)]
+    assert values["max_ghz"] == [70]
+    assert values["point_amplitude_mv"][:-1] == pytest.approx([rule1_mv(BASE) + 0.5] * len(swept_to(70)), abs=0.05)
+
+
+def test_the_least_peak_just_under_the_rule1_swing_fails(runs):
+    status, log = runs["short"]
+    values = printed(log)
+    assert values["point_ghz"] == [20]
+    assert values["point_crossings"] == [4]
+    assert values["point_amplitude_mv"] == [pytest.approx(rule1_mv(BASE) - 0.5, abs=0.05)]
+    assert "max_ghz" not in values
+    assert any("no_limit" in line for line in errors(log)), log[-2000:]
+
+
+def test_the_sweep_stops_where_the_amplitude_falls_short(runs):
+    values = passing(*runs["pole"])
+    expected = last_pass(lambda ghz: least_peak_mv(CASE_POLE, ghz) >= rule1_mv(CASE_POLE))
+    assert expected == 60
+    assert values["max_ghz"] == [60]
+    swept = swept_to(62)
+    assert values["point_ghz"] == swept
+    assert values["point_crossings"] == [4] * len(swept)
+
+    # A flip lands on ngspice's own time step, not on the clock's crossing, and a late flip
+    # lowers the peak, by up to 4 mV in these runs.
+    for read, ghz in zip(values["point_amplitude_mv"], swept):
+        assert least_peak_mv(CASE_POLE, ghz) - 4 <= read <= least_peak_mv(CASE_POLE, ghz) + 0.5, ghz
+
+
+def least_in_envelope_mv(case, ghz):
+    """Least peak under the envelope with flat outputs and flips T / 80 after the clock's zero
+    crossings. Rising, the least is the end of the half period that ends in the first span, read
+    at 9.25 T; falling, the start of the one that starts in the last span, first read at 14.275 T."""
+    least_at = 9.25 if case["envelope_start"] else 14.275
+    return case["amplitude"] * 1000 * envelope(case, least_at * 1e-9 / ghz)
+
+
+def test_the_first_span_counts_when_it_is_the_least(runs):
+    values = passing(*runs["rising"])
+    expected = last_pass(lambda ghz: least_in_envelope_mv(CASE_RISING, ghz) >= rule1_mv(CASE_RISING))
+    assert values["max_ghz"] == [expected]
+    swept = swept_to(expected + 2)
+    assert values["point_ghz"] == swept
+    assert values["point_amplitude_mv"] == pytest.approx([least_in_envelope_mv(CASE_RISING, ghz) for ghz in swept], abs=0.3)
+
+
+def test_the_last_span_counts_when_it_is_the_least(runs):
+    status, log = runs["falling"]
+    values = printed(log)
+    assert values["point_ghz"] == [20]
+    assert values["point_amplitude_mv"] == [pytest.approx(least_in_envelope_mv(CASE_FALLING, 20), abs=0.3)]
+    assert values["point_amplitude_mv"][0] < rule1_mv(CASE_FALLING)
+    assert "max_ghz" not in values
+    assert any("no_limit" in line for line in errors(log)), log[-2000:]
+
+
+def test_a_sweep_that_never_fails_gives_no_figure(runs):
+    status, log = runs["endless"]
+    values = printed(log)
+    assert values["point_ghz"] == list(GRID)
+    assert values["point_crossings"] == [4] * len(GRID)
+    assert "max_ghz" not in values
+    assert any("no_limit" in line for line in errors(log)), log[-2000:]
+    assert re.search(r"last pass 200 GHz, failure 0 GHz", log)
+
+
+def test_a_sweep_that_fails_at_its_first_point_gives_no_figure(runs):
+    status, log = runs["glitch"]
+    values = printed(log)
+    assert values["point_ghz"] == [20]
+    assert values["point_crossings"] == [8]
+    assert "max_ghz" not in values
+    assert any("no_limit" in line for line in errors(log)), log[-2000:]
+    assert re.search(r"last pass 0 GHz, failure 20 GHz", log)
+
+
+def test_a_receiver_switching_point_outside_the_sweep_fails(runs):
+    status, log = runs["receiver_out"]
+    assert any("full_up" in line for line in errors(log)), log[-2000:]
+    assert "max_ghz" not in printed(log)
+
+
+def test_a_deck_without_the_receiver_cell_fails(runs):
+    status, log = runs["no_receiver"]
+    assert status != 0 or errors(log), log[-2000:]
+    assert "max_ghz" not in printed(log)
