@@ -1,0 +1,147 @@
+import importlib.util
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+from conftest import CASES, ROOT
+
+from decks import VDD, parameters
+
+spec = importlib.util.spec_from_file_location("toggle_second", ROOT / "benches" / "study" / "toggle_second.py")
+second = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(second)
+
+HEADER = "row,where,value,unit,netlist\n"
+CORNER = {"name": "tt", "hbt": "typ", "res": "typ", "cap": "typ", "vdd": VDD, "temp": 27}
+
+
+def values_file(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + text)
+    return path
+
+
+def test_the_bench_figure_is_read_for_its_corner(tmp_path):
+    path = values_file(tmp_path, "toggle_cml_dff,tt,76.0,GHz,schematic\ntoggle_cml_dff,ss,42.0,GHz,schematic\n"
+                                 "toggle_cml_dff_stretch,tt,76.0,GHz,schematic\n")
+    assert second.read_max_ghz(path, "tt") == (76.0, "schematic")
+    assert second.read_max_ghz(path, "ss") == (42.0, "schematic")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("toggle_cml_dff,ss,42.0,GHz,schematic\n", "no toggle_cml_dff at tt"),
+    ("toggle_cml_dff,tt,seventy,GHz,schematic\n", "not a number"),
+    ("toggle_cml_dff,tt,nan,GHz,schematic\n", "not a number"),
+    ("toggle_cml_dff,tt,76.0,GHz,nokit\n", "unknown netlist"),
+    ("toggle_cml_dff,tt,76.0,GHz,schematic\ntoggle_cml_dff,tt,78.0,GHz,schematic\n", "2 different"),
+])
+def test_a_missing_or_garbled_figure_fails(tmp_path, text, message):
+    with pytest.raises(SystemExit, match=message):
+        second.read_max_ghz(values_file(tmp_path, text), "tt")
+
+
+def test_a_missing_file_or_a_file_of_other_columns_fails(tmp_path):
+    with pytest.raises(SystemExit, match="cannot read"):
+        second.read_max_ghz(tmp_path / "absent.csv", "tt")
+    other = tmp_path / "other.csv"
+    other.write_text("name,value\ntoggle_cml_dff,76\n")
+    with pytest.raises(SystemExit, match="columns"):
+        second.read_max_ghz(other, "tt")
+
+
+def test_the_step_above_comes_from_the_bench_grid():
+    _, _, alter, grid = second.bench_parts(second.BENCH.read_text())
+    assert grid == [float(ghz) for ghz in range(20, 201, 2)]
+    assert "$&hertz" in alter
+    assert second.step_above(grid, 76.0) == 78.0
+    with pytest.raises(SystemExit, match="not a point"):
+        second.step_above(grid, 77.0)
+    with pytest.raises(SystemExit, match="last point"):
+        second.step_above(grid, 200.0)
+
+
+def test_a_bench_without_its_grid_or_clock_line_fails():
+    text = second.BENCH.read_text()
+    with pytest.raises(SystemExit, match="frequency list"):
+        second.bench_parts(text.replace("foreach ghz ", "foreach frequency "))
+    with pytest.raises(SystemExit, match="alter line"):
+        second.bench_parts(text.replace("alter @vclk[sin]", "alter @vclock[sin]"))
+
+
+def figures(at_crossings=16, at_amplitude=210.0, above_crossings=16, above_amplitude=190.0, rule1=200.0):
+    return {"rule1_mv": rule1, "done": 1,
+            "at.crossings": at_crossings, "at.amplitude_mv": at_amplitude,
+            "above.crossings": above_crossings, "above.amplitude_mv": above_amplitude}
+
+
+@pytest.mark.parametrize("found", [
+    figures(),
+    figures(at_amplitude=200.0, above_amplitude=199.99),
+    figures(above_crossings=0, above_amplitude=400.0),
+    figures(above_crossings=17, above_amplitude=400.0),
+])
+def test_division_at_the_figure_and_failure_above_confirm_it(found):
+    assert "divides at 76 GHz" in second.judge(found, 76.0, 78.0)
+
+
+@pytest.mark.parametrize("found, message", [
+    (figures(at_amplitude=199.99), "does not divide at 76 GHz"),
+    (figures(at_crossings=15), "does not divide at 76 GHz"),
+    (figures(at_crossings=17), "does not divide at 76 GHz"),
+    (figures(above_amplitude=200.0), "still divides one step above, at 78 GHz"),
+    (figures(at_crossings=15.5), "not a whole number"),
+])
+def test_a_second_run_that_disagrees_fails(found, message):
+    with pytest.raises(SystemExit, match=message):
+        second.judge(found, 76.0, 78.0)
+
+
+def test_a_run_that_printed_too_little_fails():
+    found = figures()
+    del found["above.amplitude_mv"]
+    with pytest.raises(SystemExit, match="second.above.amplitude_mv"):
+        second.judge(found, 76.0, 78.0)
+    found = figures()
+    del found["done"]
+    with pytest.raises(SystemExit, match="ended before"):
+        second.judge(found, 76.0, 78.0)
+
+
+# The toggle bench's stand-in with flat outputs and a clock low-pass whose output falls under a
+# 0.2 V threshold at 61 GHz: it divides at 60 GHz and stops at 62 GHz.
+STANDIN = dict(
+    clock_threshold=0.2, clock_tau=(((0.36 / 0.2) ** 2 - 1) ** 0.5) / (2 * 3.141592653589793 * 61e9),
+    amplitude=0.36, offset=0, glitch=0, envelope_start=0, envelope_end=0, envelope_tau=1e-10,
+    output_tau=0, receiver_offset=0.004, receiver_slope=0.026,
+)
+
+
+@pytest.fixture(scope="module")
+def standin_runs(tmp_path_factory):
+    top = tmp_path_factory.mktemp("toggle_second")
+    netlist = top / "standin.sp"
+    netlist.write_text(parameters(STANDIN) + "\n" + (CASES / "cml_dff_toggle_standin.sp").read_text())
+
+    def run(name, ghz):
+        try:
+            return 0, second.confirm(top / name, CORNER, [netlist], ghz)
+        except SystemExit as error:
+            return 1, str(error)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        found = {name: pool.submit(run, name, ghz) for name, ghz in (("right", 60.0), ("low", 58.0), ("high", 62.0))}
+        return {name: future.result() for name, future in found.items()}
+
+
+def test_the_stand_in_confirms_its_own_limit(standin_runs):
+    status, message = standin_runs["right"]
+    assert status == 0, message
+    assert "divides at 60 GHz" in message and "fails at 62 GHz (0 of 16 upward crossings" in message
+
+
+@pytest.mark.parametrize("name, message", [
+    ("low", "still divides one step above, at 60 GHz"),
+    ("high", "does not divide at 62 GHz: 0 of 16 upward crossings"),
+])
+def test_a_figure_one_step_off_fails(standin_runs, name, message):
+    status, found = standin_runs[name]
+    assert status == 1 and message in found, found
