@@ -32,7 +32,8 @@ save all @q.xdut.xq9.qnpn13g2[ic] @q.xdut.xq16.qnpn13g2[ic]
 
 * Full switching of the D pair with CLK low, where the master is a plain current switch: 98 % of
 * its current on one side, 1 mV steps of the differential. The loads are equal, so each side's
-* current is its load drop.
+* current is its load drop. The sweep comes before the transient: run after it, ngspice settled on
+* a false operating point where the share never left 0.48 to 0.52.
 dc vd -0.25 0.25 0.0005
 let differential_mv = (v(d) - v(d_n)) * 1000
 let drop_m = v(vcc_cell) - v(xdut.m)

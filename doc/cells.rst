@@ -639,6 +639,140 @@ falling at tt, and 15.26 ps and 14.10 ps at ss. The rising edge is the slower be
 current enters the A pair, whose common emitter carries two emitters and Q3's collector, where
 the falling edge enters the cascode's emitter alone.
 
+cml_dff benches
+---------------
+
+cml_dff is a master-slave flip-flop on two unit tails. The followers XQ1 and XQ2 take the clock to
+level 2 (CK2 and CKN2) for both latches. The master (XQ3 to XQ9) tracks D while CLK is low and
+holds M and M_N through its cross-coupled pair while CLK is high. The slave (XQ10 to XQ16) tracks
+M and M_N while CLK is high and holds Q while CLK is low. Until the layout is drawn, both benches
+are run on the schematic.
+
+DC bench
+~~~~~~~~
+
+A latch is bistable, so a DC sweep or an operating point cannot choose its stored state. The
+sign-off bench dc_cml_dff (benches/dc_cml_dff.sp) therefore walks the states with a transient. D
+and CLK are L1 pairs about VCC − 0.18 V, as in dc_cml_and2. Each segment of the walk is held for
+2 ns and entered through 20 ps edges, and the sequence itself sets the stored state:
+
+========  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===
+Segment   0    1    2    3    4    5    6    7    8    9    10
+========  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===
+D         0    0    1    0    0    1    1    0    1    1    0
+CLK       0    1    1    1    0    0    1    1    1    0    0
+Stored Q  –    0    0    0    0    0    1    1    1    1    1
+========  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===
+
+Segment 0 starts from the operating point, where the slave may sit between its states, so it is
+not read. Segments 3 and 8 return D to the held master state before CLK falls, so that no clock
+edge meets a moving D. They repeat segments 1 and 6, and segments 1 to 10 hold all eight
+combinations of D, CLK and stored Q. The transient runs at 5 ps steps, and every figure is read
+1.9 ns into its segment.
+
+In each segment the bench prints the swing (swing_mv), the tail current (tail_ma) and the
+differentials of Q and of the master (q_v, m_v). The tail current is the sum of the collector
+currents of XQ9 and XQ16, probed as ``@q.xdut.xq9.qnpn13g2[ic]`` and
+``@q.xdut.xq16.qnpn13g2[ic]``. A segment counts in wrong_states when Q or M does not have the sign
+that the sequence sets, or when the swing moved by more than 1 mV in the nanosecond before it was
+read. The row states_cml_dff in signoff/apexcml.toml allows no such segment. Over the segments the
+bench prints the largest Vce and reverse Vbe of each of the 16 devices, the worst of them
+(vce_max_v, vbe_rev_max_v), the least Vce of either tail and supply_ma, the cell's largest VCC
+current with the followers included.
+
+The margin is the least swing over the full-switching differential of the D pair. With CLK low the
+master is a plain current switch, so a DC sweep of the D differential from −500 mV to 500 mV in
+1 mV steps finds where 98 % of its current is on one side, from the load drops of M and M_N. The
+sweep runs before the transient. When it ran after the transient, ngspice settled on an operating
+point with M at 2.30 V and M_N at 2.20 V, where the share stayed between 0.48 and 0.52, so the
+measure failed.
+
+The probes and inner nets use the schematic's names (v(xdut.mt) and so on). In the extracted
+cml_and2 that ``signoff extract`` writes, the devices keep the schematic's names and the inner nets
+their labels, which is why the tail probe of dc_cml_and2 works on it. dc_cml_dff needs the same of
+the extracted cml_dff.
+
+Each row below was printed by ``signoff sim signoff/apexcml.toml dc_cml_dff --corner tt,ss
+--schematic``, which runs the 3.465 V points for the breakdown row as well.
+
+==============================  =============  =========  ==============  ======  ============  ========  ========
+Point                           Swing (mV)     Tail (mA)  Full switching  Margin  Largest       Tail      Supply
+                                                          (mV)                    Vce (V)       Vce (V)   (mA)
+==============================  =============  =========  ==============  ======  ============  ========  ========
+tt                              362.7–363.3    2.037      133.9           2.71    1.205 (XQ2)   0.649     3.147
+ss                              344.1–345.9    1.807      173.0           1.99    1.126 (XQ2)   0.667     2.767
+tt, 3.465 V                     375.7–376.4    2.110      135.1           2.78    1.208 (XQ2)   0.776     3.299
+ss, 3.465 V                     373.2–375.3    1.960      176.0           2.12    1.134 (XQ2)   0.910     3.062
+==============================  =============  =========  ==============  ======  ============  ========  ========
+
+No segment was wrong. The largest Vce belongs to the clock follower whose input is low, 0.36 V plus
+a follower Vbe as in cml_and2, and the level-2 clock pairs follow at 1.15 V to 1.16 V (tt). No junction is
+reverse biased. The least forward bias, 0.21 V at tt and 0.11 V at ss, is that of a latch pair
+without current, whose common emitter floats a small Vbe below the higher of its bases. With
+``signoff sim signoff/apexcml.toml dc_bias_vcs --corner tt,ss --schematic`` the unit tail carries
+1.019 mA at tt and 0.899 mA at ss, so two units are 2.038 mA and 1.798 mA, against 2.037 mA and
+1.807 mA here.
+
+Toggle bench
+~~~~~~~~~~~~
+
+The sign-off bench toggle_cml_dff (benches/toggle_cml_dff.sp) wires cml_dff as a divide-by-two, Q
+into D_N and Q_N into D, on bias_vcs with VBB at VCC − 0.18 V. Its load is the next stage of a
+divider chain, as in the divide-by-16 of the demonstrator: a second cml_dff, itself a divider,
+clocked by Q and Q_N. The clock is a differential sine at L1, each side VCC − 0.18 V ± 0.18 V,
+which starts at its low peak. A divider has no reset and the circuit is symmetric in Q and Q_N, so
+both dividers start with Q low (``.ic``).
+
+The sweep starts at 20 GHz and rises in 2 GHz steps up to 200 GHz at most. Each point runs 16
+clock periods at 40 time steps a period, and the last 8 periods are judged. A point passes when
+Q − Q_N crosses zero upward exactly 4 times in those 8 periods, and when in each of their four
+spans of two periods its highest value is at least the rule-1 swing and its lowest at most minus
+it. The rule-1 swing is 1.5 times the full-switching differential of the receiver, an unloaded
+cml_buf on the same VCS as in ``apexcml char``, swept from −400 mV to 400 mV in 1 mV steps. The
+sweep stops at the first failing point. max_ghz is the last passing point itself, not an
+interpolation, so it may lie up to one step (2 GHz) under the true limit. Each point prints
+point_ghz, point_crossings and point_amplitude_mv, the least peak of the four spans. A sweep that
+fails at its first point or passes every point gives no max_ghz, because a deliberately failing
+measure voids the run.
+
+Each row below was printed by ``signoff sim signoff/apexcml.toml toggle_cml_dff --schematic`` with
+the corner option in its first column. The run time is the wall time of that command on this
+machine, one ngspice thread.
+
+================  ==============  ======  =======  ================  ================  ======  ========
+Options           Full switching  Rule 1  max_ghz  Least peak at     Least peak one    Points  Run time
+                  (mV)            (mV)             max_ghz (mV)      step above (mV)
+================  ==============  ======  =======  ================  ================  ======  ========
+``--corner tt``   133.4           200.1   76       203.8             191.2             30      40 s
+``--corner ss``   172.6           258.9   42       267.5             256.2             13      40 s
+================  ==============  ======  =======  ================  ================  ======  ========
+
+At both corners the divider still divides at the failing point (4 crossings). It fails on the swing,
+which falls by 9 mV to 13 mV a step near the limit at tt. The 42 GHz at ss is under the 60 GHz floor
+of toggle_cml_dff. There the rule-1 swing is 259 mV, because the full-switching differential
+widens at 125 °C.
+
+The second simulation, ``python3 benches/study/toggle_second.py RUNFOLDER VALUES_CSV --corner C``,
+reads max_ghz from the spec/values.csv that signoff left and runs the same circuit at max_ghz and
+one step above, each for 64 periods at 160 time steps a period, with the last 32 periods judged by
+the same test. It takes the schematic or the extracted netlists as that file's netlist column says,
+and it exits non-zero with one line unless the divider passes at max_ghz and fails one step above.
+Run on the values of the two runs above, it printed:
+
+======  ========================  ====================================  ========
+Corner  At max_ghz                One step above                        Run time
+======  ========================  ====================================  ========
+tt      76 GHz, 206.1 mV          78 GHz, 196.4 mV, 16 of 16 crossings  29 s
+ss      42 GHz, 268.0 mV          44 GHz, 256.7 mV, 16 of 16 crossings  43 s
+======  ========================  ====================================  ========
+
+The longer and finer runs read 0.5 mV to 5.2 mV more than the bench at the same frequency, and both
+limits stand.
+
+tests/test_dc_cml_dff.py, tests/test_toggle_cml_dff.py and tests/test_toggle_second.py run the decks
+and the script on behavioural stand-ins (tests/cases/cml_dff_standin.sp and
+tests/cases/cml_dff_toggle_standin.sp) whose figures are known from their parameters.
+
 Planned cells and tools
 -----------------------
 
