@@ -65,10 +65,15 @@ CASE_EDGE = dict(
            mtc_v=0.97, mtc_c=-0.3012),
 )
 
+# The swing and the two tails together just under their floors with Q low, and within both bounds
+# with Q high
+CASE_EDGE_LOW = dict(BASE, itail_s=0.8997e-3, tail_s_q=0.002, itail_m=0.8e-3, **flat())
+
 # D's 2 % point lies at -0.62 V, outside the sweep, so that measure fails.
 CASE_OUT_OF_SWEEP = dict(CASE_A, offset=-0.5, slope=0.03)
 
-# The slave goes to Q high whenever CLK is low, so the two states with CLK low and Q low are wrong.
+# The slave goes to Q high while CLK is low and D high, so segment 4 alone is wrong: D goes low
+# before CLK falls again, and segment 8 holds Q high anyway.
 CASE_STUCK = dict(CASE_A, slave_stuck=1)
 
 # A slave with a 0.5 ns time constant is still moving when the states that change Q are read.
@@ -141,6 +146,7 @@ def runs(tmp_path_factory):
         "a": start(top / "a", CASE_A),
         "b": start(top / "b", CASE_B),
         "edge": start(top / "edge", CASE_EDGE),
+        "edge_low": start(top / "edge_low", CASE_EDGE_LOW),
         "out_of_sweep": start(top / "out_of_sweep", CASE_OUT_OF_SWEEP),
         "stuck": start(top / "stuck", CASE_STUCK),
         "slow": start(top / "slow", CASE_SLOW),
@@ -219,14 +225,25 @@ def test_a_switching_point_outside_the_sweep_fails(runs):
     assert "margin" not in values and "full_switch_mv" not in values
 
 
-@pytest.mark.parametrize("name, wrong", [("stuck", [2]), ("slow", None)])
+def test_a_swing_and_tail_just_under_their_floors_are_printed_under_them(runs):
+    status, log = runs["edge_low"]
+    assert status == 0 and not errors(log), log[-2000:]
+    values = printed(log)
+    swing = spec_row("swing_cml_dff")
+    assert swing["min"] - 1 < min(values["swing_mv"]) < swing["min"] < max(values["swing_mv"]) < swing["max"]
+    tail = spec_row("tail_cml_dff")
+    assert tail["min"] - 0.005 < min(values["tail_ma"]) < tail["min"] < max(values["tail_ma"]) < tail["max"]
+    assert values["wrong_states"] == [0]
+
+
+@pytest.mark.parametrize("name, wrong", [("stuck", [1]), ("slow", None)])
 def test_a_state_off_the_sequence_or_still_moving_is_counted(runs, name, wrong):
     status, log = runs[name]
     assert status == 0 and not errors(log), log[-2000:]
     values = printed(log)
     if wrong is not None:
         assert values["wrong_states"] == wrong
-        assert [value > 0 for value in values["q_v"]] == [False, False, False, True, True] + [True] * 5
+        assert [value > 0 for value in values["q_v"]] == [False] * 4 + [True] * 6
     else:
         assert values["wrong_states"][0] >= 1
 

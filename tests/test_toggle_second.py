@@ -1,4 +1,6 @@
 import importlib.util
+import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -109,26 +111,44 @@ def test_a_run_that_printed_too_little_fails():
 # The toggle bench's stand-in with flat outputs and a clock low-pass whose output falls under a
 # 0.2 V threshold at 61 GHz: it divides at 60 GHz and stops at 62 GHz.
 STANDIN = dict(
-    clock_threshold=0.2, clock_tau=(((0.36 / 0.2) ** 2 - 1) ** 0.5) / (2 * 3.141592653589793 * 61e9),
+    clock_threshold=0.2, clock_tau=math.sqrt((0.36 / 0.2) ** 2 - 1) / (2 * math.pi * 61e9),
     amplitude=0.36, offset=0, glitch=0, envelope_start=0, envelope_end=0, envelope_tau=1e-10,
     output_tau=0, receiver_offset=0.004, receiver_slope=0.026,
 )
+
+# Envelopes that rise or fall through the window under a clock that never stops. The flips come
+# half a grid step of 160 points a period after the clock's zero crossings.
+ENDLESS = dict(STANDIN, clock_threshold=0.36 * math.sin(math.pi / 160), clock_tau=1e-18, envelope_tau=1e-9)
+RISING = dict(ENDLESS, envelope_start=0.5)
+FALLING = dict(ENDLESS, envelope_end=0.5)
+
+
+def least_in_envelope_mv(case, ghz):
+    """Rising, the least peak is the end of the half period that ends in the first span, read at
+    33.25 T; falling, the start of the one that starts in the last span, first read at 62.25 T plus
+    a grid step."""
+    period = 1e-9 / ghz
+    seconds = 33.25 * period if case["envelope_start"] else 62.25 * period + period / 160
+    decay = math.exp(-seconds / case["envelope_tau"])
+    return case["amplitude"] * 1000 * (1 - case["envelope_start"] * decay - case["envelope_end"] * (1 - decay))
 
 
 @pytest.fixture(scope="module")
 def standin_runs(tmp_path_factory):
     top = tmp_path_factory.mktemp("toggle_second")
-    netlist = top / "standin.sp"
-    netlist.write_text(parameters(STANDIN) + "\n" + (CASES / "cml_dff_toggle_standin.sp").read_text())
 
-    def run(name, ghz):
+    def run(name, case, ghz):
+        netlist = top / f"{name}.sp"
+        netlist.write_text(parameters(case) + "\n" + (CASES / "cml_dff_toggle_standin.sp").read_text())
         try:
             return 0, second.confirm(top / name, CORNER, [netlist], ghz)
         except SystemExit as error:
             return 1, str(error)
 
+    runs = {"right": (STANDIN, 60.0), "low": (STANDIN, 58.0), "high": (STANDIN, 62.0),
+            "rising": (RISING, 60.0), "falling": (FALLING, 60.0)}
     with ThreadPoolExecutor(max_workers=3) as pool:
-        found = {name: pool.submit(run, name, ghz) for name, ghz in (("right", 60.0), ("low", 58.0), ("high", 62.0))}
+        found = {name: pool.submit(run, name, case, ghz) for name, (case, ghz) in runs.items()}
         return {name: future.result() for name, future in found.items()}
 
 
@@ -145,3 +165,11 @@ def test_the_stand_in_confirms_its_own_limit(standin_runs):
 def test_a_figure_one_step_off_fails(standin_runs, name, message):
     status, found = standin_runs[name]
     assert status == 1 and message in found, found
+
+
+@pytest.mark.parametrize("name, case", [("rising", RISING), ("falling", FALLING)])
+def test_the_least_span_counts_in_both_orders(standin_runs, name, case):
+    status, found = standin_runs[name]
+    match = re.search(r"still divides one step above, at 62 GHz: least peak ([0-9.]+) mV", found)
+    assert status == 1 and match, found
+    assert float(match.group(1)) == pytest.approx(least_in_envelope_mv(case, 62), abs=0.15)

@@ -12,8 +12,8 @@ Rmaster mgoal mshare 1k
 Cmaster mshare VEE 1f
 
 * slave share on the Q_N side (Q high): follows M while CLK is high; while low it regenerates, or with
-* slave_stuck = 1 goes to Q high
-Bslave sgoal VEE V = V(cbit) * (0.5 + 0.5 * tanh(V(M, M_N) / 0.01)) + (1 - V(cbit)) * ((1 - {slave_stuck}) * (0.5 + 0.5 * tanh((V(sshare) - 0.5) / 0.05)) + {slave_stuck})
+* slave_stuck = 1 goes to Q high while D is high
+Bslave sgoal VEE V = V(cbit) * (0.5 + 0.5 * tanh(V(M, M_N) / 0.01)) + (1 - V(cbit)) * ((1 - {slave_stuck} * V(dbit)) * (0.5 + 0.5 * tanh((V(sshare) - 0.5) / 0.05)) + {slave_stuck} * V(dbit))
 Rslave sgoal sshare {slave_r}
 Cslave sshare VEE 1f
 
