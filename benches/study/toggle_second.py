@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Second simulation of toggle_cml_dff: the divider at the max_ghz that the bench printed and one
-step above, four times longer and at a four times finer time step. It must divide at max_ghz and
-fail one step above.
+"""The divider of toggle_cml_dff again at the bench's max_ghz and one step above, longer and finer.
 
 usage: python3 benches/study/toggle_second.py RUNFOLDER VALUES_CSV --corner tt|ss   (from the repository root)
 
