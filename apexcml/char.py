@@ -46,7 +46,9 @@ RULE1_FACTOR = 1.5
 
 EDGE_START_PS = 20
 SETTLE_PS = 150
-STEP_PS = 0.25
+# Largest time step. Against 0.25 ps a clock-to-Q crossing of the extracted cml_dff moves by
+# 0.03 ps, and a run takes half as long.
+STEP_PS = 0.5
 
 
 
@@ -191,19 +193,23 @@ def number(value):
 
 # decks
 
-def header(title, cell, corner, extracted):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    lines = [
+def models(title, corner, extracted):
+    """Title, the kit's models at the corner, the netlists, temperature and supply."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    return [
         title,
-        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-    ]
-    for name in extracted:
-        lines.append(f".include {name}")
-    lines += [
+        f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}",
+        f".lib {folder}/cornerRES.lib res_{corner['res']}",
+        f".lib {folder}/cornerCAP.lib cap_{corner['cap']}",
+        *(f".include {name}" for name in extracted),
         f".temp {number(corner['temp'])}",
         f".param vdd={number(corner['vdd'])}",
+    ]
+
+
+def header(title, cell, corner, extracted):
+    lines = models(title, corner, extracted)
+    lines += [
         ".options method=gear reltol=1e-4",
         "",
         "* supplies, bias and the cell's own VCC",

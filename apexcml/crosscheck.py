@@ -4,10 +4,8 @@ For each characterised cell and corner, a separate ngspice session measures one
 degeneration-sized rppd and repeats the toggle run just below and just above the
 reported rate, with more periods and a finer step. The tail current is then held
 against Vdeg over that resistance, the swing against the tail current times it, and the
-toggle rate must sit between the two runs. A flip-flop's rate is its divide-by-two
-rate: the divider must still divide at the reported frequency, over a window three
-times longer and with a time step four times finer than the sweep's, and miss one fine
-step above it.
+toggle rate must sit between the two runs. A flip-flop's rate is the divide-by-two rate
+of the toggle bench, which its second run confirms (apexcml.toggle).
 """
 
 import json
@@ -16,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import Error, char, flipflop, printed
+from . import Error, char, printed, toggle
 
 TOLERANCE = 0.05
 TOGGLE_SPAN = 0.05
@@ -49,33 +47,10 @@ def deck(cell, corner, folder, extracted):
     return "\n".join(lines)
 
 
-DIVIDER_WINDOW = 3
-DIVIDER_FINER = 4
-
-
-def divider_deck(flop, corner, extracted):
-    """The sweep's divider at the reported rate and one fine step above, longer and finer."""
-    text = flipflop.divider_deck(flop, corner, extracted).rstrip().removesuffix(".end")
-    window = flipflop.DIVIDER_WINDOW_PERIODS * DIVIDER_WINDOW
-    settle = flipflop.DIVIDER_SETTLE_PERIODS
-    lines = [text, *probe_lines(flop)]
-    for name, ghz in (("at", corner["toggle_ghz"]), ("above", corner["toggle_ghz"] + flipflop.DIVIDER_FINE_GHZ)):
-        period = 1e-9 / ghz
-        step = period / (flipflop.DIVIDER_POINTS_PER_PERIOD * DIVIDER_FINER)
-        lines += [
-            f"alter @vdiff[sin] = [ 0 {char.SWING} {char.number(ghz * 1e9)} ]",
-            f"tran {char.number(step)} {char.number((settle + window) * period)} 0 {char.number(step)}",
-            "let output = v(q) - v(q_n)",
-            "let points = length(output)",
-            "let above = output gt 0",
-            f"let inside = time gt {char.number(settle * period)}",
-            "let ups = (above[1,points-1] - above[0,points-2]) gt 0",
-            "let count = mean(ups * inside[1,points-1]) * (points - 1)",
-            "let amplitude_mv = 500 * (vecmax(output * inside) - vecmin(output * inside))",
-            f"echo \"check.{name}_count = $&count\"",
-            f"echo \"check.{name}_mv = $&amplitude_mv\"",
-        ]
-    lines += ["echo \"check.done = 1\"", ".endc", ".end", ""]
+def probe_deck(cell, corner, extracted):
+    """The resistor probe alone, for a cell whose rate is checked by the toggle bench's second run."""
+    lines = char.models(f"crosscheck {cell.name}: resistor probe, {corner['name']}", corner, extracted)
+    lines += [*probe_lines(cell), "echo \"check.done = 1\"", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -90,23 +65,6 @@ def probe_lines(cell):
         "let probe_ohm = v(probe) / 1m",
         "echo \"check.resistor_ohm = $&probe_ohm\"",
     ]
-
-
-def judge_divider(data, figures):
-    """The divider divides at the reported rate with the rule-1 swing and misses one step above."""
-    limit = char.RULE1_FACTOR * data["full_switch_mv"]
-    window = flipflop.DIVIDER_WINDOW_PERIODS * DIVIDER_WINDOW
-    rate = data["toggle_ghz"]
-
-    def divides(name):
-        return abs(figures[f"{name}_count"] - window // 2) < 0.5 and figures[f"{name}_mv"] >= limit
-
-    text = (f"{data['cell']} {data['corner']}: divider at {rate:g} GHz, {figures['at_count']:g} output periods "
-            f"and {figures['at_mv']:.1f} mV; at {rate + flipflop.DIVIDER_FINE_GHZ:g} GHz, {figures['above_count']:g} "
-            f"and {figures['above_mv']:.1f} mV; {window // 2} periods and {limit:.1f} mV make a pass")
-    if not divides("at") or divides("above"):
-        raise Error(text + ", so the toggle rate is not confirmed")
-    return [text]
 
 
 def read(text, names=("below_mv", "above_mv")):
@@ -149,7 +107,7 @@ def judge(data, figures):
         f"{data['cell']} {data['corner']} {widest}: swing (mV)",
     )
     if data.get("kind") == "ff":
-        return lines + judge_divider(data, figures)
+        return lines
     limit = char.RULE1_FACTOR * data["full_switch_mv"]
     below, above = figures["below_mv"], figures["above_mv"]
     rate = data["toggle_ghz"]
@@ -186,8 +144,10 @@ def run(build, jobs=1):
     def one(session):
         data, cell, corner, folder = session
         if data.get("kind") == "ff":
-            text = char.ngspice(folder, {"check.sp": divider_deck(cell, corner, char.netlists(cell))}, "check.sp")
-            return judge(data, read(text, ("at_count", "at_mv", "above_count", "above_mv")))
+            extracted = char.netlists(cell)
+            lines = judge(data, read(char.ngspice(folder, {"check.sp": probe_deck(cell, corner, extracted)}, "check.sp"), ()))
+            confirmed = toggle.confirm(folder / "toggle", corner, extracted, data["toggle_ghz"])
+            return lines + [f"{data['cell']} {data['corner']}: {confirmed}"]
         text = char.ngspice(folder, {"check.sp": deck(cell, corner, folder, char.netlists(cell))}, "check.sp")
         return judge(data, read(text))
 

@@ -3,18 +3,16 @@
 One ngspice session for each corner walks the latch through its states for the DC
 figures, measures clock-to-Q on a grid of clock transitions and loads, searches the
 setup and hold limits of D by bisection, measures the pin capacitances, and runs a
-fanout-of-one chain and the divide-by-two sweep. Results have the keys of a logic cell's,
-so the datasheet and the crosscheck read both alike, plus the clock-to-Q and constraint
-tables.
+fanout-of-one chain. The toggle rate is that of the sign-off bench toggle_cml_dff, run
+after the session on the same netlists. Results have the keys of a logic cell's, so the
+datasheet and the crosscheck read both alike, plus the clock-to-Q and constraint tables.
 """
 
+import re
 from dataclasses import dataclass, field
 
-from . import Error, printed
-from .char import (
-    CAPACITANCE_POINT, FIXTURE, LOADS_FF, RULE1_FACTOR, SLEWS_PS, STEP_PS, SWING,
-    header, levels, ngspice, number, pwl,
-)
+from . import ROOT, Error, printed
+from .char import CAPACITANCE_POINT, LOADS_FF, SLEWS_PS, STEP_PS, SWING, header, levels, models, ngspice, number, pwl
 
 # clock-to-Q trial, times of the 50 % points in ps
 QUICK_PS = 4
@@ -37,8 +35,9 @@ FAR_GAP_PS = 100
 BISECTIONS = 8
 WARM_PS = 6
 WARM_BISECTIONS = 4
-# a limit moves by less than this step, and a search trial costs half as much as at 0.25 ps
-CONSTRAINT_STEP_PS = 0.5
+# Against 0.25 ps this moves the clock-to-Q crossing of a search trial by 0.08 ps, and a trial
+# takes a third of the time.
+CONSTRAINT_STEP_PS = 1
 PUSH_OUT = 0.10
 ENDS_RIGHT = 0.3
 
@@ -46,14 +45,10 @@ ENDS_RIGHT = 0.3
 WALK = ((0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1))
 WALK_STEP_PS = 100
 
-# divide-by-two sweep: coarse steps to the first miss, then fine steps from the last pass
-DIVIDER_START_GHZ = 20
-DIVIDER_COARSE_GHZ = 10
-DIVIDER_FINE_GHZ = 1
-DIVIDER_LAST_GHZ = 200
-DIVIDER_SETTLE_PERIODS = 8
-DIVIDER_WINDOW_PERIODS = 16
-DIVIDER_POINTS_PER_PERIOD = 50
+# the sign-off bench whose sweep gives the toggle rate, and its pass count of upward crossings
+TOGGLE_BENCH = ROOT / "benches" / "toggle_cml_dff.sp"
+TOGGLE_CROSSINGS = 4
+FIGURE = re.compile(r"(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)", re.IGNORECASE)
 
 
 @dataclass
@@ -425,118 +420,58 @@ def instance(flop, nets):
     return "Xdut " + " ".join(nets[port] for port in flop.ports) + f" {flop.name}"
 
 
-def bare_deck(flop, corner, extracted):
-    """The receiver on its own, for the full-switching differential."""
-    low, high = levels(corner)
-    lines = header(f"char {flop.name}: receiver's full switching, {corner['name']}", flop, corner, extracted)
-    lines += [
-        "",
-        f"Vcm cm 0 {number((low + high) / 2)}",
-        "Vdiff diff 0 0",
-        "Eref ref cm diff 0 0.5",
-        "Eref_n ref_n cm diff 0 -0.5",
-        "Xbare ref ref_n bare_y bare_y_n vcs vbb vcc vee cml_buf",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def toggle_deck(corner, extracted):
+    """The sign-off bench toggle_cml_dff on char's models and netlists, so that the datasheet's
+    rate is the bench's figure by the same sweep and pass test."""
+    title, _, body = TOGGLE_BENCH.read_text().partition("\n")
+    return "\n".join(models(f"{title.strip()}, {corner['name']}", corner, extracted) + [body])
 
 
-def bare_control():
-    return [
-        "dc vdiff -0.4 0.4 0.5m",
-        "let drop_first = v(vcc) - v(bare_y)",
-        "let drop_second = v(vcc) - v(bare_y_n)",
-        "let share = drop_second / (drop_first + drop_second)",
-        "meas dc full_up when share=0.98",
-        "meas dc full_down when share=0.02",
-        "let full_mv = 1000 * max(full_up, -full_down)",
-        "echo \"char.full_switch_mv = $&full_mv\"",
-        "set full_mv = \"$&full_mv\"",
-    ]
+def toggle_figures(text):
+    """(full switching, rule-1 swing, [(GHz, crossings, least peak)], max_ghz) as the bench prints them."""
+    found = {"point_ghz": [], "point_crossings": [], "point_amplitude_mv": []}
+    single = {}
+    for number_, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if "Error" in line or line.endswith("failed!"):
+            raise Error(f"the toggle bench reported an error on line {number_}: {line}")
+        match = FIGURE.fullmatch(line)
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name in found:
+            found[name].append(value)
+        elif name in single:
+            raise Error(f"the toggle bench printed {name} twice")
+        else:
+            single[name] = value
+    for name in ("full_switch_mv", "rule1_mv", "max_ghz"):
+        if name not in single:
+            raise Error(f"the toggle bench printed no {name}")
+    counts = {len(values) for values in found.values()}
+    if len(counts) != 1:
+        raise Error("the toggle bench printed its points unevenly")
+    points = list(zip(*found.values()))
+    return single["full_switch_mv"], single["rule1_mv"], points, single["max_ghz"]
 
 
-def divider_deck(flop, corner, extracted):
-    """cml_dff as a divide-by-two on a differential sine, loaded by the next stage of a divider."""
-    low, high = levels(corner)
-    lines = header(f"char {flop.name}: divide-by-two sweep, {corner['name']}", flop, corner, extracted)
-    lines += [
-        "",
-        f"Vcm cm 0 {number((low + high) / 2)}",
-        f"Vdiff diff 0 dc 0 sin(0 {SWING} 1g)",
-        "Eref ref cm diff 0 0.5",
-        "Eref_n ref_n cm diff 0 -0.5",
-        instance(flop, {"D": "q_n", "D_N": "q", "CLK": "ref", "CLK_N": "ref_n", "Q": "q", "Q_N": "q_n"}),
-        "Xnext next_n next q q_n next next_n vcs vbb vcc vee " + flop.name,
-        f".ic v(q)={number(low)} v(q_n)={number(high)} v(next)={number(low)} v(next_n)={number(high)}",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def toggle_rate(rule1, points, max_ghz):
+    """The bench's max_ghz, held to its own points: every point passes but the last, which is one step above."""
+    if len(points) < 2:
+        raise Error(f"the toggle sweep has {len(points)} point, and needs a pass and a miss")
 
+    def passes(point):
+        return round(point[1]) == TOGGLE_CROSSINGS and point[2] >= rule1
 
-def divider_control():
-    """Coarse steps up to the first miss, then fine steps from the last pass.
-
-    A point passes when Q - Q_N rises through zero exactly once for every two input periods
-    of the window and its amplitude reaches the rule-1 swing.
-    """
-    window = DIVIDER_WINDOW_PERIODS
-    total = DIVIDER_SETTLE_PERIODS + window
-    return [
-        f"let limit_mv = {RULE1_FACTOR} * $full_mv",
-        "set limit_mv = \"$&limit_mv\"",
-        f"set ghz = {DIVIDER_START_GHZ}",
-        f"set step = {DIVIDER_COARSE_GHZ}",
-        "set last = 0",
-        "set fine = 0",
-        f"set failed = {DIVIDER_LAST_GHZ + DIVIDER_COARSE_GHZ}",
-        "while 1",
-        f"  if $ghz gt {DIVIDER_LAST_GHZ}",
-        "    break",
-        "  end",
-        "  if $ghz ge $failed",
-        "    break",
-        "  end",
-        "  let hertz = $ghz * 1e9",
-        "  let period = 1 / hertz",
-        f"  let stop = {total} * period",
-        f"  let time_step = period / {DIVIDER_POINTS_PER_PERIOD}",
-        f"  let begin = {DIVIDER_SETTLE_PERIODS} * period",
-        "  set stop = \"$&stop\"",
-        "  set tstep = \"$&time_step\"",
-        "  set begin = \"$&begin\"",
-        f"  alter @vdiff[sin] = [ 0 {SWING} $&hertz ]",
-        "  tran $tstep $stop 0 $tstep",
-        "  let output = v(q) - v(q_n)",
-        "  let points = length(output)",
-        "  let above = output gt 0",
-        "  let inside = time gt $begin",
-        "  let ups = (above[1,points-1] - above[0,points-2]) gt 0",
-        "  let count = mean(ups * inside[1,points-1]) * (points - 1)",
-        "  let amplitude_mv = 500 * (vecmax(output * inside) - vecmin(output * inside))",
-        "  echo \"char.divider.count.$ghz = $&count\"",
-        "  echo \"char.divider.amplitude.$ghz = $&amplitude_mv\"",
-        f"  let passed = (abs(count - {window // 2}) lt 0.5) * (amplitude_mv ge $limit_mv)",
-        "  if passed",
-        "    set last = $ghz",
-        "    let next = $ghz + $step",
-        "    set ghz = \"$&next\"",
-        "  else",
-        "    if $fine eq 1",
-        "      break",
-        "    end",
-        "    if $last eq 0",
-        "      break",
-        "    end",
-        "    set failed = $ghz",
-        "    set fine = 1",
-        f"    set step = {DIVIDER_FINE_GHZ}",
-        "    let next = $last + $step",
-        "    set ghz = \"$&next\"",
-        "  end",
-        "end",
-    ]
+    *passed, (last, *_) = points
+    wrong = [f"{point[0]:g}" for point in passed if not passes(point)]
+    if wrong:
+        raise Error(f"the toggle sweep went on past a miss at {wrong[0]} GHz")
+    if passes(points[-1]):
+        raise Error(f"the toggle sweep ended at {last:g} GHz without a miss")
+    if max_ghz != passed[-1][0]:
+        raise Error(f"the toggle bench gives {max_ghz:g} GHz, and its last passing point is {passed[-1][0]:g} GHz")
+    return max_ghz
 
 
 def session_decks(flop, corner, extracted):
@@ -547,22 +482,20 @@ def session_decks(flop, corner, extracted):
     control += capacitance_control(flop, corner)
     control += constraint_control(flop, corner)
     control += ["source chain.cir", *chain_control(flop, corner)]
-    control += ["source bare.cir", *bare_control()]
-    control += ["source divider.cir", *divider_control()]
     control += ["echo \"char.done = 1\"", ".endc", ".end", ""]
     return {
         "char.sp": "\n".join(circuit(flop, corner, extracted) + [""] + control),
         "chain.cir": chain_deck(flop, corner, extracted),
-        "bare.cir": bare_deck(flop, corner, extracted),
-        "divider.cir": divider_deck(flop, corner, extracted),
     }
 
 
 def run_session(flop, corner, folder, extracted):
+    """Figures of the session and of the toggle bench, which runs after it in a folder of its own."""
     try:
         figures = printed.read(ngspice(folder, session_decks(flop, corner, extracted), "char.sp"), "char")
         if figures.get("done") != 1:
             raise Error("the session ended before its last figure")
+        figures["toggle"] = toggle_figures(ngspice(folder / "toggle", {"toggle.sp": toggle_deck(corner, extracted)}, "toggle.sp"))
         return figures
     except Error as error:
         raise Error(f"{flop.name} at {corner['name']}: {error}") from None
@@ -570,29 +503,8 @@ def run_session(flop, corner, folder, extracted):
 
 # results
 
-def divider_rate(counts, amplitudes, limit_mv):
-    """Highest passing frequency of the sweep, whose next fine step was run and missed."""
-    if sorted(counts) != sorted(amplitudes):
-        raise Error("the divider sweep printed counts and amplitudes at different frequencies")
-    if not counts:
-        raise Error("the divider sweep is empty")
-    passing = {ghz: abs(counts[ghz] - DIVIDER_WINDOW_PERIODS // 2) < 0.5 and amplitudes[ghz] >= limit_mv for ghz in counts}
-    first = min(counts)
-    if first != DIVIDER_START_GHZ:
-        raise Error(f"the divider sweep starts at {first:g} GHz, not {DIVIDER_START_GHZ} GHz")
-    if not passing[first]:
-        raise Error(f"the divider misses already at {first:g} GHz")
-    best = max(ghz for ghz, good in passing.items() if good)
-    above = best + DIVIDER_FINE_GHZ
-    if above not in counts and above + DIVIDER_COARSE_GHZ - DIVIDER_FINE_GHZ > DIVIDER_LAST_GHZ:
-        raise Error(f"the divider still divides at {best:g} GHz, the end of the sweep")
-    if above not in counts or passing[above]:
-        raise Error(f"the divider sweep has no missed point {DIVIDER_FINE_GHZ} GHz above its best, {best:g} GHz")
-    return best
-
-
 def expected_names(flop):
-    names = ["done", "full_switch_mv", "fo1.rise_ps", "fo1.fall_ps"]
+    names = ["done", "toggle", "fo1.rise_ps", "fo1.fall_ps"]
     for state in dict.fromkeys(state_name(state) for state in walk_states()):
         names += [f"dc.{state}.{key}" for key in ("supply_ma", "tail_ma", "power_uw", "vdeg_mv", "swing_mv", *flop.outputs)]
     for output in flop.outputs:
@@ -646,11 +558,9 @@ def results(flop, corner, figures):
                 [round(figures[f"{kind}.{edge}.{clock_slew}.{data_slew}"], 3) for data_slew in CONSTRAINT_SLEWS_PS]
                 for clock_slew in CONSTRAINT_SLEWS_PS
             ]
-    counts = {int(name.rsplit(".", 1)[1]): value for name, value in figures.items() if name.startswith("divider.count.")}
-    amplitudes = {int(name.rsplit(".", 1)[1]): value for name, value in figures.items() if name.startswith("divider.amplitude.")}
-    full = figures["full_switch_mv"]
+    full, rule1, points, max_ghz = figures["toggle"]
     try:
-        toggle = divider_rate(counts, amplitudes, RULE1_FACTOR * full)
+        toggle = toggle_rate(rule1, points, max_ghz)
     except Error as error:
         raise Error(f"{where}: {error}") from None
     capacitance = {
@@ -679,8 +589,7 @@ def results(flop, corner, figures):
         "delay_rise_ps": round(figures["fo1.rise_ps"], 4),
         "delay_fall_ps": round(figures["fo1.fall_ps"], 4),
         "toggle_ghz": float(toggle),
-        "divider_count": {str(ghz): counts[ghz] for ghz in sorted(counts)},
-        "divider_mv": {str(ghz): round(amplitudes[ghz], 3) for ghz in sorted(amplitudes)},
+        "toggle_points": [[ghz, crossings, round(peak, 3)] for ghz, crossings, peak in points],
         "capacitance_ff": capacitance,
         "clock_tables": clock,
         "constraints": constraints,

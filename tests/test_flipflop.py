@@ -2,29 +2,17 @@ import pytest
 
 from apexcml import Error, flipflop
 
-WINDOW = flipflop.DIVIDER_WINDOW_PERIODS // 2
-START = flipflop.DIVIDER_START_GHZ
-COARSE = flipflop.DIVIDER_COARSE_GHZ
-FINE = flipflop.DIVIDER_FINE_GHZ
-LIMIT = 200.0
+RULE1 = 200.0
 
 
-def sweep(best, amplitude=360.0, missed=None):
-    """Counts and amplitudes of a sweep that divides up to best GHz, as the deck walks it."""
-    counts, amplitudes = {}, {}
-    ghz = START
-    while ghz <= best:
-        counts[ghz], amplitudes[ghz] = WINDOW, amplitude
-        ghz += COARSE
-    failed = ghz
-    counts[failed], amplitudes[failed] = WINDOW - 3, amplitude
-    ghz = max(g for g in counts if g <= best) + FINE
-    while ghz <= best:
-        counts[ghz], amplitudes[ghz] = WINDOW, amplitude
-        ghz += FINE
-    if ghz < failed:
-        counts[ghz], amplitudes[ghz] = missed if missed else (WINDOW - 2, amplitude)
-    return counts, amplitudes
+def bench_output(points, max_ghz, full=133.4, rule1=RULE1):
+    lines = [f"full_switch_mv = {full}", f"rule1_mv = {rule1}"]
+    for ghz, crossings, peak in points:
+        lines += [f"point_ghz = {ghz}", f"point_crossings = {crossings}", f"point_amplitude_mv = {peak}"]
+    return "\n".join(lines + [f"max_ghz = {max_ghz}", ""])
+
+
+SWEEP = [(20, 4, 330.0), (22, 4, 320.0), (24, 4, 200.0), (26, 4, 199.99)]
 
 
 # walk and trials
@@ -60,55 +48,42 @@ def test_a_hold_trial_takes_the_other_level_early_and_moves_back_after_the_clock
     assert any("(2e-10 + $gap)" in line for line in lines)
 
 
-# divider sweep
+# the toggle bench's sweep, as char reads it
 
-@pytest.mark.parametrize("best", [START, 57, 60, 63, 69])
-def test_the_rate_is_the_highest_passing_point(best):
-    assert flipflop.divider_rate(*sweep(best), LIMIT) == best
-
-
-def test_a_point_just_under_the_rule1_swing_misses():
-    counts, amplitudes = sweep(63, missed=(WINDOW, LIMIT - 0.01))
-    assert flipflop.divider_rate(counts, amplitudes, LIMIT) == 63
+def test_the_rate_is_the_last_passing_point():
+    full, rule1, points, max_ghz = flipflop.toggle_figures(bench_output(SWEEP, 24))
+    assert (full, rule1, len(points)) == (133.4, RULE1, 4)
+    assert flipflop.toggle_rate(rule1, points, max_ghz) == 24
 
 
-def test_a_point_at_the_rule1_swing_passes():
-    counts, amplitudes = sweep(63)
-    amplitudes[63] = LIMIT
-    assert flipflop.divider_rate(counts, amplitudes, LIMIT) == 63
+def test_a_peak_at_the_rule1_swing_passes_and_just_under_it_misses():
+    points = [(20, 4, RULE1), (22, 4, RULE1 - 0.01)]
+    assert flipflop.toggle_rate(RULE1, points, 20) == 20
 
 
-@pytest.mark.parametrize("count", [WINDOW - 1, WINDOW + 1])
-def test_one_output_period_more_or_less_misses(count):
-    counts, amplitudes = sweep(63, missed=(count, 360.0))
-    assert flipflop.divider_rate(counts, amplitudes, LIMIT) == 63
+@pytest.mark.parametrize("crossings", [3, 5])
+def test_one_crossing_more_or_less_misses(crossings):
+    assert flipflop.toggle_rate(RULE1, [(20, 4, 300.0), (22, crossings, 300.0)], 20) == 20
 
 
-def test_a_miss_already_at_the_first_point_fails():
-    counts, amplitudes = {START: WINDOW - 4}, {START: 360.0}
-    with pytest.raises(Error, match="misses already"):
-        flipflop.divider_rate(counts, amplitudes, LIMIT)
-
-
-def test_a_sweep_without_the_missed_step_above_its_best_fails():
-    counts, amplitudes = sweep(63)
-    del counts[64], amplitudes[64]
-    with pytest.raises(Error, match="no missed point"):
-        flipflop.divider_rate(counts, amplitudes, LIMIT)
-
-
-def test_a_sweep_that_never_misses_fails():
-    counts = {ghz: WINDOW for ghz in range(START, flipflop.DIVIDER_LAST_GHZ + 1, COARSE)}
-    amplitudes = {ghz: 360.0 for ghz in counts}
-    with pytest.raises(Error, match="end of the sweep"):
-        flipflop.divider_rate(counts, amplitudes, LIMIT)
-
-
-@pytest.mark.parametrize("counts, amplitudes, words", [
-    ({}, {}, "empty"),
-    ({START: WINDOW}, {}, "different frequencies"),
-    ({START + 1: WINDOW, START + 2: WINDOW - 2}, {START + 1: 360.0, START + 2: 360.0}, "starts at"),
+@pytest.mark.parametrize("points, max_ghz, words", [
+    ([(20, 4, 300.0), (22, 3, 300.0), (24, 4, 300.0), (26, 2, 300.0)], 24, "past a miss at 22"),
+    ([(20, 4, 300.0), (22, 4, 300.0)], 22, "without a miss"),
+    ([(20, 4, 300.0), (22, 4, 300.0), (24, 4, 150.0)], 20, "last passing point is 22"),
+    ([(20, 4, 150.0)], 0, "needs a pass and a miss"),
 ])
-def test_a_garbled_sweep_fails(counts, amplitudes, words):
+def test_a_sweep_that_contradicts_its_figure_fails(points, max_ghz, words):
     with pytest.raises(Error, match=words):
-        flipflop.divider_rate(counts, amplitudes, LIMIT)
+        flipflop.toggle_rate(RULE1, points, max_ghz)
+
+
+@pytest.mark.parametrize("text, words", [
+    (bench_output(SWEEP, 24).replace("max_ghz = 24\n", ""), "no max_ghz"),
+    (bench_output(SWEEP, 24).replace("rule1_mv = 200.0\n", ""), "no rule1_mv"),
+    (bench_output(SWEEP, 24).replace("point_crossings = 4\n", "", 1), "unevenly"),
+    (bench_output(SWEEP, 24) + "max_ghz = 26\n", "twice"),
+    (bench_output(SWEEP, 24) + "Error: measure  no_limit  when(WHEN) : out of interval\n", "reported an error"),
+])
+def test_a_missing_or_garbled_bench_output_fails(text, words):
+    with pytest.raises(Error, match=words):
+        flipflop.toggle_figures(text)

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -8,9 +7,8 @@ from conftest import CASES, ROOT
 
 from decks import VDD, parameters
 
-spec = importlib.util.spec_from_file_location("toggle_second", ROOT / "benches" / "study" / "toggle_second.py")
-second = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(second)
+from apexcml import Error
+from apexcml import toggle as second
 
 HEADER = "row,where,value,unit,netlist\n"
 CORNER = {"name": "tt", "hbt": "typ", "res": "typ", "cap": "typ", "vdd": VDD, "temp": 27}
@@ -37,16 +35,16 @@ def test_the_bench_figure_is_read_for_its_corner(tmp_path):
     ("toggle_cml_dff,tt,76.0,GHz,schematic\ntoggle_cml_dff,tt,78.0,GHz,schematic\n", "2 different"),
 ])
 def test_a_missing_or_garbled_figure_fails(tmp_path, text, message):
-    with pytest.raises(SystemExit, match=message):
+    with pytest.raises(Error, match=message):
         second.read_max_ghz(values_file(tmp_path, text), "tt")
 
 
 def test_a_missing_file_or_a_file_of_other_columns_fails(tmp_path):
-    with pytest.raises(SystemExit, match="cannot read"):
+    with pytest.raises(Error, match="cannot read"):
         second.read_max_ghz(tmp_path / "absent.csv", "tt")
     other = tmp_path / "other.csv"
     other.write_text("name,value\ntoggle_cml_dff,76\n")
-    with pytest.raises(SystemExit, match="columns"):
+    with pytest.raises(Error, match="columns"):
         second.read_max_ghz(other, "tt")
 
 
@@ -55,17 +53,17 @@ def test_the_step_above_comes_from_the_bench_grid():
     assert grid == [float(ghz) for ghz in range(20, 201, 2)]
     assert "$&hertz" in alter
     assert second.step_above(grid, 76.0) == 78.0
-    with pytest.raises(SystemExit, match="not a point"):
+    with pytest.raises(Error, match="not a point"):
         second.step_above(grid, 77.0)
-    with pytest.raises(SystemExit, match="last point"):
+    with pytest.raises(Error, match="last point"):
         second.step_above(grid, 200.0)
 
 
 def test_a_bench_without_its_grid_or_clock_line_fails():
     text = second.BENCH.read_text()
-    with pytest.raises(SystemExit, match="frequency list"):
+    with pytest.raises(Error, match="frequency list"):
         second.bench_parts(text.replace("foreach ghz ", "foreach frequency "))
-    with pytest.raises(SystemExit, match="alter line"):
+    with pytest.raises(Error, match="alter line"):
         second.bench_parts(text.replace("alter @vclk[sin]", "alter @vclock[sin]"))
 
 
@@ -93,18 +91,18 @@ def test_division_at_the_figure_and_failure_above_confirm_it(found):
     (figures(at_crossings=15.5), "not a whole number"),
 ])
 def test_a_second_run_that_disagrees_fails(found, message):
-    with pytest.raises(SystemExit, match=message):
+    with pytest.raises(Error, match=message):
         second.judge(found, 76.0, 78.0)
 
 
 def test_a_run_that_printed_too_little_fails():
     found = figures()
     del found["above.amplitude_mv"]
-    with pytest.raises(SystemExit, match="second.above.amplitude_mv"):
+    with pytest.raises(Error, match="second.above.amplitude_mv"):
         second.judge(found, 76.0, 78.0)
     found = figures()
     del found["done"]
-    with pytest.raises(SystemExit, match="ended before"):
+    with pytest.raises(Error, match="ended before"):
         second.judge(found, 76.0, 78.0)
 
 
@@ -142,7 +140,7 @@ def standin_runs(tmp_path_factory):
         netlist.write_text(parameters(case) + "\n" + (CASES / "cml_dff_toggle_standin.sp").read_text())
         try:
             return 0, second.confirm(top / name, CORNER, [netlist], ghz)
-        except SystemExit as error:
+        except Error as error:
             return 1, str(error)
 
     runs = {"right": (STANDIN, 60.0), "low": (STANDIN, 58.0), "high": (STANDIN, 62.0),
