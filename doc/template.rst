@@ -133,5 +133,5 @@ whole number of rows) or the report can't be written.
 
 KLayout takes about 4 s to start, and the checks themselves take under 0.1 s on cml_buf and
 bias_vcs and about 1.5 s on abut_array. On the library as drawn, rules 1 to 4 are clean on every
-cell and on abut_array. The S1 check fails on abut_array, where each row holds sixteen bias_vcs
-and 49 logic cells on one VCS track, because bias_break is not drawn yet.
+cell and on abut_array. The S1 check fails on abut_array, where each row holds twenty bias_vcs
+and 81 logic cells on one VCS track, because bias_break is not drawn yet.

@@ -262,12 +262,12 @@ def test_bias_group_rule_fails(runs, name, expected):
 
 def test_abutment_array_breaks_the_bias_group_rule(runs):
     findings = [line.split(" (x")[0] for line in runs["groups"].findings("abut_array.gds")]
-    # each row of the array holds 16 bias_vcs and 49 logic cells on one VCS track
+    # each row of the array holds 20 bias_vcs and 81 logic cells on one VCS track
     expected = []
     for row in "BMT":
         expected += [
-            f"S1 group: VCS track (VCS_{row}) holds 16 bias_vcs, not exactly one",
-            f"S1 group: VCS track (VCS_{row}) holds 49 clients, more than 16",
+            f"S1 group: VCS track (VCS_{row}) holds 20 bias_vcs, not exactly one",
+            f"S1 group: VCS track (VCS_{row}) holds 81 clients, more than 16",
         ]
     assert sorted(findings) == sorted(expected)
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(HERE.parent.parent))
 
 from apexcml.cdl import subckt_ports  # noqa: E402
 
-PARTS = {"cml_buf": "BUF", "cml_and2": "AND", "ecl_nor4": "NOR", "bias_vcs": "VCS"}
+PARTS = {"cml_buf": "BUF", "cml_and2": "AND", "ecl_nor4": "NOR", "bias_vcs": "VCS", "cml_dff": "DFF"}
 ROWS = {
     "B": ("VCC_B", "VEE"),
     "M": ("VCC", "VEE"),

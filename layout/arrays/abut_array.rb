@@ -3,7 +3,7 @@
 
 Apex.define("abut_array") do |cell|
   ly = cell.layout
-  parts = %w[cml_buf cml_and2 ecl_nor4 bias_vcs].map { |name| Apex.draw(name, ly) }
+  parts = %w[cml_buf cml_and2 ecl_nor4 bias_vcs cml_dff].map { |name| Apex.draw(name, ly) }
 
   oriented = parts.product([false, true])
   sequence = Apex.pair_sequence(oriented.size).map { |i| oriented[i] }
