@@ -6,6 +6,8 @@ BUILD ?= build
 CELLS := cml_buf cml_and2 bias_vcs ecl_nor4 cml_dff abut_array
 LOGIC_CELLS := cml_buf cml_and2 ecl_nor4 cml_dff
 BLOCKS := abut_array
+# cells that something simulates: the blocks are extracted by signoff's own pex check
+SIMULATED = $(filter-out $(BLOCKS),$(CELLS))
 CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk
@@ -35,7 +37,7 @@ bias-groups: cells
 
 extract: cells
 	@start=$$SECONDS; \
-	signoff extract $(CONFIG) $(CELLS); \
+	signoff extract $(CONFIG) $(SIMULATED); \
 	status=$$?; echo "stage extract: $$((SECONDS - start)) s"; exit $$status
 
 # Liberty and datasheet rows, from every logic cell at both corners

@@ -16,12 +16,12 @@ from .char import CAPACITANCE_POINT, LOADS_FF, SLEWS_PS, STEP_PS, SWING, header,
 
 # clock-to-Q trial, times of the 50 % points in ps
 QUICK_PS = 4
-DATA_MOVE_PS = 60
-FIRST_CLOCK_PS = 150
-CLOCK_BACK_PS = 300
-DATA_BACK_PS = 320
-SECOND_CLOCK_PS = 450
-TABLE_STOP_PS = 600
+DATA_MOVE_PS = 40
+FIRST_CLOCK_PS = 100
+CLOCK_BACK_PS = 220
+DATA_BACK_PS = 240
+SECOND_CLOCK_PS = 340
+TABLE_STOP_PS = 460
 
 # setup and hold: constraint grid, bisection bracket and the push-out that sets the limit
 CONSTRAINT_SLEWS_PS = (4, 8, 16)
@@ -32,7 +32,7 @@ TEST_CLOCK_PS = 200
 CONSTRAINT_STOP_PS = 350
 GAP_PS = (-40, 60)
 FAR_GAP_PS = 100
-BISECTIONS = 8
+BISECTIONS = 7
 WARM_PS = 6
 WARM_BISECTIONS = 4
 # Against 0.25 ps this moves the clock-to-Q crossing of a search trial by 0.08 ps, and a trial
@@ -304,10 +304,14 @@ def constraint_control(flop, corner):
     """Bisection of each setup and hold limit on the constraint grid.
 
     A trial passes when Q ends within 30 % of its swing from the new level and its last
-    crossing of the middle comes no more than 10 % later than with D moved far from the
-    clock. The first point of each grid is searched over the whole bracket, and every later
-    one about its neighbour's limit. Both ends of each bracket are simulated and printed,
-    and the search keeps the passing end, so a limit is on the safe side by one step.
+    crossing of the middle comes no more than 10 % later than in a trial with D moved 100 ps
+    from the clock. The far trial has the same preamble, because a latch pair that carried no
+    current keeps the voltage of its common emitter for nanoseconds, and Q rises about 2 ps
+    later after a clock pulse than from the operating point. The first point
+    of each grid is searched over the whole bracket, and every later one about its
+    neighbour's limit. A search that never passed or never failed found no limit inside its
+    bracket, and the session prints so. The search keeps the passing end, so a limit is on
+    the safe side by one step.
     """
     low, high = levels(corner)
     control = []
@@ -323,16 +327,13 @@ def constraint_control(flop, corner):
                 f"  meas tran t_q when v(q)=$mid_q {moving}=last",
                 f"  let delay = t_q - {number(TEST_CLOCK_PS * 1e-12)}",
                 "end",
-                f"let passed = (away lt {ENDS_RIGHT}) * (delay le $limit)",
+                "let passed = (away lt {}) * (delay le $limit)".format(ENDS_RIGHT),
             ]
             first = True
             for clock_slew in CONSTRAINT_SLEWS_PS:
                 far = f"{kind}.{edge}.{clock_slew}"
-
-                def trial(gap, clock_slew=clock_slew, data_slew=CONSTRAINT_SLEWS_PS[0]):
-                    return constraint_trial(flop, corner, kind, edge, clock_slew, data_slew, gap)
-
-                control += trial(number(FAR_GAP_PS * 1e-12)) + judge[:-1] + [
+                trial = constraint_trial(flop, corner, kind, edge, clock_slew, CONSTRAINT_SLEWS_PS[0], number(FAR_GAP_PS * 1e-12))
+                control += trial + judge[:-1] + [
                     f"let limit = {1 + PUSH_OUT} * delay",
                     "set limit = \"$&limit\"",
                     "let far_ps = 1e12 * delay",
@@ -352,19 +353,21 @@ def constraint_control(flop, corner):
                         ]
                         steps = WARM_BISECTIONS
                     first = False
-                    for end in ("lo", "hi"):
-                        control += trial(f"${end}", data_slew=data_slew) + judge
-                        control.append(f"echo \"char.bracket.{end}.{key} = $&passed\"")
-                    control.append(f"repeat {steps}")
+                    trial = constraint_trial(flop, corner, kind, edge, clock_slew, data_slew, "$gap")
+                    control += ["set passes = 0", "set misses = 0", f"repeat {steps}"]
                     control += ["  let middle = ($lo + $hi) / 2", "  set gap = \"$&middle\""]
-                    control += ["  " + line for line in trial("$gap", data_slew=data_slew) + judge]
+                    control += ["  " + line for line in trial + judge]
                     control += [
                         "  if passed",
                         "    set hi = $gap",
+                        "    set passes = 1",
                         "  else",
                         "    set lo = $gap",
+                        "    set misses = 1",
                         "  end",
                         "end",
+                        "let found = $passes * $misses",
+                        f"echo \"char.bracket.{key} = $&found\"",
                         "let limit_ps = 1e12 * $hi",
                         f"echo \"char.{key} = $&limit_ps\"",
                     ]
@@ -516,7 +519,7 @@ def expected_names(flop):
     for pin in flop.pins():
         names += [f"capacitance.{pin}.rise", f"capacitance.{pin}.fall"]
     for key in constraint_keys():
-        names += [key, f"far.{key.rsplit('.', 1)[0]}", f"bracket.lo.{key}", f"bracket.hi.{key}"]
+        names += [key, f"bracket.{key}", f"far.{key.rsplit('.', 1)[0]}"]
     return names
 
 
@@ -535,8 +538,8 @@ def results(flop, corner, figures):
     tails = [figures[f"dc.{state}.tail_ma"] for state in states]
 
     for key in constraint_keys():
-        if figures[f"bracket.lo.{key}"] != 0 or figures[f"bracket.hi.{key}"] != 1:
-            raise Error(f"{where}: the {key} search does not fail at the low end of its bracket and pass at the high end")
+        if figures[f"bracket.{key}"] != 1:
+            raise Error(f"{where}: the {key} search found no limit inside its bracket")
         far = key.rsplit(".", 1)[0]
         if not 0 < figures[f"far.{far}"] < FAR_GAP_PS:
             raise Error(f"{where}: Q does not switch in the far {far} trial")

@@ -639,14 +639,57 @@ falling at tt, and 15.26 ps and 14.10 ps at ss. The rising edge is the slower be
 current enters the A pair, whose common emitter carries two emitters and Q3's collector, where
 the falling edge enters the cascode's emitter alone.
 
-cml_dff benches
----------------
+cml_dff
+-------
 
-cml_dff is a master-slave flip-flop on two unit tails. The followers XQ1 and XQ2 take the clock to
-level 2 (CK2 and CKN2) for both latches. The master (XQ3 to XQ9) tracks D while CLK is low and
-holds M and M_N through its cross-coupled pair while CLK is high. The slave (XQ10 to XQ16) tracks
-M and M_N while CLK is high and holds Q while CLK is low. Until the layout is drawn, both benches
-are run on the schematic.
+Q = D at the rising edge of CLK, a master-slave flip-flop on two unit tails with no reset. The
+followers XQ1 and XQ2 take the clock one Vbe down to level 2 (CK2 and CKN2) for both latches.
+The master (XQ3 to XQ9) tracks D while CLK is low and holds M and M_N through its cross-coupled
+pair while CLK is high. The slave (XQ10 to XQ16) tracks M and M_N while CLK is high and holds Q
+while CLK is low. Each latch is a two-drop cell like cml_and2 and has the same fill of
+1.5·Runit.
+
+=========  ===================  ==========================================
+Device     Size                 Connects
+=========  ===================  ==========================================
+XQ1, 2     npn13G2 Nx = 1       followers: CLK to CK2, CLK_N to CKN2
+XR1–4      rppd 0.5 × 3.75 µm   follower pull-downs, two segments each
+XQ3, 4     npn13G2 Nx = 1       master clock pair: CKN2 to track, CK2 to hold
+XQ5, 6     npn13G2 Nx = 1       master track pair on D and D_N
+XQ7, 8     npn13G2 Nx = 1       master hold pair, bases on M and M_N
+XQ9        npn13G2 Nx = 1       master tail
+XQ10, 11   npn13G2 Nx = 1       slave clock pair: CK2 to track, CKN2 to hold
+XQ12, 13   npn13G2 Nx = 1       slave track pair on M and M_N
+XQ14, 15   npn13G2 Nx = 1       slave hold pair, bases on Q and Q_N
+XQ16       npn13G2 Nx = 1       slave tail
+XR5, 6     rppd 1 × 1.12 µm     master loads to M_N and M
+XR11, 12   rppd 1 × 1.12 µm     slave loads to Q_N and Q
+XR7–9,     rppd 2 × 1.12 µm     fills, three half-unit segments each
+XR13–15
+XR10, 16   rppd 1 × 1.12 µm     degenerations
+=========  ===================  ==========================================
+
+Each follower drives the clock bases of both latches, so its pull-down is half as long as in
+cml_and2 and carries twice the current, about 0.55 mA at tt. In a study run on the schematic
+(a divider deck of our own with a cml_dff as its load, stepped by 10 GHz, not kept in the
+repository) the divider still divided at 80 GHz with these pull-downs and at 70 GHz with those
+of cml_and2.
+
+The cell is 54.24 µm × 48.30 µm. The master is drawn on the left and the slave on the right,
+each with its tail, degeneration and fill under its clock pair, and the followers sit between
+them in the level-2 row. CK2 crosses the cell on Metal1 and CKN2 on Metal2 under the level-2
+bases, and M, M_N, Q and Q_N run on Metal2 bars over the level-1 row. The pins are D and D_N on
+tracks 41 and 42, CLK_N and CLK on 55 and 56, and Q and Q_N on 70 and 71.
+
+The layout costs the divider a third of its speed. The eight level-1 devices stand in one row,
+so the M and M_N bars are 24 µm and 32 µm long, and every output rises 10 µm to its load in the
+load row. M, M_N, Q and Q_N carry 6.4 fF to 7.7 fF of wiring each in the extracted netlist, Q
+and Q_N couple by 2.2 fF, and the input pins carry 3.3 fF (D) to 4.2 fF (CLK), which the stage
+before sees. In study runs of the divider on edited copies of the extracted netlist (not kept),
+it divided as the schematic does with every wiring capacitance removed and no faster with every
+wire resistance shorted, and it passed 64 GHz with the wiring capacitance cut to a quarter but
+not with it halved. The binding toggle rate therefore needs another floorplan, not more
+trimming (design review, row D1).
 
 DC bench
 ~~~~~~~~

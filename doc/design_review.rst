@@ -682,3 +682,25 @@ These came up while the cells were built, not from a review pass.
        bias_vcs amplifier would remove most of the rise.
      - ``benches/study/device.py`` (doc/levels.rst, Unit tail at the resistor
        corners).
+   * - D1
+     - cml_dff divides by two up to 76 GHz at tt on its schematic, with the next divider stage
+       as its load, and up to 44 GHz on the extracted layout, under the 60 GHz binding rate.
+       The eight level-1 devices stand in one row, so M and M_N run 24 µm and 32 µm, every
+       output rises 10 µm to the load row, and M, M_N, Q and Q_N carry 6.4 fF to 7.7 fF of
+       wiring each. Trimming the wiring took the layout from 48 GHz to 52 GHz in a divider
+       study run, and 44 GHz in the bench.
+     - high
+     - None in this release: toggle_cml_dff stays on the pending list with its figures. Study
+       runs on edited netlists passed 64 GHz with a quarter of the wiring capacitance, so a
+       floorplan with the slave's track pair beside the master's loads, or latches stacked in
+       two tiles, is what could reach the rate.
+     - ``toggle_cml_dff`` in every signoff run, confirmed by ``apexcml.toggle`` in the
+       crosscheck of ``make char``.
+   * - D2
+     - At ss (125 °C) the full-switching differential widens to 173 mV, so the rule-1 swing
+       that each divider point must reach is 259 mV against 200 mV at tt. On the schematic the
+       divider reaches 42 GHz there while it still divides by two at the failing point.
+     - medium
+     - None: the rate is the specification's at every corner. The row stays pending with the
+       ss figure beside the tt one.
+     - ``toggle_cml_dff`` at ss.

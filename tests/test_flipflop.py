@@ -1,6 +1,9 @@
-import pytest
+import json
 
-from apexcml import Error, flipflop
+import pytest
+from conftest import CASES
+
+from apexcml import Error, char, flipflop, liberty, printed
 
 RULE1 = 200.0
 
@@ -87,3 +90,110 @@ def test_a_sweep_that_contradicts_its_figure_fails(points, max_ghz, words):
 def test_a_missing_or_garbled_bench_output_fails(text, words):
     with pytest.raises(Error, match=words):
         flipflop.toggle_figures(text)
+
+
+# a recorded session of the extracted cell at tt
+
+FLOP = flipflop.FLOPS["cml_dff"]
+CORNER = {"name": "tt", "vdd": 3.3, "temp": 27}
+RECORDED = (CASES / "char" / "cml_dff_figures_tt.txt").read_text()
+TOGGLE = (CASES / "char" / "cml_dff_toggle_tt.txt").read_text()
+RESULT = json.loads((CASES / "char" / "cml_dff_tt.json").read_text())
+
+
+def session(text=RECORDED, toggle=TOGGLE):
+    figures = printed.read(text, "char")
+    figures["toggle"] = flipflop.toggle_figures(toggle)
+    return figures
+
+
+def with_line(name, value, text=RECORDED):
+    lines = [f"char.{name} = {value}" if line.startswith(f"char.{name} = ") else line for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
+
+
+def without(name, text=RECORDED):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(f"char.{name} = ")) + "\n"
+
+
+def test_the_recorded_session_gives_the_recorded_results():
+    data = flipflop.results(FLOP, CORNER, session())
+    for key in ("swing_min_mv", "swing_max_mv", "tail_min_ma", "tail_max_ma", "toggle_ghz", "delay_ps", "full_switch_mv"):
+        assert data[key] == RESULT[key]
+    assert data["constraints"] == RESULT["constraints"]
+    assert data["clock_tables"] == RESULT["clock_tables"]
+
+
+@pytest.mark.parametrize("name", ["setup.rise.8.16", "hold.fall.4.4", "bracket.hold.rise.16.8", "far.setup.fall.16",
+                                  "clock.delay.Q_N.fall.32.40", "dc.c1d0q1.tail_ma", "capacitance.CLK_N.rise", "fo1.rise_ps"])
+def test_a_missing_figure_fails(name):
+    with pytest.raises(Error, match=f"no char.{name}"):
+        flipflop.results(FLOP, CORNER, session(without(name)))
+
+
+def test_a_search_that_found_no_limit_fails():
+    with pytest.raises(Error, match="setup.fall.8.4 search found no limit"):
+        flipflop.results(FLOP, CORNER, session(with_line("bracket.setup.fall.8.4", "0")))
+
+
+@pytest.mark.parametrize("value", ["0", "100.5"])
+def test_a_far_trial_where_q_did_not_switch_fails(value):
+    with pytest.raises(Error, match="far hold.rise.8"):
+        flipflop.results(FLOP, CORNER, session(with_line("far.hold.rise.8", value)))
+
+
+def test_a_table_entry_that_is_not_positive_fails():
+    with pytest.raises(Error, match="transition of CLK to Q fall"):
+        flipflop.results(FLOP, CORNER, session(with_line("clock.transition.Q.fall.16.10", "-0.1")))
+
+
+@pytest.mark.parametrize("order", [("c0d0q0", "c1d1q1"), ("c1d1q1", "c0d0q0")])
+def test_least_and_greatest_of_unequal_states_in_both_orders(order):
+    small, large = order
+    text = with_line(f"dc.{small}.swing_mv", "340.5", with_line(f"dc.{large}.swing_mv", "380.25"))
+    text = with_line(f"dc.{small}.tail_ma", "1.9", with_line(f"dc.{large}.tail_ma", "2.1", text))
+    text = with_line(f"dc.{small}.supply_ma", "2.5", with_line(f"dc.{large}.supply_ma", "3.5", text))
+    data = flipflop.results(FLOP, CORNER, session(text))
+    assert (data["swing_min_mv"], data["swing_max_mv"]) == (340.5, 380.25)
+    assert (data["tail_min_ma"], data["tail_max_ma"]) == (1.9, 2.1)
+    assert data["supply_ma"] == 3.5
+
+
+def test_a_toggle_figure_that_disagrees_with_its_points_fails():
+    with pytest.raises(Error, match="last passing point"):
+        flipflop.results(FLOP, CORNER, session(toggle=TOGGLE.replace(f"max_ghz = {RESULT['toggle_ghz']:g}", "max_ghz = 20")))
+
+
+# Liberty and Verilog of the flip-flop
+
+def flop_library():
+    return liberty.library("tt", [RESULT | {"area": 2619.79}])
+
+
+def test_the_liberty_cell_is_a_rising_edge_flip_flop_with_setup_and_hold_on_d():
+    text = liberty.cell_text(flop_library(), "cml_dff")
+    assert 'clocked_on : "CLK";' in text and 'next_state : "D";' in text
+    assert text.count("timing_type : rising_edge;") == 2
+    data_pin = text[text.index("pin (D) {"):text.index("pin (D_N) {")]
+    assert "timing_type : setup_rising;" in data_pin and "timing_type : hold_rising;" in data_pin
+    assert data_pin.count("rise_constraint (constraint_template)") == 2
+    assert "clock : true;" in text[text.index("pin (CLK) {"):text.index("pin (CLK_N) {")]
+
+
+def test_the_verilog_model_takes_its_figures_from_the_liberty():
+    model = liberty.verilog(flop_library(), "cml_dff", "lib/apexcml_tt.lib")
+    i, j = char.SLEWS_PS.index(char.VERILOG_POINT[0]), char.LOADS_FF.index(char.VERILOG_POINT[1])
+    table = RESULT["clock_tables"]["Q"]
+    assert f"(posedge CLK => (Q +: D)) = ({table['delay_rise'][i][j]:.2f}, {table['delay_fall'][i][j]:.2f});" in model
+    k = flipflop.CONSTRAINT_SLEWS_PS.index(flipflop.CONSTRAINT_POINT[0])
+    m = flipflop.CONSTRAINT_SLEWS_PS.index(flipflop.CONSTRAINT_POINT[1])
+    setup = max(RESULT["constraints"]["setup_rise"][k][m], RESULT["constraints"]["setup_fall"][k][m])
+    hold = max(RESULT["constraints"]["hold_rise"][k][m], RESULT["constraints"]["hold_fall"][k][m])
+    assert f"$setuphold(posedge CLK, D, {setup:.2f}, {hold:.2f});" in model
+    assert "initial stored = 1'b0;" in model
+
+
+def test_the_verilog_model_refuses_a_liberty_without_the_hold_table():
+    text = flop_library().replace("timing_type : hold_rising;", "timing_type : nochange_high_high;")
+    with pytest.raises(Error, match="no hold_rising timing"):
+        liberty.verilog(text, "cml_dff", "lib/apexcml_tt.lib")

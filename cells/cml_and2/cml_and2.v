@@ -9,9 +9,9 @@ module cml_and2 (A, A_N, B, B_N, Y, Y_N);
   assign Y_N = A_N|B_N;
 
   specify
-    (A => Y) = (9.16, 7.79);
-    (B => Y) = (11.26, 11.94);
+    (A => Y) = (9.16, 7.80);
+    (B => Y) = (11.27, 11.93);
     (A_N => Y_N) = (8.20, 7.04);
-    (B_N => Y_N) = (11.63, 13.13);
+    (B_N => Y_N) = (11.63, 13.12);
   endspecify
 endmodule

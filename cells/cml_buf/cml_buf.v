@@ -9,7 +9,7 @@ module cml_buf (A, A_N, Y, Y_N);
   assign Y_N = A_N;
 
   specify
-    (A => Y) = (4.95, 5.01);
-    (A_N => Y_N) = (4.94, 5.02);
+    (A => Y) = (4.97, 5.03);
+    (A_N => Y_N) = (4.95, 5.03);
   endspecify
 endmodule

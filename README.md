@@ -40,8 +40,9 @@ prints the list at the end of every run.
 | cml_buf | Y = A, two unit tails | drawn, DRC and LVS clean, characterised at tt and ss |
 | cml_and2 | Y = A & B, one unit tail; NAND, OR and NOR by wiring | drawn, DRC and LVS clean, characterised at tt and ss (its datasheet tail column is open, see signoff/pending) |
 | ecl_nor4 | Y = !(A \| B \| C \| D), one unit tail, single-ended inputs against VBB | drawn, DRC and LVS clean, characterised at tt and ss; VBB from an ideal source until bias_vbb is drawn |
+| cml_dff | Q = D at the rising edge of CLK, two unit tails, no reset | drawn, DRC and LVS clean, characterised at tt and ss with clock-to-Q, setup and hold; its divider rate is under the specification's 60 GHz (signoff/pending) |
 | bias_vcs | makes VCS for the tail sources | drawn, DRC and LVS clean |
-| abut_array | both cells abutted in both orientations, three rows | drawn, DRC and LVS clean |
+| abut_array | the five cells above abutted in both orientations, three rows | drawn, DRC and LVS clean |
 
 The rest of the plan's cells are listed in signoff/pending until they are drawn. The template
 is described in doc/template.rst, the cells and the rules for the planned ones in
@@ -59,6 +60,7 @@ and the Liberty files in doc/datasheet.rst, and the review findings in doc/desig
 | `python3 -m apexcml datasheet FILE` | reads the datasheet rows back and fails on a missing, unreadable or disordered row |
 | `python3 -m apexcml verilog` | writes the Verilog model of each logic cell, with its delays from lib/apexcml_tt.lib |
 | `python3 -m apexcml.crosscheck build` | repeats the swing, tail current and toggle rate of each datasheet row at one point |
+| `python3 benches/study/toggle_second.py DIR VALUES_CSV --corner tt\|ss` | runs the divider of toggle_cml_dff again at the max_ghz that signoff printed and one step above, longer and finer |
 | `make char` | runs char on every logic cell, the datasheet check and the crosscheck |
 | `make bias-rail` | runs the bias-rail deck (decks/bias_rail.drc) on every cell: VCS and VBB tracks at their heights, across the cell, labelled, and off VCC and VEE |
 | `make bias-groups` | runs the deck's S1 check (one bias_vcs and at most 16 clients on each VCS track) on the blocks |
