@@ -681,15 +681,24 @@ them in the level-2 row. CK2 crosses the cell on Metal1 and CKN2 on Metal2 under
 bases, and M, M_N, Q and Q_N run on Metal2 bars over the level-1 row. The pins are D and D_N on
 tracks 41 and 42, CLK_N and CLK on 55 and 56, and Q and Q_N on 70 and 71.
 
-The layout costs the divider a third of its speed. The eight level-1 devices stand in one row,
-so the M and M_N bars are 24 µm and 32 µm long, and every output rises 10 µm to its load in the
-load row. M, M_N, Q and Q_N carry 6.4 fF to 7.7 fF of wiring each in the extracted netlist, Q
-and Q_N couple by 2.2 fF, and the input pins carry 3.3 fF (D) to 4.2 fF (CLK), which the stage
-before sees. In study runs of the divider on edited copies of the extracted netlist (not kept),
-it divided as the schematic does with every wiring capacitance removed and no faster with every
-wire resistance shorted, and it passed 64 GHz with the wiring capacitance cut to a quarter but
-not with it halved. The binding toggle rate therefore needs another floorplan, not more
-trimming (design review, row D1).
+The layout costs the divider 40 % of its speed (76 GHz on the schematic, 44 GHz extracted, in
+toggle_cml_dff at tt). Only wiring capacitance matters, and only on the output side. In study
+runs of the bench's divider on edited copies of the extracted netlist (not kept), it divided as
+the schematic does with every wiring capacitance removed and no faster with every wire
+resistance shorted. Removing the wiring of M and M_N alone left it at 44 GHz, and removing that
+of Q, Q_N, D, D_N, CLK and CLK_N gave 68 GHz. In the divider chain each Q node carries its own
+pin pair, the D_N pin it feeds back to and the next stage's CLK pin. The template puts the two
+pins of a pair on neighbouring Metal4 tracks, which couple by about 1.3 fF, and the coupling
+counts twice because the two sides swing in opposite directions. With only those three pin
+pairs left of the wiring the divider reached 58 GHz, so the binding rate needs a pin rule of
+its own for this cell as well as less wiring (design review, row D1).
+
+A second floorplan was drawn and checked (DRC, LVS and the bias-rail deck clean) but not taken:
+ten devices on level 1 with the followers beside the master and the slave's hold pair between
+its track devices, 67.68 µm wide. It cut the wiring of Q from 7.7 fF to 5.9 fF and of CLK from
+4.2 fF to 2.9 fF, and toggle_cml_dff gave 48 GHz at tt and 28 GHz at ss against 44 GHz and
+24 GHz. A variant of it with a free track between the pins of each pair reached 54 GHz. Neither
+meets the row, and the first costs 25 % more area, so the cell keeps the smaller layout.
 
 DC bench
 ~~~~~~~~

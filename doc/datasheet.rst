@@ -13,8 +13,8 @@ doc/datasheet.csv, and ``signoff run`` compares lib/ with the rebuilt files.
 Figures
 -------
 
-The rows below are doc/datasheet.csv, from ``python3 -m apexcml char cml_buf cml_and2 ecl_nor4``,
-which ``make char`` runs, on the current layouts.
+The rows below are doc/datasheet.csv, from ``python3 -m apexcml char cml_buf cml_and2 ecl_nor4
+cml_dff``, which ``make char`` runs, on the current layouts.
 
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 delay  Toggle      Input
@@ -25,11 +25,16 @@ cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.58   
 cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
 cml_and2   tt      368.8       1.020     1.598        133.4      2.76    7.21       25.5        13.1
 cml_and2   ss      350.8       0.903     1.402        172.5      2.03    9.11       13.6        14.3
+cml_dff    tt      366.3       2.036     3.140        133.4      2.75    14.47      44.0        12.4
+cml_dff    ss      345.6       1.802     2.760        172.5      2.00    18.82      24.0        13.5
 ecl_nor4   tt      364.5       1.019     1.022        133.4      2.73    10.85      19.9        8.4
 ecl_nor4   ss      335.7       0.901     0.902        172.5      1.95    13.73      9.1         9.4
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 
-The supply current of cml_and2 is its tail and its two followers (0.58 mA at tt, 0.50 mA at ss).
+The supply current of cml_and2 is its tail and its two followers (0.58 mA at tt, 0.50 mA at ss),
+and that of cml_dff its two tails and its two clock followers (1.10 mA at tt, 0.96 mA at ss). The
+cml_dff row is described under cml_dff below: its delay is clock to Q and its toggle rate is the
+divide-by-two rate.
 
 NAND, OR and NOR are cml_and2 wired as in doc/cells.rst (Wirings), and their rows are the
 cml_and2 row with the same figures. Every wiring puts the same devices through the same four
@@ -117,6 +122,69 @@ dc_CELL rows and the second look below.
 The Verilog models carry one delay for each arc, from the tt table at 8 ps and 20 fF.
 ``python3 -m apexcml verilog`` writes them from lib/apexcml_tt.lib, and a test checks that the
 committed models equal what it writes.
+
+cml_dff
+-------
+
+cml_dff is characterised in one ngspice session per corner as well, with the same fixture, but
+as a sequential cell (apexcml/flipflop.py). Every transient starts from power-up with Q low,
+the state that its signoff entry gives with ``start``.
+
+* The DC figures come from a transient that walks CLK and D through all eight combinations of
+  CLK, D and the stored Q, reading each figure 5 ps before the end of its 100 ps step. Swing and
+  tail current are given as for the other cells. The tail current is the sum of the two latch
+  tails.
+* Clock to Q is a 5 × 5 table against the clock transition (2 to 32 ps) and the load on each
+  output (1 to 40 fF). In each run D is high before the first rising clock edge, where Q rises,
+  and low before the second, where Q falls. The delay runs from 50 % of the clock swing to 50 %
+  of the output's settled swing, and the transition from 20 % to 80 %, as in the other tables.
+* Setup and hold of D are 3 × 3 tables against the clock and the data transition (4, 8 and
+  16 ps). Each entry is a bisection over the time between the 50 % points of D and the clock.
+  A trial passes when Q ends within 30 % of its swing from the stored level and crosses its
+  middle for the last time no more than 10 % later than in a trial with D moved 100 ps away
+  from the clock, so the limit is where the clock-to-Q delay has pushed out by 10 %. The first
+  entry of a table is searched from −40 ps to 60 ps in seven steps (0.78 ps), each later one
+  within 6 ps of its neighbour in four steps (0.75 ps), and the passing end is kept. A search
+  that never passed or never failed stops the characterisation.
+* The pin capacitances come from one 8 ps edge into 10 fF, as for the other cells, with the
+  master tracking (CLK low) for D and with D held for CLK.
+* The fanout-of-one delay is clock to Q: a cml_buf drives CLK, D comes from a source, and a
+  cml_buf loads Q. The delay runs between the differential zero crossings, as the mean of the
+  rising and the falling output.
+* The toggle rate is the max_ghz of the sign-off bench toggle_cml_dff, which char runs on the
+  same netlists after the session (doc/cells.rst, Toggle bench): the highest input frequency,
+  in 2 GHz steps from 20 GHz, at which the divider still divides by two with the rule-1 swing
+  at its output.
+
+A latch pair that carries no current keeps the voltage of its common emitter for nanoseconds.
+After a clock pulse Q rises about 2.2 ps later than from the operating point (9.9 ps against
+7.7 ps at tt, 4 ps clock and 1 fF), and the difference had decayed only to 1.8 ps 1.5 ns
+later. The clock-to-Q table takes Q's rise at the first clock edge after power-up and its fall
+at the second, as the shortest input sequence from power-up does. The setup and hold trials
+all start with a clock pulse, and their reference trial has the same one.
+
+The last ``python3 -m apexcml char cml_dff`` gave, at tt and ss:
+
+=============================================  ==============  ==============
+Figure                                         tt              ss
+=============================================  ==============  ==============
+Clock to Q rise / fall, 2 ps and 1 fF (ps)     7.5 / 10.5      10.1 / 14.2
+Clock to Q rise / fall, 8 ps and 20 fF (ps)    14.1 / 14.5     17.2 / 18.5
+Clock to Q rise / fall, 32 ps and 40 fF (ps)   20.8 / 21.1     24.6 / 25.2
+Setup of D rising (ps)                         10.0 to 12.3    14.7 to 16.9
+Setup of D falling (ps)                        6.2 to 9.2      8.5 to 11.5
+Hold of D rising (ps)                          −0.2 to 1.3     0.6 to 2.9
+Hold of D falling (ps)                         −0.9 to 1.3     0.6 to 2.9
+D, CLK input capacitance (fF)                  12.4, 7.5       13.5, 7.9
+Static power (mW)                              10.34 to 10.36  8.62 to 8.65
+=============================================  ==============  ==============
+
+The Verilog model stores D at the rising edge of CLK from an initial Q of 0 and carries the tt
+clock-to-Q delays at 8 ps and 20 fF and a ``$setuphold`` check with the larger of the rise and
+fall limits at 8 ps clock and 8 ps data transition.
+
+The divider reaches 44 GHz at tt and 24 GHz at ss, under the 60 GHz of the specification, and
+the row stays on signoff/pending (doc/cells.rst, cml_dff, and design review D1).
 
 Second look
 -----------

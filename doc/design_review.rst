@@ -685,17 +685,18 @@ These came up while the cells were built, not from a review pass.
    * - D1
      - cml_dff divides by two up to 76 GHz at tt on its schematic, with the next divider stage
        as its load, and up to 44 GHz on the extracted layout, under the 60 GHz binding rate.
-       The eight level-1 devices stand in one row, so M and M_N run 24 µm and 32 µm, every
-       output rises 10 µm to the load row, and M, M_N, Q and Q_N carry 6.4 fF to 7.7 fF of
-       wiring each. Trimming the wiring took the layout from 48 GHz to 52 GHz in a divider
-       study run, and 44 GHz in the bench.
+       Only the wiring capacitance on the output side counts: in the divider chain each Q node
+       carries its own pin pair, the D_N pin it feeds and the next stage's CLK pin, and the
+       template puts the pins of a pair on neighbouring tracks, 1.3 fF apart, a coupling that
+       counts twice. With only those pins left of the wiring the divider reached 58 GHz.
      - high
-     - None in this release: toggle_cml_dff stays on the pending list with its figures. Study
-       runs on edited netlists passed 64 GHz with a quarter of the wiring capacitance, so a
-       floorplan with the slave's track pair beside the master's loads, or latches stacked in
-       two tiles, is what could reach the rate.
+     - None in this release: toggle_cml_dff stays on the pending list with its figures. A
+       second floorplan (67.68 µm) reached 48 GHz, and with a free track between the pins of
+       each pair 54 GHz, so the rate needs a pin rule of its own for the divider cells and
+       about 3 fF less wiring on each Q node, a change to the template that the plan must make
+       first.
      - ``toggle_cml_dff`` in every signoff run, confirmed by ``apexcml.toggle`` in the
-       crosscheck of ``make char``.
+       crosscheck of ``make char``; study runs described in doc/cells.rst, cml_dff.
    * - D2
      - At ss (125 °C) the full-switching differential widens to 173 mV, so the rule-1 swing
        that each divider point must reach is 259 mV against 200 mV at tt. On the schematic the
