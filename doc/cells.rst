@@ -326,9 +326,10 @@ Extraction and the demo chain
 Every cell is extracted with wire resistance as well as capacitance (``parasitics = "rc"`` in
 signoff/apexcml.toml), and Magic's resistance extraction works on every drawn cell. The logic
 check, our benches, ``apexcml char`` and ``make demo`` all run on that netlist. The abutment
-array alone keeps "c". Nothing simulates its netlist, and with "rc" the pex step of a whole
-signoff run took 459 s on this machine, most of it on the array's 195 cells, against 119 s with
-the array on "c".
+array alone keeps "c". Nothing simulates its netlist, and when the array held 195 cells the pex
+step of a whole signoff run took 459 s on this machine with the array on "rc", most of it on the
+array, against 119 s with the array on "c". The array now holds 121 cells, and "rc" has not been
+timed on it.
 
 ``make demo`` simulates three extracted cml_buf in a chain on an extracted bias_vcs at tt. The
 supply ramps from 0 V to 3.3 V in 10 ns, and a 5 GHz differential clock with 20 ps edges starts

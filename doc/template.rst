@@ -89,6 +89,27 @@ wiring over the frames and between the rows is shown by cml_buf, which uses the 
 tail, level-1 and load rows and fills the level-2 and level-3 rows with its fill resistor, and
 passes the kit's DRC and LVS in the full signoff run.
 
+Abutment array
+--------------
+
+abut_array places the library's cells side by side so that the kit's DRC sees the junctions a
+block will have. There are ten oriented parts (cml_buf, cml_and2, ecl_nor4, bias_vcs and cml_dff,
+each upright and flipped left to right). The middle row is upright and walks every ordered pair
+of them, which takes 101 cells. The bottom row is mirrored onto the middle row's VEE rail and the
+top row onto its VCC rail. The left-right junctions of a mirrored row are those of the middle
+row mirrored, so each outer row holds every oriented part once. A Metal2 strap at the left end
+joins the top row's VEE rail to the shared one. The array holds 121 cells and is 3399.36 ×
+144.90 µm, and every row keeps its own VCS and VBB tracks (VCS_B, VCS_M, VCS_T and the same for
+VBB).
+
+The outer rows are ordered so that no part stands over or under its own kind, and each shared
+rail sees 22 pairs of oriented parts. The order also keeps every TopMetal1 tap at least 1.64 µm
+clear of the taps across the rail. The taps of two rows that share a rail meet at the rail's
+edge, and with the first order tried for the outer rows the kit's DRC (signoff 1.6c) found
+eight TM1.a markers where taps overlapped in part and two TM1.b markers where a tap was 1.60 µm
+clear of the one across the rail. A block that stacks rows of different cells must keep the
+same clearance wherever two taps across a rail do not line up exactly.
+
 Bias-rail deck
 --------------
 
@@ -133,5 +154,6 @@ whole number of rows) or the report can't be written.
 
 KLayout takes about 4 s to start, and the checks themselves take under 0.1 s on cml_buf and
 bias_vcs and about 1.5 s on abut_array. On the library as drawn, rules 1 to 4 are clean on every
-cell and on abut_array. The S1 check fails on abut_array, where each row holds twenty bias_vcs
-and 81 logic cells on one VCS track, because bias_break is not drawn yet.
+cell and on abut_array. The S1 check fails on abut_array because bias_break is not drawn yet.
+The middle row holds twenty bias_vcs and 81 logic cells on one VCS track, and each outer row
+holds two bias_vcs and eight logic cells.

@@ -262,13 +262,14 @@ def test_bias_group_rule_fails(runs, name, expected):
 
 def test_abutment_array_breaks_the_bias_group_rule(runs):
     findings = [line.split(" (x")[0] for line in runs["groups"].findings("abut_array.gds")]
-    # each row of the array holds 20 bias_vcs and 81 logic cells on one VCS track
-    expected = []
-    for row in "BMT":
-        expected += [
-            f"S1 group: VCS track (VCS_{row}) holds 20 bias_vcs, not exactly one",
-            f"S1 group: VCS track (VCS_{row}) holds 81 clients, more than 16",
-        ]
+    # the middle row holds 20 bias_vcs and 81 logic cells on one VCS track, each outer row
+    # 2 bias_vcs and 8 logic cells
+    expected = [
+        "S1 group: VCS track (VCS_B) holds 2 bias_vcs, not exactly one",
+        "S1 group: VCS track (VCS_M) holds 20 bias_vcs, not exactly one",
+        "S1 group: VCS track (VCS_M) holds 81 clients, more than 16",
+        "S1 group: VCS track (VCS_T) holds 2 bias_vcs, not exactly one",
+    ]
     assert sorted(findings) == sorted(expected)
 
 

@@ -1,6 +1,7 @@
-"""Writes abut_array.cdl, the row make-up of layout/arrays/abut_array.rb: each row walks every
-ordered pair of (cell, flip), so the first cell stands 4 n + 1 times and every other 4 n times
-for n cells. Run: python3 cells/abut_array/abut_array_cdl.py"""
+"""Writes abut_array.cdl, the row make-up of layout/arrays/abut_array.rb: the middle row walks
+every ordered pair of (cell, flip), so for n cells the first stands 4 n + 1 times and every other
+4 n times, and each outer row holds every (cell, flip) once, two of each cell.
+Run: python3 cells/abut_array/abut_array_cdl.py"""
 
 import sys
 from pathlib import Path
@@ -19,7 +20,9 @@ ROWS = {
 SHARED = {"VCS", "VBB", "VCC", "VEE"}
 
 
-def counts():
+def counts(row):
+    if row != "M":
+        return {part: 2 for part in PARTS}
     every = 4 * len(PARTS)
     return {part: every + (1 if index == 0 else 0) for index, part in enumerate(PARTS)}
 
@@ -36,7 +39,7 @@ def netlist():
     shared_nets = {}
     for row, (vcc, vee) in ROWS.items():
         shared_nets = {"VCS": f"VCS_{row}", "VBB": f"VBB_{row}", "VCC": vcc, "VEE": vee}
-        for part, count in counts().items():
+        for part, count in counts(row).items():
             cell_ports = subckt_ports(HERE.parent / part / f"{part}.cdl", part)
             tag = PARTS[part]
             for i in range(count):

@@ -3,29 +3,41 @@
 
 Apex.define("abut_array") do |cell|
   ly = cell.layout
-  parts = %w[cml_buf cml_and2 ecl_nor4 bias_vcs cml_dff].map { |name| Apex.draw(name, ly) }
+  names = %w[cml_buf cml_and2 ecl_nor4 bias_vcs cml_dff]
+  parts = names.to_h { |name| [name, Apex.draw(name, ly)] }
 
-  oriented = parts.product([false, true])
-  sequence = Apex.pair_sequence(oriented.size).map { |i| oriented[i] }
+  # The middle row walks every ordered pair of oriented parts for the left-right junctions.
+  # A mirrored row's left-right junctions are those shapes mirrored, so the outer rows hold
+  # each oriented part once, ordered so that no part stands over or under its own kind.
+  # The order also keeps every TopMetal1 tap at least 1.64 um clear of the taps across the
+  # rail, because in a trial order taps that overlapped in part broke TM1.a and a tap
+  # 1.60 um clear broke TM1.b.
+  oriented = names.product([false, true])
+  middle = Apex.pair_sequence(oriented.size).map { |i| oriented[i] }
+  outer = [
+    ["ecl_nor4", true], ["cml_and2", true], ["bias_vcs", true], ["ecl_nor4", false], ["bias_vcs", false],
+    ["cml_buf", true], ["cml_buf", false], ["cml_dff", true], ["cml_dff", false], ["cml_and2", false]
+  ]
   h = Apex.um(Apex::HEIGHT)
   strap = 1.92
   left = Apex.um(strap)
 
   # rows from the bottom: mirrored onto the middle row's VEE, upright, mirrored onto its VCC
   rows = [
-    ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::R180, x + w, h) : RBA::Trans.new(RBA::Trans::M0, x, h) },
-    ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::M90, x + w, h) : RBA::Trans.new(RBA::Trans::R0, x, h) },
-    ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::R180, x + w, 3 * h) : RBA::Trans.new(RBA::Trans::M0, x, 3 * h) }
+    [outer, ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::R180, x + w, h) : RBA::Trans.new(RBA::Trans::M0, x, h) }],
+    [middle, ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::M90, x + w, h) : RBA::Trans.new(RBA::Trans::R0, x, h) }],
+    [outer, ->(x, w, mirror) { mirror ? RBA::Trans.new(RBA::Trans::R180, x + w, 3 * h) : RBA::Trans.new(RBA::Trans::M0, x, 3 * h) }]
   ]
   width = 0
-  rows.each do |place|
+  rows.each do |sequence, place|
     x = left
-    sequence.each do |part, mirror|
+    sequence.each do |name, mirror|
+      part = parts[name]
       w = part.bbox.width
       cell.insert(RBA::CellInstArray.new(part.cell_index, place.call(x, w, mirror)))
       x += w
     end
-    width = x
+    width = [width, x].max
   end
   Apex.box(cell, :boundary, 0, 0, width * ly.dbu, 3 * Apex::HEIGHT)
 

@@ -1,0 +1,55 @@
+import os
+import subprocess
+
+import klayout.db as kdb
+import pytest
+
+from apexcml import ROOT
+
+PARTS = {"cml_buf", "cml_and2", "ecl_nor4", "bias_vcs", "cml_dff"}
+
+
+@pytest.fixture(scope="module")
+def rows(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("abut_array")
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), TMPDIR=str(folder))
+    build = subprocess.run(
+        ["klayout", "-b", "-rm", "layout/kit.py", "-r", "layout/build.rb",
+         "-rd", "cells=abut_array", "-rd", f"out={folder}"],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300,
+    )
+    assert build.returncode == 0, build.stdout + build.stderr
+
+    layout = kdb.Layout()
+    layout.read(str(folder / "gds" / "abut_array.gds"))
+    height = round(48.30 / layout.dbu)
+    placed = {0: [], 1: [], 2: []}
+    for instance in layout.top_cell().each_inst():
+        box = instance.bbox()
+        flipped = instance.trans.rot in (kdb.Trans.M90.rot, kdb.Trans.R180.rot)
+        placed[box.bottom // height].append((box.left, box.right, instance.cell.name, flipped))
+    return [sorted(row) for row in (placed[0], placed[1], placed[2])]
+
+
+def test_middle_row_meets_every_ordered_pair(rows):
+    walk = [(name, flipped) for _, _, name, flipped in rows[1]]
+    assert len(walk) == 101
+    assert len(set(zip(walk, walk[1:]))) == 100
+
+
+@pytest.mark.parametrize("row", [0, 2])
+def test_outer_row_holds_each_oriented_part_once(rows, row):
+    oriented = [(name, flipped) for _, _, name, flipped in rows[row]]
+    assert sorted(oriented) == sorted((name, flipped) for name in PARTS for flipped in (False, True))
+
+
+# Each outer cell stands over other parts than its own, and each shared rail sees 22 pairs
+# of oriented parts, against the ten of a row laid over its own mirror image.
+@pytest.mark.parametrize("row", [0, 2])
+def test_outer_cells_meet_other_parts_across_the_rail(rows, row):
+    pairs = set()
+    for left, right, name, flipped in rows[row]:
+        under = [(other, turned) for start, end, other, turned in rows[1] if min(right, end) > max(left, start)]
+        assert under and all(other != name for other, _ in under), (name, flipped, under)
+        pairs.update(((name, flipped), part) for part in under)
+    assert len(pairs) == 22
