@@ -29,12 +29,12 @@ CONSTRAINT_POINT = (8, 8)
 PREAMBLE_PS = (20, 70)
 HOLD_FIRST_PS = 120
 TEST_CLOCK_PS = 200
-CONSTRAINT_STOP_PS = 350
+CONSTRAINT_STOP_PS = 300
 GAP_PS = (-40, 60)
 FAR_GAP_PS = 100
 BISECTIONS = 7
-WARM_PS = 6
-WARM_BISECTIONS = 4
+WARM_PS = 4
+WARM_BISECTIONS = 3
 # Against 0.25 ps this moves the clock-to-Q crossing of a search trial by 0.08 ps, and a trial
 # takes a third of the time.
 CONSTRAINT_STEP_PS = 1
@@ -300,6 +300,24 @@ def constraint_trial(flop, corner, kind, edge, clock_slew, data_slew, gap):
     return control
 
 
+def search(trial, steps):
+    """Control lines of a bisection between $lo and $hi that keeps the passing end."""
+    return [
+        f"repeat {steps}",
+        "  let middle = ($lo + $hi) / 2",
+        "  set gap = \"$&middle\"",
+        *("  " + line for line in trial),
+        "  if passed",
+        "    set hi = $gap",
+        "    set passes = 1",
+        "  else",
+        "    set lo = $gap",
+        "    set misses = 1",
+        "  end",
+        "end",
+    ]
+
+
 def constraint_control(flop, corner):
     """Bisection of each setup and hold limit on the constraint grid.
 
@@ -309,8 +327,8 @@ def constraint_control(flop, corner):
     current keeps the voltage of its common emitter for nanoseconds, and Q rises about 2 ps
     later after a clock pulse than from the operating point. The first point
     of each grid is searched over the whole bracket, and every later one about its
-    neighbour's limit. A search that never passed or never failed found no limit inside its
-    bracket, and the session prints so. The search keeps the passing end, so a limit is on
+    neighbour's limit, or over the whole bracket where that search never passed or never
+    failed. A search that still saw only one outcome found no limit, and the session prints so. The search keeps the passing end, so a limit is on
     the safe side by one step.
     """
     low, high = levels(corner)
@@ -354,18 +372,17 @@ def constraint_control(flop, corner):
                         steps = WARM_BISECTIONS
                     first = False
                     trial = constraint_trial(flop, corner, kind, edge, clock_slew, data_slew, "$gap")
-                    control += ["set passes = 0", "set misses = 0", f"repeat {steps}"]
-                    control += ["  let middle = ($lo + $hi) / 2", "  set gap = \"$&middle\""]
-                    control += ["  " + line for line in trial + judge]
+                    control += ["set passes = 0", "set misses = 0", *search(trial + judge, steps)]
+                    if steps != BISECTIONS:
+                        # a neighbour's bracket that held no limit: search the whole one
+                        control += [
+                            "if $passes * $misses eq 0",
+                            f"  set lo = {number(GAP_PS[0] * 1e-12)}",
+                            f"  set hi = {number(GAP_PS[1] * 1e-12)}",
+                            *("  " + line for line in search(trial + judge, BISECTIONS)),
+                            "end",
+                        ]
                     control += [
-                        "  if passed",
-                        "    set hi = $gap",
-                        "    set passes = 1",
-                        "  else",
-                        "    set lo = $gap",
-                        "    set misses = 1",
-                        "  end",
-                        "end",
                         "let found = $passes * $misses",
                         f"echo \"char.bracket.{key} = $&found\"",
                         "let limit_ps = 1e12 * $hi",

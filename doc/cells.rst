@@ -495,8 +495,8 @@ fewer head contacts, so each output stack is 8.6 Ω in the RC netlist against 6.
 cml_buf, and the tail emitter reaches its degeneration through 8.7 Ω.
 
 A mirrored copy of the cell abutted to itself, to cml_buf and to bias_vcs passed the kit's DRC
-decks with no marker in a scratch row (seven cells, not committed). The cell is not in
-abut_array yet.
+decks with no marker in a scratch row (seven cells, not committed). The cell is now in
+abut_array in both flips (doc/template.rst, Abutment array).
 
 Schematic check
 ~~~~~~~~~~~~~~~

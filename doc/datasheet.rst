@@ -144,7 +144,7 @@ the state that its signoff entry gives with ``start``.
   middle for the last time no more than 10 % later than in a trial with D moved 100 ps away
   from the clock, so the limit is where the clock-to-Q delay has pushed out by 10 %. The first
   entry of a table is searched from −40 ps to 60 ps in seven steps (0.78 ps), each later one
-  within 6 ps of its neighbour in four steps (0.75 ps), and the passing end is kept. A search
+  within 4 ps of its neighbour in three steps (1 ps), and the passing end is kept. A search
   that never passed or never failed stops the characterisation.
 * The pin capacitances come from one 8 ps edge into 10 fF, as for the other cells, with the
   master tracking (CLK low) for D and with D held for CLK.
@@ -171,10 +171,10 @@ Figure                                         tt              ss
 Clock to Q rise / fall, 2 ps and 1 fF (ps)     7.5 / 10.5      10.1 / 14.2
 Clock to Q rise / fall, 8 ps and 20 fF (ps)    14.1 / 14.5     17.2 / 18.5
 Clock to Q rise / fall, 32 ps and 40 fF (ps)   20.8 / 21.1     24.6 / 25.2
-Setup of D rising (ps)                         10.0 to 12.3    14.7 to 16.9
-Setup of D falling (ps)                        6.2 to 9.2      8.5 to 11.5
-Hold of D rising (ps)                          −0.2 to 1.3     0.6 to 2.9
-Hold of D falling (ps)                         −0.9 to 1.3     0.6 to 2.9
+Setup of D rising (ps)                         10.0 to 12.0    14.7 to 16.7
+Setup of D falling (ps)                        6.4 to 9.4      9.2 to 11.8
+Hold of D rising (ps)                          −0.2 to 1.8     0.6 to 2.6
+Hold of D falling (ps)                         −0.2 to 1.8     0.6 to 3.6
 D, CLK input capacitance (fF)                  12.4, 7.5       13.5, 7.9
 Static power (mW)                              10.34 to 10.36  8.62 to 8.65
 =============================================  ==============  ==============
@@ -217,6 +217,15 @@ is up to 2.5 % high because the degeneration voltage is taken at the tail emitte
 wiring to the resistor, and the swing about 1 % high because the extracted loads carry
 postsim = 1, which takes the contact share of the head resistance off each load.
 
+For cml_dff the second look holds the tail current and the swing in each state of its walk as
+above, with a w = 2 µm probe for its two unit tails. Its toggle rate is held by the second run of
+the toggle bench (apexcml/toggle.py, which ``benches/study/toggle_second.py`` also runs on
+signoff's figure): the divider again at the rate and one 2 GHz step above, each for 64 periods
+at 160 time steps a period with the last 32 judged by the bench's own test. It must divide with
+the rule-1 swing at the rate and miss one step above. The last ``make char`` printed a least
+peak of 200.9 mV at 44 GHz and 188.9 mV at 46 GHz against 200.1 mV at tt, and 268.3 mV at
+24 GHz and 254.1 mV at 26 GHz against 258.8 mV at ss.
+
 The states that steer less are printed, not held. In the four states of ecl_nor4 with one input
 high at ss the swing is 336.8 mV against 354.9 mV by hand, 5.1 % under, because the gate steers
 0.977 of its tail there (doc/cells.rst, ecl_nor4), which leaves (2 × 0.977 − 1) of I·R. A factor
@@ -231,3 +240,8 @@ with 2.3 fF, and has 50 ps of delay at its smallest grid point (18.6 ps input, 1
 takes 881 µm², 121 times the area, and 6.6 mW at any frequency. It switches a fanout of one in
 4.6 ps with a 370 mV swing, about a tenth of the kit buffer's delay at its lightest load, and
 keeps the rule-1 swing up to 51.9 GHz at tt.
+
+The kit's flip-flop with reset, sg13g2_dfrbp_1, takes 52.6 µm², 190 ps from clock to Q at its
+smallest grid point (18.6 ps clock, 1 fF) and 567 pW of leakage in the same Liberty. cml_dff
+takes 2620 µm², 50 times the area, and 10.4 mW, and its clock to Q at 2 ps and 1 fF is 7.5 ps
+rising and 10.5 ps falling, about a twentieth of the kit cell's.

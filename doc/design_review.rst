@@ -705,3 +705,15 @@ These came up while the cells were built, not from a review pass.
      - None: the rate is the specification's at every corner. The row stays pending with the
        ss figure beside the tt one.
      - ``toggle_cml_dff`` at ss.
+   * - B4
+     - Every cell has a 2 × 2 µm TopMetal1 tap over each rail in the middle of its width. Two
+       rows that share a rail put their taps edge to edge across it, so where the taps of
+       different cells line up only in part the kit's DRC finds TM1.a, and where they are
+       1.60 µm apart TM1.b. The array of one part per outer row, in its first order, showed
+       eight TM1.a and two TM1.b markers.
+     - medium
+     - The abutment array orders its outer rows so that every tap is 1.64 µm or more from the
+       taps across the rail (doc/template.rst, Abutment array). No placement rule or template
+       change is made yet: a block that stacks rows of different cells needs one, and the row
+       library:tap_stacking of signoff/pending holds it open.
+     - The kit's DRC on abut_array in every signoff run; ``tests/test_abut_array.py``.

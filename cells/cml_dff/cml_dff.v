@@ -16,6 +16,6 @@ module cml_dff (D, D_N, CLK, CLK_N, Q, Q_N);
   specify
     (posedge CLK => (Q +: D)) = (14.06, 14.52);
     (posedge CLK => (Q_N -: D)) = (13.70, 16.28);
-    $setuphold(posedge CLK, D, 11.50, 0.59);
+    $setuphold(posedge CLK, D, 11.00, 0.84);
   endspecify
 endmodule
