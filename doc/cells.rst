@@ -745,17 +745,21 @@ cml_and2 that ``signoff extract`` writes, the devices keep the schematic's names
 their labels, which is why the tail probe of dc_cml_and2 works on it. dc_cml_dff needs the same of
 the extracted cml_dff.
 
-Each row below was printed by ``signoff sim signoff/apexcml.toml dc_cml_dff --corner tt,ss
---schematic``, which runs the 3.465 V points for the breakdown row as well.
+The rows below come from the last whole ``signoff run signoff/apexcml.toml`` on the extracted
+layout (spec/values.csv), which runs the 3.465 V points for the breakdown row as well. The
+schematic rows were printed by ``signoff sim signoff/apexcml.toml dc_cml_dff --corner tt,ss
+--schematic``.
 
 ==============================  =============  =========  ==============  ======  ============  ========  ========
 Point                           Swing (mV)     Tail (mA)  Full switching  Margin  Largest       Tail      Supply
                                                           (mV)                    Vce (V)       Vce (V)   (mA)
 ==============================  =============  =========  ==============  ======  ============  ========  ========
-tt                              362.7–363.3    2.037      133.9           2.71    1.205 (XQ2)   0.649     3.147
-ss                              344.1–345.9    1.807      173.0           1.99    1.126 (XQ2)   0.667     2.767
-tt, 3.465 V                     375.7–376.4    2.110      135.1           2.78    1.208 (XQ2)   0.776     3.299
-ss, 3.465 V                     373.2–375.3    1.960      176.0           2.12    1.134 (XQ2)   0.910     3.062
+tt, extracted                   368.2–369.0    2.036      134.7           2.73    1.204 (XQ2)   0.634     3.136
+ss, extracted                   349.0–350.9    1.802      173.8           2.01    1.126 (XQ2)   0.655     2.754
+tt, 3.465 V, extracted          –              2.108      135.9           2.81    1.208 (XQ2)   0.761     3.287
+ss, 3.465 V, extracted          –              1.954      176.9           2.14    1.134 (XQ2)   0.897     3.046
+tt, schematic                   362.7–363.3    2.037      133.9           2.71    1.205 (XQ2)   0.649     3.147
+ss, schematic                   344.1–345.9    1.807      173.0           1.99    1.126 (XQ2)   0.667     2.767
 ==============================  =============  =========  ==============  ======  ============  ========  ========
 
 No segment was wrong. The largest Vce belongs to the clock follower whose input is low, 0.36 V plus
@@ -788,39 +792,46 @@ point_ghz, point_crossings and point_amplitude_mv, the least peak of the four sp
 fails at its first point or passes every point gives no max_ghz, because a deliberately failing
 measure voids the run.
 
-Each row below was printed by ``signoff sim signoff/apexcml.toml toggle_cml_dff --schematic`` with
-the corner option in its first column. The run time is the wall time of that command on this
+The extracted rows come from the last whole ``signoff run signoff/apexcml.toml``, and the
+schematic rows were printed by ``signoff sim signoff/apexcml.toml toggle_cml_dff --schematic`` with
+the corner option in the first column. The run time is the wall time of that command on this
 machine, one ngspice thread.
 
-================  ==============  ======  =======  ================  ================  ======  ========
-Options           Full switching  Rule 1  max_ghz  Least peak at     Least peak one    Points  Run time
-                  (mV)            (mV)             max_ghz (mV)      step above (mV)
-================  ==============  ======  =======  ================  ================  ======  ========
-``--corner tt``   133.4           200.1   76       203.8             191.2             30      40 s
-``--corner ss``   172.6           258.9   42       267.5             256.2             13      40 s
-================  ==============  ======  =======  ================  ================  ======  ========
+=====================  ==============  ======  =======  ================  ================  ======  ========
+Options                Full switching  Rule 1  max_ghz  Least peak at     Least peak one    Points  Run time
+                       (mV)            (mV)             max_ghz (mV)      step above (mV)
+=====================  ==============  ======  =======  ================  ================  ======  ========
+tt, extracted          133.4           200.1   44       200.1             188.4             14      –
+ss, extracted          172.5           258.8   24       267.8             253.5             4       –
+``--corner tt``        133.4           200.1   76       203.8             191.2             30      40 s
+``--corner ss``        172.6           258.9   42       267.5             256.2             13      40 s
+=====================  ==============  ======  =======  ================  ================  ======  ========
 
-At both corners the divider still divides at the failing point (4 crossings). It fails on the swing,
-which falls by 9 mV to 13 mV a step near the limit at tt. The 42 GHz at ss is under the 60 GHz floor
-of toggle_cml_dff. There the rule-1 swing is 259 mV, because the full-switching differential
-widens at 125 °C.
+At both corners and on both netlists the divider still divides at the failing point (4 crossings).
+It fails on the swing, which falls by 9 mV to 14 mV a step near the limit. Every rate is under the
+60 GHz floor of toggle_cml_dff except the schematic's at tt. At ss the rule-1 swing is 259 mV,
+because the full-switching differential widens at 125 °C.
 
 The second simulation, ``python3 benches/study/toggle_second.py RUNFOLDER VALUES_CSV --corner C``,
 reads max_ghz from the spec/values.csv that signoff left and runs the same circuit at max_ghz and
 one step above, each for 64 periods at 160 time steps a period, with the last 32 periods judged by
 the same test. It takes the schematic or the extracted netlists as that file's netlist column says,
 and it exits non-zero with one line unless the divider passes at max_ghz and fails one step above.
-Run on the values of the two runs above, it printed:
+Its code is apexcml/toggle.py, which the crosscheck of ``make char`` also runs on char's own run
+of the bench on the extracted netlists (doc/datasheet.rst, Second look). Run on the schematic
+values above, the script printed, and the last ``make char`` printed on the extracted netlists:
 
-======  ========================  ====================================  ========
-Corner  At max_ghz                One step above                        Run time
-======  ========================  ====================================  ========
-tt      76 GHz, 206.1 mV          78 GHz, 196.4 mV, 16 of 16 crossings  29 s
-ss      42 GHz, 268.0 mV          44 GHz, 256.7 mV, 16 of 16 crossings  43 s
-======  ========================  ====================================  ========
+=====================  ========================  ====================================  ========
+Corner                 At max_ghz                One step above                        Run time
+=====================  ========================  ====================================  ========
+tt, schematic          76 GHz, 206.1 mV          78 GHz, 196.4 mV, 16 of 16 crossings  29 s
+ss, schematic          42 GHz, 268.0 mV          44 GHz, 256.7 mV, 16 of 16 crossings  43 s
+tt, extracted          44 GHz, 200.9 mV          46 GHz, 188.9 mV, 16 of 16 crossings  –
+ss, extracted          24 GHz, 268.3 mV          26 GHz, 254.1 mV, 16 of 16 crossings  –
+=====================  ========================  ====================================  ========
 
-The longer and finer runs read 0.5 mV to 5.2 mV more than the bench at the same frequency, and both
-limits stand.
+The longer and finer runs read 0.5 mV to 5.2 mV more than the bench at the same frequency, and
+every limit stands.
 
 tests/test_dc_cml_dff.py, tests/test_toggle_cml_dff.py and tests/test_toggle_second.py run the decks
 and the script on behavioural stand-ins (tests/cases/cml_dff_standin.sp and
