@@ -562,8 +562,6 @@ def results(cell, corner, figures):
     amplitudes = {ghz: figures[f"toggle.{ghz}"] for ghz in TOGGLE_GHZ if f"toggle.{ghz}" in figures}
     if tuple(sorted(amplitudes)) != TOGGLE_GHZ[: len(amplitudes)]:
         raise Error(f"{cell.name} at {corner['name']}: the toggle sweep skipped a frequency")
-    swings = [figures[f"dc.{state}.swing_mv"] for state in states]
-    tails = [figures[f"dc.{state}.tail_ma"] for state in states]
 
     # each entry is the slowest side state's delay, with that state's transition
     keys = table_keys(cell)
@@ -588,10 +586,18 @@ def results(cell, corner, figures):
         for kind, grid in values.items():
             if kind != "sense" and min(min(row) for row in grid) <= 0:
                 raise Error(f"{cell.name} at {corner['name']}: {kind} of {name} is not positive everywhere")
-    capacitance = {
-        pin: round((figures[f"capacitance.{pin}.rise"] + figures[f"capacitance.{pin}.fall"]) / 2, 4)
-        for pin in cell.pins()
+    return shared_results(cell, corner, figures, states) | {
+        "full_switch_mv": round(full, 3),
+        "toggle_ghz": round(toggle_rate(amplitudes, RULE1_FACTOR * full), 2),
+        "toggle_mv": {str(ghz): round(value, 3) for ghz, value in amplitudes.items()},
+        "tables": tables,
     }
+
+
+def shared_results(cell, corner, figures, states):
+    """The keys of a result that every kind of cell has: DC states, fanout-of-one delay, pins."""
+    swings = [figures[f"dc.{state}.swing_mv"] for state in states]
+    tails = [figures[f"dc.{state}.tail_ma"] for state in states]
     return {
         "cell": cell.name,
         "corner": corner["name"],
@@ -608,14 +614,13 @@ def results(cell, corner, figures):
         "tail_ma": {state: round(figures[f"dc.{state}.tail_ma"], 5) for state in states},
         "swing_mv": {state: round(figures[f"dc.{state}.swing_mv"], 3) for state in states},
         "levels": {state: {output: figures[f"dc.{state}.{output}"] for output in cell.outputs} for state in states},
-        "full_switch_mv": round(full, 3),
         "delay_ps": round((figures["fo1.rise_ps"] + figures["fo1.fall_ps"]) / 2, 4),
         "delay_rise_ps": round(figures["fo1.rise_ps"], 4),
         "delay_fall_ps": round(figures["fo1.fall_ps"], 4),
-        "toggle_ghz": round(toggle_rate(amplitudes, RULE1_FACTOR * full), 2),
-        "toggle_mv": {str(ghz): round(value, 3) for ghz, value in amplitudes.items()},
-        "capacitance_ff": capacitance,
-        "tables": tables,
+        "capacitance_ff": {
+            pin: round((figures[f"capacitance.{pin}.rise"] + figures[f"capacitance.{pin}.fall"]) / 2, 4)
+            for pin in cell.pins()
+        },
     }
 
 

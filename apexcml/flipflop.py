@@ -12,7 +12,9 @@ import re
 from dataclasses import dataclass, field
 
 from . import ROOT, Error, printed
-from .char import CAPACITANCE_POINT, LOADS_FF, SLEWS_PS, STEP_PS, SWING, header, levels, models, ngspice, number, pwl
+from .char import (
+    CAPACITANCE_POINT, LOADS_FF, SLEWS_PS, STEP_PS, SWING, header, levels, models, ngspice, number, pwl, shared_results,
+)
 
 # clock-to-Q trial, times of the 50 % points in ps
 QUICK_PS = 4
@@ -551,9 +553,6 @@ def results(flop, corner, figures):
         raise Error(f"{flop.name} at {corner['name']}: the session printed no char.{missing[0]}")
     where = f"{flop.name} at {corner['name']}"
     states = list(dict.fromkeys(state_name(state) for state in walk_states()))
-    swings = [figures[f"dc.{state}.swing_mv"] for state in states]
-    tails = [figures[f"dc.{state}.tail_ma"] for state in states]
-
     for key in constraint_keys():
         if figures[f"bracket.{key}"] != 1:
             raise Error(f"{where}: the {key} search found no limit inside its bracket")
@@ -583,34 +582,11 @@ def results(flop, corner, figures):
         toggle = toggle_rate(rule1, points, max_ghz)
     except Error as error:
         raise Error(f"{where}: {error}") from None
-    capacitance = {
-        pin: round((figures[f"capacitance.{pin}.rise"] + figures[f"capacitance.{pin}.fall"]) / 2, 4)
-        for pin in flop.pins()
-    }
-    return {
-        "cell": flop.name,
+    return shared_results(flop, corner, figures, states) | {
         "kind": "ff",
-        "corner": corner["name"],
-        "vdd": corner["vdd"],
-        "temp": corner["temp"],
-        "area": flop.area,
-        "swing_min_mv": round(min(swings), 3),
-        "swing_max_mv": round(max(swings), 3),
-        "tail_min_ma": round(min(tails), 5),
-        "tail_max_ma": round(max(tails), 5),
-        "supply_ma": round(max(figures[f"dc.{state}.supply_ma"] for state in states), 5),
-        "power_uw": {state: round(figures[f"dc.{state}.power_uw"], 2) for state in states},
-        "vdeg_mv": {state: round(figures[f"dc.{state}.vdeg_mv"], 3) for state in states},
-        "tail_ma": {state: round(figures[f"dc.{state}.tail_ma"], 5) for state in states},
-        "swing_mv": {state: round(figures[f"dc.{state}.swing_mv"], 3) for state in states},
-        "levels": {state: {output: figures[f"dc.{state}.{output}"] for output in flop.outputs} for state in states},
         "full_switch_mv": round(full, 3),
-        "delay_ps": round((figures["fo1.rise_ps"] + figures["fo1.fall_ps"]) / 2, 4),
-        "delay_rise_ps": round(figures["fo1.rise_ps"], 4),
-        "delay_fall_ps": round(figures["fo1.fall_ps"], 4),
         "toggle_ghz": float(toggle),
         "toggle_points": [[ghz, crossings, round(peak, 3)] for ghz, crossings, peak in points],
-        "capacitance_ff": capacitance,
         "clock_tables": clock,
         "constraints": constraints,
     }

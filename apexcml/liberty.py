@@ -90,11 +90,7 @@ def cell_group(data):
 
     cell = LOGIC[data["cell"]]
     power = data["power_uw"]
-    lines = [
-        f"  cell ({cell.name}) {{",
-        f"    area : {data['area']:g};",
-        f"    cell_leakage_power : {sum(power.values()) / len(power):g};",
-    ]
+    lines = cell_head(data)
     for state in sorted(power):
         lines += [
             "    leakage_power () {",
@@ -123,16 +119,31 @@ def cell_group(data):
                 f"        timing_sense : {sense};",
                 "        timing_type : combinational;",
             ]
-            for group, key in (
-                ("cell_rise", "delay_rise"),
-                ("rise_transition", "transition_rise"),
-                ("cell_fall", "delay_fall"),
-                ("fall_transition", "transition_fall"),
-            ):
-                lines += table(group, arc[key])
+            lines += delay_tables(arc)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def cell_head(data):
+    power = data["power_uw"]
+    return [
+        f"  cell ({data['cell']}) {{",
+        f"    area : {data['area']:g};",
+        f"    cell_leakage_power : {sum(power.values()) / len(power):g};",
+    ]
+
+
+def delay_tables(arc):
+    lines = []
+    for group, key in (
+        ("cell_rise", "delay_rise"),
+        ("rise_transition", "transition_rise"),
+        ("cell_fall", "delay_fall"),
+        ("fall_transition", "transition_fall"),
+    ):
+        lines += table(group, arc[key])
     return lines
 
 
@@ -171,11 +182,7 @@ def flop_group(data):
     """A rising-edge D flip-flop: clock-to-Q arcs on both outputs, setup and hold on D."""
     flop = FLOPS[data["cell"]]
     clock, data_pin = flop.clock[0], flop.data[0]
-    power = data["power_uw"]
-    lines = [
-        f"  cell ({flop.name}) {{",
-        f"    area : {data['area']:g};",
-        f"    cell_leakage_power : {sum(power.values()) / len(power):g};",
+    lines = cell_head(data) + [
         "    ff (IQ, IQN) {",
         f'      clocked_on : "{clock}";',
         f'      next_state : "{data_pin}";',
@@ -210,14 +217,7 @@ def flop_group(data):
             f'        related_pin : "{clock}";',
             "        timing_type : rising_edge;",
         ]
-        for group, key in (
-            ("cell_rise", "delay_rise"),
-            ("rise_transition", "transition_rise"),
-            ("cell_fall", "delay_fall"),
-            ("fall_transition", "transition_fall"),
-        ):
-            lines += table(group, arc[key])
-        lines += ["      }", "    }"]
+        lines += delay_tables(arc) + ["      }", "    }"]
     lines.append("  }")
     return lines
 

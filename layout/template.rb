@@ -116,6 +116,34 @@ module Apex
     box(cell, :via2, x - 0.095, VCS_TRACK[0] + 0.2, x + 0.095, VCS_TRACK[0] + 0.39)
   end
 
+  # A unit tail on the middle line: degeneration to VEE, tail emitter to it through four cuts,
+  # base to the VCS track, and a fill of three half-unit segments from the tail collector up.
+  # Returns the tail device and the fill segments.
+  def self.unit_tail(cell, middle)
+    dev = Devices
+    unit = [1.0, 1.12]
+    fill_width = 2.0
+    gap = 0.86 + 0.30
+    q_tail = dev.npn(cell, middle, ROW_TAIL, 1)
+    r_tail = dev.rppd(cell, middle - unit[0] / 2, ROW_DEGENERATION, *unit)
+    fill = (0...3).map { |i| dev.rppd(cell, middle - fill_width / 2, 13.2 + i * (unit[1] + gap), fill_width, unit[1]) }
+    (0...2).each do |i|
+      box(cell, :metal1, fill[i][:top].x1, fill[i][:top].y1, fill[i][:top].x2, fill[i + 1][:bottom].y2)
+    end
+
+    box(cell, :metal1, r_tail[:bottom].x1, RAIL - 0.1, r_tail[:bottom].x2, r_tail[:bottom].y2)
+    head = r_tail[:top]
+    box(cell, :metal1, head.x1, head.y1, head.x2, head.y1 + 0.86)
+    [head.y1 + 0.20, head.y1 + 0.61].each do |y|
+      [-0.205, 0.205].each { |dx| via1(cell, middle + dx, y) }
+    end
+    box(cell, :metal2, middle - 0.5, head.y1, middle + 0.5, q_tail[:emitter].y2)
+
+    tail_to_vcs(cell, q_tail[:base])
+    box(cell, :metal1, middle - 0.5, q_tail[:collector].y1, middle + 0.5, fill[0][:bottom].y2)
+    [q_tail, fill]
+  end
+
   def self.signal_pin(cell, name, track, label_y: nil)
     x = track_x(track)
     pin(cell, :metal4, name, x - PIN_WIDTH / 2, PIN_BAND[0], x + PIN_WIDTH / 2, PIN_BAND[1], label_y: label_y)

@@ -6,7 +6,6 @@ Apex.define("cml_and2") do |cell|
   margin = 0.28
   column = (0...4).map { |i| margin + 3.35 + dev.npn_width(1) * i }
   unit = [1.0, 1.12]
-  fill_width = 2.0
   pull_down = [0.5, 7.5]
   # stacked resistors: bodies one length plus both heads and a gap apart
   gap = 0.86 + 0.30
@@ -29,12 +28,7 @@ Apex.define("cml_and2") do |cell|
 
   # tail, degeneration and fill on the middle line, under the B pair's common emitter
   middle = (column[1] + column[2]) / 2
-  q_tail = dev.npn(cell, middle, Apex::ROW_TAIL, 1)
-  r_tail = dev.rppd(cell, middle - unit[0] / 2, Apex::ROW_DEGENERATION, *unit)
-  fill = (0...3).map { |i| dev.rppd(cell, middle - fill_width / 2, 13.2 + i * (unit[1] + gap), fill_width, unit[1]) }
-  (0...2).each do |i|
-    Apex.box(cell, :metal1, fill[i][:top].x1, fill[i][:top].y1, fill[i][:top].x2, fill[i + 1][:bottom].y2)
-  end
+  _q_tail, fill = Apex.unit_tail(cell, middle)
 
   # loads: Y_N over the A device, Y over the A_N device
   load_yn = dev.rppd(cell, column[0] - unit[0] / 2, Apex::ROW_LOAD, *unit)
@@ -46,18 +40,7 @@ Apex.define("cml_and2") do |cell|
     (0...2).map { |i| dev.rppd(cell, x, Apex::ROW_DEGENERATION + i * (pull_down[1] + gap), *pull_down) }
   end
 
-  # degeneration to VEE, tail emitter to degeneration through four cuts
-  Apex.box(cell, :metal1, r_tail[:bottom].x1, Apex::RAIL - 0.1, r_tail[:bottom].x2, r_tail[:bottom].y2)
-  head = r_tail[:top]
-  Apex.box(cell, :metal1, head.x1, head.y1, head.x2, head.y1 + 0.86)
-  [head.y1 + 0.20, head.y1 + 0.61].each { |y| via1_pair.call(middle, y) }
-  Apex.box(cell, :metal2, middle - 0.5, head.y1, middle + 0.5, q_tail[:emitter].y2)
-
-  # tail base to the VCS track
-  Apex.tail_to_vcs(cell, q_tail[:base])
-
-  # tail collector up to the fill, fill up to the B pair's common emitter
-  Apex.box(cell, :metal1, middle - 0.5, q_tail[:collector].y1, middle + 0.5, fill[0][:bottom].y2)
+  # fill up to the B pair's common emitter
   join_y = Apex::ROW_LEVEL2 - 2.4
   Apex.box(cell, :metal1, middle - 0.5, fill[2][:top].y1, middle + 0.5, join_y + 0.3)
   via1_pair.call(middle, join_y)
