@@ -178,6 +178,27 @@ module Apex
     (y1 + y2) / 2
   end
 
+  # Each input's base strip out to its riser at x, and the riser up to the top of its band
+  def self.base_risers(cell, risers, devices, bands)
+    devices.each do |name, q|
+      x = risers[name]
+      b = q[:base]
+      box(cell, :metal1, [x - 0.15, b.x1 - 0.1].min, b.y1, [x + 0.15, b.x2 + 0.1].max, b.y2)
+      box(cell, :metal1, x - 0.15, b.y1, x + 0.15, bands[name][1])
+    end
+  end
+
+  # Metal4 pins on their tracks, each reached from its source [x, Via1 columns] by a cut
+  # column in its band
+  def self.pins_from(cell, tracks, sources, bands)
+    tracks.each do |name, track|
+      from_x, columns = sources[name]
+      y1, y2 = bands[name]
+      middle_y = stack_to_pin(cell, from_x, track_x(track), y1, y2, columns: columns)
+      signal_pin(cell, name, track, label_y: middle_y)
+    end
+  end
+
   # rails, bias tracks, power taps and outline of a cell of the given width
   def self.frame(cell, width)
     check_width(width)

@@ -108,22 +108,12 @@ Apex.define("cml_and2") do |cell|
     "B" => margin + 0.32,
     "B_N" => width - margin - 0.52
   }
-  { "A" => q_a, "A_N" => q_an, "B" => q_follow_b, "B_N" => q_follow_bn }.each do |name, q|
-    x = riser[name]
-    b = q[:base]
-    Apex.box(cell, :metal1, [x - 0.15, b.x1 - 0.1].min, b.y1, [x + 0.15, b.x2 + 0.1].max, b.y2)
-    Apex.box(cell, :metal1, x - 0.15, b.y1, x + 0.15, bands[name][1])
-  end
+  Apex.base_risers(cell, riser, { "A" => q_a, "A_N" => q_an, "B" => q_follow_b, "B_N" => q_follow_bn }, bands)
 
   # Metal4 pins, each pair on neighbouring tracks, reached by cut columns in their bands
   tracks = { "B" => 27, "B_N" => 28, "A" => 12, "A_N" => 13, "Y_N" => 15, "Y" => 16 }
   sources = riser.transform_values { |x| [x, 1] }
   sources["Y_N"] = [q_a[:collector].cx, 2]
   sources["Y"] = [q_an[:collector].cx, 2]
-  tracks.each do |name, track|
-    from_x, columns = sources[name]
-    y1, y2 = bands[name]
-    middle_y = Apex.stack_to_pin(cell, from_x, Apex.track_x(track), y1, y2, columns: columns)
-    Apex.signal_pin(cell, name, track, label_y: middle_y)
-  end
+  Apex.pins_from(cell, tracks, sources, bands)
 end

@@ -173,22 +173,12 @@ Apex.define("cml_dff") do |cell|
     "CLK_N" => q2[:base].x2 + 1.5,
     "CLK" => q1[:base].x1 - 1.6
   }
-  { "D" => q5, "D_N" => q6, "CLK_N" => q2, "CLK" => q1 }.each do |name, q|
-    x = riser[name]
-    b = q[:base]
-    Apex.box(cell, :metal1, [x - 0.15, b.x1 - 0.1].min, b.y1, [x + 0.15, b.x2 + 0.1].max, b.y2)
-    Apex.box(cell, :metal1, x - 0.15, b.y1, x + 0.15, bands[name][1])
-  end
+  Apex.base_risers(cell, riser, { "D" => q5, "D_N" => q6, "CLK_N" => q2, "CLK" => q1 }, bands)
 
   # Metal4 pins, each pair on neighbouring tracks, reached by cut columns in their bands
   tracks = { "D" => 41, "D_N" => 42, "CLK_N" => 55, "CLK" => 56, "Q" => 70, "Q_N" => 71 }
   sources = riser.transform_values { |x| [x, 1] }
   sources["Q"] = [loads["Q"], 2]
   sources["Q_N"] = [loads["Q_N"], 2]
-  tracks.each do |name, track|
-    from_x, columns = sources[name]
-    y1, y2 = bands[name]
-    middle_y = Apex.stack_to_pin(cell, from_x, Apex.track_x(track), y1, y2, columns: columns)
-    Apex.signal_pin(cell, name, track, label_y: middle_y)
-  end
+  Apex.pins_from(cell, tracks, sources, bands)
 end
