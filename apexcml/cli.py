@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import ROOT, Error, cdl
+from . import ROOT, Error, cdl, cores
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 TAIL_LINES = 20
@@ -260,7 +260,7 @@ def parser():
     command.add_argument("--corner", action="append", choices=["typ", "slow"], help="typ (tt) or slow (ss); both if not given")
     command.add_argument("--pex", choices=["magic"], default="magic", help="extractor (signoff extract runs Magic)")
     command.add_argument("--build", default="build", metavar="DIR", help="build folder with the cells' GDS and LEF")
-    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, metavar="N", help="sessions at once (default: the cores present)")
+    command.add_argument("-j", "--jobs", type=int, default=cores(), metavar="N", help="sessions at once (default: the cores this process may use)")
     command.set_defaults(run=char)
 
     # verilog

@@ -9,12 +9,11 @@ of the toggle bench, which its second run confirms (apexcml.toggle).
 """
 
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import Error, char, printed, toggle
+from . import Error, char, cores, printed, toggle
 
 TOLERANCE = 0.05
 TOGGLE_SPAN = 0.05
@@ -162,7 +161,7 @@ def main(argv=None):
     try:
         if len(words) != 1:
             raise Error("usage: python3 -m apexcml.crosscheck BUILD")
-        run(words[0], os.cpu_count() or 1)
+        run(words[0], cores())
     except Error as error:
         sys.stderr.write(f"crosscheck: {error}\n")
         return 1
