@@ -149,13 +149,17 @@ review made no finding on them.
 
 * CI time on two cores. The plan (apexcml architecture, Run budget) gives CI
   60 minutes on two cores. ``.ci/run`` prints the wall time of every stage.
-  With cml_buf, cml_and2, ecl_nor4, bias_vcs and the four-cell abutment array,
-  a clean clone held to two cores of this machine (``taskset -c 0,1 .ci/run``,
-  empty HOME) took 1284 s: install 3 s, tests 110 s, build 6 s, bias-rail
-  6 s, extract 95 s, char 719 s and signoff 345 s (with three planted
-  faults). char is at four fifths of its 15-minute share, most of it in
-  ecl_nor4's four inputs, so it must be made cheaper (a coarser grid where
-  the tables are flat, or fewer side runs) before the next logic cell joins.
+  With cml_buf, cml_and2, ecl_nor4, cml_dff, bias_vcs and the 121-cell
+  abutment array, a clean clone held to two cores of this machine
+  (``taskset -c 0,1 .ci/run``, empty HOME) took 2217 s: install 3 s, tests
+  157 s, build 5 s, bias-rail 6 s, extract 6 s, char 1154 s and signoff
+  886 s (arcs 525 s, spec 528 s and four planted faults 355 s, partly at
+  once). char has passed its 15-minute share. cml_dff alone runs about
+  12 minutes of ngspice at ss, where every transient at 125 °C takes four
+  times as long as at 27 °C, most of it in the setup and hold searches. The
+  next logic cell needs a cheaper characterisation (fewer constraint points
+  at ss, or a coarser grid where the tables are flat) to stay inside the
+  hour.
 * The repeater line. Nothing has run cml_buf_ef into a 700 µm line pair at
   the ring frequency yet. Its line bench comes with cml_buf_ef in a later
   issue.
