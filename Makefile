@@ -12,7 +12,7 @@ CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells bias-rail bias-groups extract char signoff test check demo template-study pending
+.PHONY: all cells bias-rail bias-groups extract char crosscheck signoff test check demo template-study pending
 
 all: cells
 
@@ -44,11 +44,16 @@ extract: cells
 char: extract
 	@start=$$SECONDS; \
 	$(PYTHON) -m apexcml char $(LOGIC_CELLS) --build $(BUILD) && \
-	$(PYTHON) -m apexcml datasheet $(BUILD)/char/datasheet.csv && \
-	$(PYTHON) -m apexcml.crosscheck $(BUILD); \
+	$(PYTHON) -m apexcml datasheet $(BUILD)/char/datasheet.csv; \
 	status=$$?; echo "stage char: $$((SECONDS - start)) s"; exit $$status
 
-signoff: char
+# the second look at the datasheet figures that signoff does not simulate again
+crosscheck: char
+	@start=$$SECONDS; \
+	$(PYTHON) -m apexcml.crosscheck $(BUILD); \
+	status=$$?; echo "stage crosscheck: $$((SECONDS - start)) s"; exit $$status
+
+signoff: crosscheck
 	@start=$$SECONDS; \
 	signoff run $(CONFIG); \
 	status=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$status

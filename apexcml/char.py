@@ -207,10 +207,17 @@ def models(title, corner, extracted):
     ]
 
 
+HOT_CELSIUS = 100
+
+
 def header(title, cell, corner, extracted):
+    # At 125 C nearly every operating point fails its first Newton attempt and is solved by
+    # gmin stepping, so there the attempt is skipped. The solution is the same, and a transient
+    # of cml_dff takes a third less time.
+    skip = " noopiter" if corner["temp"] >= HOT_CELSIUS else ""
     lines = models(title, corner, extracted)
     lines += [
-        ".options method=gear reltol=1e-4",
+        f".options method=gear reltol=1e-4{skip}",
         "",
         "* supplies, bias and the cell's own VCC",
         "Vvcc vcc 0 {vdd}",

@@ -190,7 +190,7 @@ Second look
 -----------
 
 signoff does not simulate the datasheet's swing, tail current or toggle rate again, so
-``python3 -m apexcml.crosscheck build`` repeats each at one point, and ``make char`` fails if it
+``python3 -m apexcml.crosscheck build`` repeats each at one point, and ``make crosscheck`` fails if it
 disagrees. It measures one degeneration-sized rppd (w = m µm, l = 1.12 µm) on 1 mA and holds the
 tail current in every input state within 5 % of the cell's degeneration voltage over that
 resistance. It holds the swing within 5 % of the tail current times the same resistance plus
@@ -198,7 +198,7 @@ resistance. It holds the swing within 5 % of the tail current times the same res
 one side, which holds where the cell switches completely, and the other states are printed with
 their difference. It then runs the toggle sine 5 % below and 5 % above the reported rate, for
 20 periods with 400 points each, and the rule-1 swing must lie between the two amplitudes. The
-last ``make char`` printed:
+last ``make crosscheck`` printed:
 
 =========  ======  ======================  =====================  ==============================
 Cell       Corner  Tail (mA), by hand      Swing (mV), by hand    Toggle: rule-1 swing between
@@ -222,7 +222,7 @@ above, with a w = 2 µm probe for its two unit tails. Its toggle rate is held by
 the toggle bench (apexcml/toggle.py, which ``benches/study/toggle_second.py`` also runs on
 signoff's figure): the divider again at the rate and one 2 GHz step above, each for 64 periods
 at 160 time steps a period with the last 32 judged by the bench's own test. It must divide with
-the rule-1 swing at the rate and miss one step above. The last ``make char`` printed a least
+the rule-1 swing at the rate and miss one step above. The last ``make crosscheck`` printed a least
 peak of 200.9 mV at 44 GHz and 188.9 mV at 46 GHz against 200.1 mV at tt, and 268.3 mV at
 24 GHz and 254.1 mV at 26 GHz against 258.8 mV at ss.
 

@@ -154,12 +154,17 @@ review made no finding on them.
   (``taskset -c 0,1 .ci/run``, empty HOME) took 2217 s: install 3 s, tests
   157 s, build 5 s, bias-rail 6 s, extract 6 s, char 1154 s and signoff
   886 s (arcs 525 s, spec 528 s and four planted faults 355 s, partly at
-  once). char has passed its 15-minute share. cml_dff alone runs about
-  12 minutes of ngspice at ss, where every transient at 125 °C takes four
-  times as long as at 27 °C, most of it in the setup and hold searches. The
-  next logic cell needs a cheaper characterisation (fewer constraint points
-  at ss, or a coarser grid where the tables are flat) to stay inside the
-  hour.
+  once). char passed its 15-minute share there. cml_dff runs most of its
+  session at ss in setup and hold searches, where at 125 °C nearly every
+  operating point failed its first Newton attempt and was solved by gmin
+  stepping. char now skips that attempt at 125 °C, which left the libraries
+  byte for byte the same, and the second look runs as a stage of its own
+  (``make crosscheck``). On all eight cores ``make crosscheck`` then took
+  418 s for char and 124 s for the second look, against 980 s for the two
+  together in the first run with cml_dff, before its setup and hold
+  searches were trimmed as well. The next logic cell still needs a cheaper
+  characterisation (fewer constraint points at ss, or a coarser grid where
+  the tables are flat) to keep char inside its share.
 * The repeater line. Nothing has run cml_buf_ef into a 700 µm line pair at
   the ring frequency yet. Its line bench comes with cml_buf_ef in a later
   issue.
@@ -700,7 +705,7 @@ These came up while the cells were built, not from a review pass.
        about 3 fF less wiring on each Q node, a change to the template that the plan must make
        first.
      - ``toggle_cml_dff`` in every signoff run, confirmed by ``apexcml.toggle`` in the
-       crosscheck of ``make char``; study runs described in doc/cells.rst, cml_dff.
+       crosscheck (``make crosscheck``); study runs described in doc/cells.rst, cml_dff.
    * - D2
      - At ss (125 °C) the full-switching differential widens to 173 mV, so the rule-1 swing
        that each divider point must reach is 259 mV against 200 mV at tt. On the schematic the
@@ -721,3 +726,11 @@ These came up while the cells were built, not from a review pass.
        change is made yet: a block that stacks rows of different cells needs one, and the row
        library:tap_stacking of signoff/pending holds it open.
      - The kit's DRC on abut_array in every signoff run; ``tests/test_abut_array.py``.
+   * - B5
+     - No check judges the current density of the wiring inside a cell. The 0.5 µm Metal2 bars
+       of cml_dff carry up to one collector current (about 1 mA), and the rail study judges
+       only the trunks of a row.
+     - medium
+     - None yet: the row library:electromigration of signoff/pending holds it open until a
+       current-density check of the cells' own wiring exists.
+     - None yet.

@@ -18,7 +18,8 @@ rest on a fresh clone:
 | `.ci/run` | installs the Python packages of `requirements.txt` and runs the test command, `make check` |
 
 `make check` runs the unit tests, rebuilds every cell from its Ruby macro, runs the bias-rail
-deck on it, extracts it, characterises the logic cells at tt and ss, and runs
+deck on it, extracts it, characterises the logic cells at tt and ss, takes the second look at
+their figures, and runs
 `signoff run signoff/apexcml.toml` whole.
 It prints the wall time of each stage.
 
@@ -61,7 +62,8 @@ and the Liberty files in doc/datasheet.rst, and the review findings in doc/desig
 | `python3 -m apexcml verilog` | writes the Verilog model of each logic cell, with its delays from lib/apexcml_tt.lib |
 | `python3 -m apexcml.crosscheck build` | repeats the swing, tail current and toggle rate of each datasheet row at one point |
 | `python3 benches/study/toggle_second.py DIR VALUES_CSV --corner tt\|ss` | runs the divider of toggle_cml_dff again at the max_ghz that signoff printed and one step above, longer and finer |
-| `make char` | runs char on every logic cell, the datasheet check and the crosscheck |
+| `make char` | runs char on every logic cell and the datasheet check |
+| `make crosscheck` | runs `python3 -m apexcml.crosscheck build` after `make char` |
 | `make bias-rail` | runs the bias-rail deck (decks/bias_rail.drc) on every cell: VCS and VBB tracks at their heights, across the cell, labelled, and off VCC and VEE |
 | `make bias-groups` | runs the deck's S1 check (one bias_vcs and at most 16 clients on each VCS track) on the blocks |
 | `make template-study` | draws the three-level column of the template study and runs the kit's DRC on it |
