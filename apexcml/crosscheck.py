@@ -13,9 +13,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from . import Error, char, cores, printed, toggle
 
 TOLERANCE = 0.05
+# The fanout-of-one delay is taken between differential zero crossings and the tables between
+# single-ended 50 % points, which differ by up to a quarter on the cells so far.
+DELAY_SPAN = 0.4
 TOGGLE_SPAN = 0.05
 PERIODS = 20
 MEASURED_PERIODS = 5
@@ -123,6 +128,34 @@ def judge(data, figures):
     return lines
 
 
+def table_delay(grid, slew, load):
+    """A delay table read between its grid points, slew along the rows and load along each row."""
+    rows = [float(np.interp(load, char.LOADS_FF, row)) for row in grid]
+    return float(np.interp(slew, char.SLEWS_PS, rows))
+
+
+def judge_delay(data, buffer):
+    """The fanout-of-one delay against the cell's own table at the chain's point.
+
+    The chain's driver is a cml_buf fed by an 8 ps ramp and loaded by the cell's first input,
+    and its load is a cml_buf, so the table is read at the driver's rising transition into
+    that input and at the input capacitance of a cml_buf. The mean of rise and fall must lie
+    within 40 % of the table's mean there, which a delay off by a factor of 2 misses.
+    """
+    first = (data["clock_tables"]["Q"] if data.get("kind") == "ff"
+             else next(arc for name, arc in sorted(data["tables"].items()) if name.endswith(">Y")))
+    pin = "CLK" if data.get("kind") == "ff" else "A"
+    slew = table_delay(buffer["tables"]["A>Y"]["transition_rise"], char.CHAIN_SLEW_PS, data["capacitance_ff"][pin])
+    load = buffer["capacitance_ff"]["A"]
+    expected = (table_delay(first["delay_rise"], slew, load) + table_delay(first["delay_fall"], slew, load)) / 2
+    found = data["delay_ps"]
+    text = (f"{data['cell']} {data['corner']}: fanout-of-one delay {found:.2f} ps against {expected:.2f} ps "
+            f"from its table at {slew:.1f} ps and {load:.1f} fF, {100 * (found / expected - 1):+.0f} %")
+    if not abs(found / expected - 1) <= DELAY_SPAN:
+        raise Error(text + f", more than {100 * DELAY_SPAN:.0f} % apart")
+    return [text]
+
+
 def run(build, jobs=1):
     build = Path(build)
     paths = sorted((build / "char").glob("*/*/result.json"))
@@ -139,6 +172,10 @@ def run(build, jobs=1):
         cell.ports = char.cdl.subckt_ports(char.ROOT / "cells" / cell.name / f"{cell.name}.cdl", cell.name)
         corner = table[data["corner"]] | {"name": data["corner"], "toggle_ghz": data["toggle_ghz"]}
         sessions.append((data, cell, corner, build / "crosscheck" / data["cell"] / data["corner"]))
+    buffers = {data["corner"]: data for data, *_ in sessions if data["cell"] == "cml_buf"}
+    for data, *_ in sessions:
+        if data["corner"] not in buffers:
+            raise Error(f"no cml_buf result at {data['corner']}, whose tables the delay check reads")
 
     def one(session):
         data, cell, corner, folder = session
@@ -146,9 +183,9 @@ def run(build, jobs=1):
             extracted = char.netlists(cell)
             lines = judge(data, read(char.ngspice(folder, {"check.sp": probe_deck(cell, corner, extracted)}, "check.sp"), ()))
             confirmed = toggle.confirm(folder / "toggle", corner, extracted, data["toggle_ghz"])
-            return lines + [f"{data['cell']} {data['corner']}: {confirmed}"]
+            return lines + [f"{data['cell']} {data['corner']}: {confirmed}"] + judge_delay(data, buffers[corner["name"]])
         text = char.ngspice(folder, {"check.sp": deck(cell, corner, folder, char.netlists(cell))}, "check.sp")
-        return judge(data, read(text))
+        return judge(data, read(text)) + judge_delay(data, buffers[corner["name"]])
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for lines in pool.map(one, sessions):

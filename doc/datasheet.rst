@@ -217,6 +217,26 @@ is up to 2.5 % high because the degeneration voltage is taken at the tail emitte
 wiring to the resistor, and the swing about 1 % high because the extracted loads carry
 postsim = 1, which takes the contact share of the head resistance off each load.
 
+The fanout-of-one delay is held against the cell's own Liberty table, the second simulation of
+it. The table is read between its grid points at the chain's point: the driver's rising
+transition into the cell's first input (A, or CLK of cml_dff), from the cml_buf table at 8 ps,
+and the input capacitance of the cml_buf load. The chain's delay runs between differential
+zero crossings and the table's between single-ended 50 % points, so the mean of rise and fall
+must lie within 40 % of the table's mean there, which a delay off by a factor of 2 misses. The
+last ``make crosscheck`` gave, as fanout-of-one delay against table (ps):
+
+=========  ===============  ===============
+Cell       tt               ss
+=========  ===============  ===============
+cml_buf    4.59, 5.04       5.94, 6.35
+cml_and2   7.21, 8.40       9.11, 10.32
+ecl_nor4   10.85, 8.81      13.73, 11.21
+cml_dff    14.47, 14.17     18.82, 18.35
+=========  ===============  ===============
+
+The ECL gate reads 23 % slow against its table, because its single-ended output crosses its
+middle before the pair of outputs cross each other.
+
 For cml_dff the second look holds the tail current and the swing in each state of its walk as
 above, with a w = 2 µm probe for its two unit tails. Its toggle rate is held by the second run of
 the toggle bench (apexcml/toggle.py, which ``benches/study/toggle_second.py`` also runs on

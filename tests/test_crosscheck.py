@@ -75,3 +75,37 @@ def test_a_garbled_or_failed_session_fails():
         crosscheck.read("check.resistor_ohm = abc\n")
     with pytest.raises(Error, match="ngspice reported"):
         crosscheck.read("check.resistor_ohm = 179\nError: measure top failed\n")
+
+
+# the fanout-of-one delay against the tables
+
+FLOP = json.loads((CASES / "char" / "cml_dff_tt.json").read_text())
+
+
+def expected_delay(data):
+    text = crosscheck.judge_delay(data, TT)[0]
+    return float(text.split(" against ")[1].split(" ps")[0])
+
+
+@pytest.mark.parametrize("data", [TT, FLOP], ids=["cml_buf", "cml_dff"])
+def test_the_recorded_delays_agree_with_their_tables(data):
+    assert "fanout-of-one delay" in crosscheck.judge_delay(data, TT)[0]
+
+
+@pytest.mark.parametrize("data", [TT, FLOP], ids=["cml_buf", "cml_dff"])
+@pytest.mark.parametrize("ratio, agrees", [(1.39, True), (1.41, False), (0.61, True), (0.59, False), (2.0, False), (0.5, False)])
+def test_a_delay_just_inside_or_past_forty_percent(data, ratio, agrees):
+    edited = data | {"delay_ps": round(expected_delay(data) * ratio, 4)}
+    if agrees:
+        crosscheck.judge_delay(edited, TT)
+    else:
+        with pytest.raises(Error, match="more than 40 % apart"):
+            crosscheck.judge_delay(edited, TT)
+
+
+def test_a_build_without_the_cml_buf_results_fails(tmp_path):
+    folder = tmp_path / "char" / "cml_dff" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps(FLOP))
+    with pytest.raises(Error, match="no cml_buf result at tt"):
+        crosscheck.run(tmp_path)
