@@ -234,8 +234,8 @@ ecl_nor4   10.85, 8.81      13.73, 11.21
 cml_dff    14.47, 14.17     18.82, 18.35
 =========  ===============  ===============
 
-The ECL gate reads 23 % slow against its table, because its single-ended output crosses its
-middle before the pair of outputs cross each other.
+The ECL gate reads 23 % slower than its table. We have not traced which edge makes the
+difference.
 
 For cml_dff the second look holds the tail current and the swing in each state of its walk as
 above, with a w = 2 µm probe for its two unit tails. Its toggle rate is held by the second run of
