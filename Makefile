@@ -12,7 +12,7 @@ CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells bias-rail bias-groups extract char crosscheck signoff test check demo template-study pending
+.PHONY: all cells bias-rail bias-groups extract char crosscheck rail signoff test check demo template-study pending
 
 all: cells
 
@@ -53,6 +53,15 @@ crosscheck: char
 	$(PYTHON) -m apexcml.crosscheck $(BUILD); \
 	status=$$?; echo "stage crosscheck: $$((SECONDS - start)) s"; exit $$status
 
+# The rail study on both thick metals, judged against its rows here because signoff
+# discards the figures of a command that reads no cell netlist (signoff/pending).
+RAIL := --cells 20 --droop-pct 1 --cell cml_dff --judge
+rail:
+	@start=$$SECONDS; \
+	$(PYTHON) -m apexcml rail $(RAIL) --layer TopMetal2 --run $(BUILD)/rail/TopMetal2 && \
+	$(PYTHON) -m apexcml rail $(RAIL) --layer TopMetal1 --run $(BUILD)/rail/TopMetal1; \
+	status=$$?; echo "stage rail: $$((SECONDS - start)) s"; exit $$status
+
 signoff: crosscheck
 	@start=$$SECONDS; \
 	signoff run $(CONFIG); \
@@ -67,7 +76,7 @@ pending:
 	@echo "signoff/pending, open items:"; sed 's/^/  /' signoff/pending
 
 # the README's test command
-check: test bias-rail signoff
+check: test bias-rail rail signoff
 
 # Until the demonstrator block is drawn, the demo is three extracted cml_buf in a
 # chain fed by an extracted bias_vcs.

@@ -1,7 +1,8 @@
-"""Command line: python3 -m apexcml build|check|char|verilog|datasheet."""
+"""Command line: python3 -m apexcml build|check|char|verilog|datasheet|rail."""
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -12,6 +13,7 @@ from pathlib import Path
 
 from . import ROOT, Error, cdl, cores
 
+FEEDS = ("one", "both")
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 TAIL_LINES = 20
 
@@ -216,6 +218,122 @@ def sheet(args, spare):
     return 0
 
 
+def positive(value, option):
+    if value is not None and not (value > 0 and math.isfinite(value)):
+        raise Error(f"{option} needs a number above 0, not {value:g}")
+
+
+def rail(args, spare):
+    if spare:
+        raise Error(f"rail takes options only, not {spare[0]}")
+    from . import rail as study
+
+    # arguments first, so that a bad one writes nothing
+    if args.cells < 1:
+        raise Error(f"--cells needs a count of 1 or more, not {args.cells}")
+    if args.group is not None and args.group < 2:
+        raise Error(f"--group needs 2 cells or more (the bias cell and a client), not {args.group}")
+    if args.droop_pct is not None and args.droop_mv is not None:
+        raise Error("give --droop-pct or --droop-mv, not both")
+    if args.droop_pct is None and args.droop_mv is None:
+        args.droop_pct = 1.0
+    for value, option in ((args.droop_pct, "--droop-pct"), (args.droop_mv, "--droop-mv"), (args.length_um, "--length-um"),
+                          (args.current_ma, "--current-ma"), (args.width_um, "--width-um")):
+        positive(value, option)
+    if args.droop_pct is not None and args.droop_pct >= 100:
+        raise Error(f"--droop-pct needs a share of the supply below 100, not {args.droop_pct:g}")
+    if args.celsius is not None and not math.isfinite(args.celsius):
+        raise Error("--celsius needs a number")
+
+    if args.paper:
+        for value, option in ((args.cell, "--cell"), (args.lef, "--lef"), (args.celsius, "--celsius")):
+            if value is not None:
+                raise Error(f"{option} does not apply to the paper's row, which takes the paper's own figures")
+        if args.layer not in study.PAPER_METALS:
+            raise Error(f"unknown layer {args.layer} in the paper's metal table (known: {', '.join(study.PAPER_METALS)})")
+        metal = study.Metal(args.layer, study.PAPER_METALS[args.layer])
+        supply_v, group_mv = study.PAPER_SUPPLY_V, study.limits()["group_mv"]
+        current = args.current_ma or study.PAPER_CURRENT_MA
+        length = args.length_um or study.PAPER_LENGTH_UM
+        what, sheet_note = "basic cells of the paper", "the paper's metal table"
+        sheet = metal.sheet_ohm
+    else:
+        from . import char as characteriser
+        from . import datasheet
+
+        kit = study.kit_root(args.kit)
+        metals = study.read_tech_lef(args.lef or kit / study.TECH_LEF)
+        if args.layer not in metals:
+            raise Error(f"unknown layer {args.layer} (the kit's routing layers: {', '.join(metals)})")
+        metal = metals[args.layer]
+        if metal.name not in study.METAL_TC_PPM_K:
+            raise Error(f"no temperature coefficient for {metal.name}")
+        if args.width_um is not None and args.width_um < metal.min_width_um:
+            raise Error(f"--width-um {args.width_um:g} is below the least width of {metal.name}, {metal.min_width_um:g} um")
+        bounds = study.limits()
+        supply_v, group_mv = bounds["supply_v"], bounds["group_mv"]
+        celsius = bounds["celsius"] if args.celsius is None else args.celsius
+        sheet = metal.sheet_ohm * (1 + study.METAL_TC_PPM_K[metal.name] * 1e-6 * (celsius - study.REFERENCE_CELSIUS))
+
+        table = datasheet.check_supply(study.SUPPLY_TABLE, sorted(characteriser.characterised()))
+        if args.cell is None:
+            args.cell = max(sorted(table), key=lambda name: table[name]["supply_ma"] * study.cell_width(name))
+        elif args.cell not in table:
+            raise Error(f"{args.cell} has no supply current at bcs (cells: {', '.join(sorted(table))})")
+        current = args.current_ma or table[args.cell]["supply_ma"]
+        length = args.length_um or study.cell_width(args.cell)
+        what = args.cell
+        sheet_note = f"{metal.sheet_ohm * 1e3:g} mohm/sq in the kit's LEF at 300 K, {sheet * 1e3:.2f} at {celsius:g} C"
+    metal.sheet_ohm = sheet
+
+    # The paper's row has no bias groups.
+    group = args.group or (None if args.paper else study.GROUP_CELLS)
+    row = study.Row(args.cells, current, length, sheet, args.feed, group)
+    if args.droop_mv is not None:
+        droop_pct, paper_pct = (100 * args.droop_mv / (1e3 * volts) for volts in (supply_v, study.PAPER_SUPPLY_V))
+    else:
+        droop_pct = paper_pct = args.droop_pct
+    if droop_pct >= 100:
+        raise Error(f"--droop-mv {args.droop_mv:g} is not below the supply of {supply_v:g} V")
+    figures = study.study(row, metal, droop_pct, supply_v, group_mv, Path(args.run_folder) / "ladder", args.width_um)
+
+    # report
+    term = study.paper_term()
+    print(f"paper: AM {study.PAPER_METALS['AM']:g} ohm/sq over {study.PAPER_LENGTH_UM:g} um, a segment of {term:.4g}/w ohm")
+    print(
+        f"paper: {study.PAPER_CELLS} cells of {study.PAPER_CURRENT_MA:g} mA at {paper_pct:.3g} % of "
+        f"{study.PAPER_SUPPLY_V:g} V need {study.paper_width(paper_pct):.2f} um; the paper gives {study.PAPER_WIDTH_UM:g} um"
+    )
+    print(f"row: {row.cells} {what}, {current:.3f} mA each, {length:g} um apart, fed at {'one end' if row.feed == 'one' else 'both ends'}, {f'bias groups of {group}' if group else 'no bias groups'}")
+    limit = "no current limit" if math.isinf(metal.density_ma_um) else f"{metal.density_ma_um:g} mA/um allowed"
+    print(f"metal: {metal.name}, {sheet_note}, {limit}")
+    if args.width_um is None:
+        print(
+            f"width: {figures['width_um']:.2f} um (droop {figures['width_droop_um']:.2f}, bias group "
+            f"{figures['width_group_um']:.2f}, current density {figures['width_density_um']:.2f}, layer {figures['width_layer_um']:g})"
+        )
+    print(f"paper_term_ohm_um = {term:.6g}")
+    print(f"paper_width_um = {study.paper_width(paper_pct):.6g}")
+    keys = ["width_um", "droop_mv", "spice_droop_mv", "droop_pct", "agreement_pct"]
+    if group:
+        keys += ["bias_group_analytic_mv", "bias_group_vcc_mv", "bias_group_vee_mv", "bias_group_mv"]
+    keys += ["most_cells", "feed_ma", "density_ma_um"]
+    if not math.isinf(metal.density_ma_um):
+        keys.append("density_pct")
+    for key in keys:
+        print(f"{key} = {figures[key]:.6g}")
+    if not args.judge:
+        return 0
+
+    # Stands in for signoff's rail rows, which signoff does not judge (signoff/pending).
+    specification = study.rows()
+    figures = dict(figures, paper_term_ohm_um=term, paper_width_um=study.paper_width(paper_pct))
+    lines, held = study.judge({key: figures[key] for key in keys + ["paper_term_ohm_um", "paper_width_um"]}, specification)
+    for line in lines:
+        print(line)
+    return 0 if held else 1
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise Error(message)
@@ -282,6 +400,32 @@ def parser():
     )
     command.add_argument("file", metavar="FILE", help="datasheet CSV")
     command.set_defaults(run=sheet)
+
+    # rail
+    command = commands.add_parser(
+        "rail",
+        allow_abbrev=False,
+        help="size the power trunks of a row of cells",
+        description="Solve the droop ladder of a row of cells fed through equal trunk segments, size the trunk width "
+        "for the droop, the bias-group difference and the current density, and check every droop in ngspice.",
+    )
+    command.add_argument("--cells", type=int, required=True, metavar="N", help="cells in the row, bias cells included")
+    command.add_argument("--droop-pct", type=float, metavar="P", help="largest droop of each rail, in percent of the supply (default 1)")
+    command.add_argument("--droop-mv", type=float, metavar="MV", help="largest droop of each rail, in mV, in place of --droop-pct")
+    command.add_argument("--layer", required=True, metavar="LAYER", help="trunk metal, a routing layer of the kit (TopMetal1, TopMetal2) or of the paper (AM, LY)")
+    command.add_argument("--cell", metavar="CELL", help="cell of the row (default: the one with the largest current times width)")
+    command.add_argument("--current-ma", type=float, metavar="MA", help="current of each cell (default: supply_ma at bcs from doc/supply_bcs.csv)")
+    command.add_argument("--length-um", type=float, metavar="UM", help="trunk length of each cell (default: the cell's width)")
+    command.add_argument("--feed", choices=FEEDS, default="one", help="trunk fed at one end or both (default one)")
+    command.add_argument("--group", type=int, metavar="N", help="cells of a bias group, its bias cell included (default 17; the paper's row has none)")
+    command.add_argument("--width-um", type=float, metavar="UM", help="judge this trunk width instead of sizing one")
+    command.add_argument("--celsius", type=float, metavar="C", help="metal temperature (default: the hottest corner)")
+    command.add_argument("--paper", action="store_true", help="the paper's row and metal table instead of the kit's")
+    command.add_argument("--kit", default="ihp-sg13g2", metavar="KIT", help="process kit under PDK_ROOT (default ihp-sg13g2)")
+    command.add_argument("--lef", metavar="LEF", help="technology LEF (default: the kit's)")
+    command.add_argument("--judge", action="store_true", help="judge the figures against the rail rows of the specification; exit 1 on a miss")
+    command.add_argument("--run", dest="run_folder", default="build/rail", metavar="DIR", help="run folder of the ngspice ladder (default build/rail)")
+    command.set_defaults(run=rail)
     return top
 
 
