@@ -18,6 +18,17 @@ def files_under(folder):
     return sorted(str(path.relative_to(folder)) for path in Path(folder).rglob("*"))
 
 
+# recorded char sessions, a figure edited or left out
+
+def with_line(name, value, text):
+    lines = [f"char.{name} = {value}" if line.startswith(f"char.{name} = ") else line for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
+
+
+def without(name, text):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(f"char.{name} = ")) + "\n"
+
+
 def make_tool(folder, name, body):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / name

@@ -2,7 +2,7 @@ import json
 import tomllib
 
 import pytest
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, with_line, without
 
 from apexcml import Error, char, datasheet, liberty
 
@@ -10,15 +10,6 @@ CELL = char.LOGIC["cml_buf"]
 FIGURES = (CASES / "char" / "figures_tt.txt").read_text()
 TT = json.loads((CASES / "char" / "cml_buf_tt.json").read_text())
 CORNER = {"name": "tt", "vdd": 3.3, "temp": 27}
-
-
-def with_line(name, value, text=FIGURES):
-    lines = [f"char.{name} = {value}" if line.startswith(f"char.{name} = ") else line for line in text.splitlines()]
-    return "\n".join(lines) + "\n"
-
-
-def without(name, text=FIGURES):
-    return "\n".join(line for line in text.splitlines() if not line.startswith(f"char.{name} = ")) + "\n"
 
 
 # reading the session
@@ -33,7 +24,7 @@ def test_the_recorded_session_gives_the_recorded_results():
 @pytest.mark.parametrize("word", ["", "nan", "-inf", "abc", "$&delay_ps"])
 def test_a_figure_that_is_not_a_number_fails(word):
     with pytest.raises(Error, match="fo1.rise_ps"):
-        char.read_figures(with_line("fo1.rise_ps", word))
+        char.read_figures(with_line("fo1.rise_ps", word, FIGURES))
 
 
 @pytest.mark.parametrize("line", ["Error: measure  m_a_y_rise_d  trig : out of interval", " meas tran top max output failed!"])
@@ -44,7 +35,7 @@ def test_an_ngspice_error_fails(line):
 
 def test_a_session_cut_short_fails():
     with pytest.raises(Error, match="ended before"):
-        char.read_figures(without("done"))
+        char.read_figures(without("done", FIGURES))
 
 
 def test_a_figure_printed_twice_fails():
@@ -55,23 +46,23 @@ def test_a_figure_printed_twice_fails():
 @pytest.mark.parametrize("name", ["delay.A.Y.rise.8.20.0", "transition.A_N.Y_N.fall.32.40.0", "dc.0.tail_ma", "capacitance.A_N.fall", "fo1.fall_ps"])
 def test_a_missing_figure_fails(name):
     with pytest.raises(Error, match=f"no char.{name}"):
-        char.results(CELL, CORNER, char.read_figures(without(name)))
+        char.results(CELL, CORNER, char.read_figures(without(name, FIGURES)))
 
 
 def test_a_skipped_toggle_point_fails():
     with pytest.raises(Error, match="skipped"):
-        char.results(CELL, CORNER, char.read_figures(without("toggle.20")))
+        char.results(CELL, CORNER, char.read_figures(without("toggle.20", FIGURES)))
 
 
 def test_a_table_entry_that_is_not_positive_fails():
     with pytest.raises(Error, match="not positive"):
-        char.results(CELL, CORNER, char.read_figures(with_line("delay.A.Y.fall.16.10.0", "-0.2")))
+        char.results(CELL, CORNER, char.read_figures(with_line("delay.A.Y.fall.16.10.0", "-0.2", FIGURES)))
 
 
 @pytest.mark.parametrize("order", [("1", "0"), ("0", "1")])
 def test_least_and_greatest_of_unequal_states_in_both_orders(order):
     small, large = order
-    text = with_line(f"dc.{small}.swing_mv", "340.5", with_line(f"dc.{large}.swing_mv", "380.25"))
+    text = with_line(f"dc.{small}.swing_mv", "340.5", with_line(f"dc.{large}.swing_mv", "380.25", FIGURES))
     text = with_line(f"dc.{small}.tail_ma", "1.9", with_line(f"dc.{large}.tail_ma", "2.1", text))
     text = with_line(f"dc.{small}.supply_ma", "1.5", with_line(f"dc.{large}.supply_ma", "2.5", text))
     data = char.results(CELL, CORNER, char.read_figures(text))

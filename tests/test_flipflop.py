@@ -1,7 +1,7 @@
 import json
 
 import pytest
-from conftest import CASES
+from conftest import CASES, with_line, without
 
 from apexcml import Error, char, flipflop, liberty, printed
 
@@ -107,15 +107,6 @@ def session(text=RECORDED, toggle=TOGGLE):
     return figures
 
 
-def with_line(name, value, text=RECORDED):
-    lines = [f"char.{name} = {value}" if line.startswith(f"char.{name} = ") else line for line in text.splitlines()]
-    return "\n".join(lines) + "\n"
-
-
-def without(name, text=RECORDED):
-    return "\n".join(line for line in text.splitlines() if not line.startswith(f"char.{name} = ")) + "\n"
-
-
 def test_the_recorded_session_gives_the_recorded_results():
     data = flipflop.results(FLOP, CORNER, session())
     for key in ("swing_min_mv", "swing_max_mv", "tail_min_ma", "tail_max_ma", "toggle_ghz", "delay_ps", "full_switch_mv"):
@@ -128,29 +119,29 @@ def test_the_recorded_session_gives_the_recorded_results():
                                   "clock.delay.Q_N.fall.32.40", "dc.c1d0q1.tail_ma", "capacitance.CLK_N.rise", "fo1.rise_ps"])
 def test_a_missing_figure_fails(name):
     with pytest.raises(Error, match=f"no char.{name}"):
-        flipflop.results(FLOP, CORNER, session(without(name)))
+        flipflop.results(FLOP, CORNER, session(without(name, RECORDED)))
 
 
 def test_a_search_that_found_no_limit_fails():
     with pytest.raises(Error, match="setup.fall.8.4 search found no limit"):
-        flipflop.results(FLOP, CORNER, session(with_line("bracket.setup.fall.8.4", "0")))
+        flipflop.results(FLOP, CORNER, session(with_line("bracket.setup.fall.8.4", "0", RECORDED)))
 
 
 @pytest.mark.parametrize("value", ["0", "100.5"])
 def test_a_far_trial_where_q_did_not_switch_fails(value):
     with pytest.raises(Error, match="far hold.rise.8"):
-        flipflop.results(FLOP, CORNER, session(with_line("far.hold.rise.8", value)))
+        flipflop.results(FLOP, CORNER, session(with_line("far.hold.rise.8", value, RECORDED)))
 
 
 def test_a_table_entry_that_is_not_positive_fails():
     with pytest.raises(Error, match="transition of CLK to Q fall"):
-        flipflop.results(FLOP, CORNER, session(with_line("clock.transition.Q.fall.16.10", "-0.1")))
+        flipflop.results(FLOP, CORNER, session(with_line("clock.transition.Q.fall.16.10", "-0.1", RECORDED)))
 
 
 @pytest.mark.parametrize("order", [("c0d0q0", "c1d1q1"), ("c1d1q1", "c0d0q0")])
 def test_least_and_greatest_of_unequal_states_in_both_orders(order):
     small, large = order
-    text = with_line(f"dc.{small}.swing_mv", "340.5", with_line(f"dc.{large}.swing_mv", "380.25"))
+    text = with_line(f"dc.{small}.swing_mv", "340.5", with_line(f"dc.{large}.swing_mv", "380.25", RECORDED))
     text = with_line(f"dc.{small}.tail_ma", "1.9", with_line(f"dc.{large}.tail_ma", "2.1", text))
     text = with_line(f"dc.{small}.supply_ma", "2.5", with_line(f"dc.{large}.supply_ma", "3.5", text))
     data = flipflop.results(FLOP, CORNER, session(text))
