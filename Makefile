@@ -40,11 +40,11 @@ extract: cells
 	signoff extract $(CONFIG) $(SIMULATED); \
 	status=$$?; echo "stage extract: $$((SECONDS - start)) s"; exit $$status
 
-# Liberty and datasheet rows, from every logic cell at both corners
+# Liberty and datasheet rows, from every logic cell at both corners, and the supply table at bcs
 char: extract
 	@start=$$SECONDS; \
 	$(PYTHON) -m apexcml char $(LOGIC_CELLS) --build $(BUILD) && \
-	$(PYTHON) -m apexcml datasheet $(BUILD)/char/datasheet.csv; \
+	$(PYTHON) -m apexcml datasheet $(BUILD)/char/datasheet.csv --supply $(BUILD)/char/supply_bcs.csv; \
 	status=$$?; echo "stage char: $$((SECONDS - start)) s"; exit $$status
 
 # the second look at the datasheet figures that signoff does not simulate again

@@ -5,7 +5,8 @@ ramps and capacitive loads for the Liberty tables, a chain of driver, cell and l
 the fanout-of-one delay, and the cell on ideal differential sources for the DC sweep
 and the toggle sweep. The session prints every figure as "char.NAME = value", which
 is read back here, judged for completeness and written as JSON, Liberty and datasheet
-rows.
+rows. Two short sessions more for each cell take its VCC current in every DC state at the
+bcs point, for the rail study.
 """
 
 import itertools
@@ -263,10 +264,10 @@ def hold(cell, state, corner, moving=None):
     return lines
 
 
-def table_deck(cell, corner, extracted):
+def table_circuit(cell, corner, extracted, title):
+    """The cell on pwl input sources, its outputs on 1 fF loads that a run may alter."""
     low, high = levels(corner)
-    mid_in = (low + high) / 2
-    lines = header(f"char {cell.name}: tables, {corner['name']}", cell, corner, extracted)
+    lines = header(title, cell, corner, extracted)
     lines.append("")
     lines.append("* inputs and loads")
     for pin in cell.pins():
@@ -274,11 +275,14 @@ def table_deck(cell, corner, extracted):
     lines.append(instance("Xdut", cell, cell_nets(cell)))
     for output in cell.outputs:
         lines.append(f"Cload_{output.lower()} {output.lower()} 0 1f")
+    return lines
 
-    control = [".control", "set num_threads = 1"]
+
+def dc_control(cell, corner):
+    """An operating point in every input state, its figures echoed and its output levels kept
+    as $level_STATE_OUTPUT for the thresholds of the tables."""
     first, second = (output.lower() for output in cell.outputs)
-
-    # DC in every input state
+    control = []
     for state in cell.states():
         name = state_name(state)
         control += hold(cell, state, corner) + [
@@ -299,6 +303,14 @@ def table_deck(cell, corner, extracted):
                 f"set level_{name}_{node} = $&level",
                 f"echo \"char.dc.{name}.{output} = $&level\"",
             ]
+    return control
+
+
+def table_deck(cell, corner, extracted):
+    low, high = levels(corner)
+    mid_in = (low + high) / 2
+    lines = table_circuit(cell, corner, extracted, f"char {cell.name}: tables, {corner['name']}")
+    control = [".control", "set num_threads = 1", *dc_control(cell, corner)]
 
     # one transient for each moving input, side state, input transition, load and edge
     start = EDGE_START_PS * 1e-12
@@ -670,6 +682,91 @@ def run_session(cell, corner, folder, extracted):
         raise Error(f"{cell.name} at {corner['name']}: {error}") from None
 
 
+# supply current at the bcs point
+
+# The rail study sizes its trunks for the greatest current that a cell can draw, which is at
+# rppd bcs and the highest supply.
+SUPPLY_POINT = {"name": "bcs", "hbt": "typ", "res": "bcs", "cap": "typ", "vdd": 3.465}
+SUPPLY_TEMPS = (-40, 125)
+
+
+def supply_points():
+    return [SUPPLY_POINT | {"temp": temp} for temp in SUPPLY_TEMPS]
+
+
+def temperature_folder(temp):
+    return f"{temp:g}C".replace("-", "m")
+
+
+def supply_states(cell):
+    """The states in which a supply session reads the cell's current, by name."""
+    from . import flipflop
+
+    if cell.name in flipflop.FLOPS:
+        return list(dict.fromkeys(flipflop.state_name(state) for state in flipflop.walk_states()))
+    return [state_name(state) for state in cell.states()]
+
+
+def supply_deck(cell, point, extracted):
+    """The DC states of char's own sessions, the walk for a flip-flop, and nothing else."""
+    from . import flipflop
+
+    title = f"char {cell.name}: supply at {point['name']}, {number(point['temp'])} C"
+    if cell.name in flipflop.FLOPS:
+        lines = flipflop.circuit(cell, point, extracted, title)
+        control = flipflop.walk_control(cell, point)
+    else:
+        lines = table_circuit(cell, point, extracted, title)
+        control = dc_control(cell, point)
+    control = [".control", "set num_threads = 1", *control, "echo \"char.done = 1\"", ".endc", ".end", ""]
+    return "\n".join(lines + [""] + control)
+
+
+def supply_currents(cell, figures):
+    """The cell's VCC current in mA by state."""
+    found = {}
+    for state in supply_states(cell):
+        key = f"dc.{state}.supply_ma"
+        if key not in figures:
+            raise Error(f"the session printed no char.{key}")
+        found[state] = figures[key]
+    return found
+
+
+def supply_session(cell, point, folder, extracted):
+    try:
+        text = ngspice(folder, {"supply.sp": supply_deck(cell, point, extracted)}, "supply.sp")
+        return supply_currents(cell, read_figures(text))
+    except Error as error:
+        raise Error(f"{cell.name} at {point['name']}, {number(point['temp'])} C: {error}") from None
+
+
+def greatest_supply(readings):
+    """(mA, temperature, state) of the greatest current in {temperature: {state: mA}}; of equal
+    currents the first one met is kept."""
+    best = None
+    for temp, currents in readings.items():
+        for state, current in currents.items():
+            if best is None or current > best[0]:
+                best = (current, temp, state)
+    if best is None:
+        raise Error("there is no supply current to pick from")
+    return best
+
+
+def supply_result(cell, readings):
+    current, temp, state = greatest_supply(readings)
+    return {
+        "cell": cell.name,
+        "point": SUPPLY_POINT,
+        "supply_ma": round(current, 5),
+        "temp": temp,
+        "state": state,
+        "currents": {number(temp): {name: round(value, 5) for name, value in currents.items()}
+                     for temp, currents in readings.items()},
+    }
+
+
 def extract(cells):
     command = ["signoff", "extract", CONFIG, *cells]
     try:
@@ -714,10 +811,15 @@ def characterise(names, corner_words, build, jobs=1):
         extracted = netlists(cell)
         for corner in chosen:
             sessions.append((cell, corner, build / "char" / cell.name / corner["name"], extracted))
+        for point in supply_points():
+            folder = build / "char" / cell.name / SUPPLY_POINT["name"] / temperature_folder(point["temp"])
+            sessions.append((cell, point, folder, extracted))
 
     # one ngspice thread for each session, as many sessions at once as there are jobs
     def one(session):
         cell, corner, folder, extracted = session
+        if corner["name"] == SUPPLY_POINT["name"]:
+            return supply_session(cell, corner, folder, extracted)
         if cell.name in flipflop.FLOPS:
             data = flipflop.results(cell, corner, flipflop.run_session(cell, corner, folder, extracted))
         else:
@@ -725,10 +827,22 @@ def characterise(names, corner_words, build, jobs=1):
         (folder / "result.json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
         return data
 
-    # the longest sessions first, so that a short one fills the last gap
-    sessions.sort(key=lambda session: session[0].name not in flipflop.FLOPS)
+    # the longest sessions first and the supply sessions last, so that a short one fills the last gap
+    sessions.sort(key=lambda session: (session[1]["name"] == SUPPLY_POINT["name"], session[0].name not in flipflop.FLOPS))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        written = list(pool.map(one, sessions))
+        outcomes = list(pool.map(one, sessions))
+
+    written, readings = [], {}
+    for (cell, corner, *_), outcome in zip(sessions, outcomes):
+        if corner["name"] == SUPPLY_POINT["name"]:
+            readings.setdefault(cell.name, {})[corner["temp"]] = outcome
+        else:
+            written.append(outcome)
+    for cell in cells:
+        data = supply_result(cell, readings[cell.name])
+        path = build / "char" / cell.name / SUPPLY_POINT["name"] / "supply.json"
+        path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+        print(f"{cell.name} {SUPPLY_POINT['name']}: supply {data['supply_ma']:.3f} mA at {data['temp']:g} C, state {data['state']}")
     for data in written:
         print(
             f"{data['cell']} {data['corner']}: swing {data['swing_min_mv']:.1f} to {data['swing_max_mv']:.1f} mV, "

@@ -188,6 +188,12 @@ def char(args, spare):
         print(f"wrote {build / 'lib' / f'apexcml_{corner}.lib'}")
     (build / "char" / "datasheet.csv").write_text(datasheet.write(everything))
     print(f"wrote {build / 'char' / 'datasheet.csv'}")
+
+    # supply table from every supply result in the build folder
+    supplies = [json.loads(path.read_text()) for path in sorted((build / "char").glob("*/bcs/supply.json"))]
+    text = datasheet.write_supply(supplies, characteriser.SUPPLY_POINT, characteriser.SUPPLY_TEMPS)
+    (build / "char" / "supply_bcs.csv").write_text(text)
+    print(f"wrote {build / 'char' / 'supply_bcs.csv'}")
     return 0
 
 
@@ -211,8 +217,12 @@ def sheet(args, spare):
     from . import char as characteriser
     from . import datasheet
 
-    rows = datasheet.check(args.file, sorted(characteriser.characterised()), list(characteriser.CORNER_WORDS.values()))
+    cells = sorted(characteriser.characterised())
+    rows = datasheet.check(args.file, cells, list(characteriser.CORNER_WORDS.values()))
     print(f"{args.file}: {len(rows)} rows, every cell at every corner, minimum and maximum in order")
+    if args.supply:
+        rows = datasheet.check_supply(args.supply, cells)
+        print(f"{args.supply}: {len(rows)} rows, every cell with a current and its state")
     return 0
 
 
@@ -253,8 +263,8 @@ def parser():
         "char",
         allow_abbrev=False,
         help="characterise logic cells on their extracted netlists",
-        description="Extract the cells with signoff, simulate each at each corner in ngspice, and write "
-        "Liberty under BUILD/lib and the datasheet rows under BUILD/char.",
+        description="Extract the cells with signoff, simulate each at each corner and at the bcs supply point "
+        "in ngspice, and write Liberty under BUILD/lib and the datasheet rows and the supply table under BUILD/char.",
     )
     command.add_argument("cells", nargs="+", metavar="CELL", help="logic cell")
     command.add_argument("--corner", action="append", choices=["typ", "slow"], help="typ (tt) or slow (ss); both if not given")
@@ -278,9 +288,11 @@ def parser():
         "datasheet",
         allow_abbrev=False,
         help="check the datasheet rows",
-        description="Read the datasheet back and fail on a missing, unreadable or disordered row.",
+        description="Read the datasheet back, and the bcs supply table if given, and fail on a missing, "
+        "unreadable or disordered row.",
     )
     command.add_argument("file", metavar="FILE", help="datasheet CSV")
+    command.add_argument("--supply", metavar="FILE", help="supply table of the bcs point, as char writes it")
     command.set_defaults(run=sheet)
     return top
 

@@ -128,9 +128,10 @@ def tran(stop_ps, step_ps=STEP_PS):
 
 # decks
 
-def circuit(flop, corner, extracted):
+def circuit(flop, corner, extracted, title=None):
     low, high = levels(corner)
-    lines = header(f"char {flop.name}: states, tables and constraints, {corner['name']}", flop, corner, extracted)
+    title = title or f"char {flop.name}: states, tables and constraints, {corner['name']}"
+    lines = header(title, flop, corner, extracted)
     lines += ["", "* inputs and loads"]
     for pin in flop.pins():
         lines.append(f"V{pin.lower()} {pin.lower()} 0 pwl(0 {number(low)} 1 {number(low)})")

@@ -60,7 +60,8 @@ The figures are taken as follows.
   351.7 mV at ss, with every input high. The tail current is given the same way (ecl_nor4: up
   to 1.023 mA and 0.905 mA).
 * Tail current is the collector current of the tail device. Supply current is the cell's own
-  VCC current in its worst state, followers included, which ``apexcml rail`` will use.
+  VCC current in its worst state, followers included. ``apexcml rail`` takes it at the bcs
+  point below.
 * Full switching is the input differential at which 98 % of the tail current flows on one side,
   taken from the load drops of an unloaded cml_buf, the receiver, in a DC sweep. The margin is
   the least swing over it, and rule 1 of the plan asks for 1.5.
@@ -79,6 +80,39 @@ The figures are taken as follows.
 
 The toggle rate at ss is half that at tt. The output loses amplitude the same way at both
 corners, but rule 1 asks for more at ss, 259 mV of a 353 mV swing against 200 mV of 370 mV at tt.
+
+Supply current at the bcs corner
+--------------------------------
+
+The rail study sizes the power trunks for the greatest current that a cell can draw. That is at
+the bcs corner of rppd and the highest supply, where the unit tail runs about 14 % above its tt
+value (doc/levels.rst, Unit tail at the resistor corners). For each cell, char therefore runs
+two short sessions more, with typ HBT and capacitor models, bcs rppd and 3.465 V, one at −40 °C
+and one at 125 °C, in build/char/CELL/bcs. They repeat the DC states of the table session, and
+for cml_dff the walk through its eight states, and nothing else. The figure is the greatest VCC
+current over every state and both temperatures, followers included. char writes it to
+build/char/supply_bcs.csv with the temperature and the state where it was found, and
+``signoff run`` compares that file with the committed doc/supply_bcs.csv.
+
+The table below is doc/supply_bcs.csv from ``python3 -m apexcml char cml_buf cml_and2 ecl_nor4
+cml_dff`` (``make char``), beside the tt supply current of doc/datasheet.csv. A state lists the
+inputs in order (A, B, and so on), and for cml_dff gives CLK, D and the stored Q.
+
+=========  ===========  ===========  ======  ===========
+Cell       bcs supply   Temperature  State   tt supply
+           (mA)         (°C)                 (mA)
+=========  ===========  ===========  ======  ===========
+cml_buf    2.280        125          0       2.010
+cml_and2   1.859        125          00      1.598
+cml_dff    3.645        125          c1d0q0  3.140
+ecl_nor4   1.161        125          1111    1.022
+=========  ===========  ===========  ======  ===========
+
+Every cell draws 13 % to 16 % more than at tt, and its most at 125 °C, 1 % to 2.3 % above
+−40 °C. At one temperature the states of a cell differ by less than 0.5 %, so the worst state is
+named only to make the figure traceable. cml_buf, which has no followers, draws 3.7 % under twice the unit tail of the device
+study at the same point (2 × 1.184 mA), much as at tt (2.010 against 2 × 1.041 mA, 3.5 % under),
+and a test holds it within 6 % of that.
 
 Liberty
 -------

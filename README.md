@@ -57,8 +57,8 @@ and the Liberty files in doc/datasheet.rst, and the review findings in doc/desig
 | `python3 -m apexcml build CELL... --out DIR` | runs the Ruby macros in one `klayout -b` process and writes the GDS, the CDL and a block LEF of each cell under DIR |
 | `python3 -m apexcml check DIR --drc --lvs` | runs `signoff run signoff/apexcml.toml --only drc,lvs` on DIR and returns its verdict unchanged |
 | `python3 -m apexcml --help`, `python3 -m apexcml COMMAND --help` | lists the commands, or the arguments of one command |
-| `python3 -m apexcml char CELL... [--corner typ\|slow]` | extracts the cells with `signoff extract`, runs one ngspice session for each cell and corner, and writes Liberty under build/lib and the datasheet rows in build/char/datasheet.csv |
-| `python3 -m apexcml datasheet FILE` | reads the datasheet rows back and fails on a missing, unreadable or disordered row |
+| `python3 -m apexcml char CELL... [--corner typ\|slow]` | extracts the cells with `signoff extract`, runs one ngspice session for each cell and corner, and writes Liberty under build/lib and the datasheet rows in build/char/datasheet.csv; two short sessions more for each cell give the greatest VCC current at the bcs point in build/char/supply_bcs.csv |
+| `python3 -m apexcml datasheet FILE [--supply FILE]` | reads the datasheet rows, and the bcs supply table if given, back and fails on a missing, unreadable or disordered row |
 | `python3 -m apexcml verilog` | writes the Verilog model of each logic cell, with its delays from lib/apexcml_tt.lib |
 | `python3 -m apexcml.crosscheck build` | repeats the swing, tail current and toggle rate of each datasheet row at one point |
 | `python3 benches/study/toggle_second.py DIR VALUES_CSV --corner tt\|ss` | runs the divider of toggle_cml_dff again at the max_ghz that signoff printed and one step above, longer and finer |
@@ -68,8 +68,8 @@ and the Liberty files in doc/datasheet.rst, and the review findings in doc/desig
 | `make bias-groups` | runs the deck's S1 check (one bias_vcs and at most 16 clients on each VCS track) on the blocks |
 | `make template-study` | draws the three-level column of the template study and runs the kit's DRC on it |
 
-Committed LEF files under lef/ and Liberty files under lib/ are rebuilt and compared by
-`signoff` in every run. After a layout change, rebuild with `python3 -m apexcml build CELL --out
-build` and copy build/lef/CELL.lef to lef/. After a change that moves the figures, run
-`make char`, copy build/lib/*.lib to lib/ and build/char/datasheet.csv to doc/, and run
-`python3 -m apexcml verilog`.
+Committed LEF files under lef/, Liberty files under lib/ and doc/supply_bcs.csv are rebuilt and
+compared by `signoff` in every run. After a layout change, rebuild with `python3 -m apexcml build
+CELL --out build` and copy build/lef/CELL.lef to lef/. After a change that moves the figures, run
+`make char`, copy build/lib/*.lib to lib/ and build/char/datasheet.csv and
+build/char/supply_bcs.csv to doc/, and run `python3 -m apexcml verilog`.
