@@ -276,14 +276,12 @@ def rail(args, spare):
         if args.layer not in metals:
             raise Error(f"unknown layer {args.layer} (the kit's routing layers: {', '.join(metals)})")
         metal = metals[args.layer]
-        if metal.name not in study.METAL_TC_PPM_K:
-            raise Error(f"no temperature coefficient for {metal.name}")
         if args.width_um is not None and args.width_um < metal.min_width_um:
             raise Error(f"--width-um {args.width_um:g} is below the least width of {metal.name}, {metal.min_width_um:g} um")
         bounds = study.limits()
         supply_v, group_mv = bounds["supply_v"], bounds["group_mv"]
         celsius = bounds["celsius"] if args.celsius is None else args.celsius
-        sheet = metal.sheet_ohm * (1 + study.METAL_TC_PPM_K[metal.name] * 1e-6 * (celsius - study.REFERENCE_CELSIUS))
+        sheet = study.sheet_at(metal, celsius)
 
         table = datasheet.check_supply(study.SUPPLY_TABLE, sorted(characteriser.characterised()))
         if args.cell is None:

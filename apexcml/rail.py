@@ -179,6 +179,13 @@ def cell_width(cell):
     return float(match.group(1))
 
 
+def sheet_at(metal, celsius):
+    """Sheet resistance of a kit metal at a temperature, from its LEF figure at 300 K."""
+    if metal.name not in METAL_TC_PPM_K:
+        raise Error(f"no temperature coefficient for {metal.name}")
+    return metal.sheet_ohm * (1 + METAL_TC_PPM_K[metal.name] * 1e-6 * (celsius - REFERENCE_CELSIUS))
+
+
 # ladder
 
 def droops(currents, resistances, feed):

@@ -120,8 +120,10 @@ is not built yet.
        VEE and VCC difference between a bias cell and its farthest client
        stays under 5 mV. ``apexcml rail`` sizes the trunk by the tighter of
        this and the 1 % criterion. S1 and S5 below sharpen both halves.
-     - Bias group droop row (rail.bias_group_mv at most 5 mV) and a rail test
-       against a hand calculation, with issue 6.
+     - The bias-group row rail.bias_group_mv (at most 5 mV) of the bench rail,
+       judged by ``make rail`` while signoff discards the bench's figures
+       (signoff/pending), and ``tests/test_rail.py``, which holds the ladder to
+       hand calculations for one and three cells and the 40-cell case of S5.
    * - R7
      - A resistor ratio fixes the degeneration voltage, but the current is
        that voltage over the absolute rppd value (234, 260 and 286 Ω/sq at
@@ -138,8 +140,9 @@ is not built yet.
        (1.139 mA at bcs, 0.958 mA at wcs, 3.3 V, 27 °C, and 1.184 mA at bcs
        and 3.465 V, outside ±15 %, doc/levels.rst),
        dc_cml_and2.tail_ma (1.020 mA and 0.903 mA), dc_ecl_nor4.tail_ma
-       (1.019 mA and 0.901 mA at the least), cml_dff with issue 5, the rest with a later issue. The bcs current in
-       ``apexcml rail`` with issue 6.
+       (1.019 mA and 0.901 mA at the least), cml_dff (2.036 mA and 1.802 mA), the rest with a
+       later issue. ``apexcml rail`` takes supply_ma at bcs from doc/supply_bcs.csv (3.645 mA
+       for cml_dff at 3.465 V and 125 °C), which ``apexcml char`` writes.
 
 Not judged
 ~~~~~~~~~~
@@ -221,8 +224,9 @@ built. The severities of S1 to S5 are our own rating.
        datasheet row, but its tail figure is the VCC current plus the input
        base currents, which for cml_and2 includes the followers (1.599 mA
        at tt). dc_cml_and2 prints the tail alone, probed at the tail device
-       (1.020 mA), and supply_ma (1.598 mA). Pending: char's tail figure for
-       cells with followers, and ``apexcml rail``, which is not built.
+       (1.020 mA), and supply_ma (1.598 mA). ``apexcml rail`` reads supply_ma at
+       the bcs resistor corner (doc/supply_bcs.csv). Pending: char's tail
+       figure for cells with followers.
    * - S4
      - VBB from a resistive replica falls under the base current of its ECL
        clients, and steering at ss drops below 0.90.
@@ -239,7 +243,9 @@ built. The severities of S1 to S5 are our own rating.
      - Held, and worse than stated. Group 1 of a 40-cell row reaches
        9.26 mV (cell 1) where the case gave 8.4 mV (cell 16).
      - rail.bias_group_mv over every group of the full row, on VEE and VCC.
-     - Pending: ``apexcml rail`` is not built.
+     - ``tests/test_rail.py`` (252·I·R in group 1 of this row) and
+       rail.bias_group_mv in ``make rail``; signoff does not take the
+       bench's figures yet (signoff/pending).
 
 Running the decks
 ~~~~~~~~~~~~~~~~~
@@ -444,9 +450,8 @@ four input states.
      - 53 mV
      - 51.7 mV
 
-The case held. We define two figures, and each consumer reads its own. The
-characterisation tool and the rail study are not built, so both rules are
-pending.
+The case held. We define two figures, and each consumer reads its own.
+``apexcml char`` writes both, and the rail study reads supply_ma at bcs.
 
 .. list-table::
    :header-rows: 1
@@ -550,8 +555,8 @@ at cell 1 on both rails, with bias_vcs in cells 8, 24 and 36.
 The case held, and the worst client of group 1 is cell 1, not cell 16. The
 segments between cell 1 and the bias cell carry the current of 33 to 39 cells,
 more than those beyond it. Group 2 also misses 5 mV. VCC shows the same
-figures as VEE. The rail study is not built, so the rule goes into its
-description and the row stays pending:
+figures as VEE. The rule went into the description of the rail study, which
+now follows it (doc/rail.rst):
 
 * ``apexcml rail`` reports rail.bias_group_mv as the largest difference, on
   VEE and on VCC, between a bias cell and any client of its group, over every
@@ -734,3 +739,52 @@ These came up while the cells were built, not from a review pass.
      - None yet: the row library:electromigration of signoff/pending holds it open until a
        current-density check of the cells' own wiring exists.
      - None yet.
+   * - W1
+     - The bias-group limit, not the 1 % droop, sets the trunk. A row of 20 cml_dff fed at one
+       end needs 97.62 µm of TopMetal2 for 5 mV and 25.05 µm for 1 %, and fed at both ends
+       34.64 µm. TopMetal2 may cover at most 70 % of a 200 µm window, so a row of 48.30 µm
+       has room for two trunks of about 16.9 µm.
+     - high
+     - The rail study reports most_cells, the longest row that a given width serves: at
+       16.9 µm, 14 cml_dff between feeds at both ends and 8 from one end (doc/rail.rst). No
+       check holds a block's feeds to it yet; library:rail_feeds of signoff/pending holds it
+       open until the demonstrator, the first block, is drawn.
+     - ``make rail``; the runs of doc/rail.rst, Bias groups and feeds.
+   * - W2
+     - The technology LEF gives the metals' sheet resistance at 300 K (the upper end of the
+       SG13G2 Process Specification, 2.13). At the 125 °C corner TopMetal2 is 37 % higher,
+       so a trunk sized on the LEF figure droops 37 % more than planned.
+     - medium
+     - The study raises the LEF's figure to the hottest corner with the first-order
+       coefficients of the same section (3700 and 3800 ppm/K).
+     - ``tests/test_rail.py``, sheet resistance at temperature by hand.
+   * - W3
+     - The current-density limits of the Process Specification, 2.15, hold for 105 °C, and
+       the hottest corner is 125 °C, where the limit is lower by an amount the specification
+       does not give.
+     - low
+     - None: the trunks of doc/rail.rst use under 7 % of the 105 °C limit.
+     - rail.density_pct (at most 100 %) in ``make rail``.
+   * - W4
+     - The plan's bias group is at most 16 cells with bias_vcs in its middle, while the
+       bias-rail deck allows one bias_vcs and 16 clients on a track, 17 cells. A trunk sized
+       for 16 would miss 5 mV in a legal group of 17.
+     - low
+     - The study takes 17 cells by default (``--group``), the largest group the deck lets a
+       block build. The second review's 40-cell case, with groups of 16, is kept as a test.
+     - ``tests/test_rail.py``, bias cells in the middle of each group.
+   * - W5
+     - The paper's width of 68 µm for 20 basic cells of 1 mA cannot be reproduced from its
+       stated figures: its 1.225/w term gives 9.19 µm at 1 % of 2.8 V and 25.73 µm at 2.79 V
+       on the far end, and 68 µm droops 3.78 mV.
+     - low
+     - None: the paper's equations did not survive in our copy, and nothing is tuned to its
+       width. The study prints its width beside the paper's.
+     - rail_paper_term (1.225 Ω·µm), ``tests/test_rail.py``, doc/rail.rst.
+   * - W6
+     - signoff 1.6c runs the rail bench's command at tt and ss although it carries
+       no_corners, and discards its figures because the command reads no cell netlist.
+     - medium
+     - A tool row on signoff/pending. ``make rail`` runs the same command with ``--judge``,
+       which compares every rail figure with its row and fails CI on a miss.
+     - ``make rail`` in CI; the judge's tests in ``tests/test_rail.py``.

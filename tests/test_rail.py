@@ -316,3 +316,58 @@ def test_paper_row_at_its_own_end_voltage(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert float(figures["paper_width_um"]) == pytest.approx(1e-3 * 1.225 * 210 / 0.010)
     assert float(figures["spice_droop_mv"]) <= 10.0
+
+
+# temperature of the metal
+
+def test_sheet_resistance_at_temperature_by_hand():
+    metal = rail.Metal("TopMetal2", 0.0145)
+    assert rail.sheet_at(metal, 26.85) == pytest.approx(0.0145)
+    # 3800 ppm/K over 98.15 K
+    assert rail.sheet_at(metal, 125.0) == pytest.approx(0.0145 * 1.372970, rel=1e-6)
+    assert rail.sheet_at(rail.Metal("TopMetal1", 0.021), 125.0) == pytest.approx(0.028626, rel=1e-4)
+
+
+def test_sheet_resistance_of_an_unknown_metal_fails():
+    with pytest.raises(Error, match="no temperature coefficient for Metal9"):
+        rail.sheet_at(rail.Metal("Metal9", 0.1), 125.0)
+
+
+# the kit's row, end to end
+
+def figures_of(done):
+    return {key: float(value) for key, value in (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+
+
+@needs_ngspice
+def test_kit_row_of_the_readme(tmp_path):
+    done = run_apexcml("rail", "--cells", "20", "--droop-pct", "1", "--layer", "TopMetal2", "--judge",
+                       "--run", str(tmp_path / "run"), cwd=ROOT)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "row: 20 cml_dff, 3.645 mA each, 54.24 um apart" in done.stdout
+    figures = figures_of(done)
+    # 20 x 3.645 mA into one feed, and the bias group sets the width
+    assert figures["feed_ma"] == pytest.approx(72.9)
+    assert figures["bias_group_mv"] <= 5.0 < figures["bias_group_mv"] + 0.01
+    assert figures["agreement_pct"] < 0.01
+    assert all(line.startswith("holds") for line in done.stdout.splitlines() if line.startswith(("holds", "miss")))
+
+
+@needs_ngspice
+@pytest.mark.parametrize("width, status", [(97.5, 1), (97.7, 0)])
+def test_judged_width_just_past_the_group_limit(tmp_path, width, status):
+    done = run_apexcml("rail", "--cells", "20", "--layer", "TopMetal2", "--judge", "--width-um", str(width),
+                       "--run", str(tmp_path / "run"), cwd=ROOT)
+    assert done.returncode == status, done.stdout + done.stderr
+    assert ("miss rail_bias_group" in done.stdout) == (status == 1)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("width, status", [(25.0, 1), (25.1, 0)])
+def test_judged_width_just_past_one_percent(tmp_path, width, status):
+    # groups of two keep the group difference under 5 mV, so the row droop decides
+    done = run_apexcml("rail", "--cells", "20", "--layer", "TopMetal2", "--group", "2", "--judge",
+                       "--width-um", str(width), "--run", str(tmp_path / "run"), cwd=ROOT)
+    assert done.returncode == status, done.stdout + done.stderr
+    assert ("miss rail_droop" in done.stdout) == (status == 1)
+    assert "miss rail_bias_group" not in done.stdout

@@ -18,8 +18,8 @@ rest on a fresh clone:
 | `.ci/run` | installs the Python packages of `requirements.txt` and runs the test command, `make check` |
 
 `make check` runs the unit tests, rebuilds every cell from its Ruby macro, runs the bias-rail
-deck on it, extracts it, characterises the logic cells at tt and ss, takes the second look at
-their figures, and runs
+deck on it, runs the power rail study, extracts every cell, characterises the logic cells at tt
+and ss, takes the second look at their figures, and runs
 `signoff run signoff/apexcml.toml` whole.
 It prints the wall time of each stage.
 
@@ -48,7 +48,8 @@ prints the list at the end of every run.
 The rest of the plan's cells are listed in signoff/pending until they are drawn. The template
 is described in doc/template.rst, the cells and the rules for the planned ones in
 doc/cells.rst, the device, swing and level study in doc/levels.rst, the characterised figures
-and the Liberty files in doc/datasheet.rst, and the review findings in doc/design_review.rst.
+and the Liberty files in doc/datasheet.rst, the power rail study in doc/rail.rst, and the review
+findings in doc/design_review.rst.
 
 ## Commands
 
@@ -62,10 +63,12 @@ and the Liberty files in doc/datasheet.rst, and the review findings in doc/desig
 | `python3 -m apexcml verilog` | writes the Verilog model of each logic cell, with its delays from lib/apexcml_tt.lib |
 | `python3 -m apexcml.crosscheck build` | repeats the swing, tail current and toggle rate of each datasheet row at one point |
 | `python3 benches/study/toggle_second.py DIR VALUES_CSV --corner tt\|ss` | runs the divider of toggle_cml_dff again at the max_ghz that signoff printed and one step above, longer and finer |
+| `python3 -m apexcml rail --cells 20 --droop-pct 1 --layer TopMetal2` | sizes the VCC and VEE trunks of a row of 20 cells (by default the cell with the largest current times width, cml_dff) for 1 % droop and the 5 mV bias-group limit, checks every droop in ngspice and prints the figures; `--paper` takes the paper's row and metal table, `--feed both`, `--width-um` and `--judge` are described in doc/rail.rst |
 | `make char` | runs char on every logic cell and the datasheet check |
 | `make crosscheck` | runs `python3 -m apexcml.crosscheck build` after `make char` |
 | `make bias-rail` | runs the bias-rail deck (decks/bias_rail.drc) on every cell: VCS and VBB tracks at their heights, across the cell, labelled, and off VCC and VEE |
 | `make bias-groups` | runs the deck's S1 check (one bias_vcs and at most 16 clients on each VCS track) on the blocks |
+| `make rail` | runs the rail study on TopMetal2 and TopMetal1 and judges it against the rail rows of the specification |
 | `make template-study` | draws the three-level column of the template study and runs the kit's DRC on it |
 
 Committed LEF files under lef/, Liberty files under lib/ and doc/supply_bcs.csv are rebuilt and
