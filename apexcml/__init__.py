@@ -1,5 +1,6 @@
 """SiGe current-mode logic cell kit for IHP SG13G2."""
 
+import math
 import os
 from pathlib import Path
 
@@ -20,3 +21,14 @@ def cores():
         return len(os.sched_getaffinity(0)) or 1
     except AttributeError:
         return os.cpu_count() or 1
+
+
+def finite_number(word, what):
+    """The number a word spells, or an Error naming what it was."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise Error(f"{what} is not a number: {word!r}") from None
+    if not math.isfinite(value):
+        raise Error(f"{what} is not a number: {word!r}")
+    return value

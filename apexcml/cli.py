@@ -12,8 +12,8 @@ import tempfile
 from pathlib import Path
 
 from . import ROOT, Error, cdl, cores
+from .rail import FEEDS
 
-FEEDS = ("one", "both")
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 TAIL_LINES = 20
 

@@ -3,10 +3,9 @@ written by char and read back here."""
 
 import csv
 import io
-import math
 from pathlib import Path
 
-from . import Error
+from . import Error, finite_number
 
 COLUMNS = (
     "cell", "corner", "swing_min_mv", "swing_max_mv", "tail_min_ma", "tail_max_ma", "supply_ma",
@@ -63,13 +62,7 @@ def table_rows(text, columns, table, kind):
 
 
 def finite(row, name, where):
-    try:
-        value = float(row[name])
-    except ValueError:
-        raise Error(f"{where}: {name} is not a number: {row[name]!r}") from None
-    if not math.isfinite(value):
-        raise Error(f"{where}: {name} is not a number: {row[name]!r}")
-    return value
+    return finite_number(row[name], f"{where}: {name}")
 
 
 def read_text(path):

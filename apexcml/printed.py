@@ -1,9 +1,8 @@
 """Figures that an ngspice control block echoes as "PREFIX.NAME = value"."""
 
-import math
 import re
 
-from . import Error
+from . import Error, finite_number
 
 
 def read(text, prefix):
@@ -20,12 +19,7 @@ def read(text, prefix):
         if not match:
             raise Error(f"line {number} is not a figure: {line}")
         name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise Error(f"{prefix}.{name} is not a number: {word!r}") from None
-        if not math.isfinite(value):
-            raise Error(f"{prefix}.{name} is not a number: {word!r}")
+        value = finite_number(word, f"{prefix}.{name}")
         if name in figures:
             raise Error(f"{prefix}.{name} is printed twice")
         figures[name] = value

@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, Error, printed
+from . import ROOT, Error, finite_number, printed
 
 KIT = "ihp-sg13g2"
 TECH_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
@@ -75,16 +75,6 @@ class Row:
 
 # kit files
 
-def number_of(word, where):
-    try:
-        value = float(word)
-    except ValueError:
-        raise Error(f"{where}: {word!r} is not a number") from None
-    if not math.isfinite(value):
-        raise Error(f"{where}: {word!r} is not a number")
-    return value
-
-
 LAYER_START = re.compile(r"\s*LAYER\s+(\S+)\s*(#.*)?")
 
 
@@ -126,11 +116,11 @@ def read_tech_lef(path):
         elif words[0] == "TYPE" and len(words) > 1:
             fields["type"] = words[1]
         elif words[:2] == ["RESISTANCE", "RPERSQ"]:
-            fields["sheet"] = number_of(words[2] if len(words) > 2 else "", where)
+            fields["sheet"] = finite_number(words[2] if len(words) > 2 else "", where)
         elif words[0] == "WIDTH" and len(words) == 2:
-            fields["width"] = number_of(words[1], where)
+            fields["width"] = finite_number(words[1], where)
         elif words[:2] == ["DCCURRENTDENSITY", "AVERAGE"]:
-            fields["density"] = number_of(words[2] if len(words) > 2 else "", where)
+            fields["density"] = finite_number(words[2] if len(words) > 2 else "", where)
     if name is not None:
         raise Error(f"{path}: LAYER {name} (line {fields['start']}) has no END")
     if not metals:

@@ -174,7 +174,7 @@ def test_kit_lef_thick_metals():
 
 @pytest.mark.parametrize("name, message", [
     ("unclosed", "LAYER TopMetal1 inside LAYER TopMetal2"),
-    ("sheet_word", "'low' is not a number"),
+    ("sheet_word", "line 7 is not a number: 'low'"),
     ("no_sheet", "has no RESISTANCE RPERSQ"),
     ("missing", "cannot read"),
 ])
