@@ -852,7 +852,8 @@ def characterise(names, corner_words, build, jobs=1):
     return written
 
 
-def area_of(lef):
+def size_of(lef):
+    """Width and height of a cell's LEF, in um."""
     try:
         text = Path(lef).read_text()
     except OSError as error:
@@ -860,4 +861,9 @@ def area_of(lef):
     match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
     if not match:
         raise Error(f"{lef} has no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
+    return float(match.group(1)), float(match.group(2))
+
+
+def area_of(lef):
+    width, height = size_of(lef)
+    return round(width * height, 4)

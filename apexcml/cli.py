@@ -292,7 +292,6 @@ def rail(args, spare):
         length = args.length_um or study.cell_width(args.cell)
         what = args.cell
         sheet_note = f"{metal.sheet_ohm * 1e3:g} mohm/sq in the kit's LEF at 300 K, {sheet * 1e3:.2f} at {celsius:g} C"
-    metal.sheet_ohm = sheet
 
     # The paper's row has no bias groups.
     group = args.group or (None if args.paper else study.GROUP_CELLS)

@@ -158,15 +158,9 @@ def limits(path=LIMITS):
 
 
 def cell_width(cell):
-    path = ROOT / "lef" / f"{cell}.lef"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise Error(f"cannot read {path}: {error.strerror}") from None
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
-    if not match:
-        raise Error(f"{path} has no SIZE")
-    return float(match.group(1))
+    from .char import size_of
+
+    return size_of(ROOT / "lef" / f"{cell}.lef")[0]
 
 
 def sheet_at(metal, celsius):

@@ -29,6 +29,19 @@ def without(name, text):
     return "\n".join(line for line in text.splitlines() if not line.startswith(f"char.{name} = ")) + "\n"
 
 
+def unequal_states(text, small, large, supply):
+    """Two DC states with different swing, tail and supply figures, the smaller named first."""
+    for key, (low, high) in (("swing_mv", ("340.5", "380.25")), ("tail_ma", ("1.9", "2.1")), ("supply_ma", supply)):
+        text = with_line(f"dc.{small}.{key}", low, with_line(f"dc.{large}.{key}", high, text))
+    return text
+
+
+def check_unequal_states(data, supply):
+    assert (data["swing_min_mv"], data["swing_max_mv"]) == (340.5, 380.25)
+    assert (data["tail_min_ma"], data["tail_max_ma"]) == (1.9, 2.1)
+    assert data["supply_ma"] == float(supply[1])
+
+
 def make_tool(folder, name, body):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / name

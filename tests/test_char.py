@@ -2,7 +2,7 @@ import json
 import tomllib
 
 import pytest
-from conftest import CASES, ROOT, with_line, without
+from conftest import CASES, ROOT, check_unequal_states, unequal_states, with_line, without
 
 from apexcml import Error, char, datasheet, liberty
 
@@ -61,14 +61,8 @@ def test_a_table_entry_that_is_not_positive_fails():
 
 @pytest.mark.parametrize("order", [("1", "0"), ("0", "1")])
 def test_least_and_greatest_of_unequal_states_in_both_orders(order):
-    small, large = order
-    text = with_line(f"dc.{small}.swing_mv", "340.5", with_line(f"dc.{large}.swing_mv", "380.25", FIGURES))
-    text = with_line(f"dc.{small}.tail_ma", "1.9", with_line(f"dc.{large}.tail_ma", "2.1", text))
-    text = with_line(f"dc.{small}.supply_ma", "1.5", with_line(f"dc.{large}.supply_ma", "2.5", text))
-    data = char.results(CELL, CORNER, char.read_figures(text))
-    assert (data["swing_min_mv"], data["swing_max_mv"]) == (340.5, 380.25)
-    assert (data["tail_min_ma"], data["tail_max_ma"]) == (1.9, 2.1)
-    assert data["supply_ma"] == 2.5
+    text = unequal_states(FIGURES, *order, supply=("1.5", "2.5"))
+    check_unequal_states(char.results(CELL, CORNER, char.read_figures(text)), ("1.5", "2.5"))
 
 
 # toggle rate

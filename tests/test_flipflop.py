@@ -1,7 +1,7 @@
 import json
 
 import pytest
-from conftest import CASES, with_line, without
+from conftest import CASES, check_unequal_states, unequal_states, with_line, without
 
 from apexcml import Error, char, flipflop, liberty, printed
 
@@ -140,14 +140,8 @@ def test_a_table_entry_that_is_not_positive_fails():
 
 @pytest.mark.parametrize("order", [("c0d0q0", "c1d1q1"), ("c1d1q1", "c0d0q0")])
 def test_least_and_greatest_of_unequal_states_in_both_orders(order):
-    small, large = order
-    text = with_line(f"dc.{small}.swing_mv", "340.5", with_line(f"dc.{large}.swing_mv", "380.25", RECORDED))
-    text = with_line(f"dc.{small}.tail_ma", "1.9", with_line(f"dc.{large}.tail_ma", "2.1", text))
-    text = with_line(f"dc.{small}.supply_ma", "2.5", with_line(f"dc.{large}.supply_ma", "3.5", text))
-    data = flipflop.results(FLOP, CORNER, session(text))
-    assert (data["swing_min_mv"], data["swing_max_mv"]) == (340.5, 380.25)
-    assert (data["tail_min_ma"], data["tail_max_ma"]) == (1.9, 2.1)
-    assert data["supply_ma"] == 3.5
+    text = unequal_states(RECORDED, *order, supply=("2.5", "3.5"))
+    check_unequal_states(flipflop.results(FLOP, CORNER, session(text)), ("2.5", "3.5"))
 
 
 def test_a_toggle_figure_that_disagrees_with_its_points_fails():
