@@ -305,11 +305,11 @@ def rail(args, spare):
     figures = study.study(row, metal, droop_pct, supply_v, group_mv, Path(args.run_folder) / "ladder", args.width_um)
 
     # report
-    term = study.paper_term()
-    print(f"paper: AM {study.PAPER_METALS['AM']:g} ohm/sq over {study.PAPER_LENGTH_UM:g} um, a segment of {term:.4g}/w ohm")
+    figures |= {"paper_term_ohm_um": study.paper_term(), "paper_width_um": study.paper_width(paper_pct)}
+    print(f"paper: AM {study.PAPER_METALS['AM']:g} ohm/sq over {study.PAPER_LENGTH_UM:g} um, a segment of {figures['paper_term_ohm_um']:.4g}/w ohm")
     print(
         f"paper: {study.PAPER_CELLS} cells of {study.PAPER_CURRENT_MA:g} mA at {paper_pct:.3g} % of "
-        f"{study.PAPER_SUPPLY_V:g} V need {study.paper_width(paper_pct):.2f} um; the paper gives {study.PAPER_WIDTH_UM:g} um"
+        f"{study.PAPER_SUPPLY_V:g} V need {figures['paper_width_um']:.2f} um; the paper gives {study.PAPER_WIDTH_UM:g} um"
     )
     print(f"row: {row.cells} {what}, {current:.3f} mA each, {length:g} um apart, fed at {'one end' if row.feed == 'one' else 'both ends'}, {f'bias groups of {group}' if group else 'no bias groups'}")
     limit = "no current limit" if math.isinf(metal.density_ma_um) else f"{metal.density_ma_um:g} mA/um allowed"
@@ -319,23 +319,20 @@ def rail(args, spare):
             f"width: {figures['width_um']:.2f} um (droop {figures['width_droop_um']:.2f}, bias group "
             f"{figures['width_group_um']:.2f}, current density {figures['width_density_um']:.2f}, layer {figures['width_layer_um']:g})"
         )
-    print(f"paper_term_ohm_um = {term:.6g}")
-    print(f"paper_width_um = {study.paper_width(paper_pct):.6g}")
-    keys = ["width_um", "droop_mv", "spice_droop_mv", "droop_pct", "agreement_pct"]
+    keys = ["paper_term_ohm_um", "paper_width_um", "width_um", "droop_mv", "spice_droop_mv", "droop_pct", "agreement_pct"]
     if group:
         keys += ["bias_group_analytic_mv", "bias_group_vcc_mv", "bias_group_vee_mv", "bias_group_mv"]
     keys += ["most_cells", "feed_ma", "density_ma_um"]
     if not math.isinf(metal.density_ma_um):
         keys.append("density_pct")
-    for key in keys:
-        print(f"{key} = {figures[key]:.6g}")
+    printed = {key: figures[key] for key in keys}
+    for key, value in printed.items():
+        print(f"{key} = {value:.6g}")
     if not args.judge:
         return 0
 
     # Stands in for signoff's rail rows, which signoff does not judge (signoff/pending).
-    specification = study.rows()
-    figures = dict(figures, paper_term_ohm_um=term, paper_width_um=study.paper_width(paper_pct))
-    lines, held = study.judge({key: figures[key] for key in keys + ["paper_term_ohm_um", "paper_width_um"]}, specification)
+    lines, held = study.judge(printed, study.rows())
     for line in lines:
         print(line)
     return 0 if held else 1
