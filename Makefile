@@ -83,10 +83,10 @@ check: test bias-rail rail signoff
 demo: extract
 	@start=$$SECONDS; run=$(BUILD)/demo; rm -rf $$run; mkdir -p $$run; \
 	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/demo_chain.sp $$run/; \
-	(cd $$run && PDK=ihp-sg13g2 ngspice -b demo_chain.sp > demo.log 2>&1); \
+	(cd $$run && PDK=ihp-sg13g2 ngspice -b demo_chain.sp > demo.log 2> demo.notes); \
 	simulated=$$?; \
-	if [ $$simulated != 0 ]; then echo "demo: ngspice exited with status $$simulated, see $$run/demo.log"; exit 1; fi; \
-	$(PYTHON) -m apexcml.demo $$run/demo.log || { echo "demo: failed, see $$run/demo.log"; false; }; \
+	if [ $$simulated != 0 ]; then echo "demo: ngspice exited with status $$simulated, see $$run/demo.log and demo.notes"; exit 1; fi; \
+	$(PYTHON) -m apexcml.demo $$run/demo.log $$run/demo.notes || { echo "demo: failed, see $$run/demo.log and demo.notes"; false; }; \
 	status=$$?; echo "stage demo: $$((SECONDS - start)) s"; exit $$status
 
 template-study:

@@ -650,7 +650,12 @@ def netlists(cell):
 
 
 def ngspice(folder, decks, main):
-    """Runs ngspice on the main deck in an emptied folder of its own; returns the log text."""
+    """Runs ngspice on the main deck in an emptied folder of its own; returns its standard output.
+
+    ngspice writes its notes to standard error unbuffered and its echoed figures to a buffered
+    standard output, so in one file a note can land inside a figure line. The two streams go
+    to two files, the figures are read from the first alone, and an error line in either fails.
+    """
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -659,14 +664,16 @@ def ngspice(folder, decks, main):
     for name, text in decks.items():
         (folder / name).write_text(text)
     log_path = folder / (Path(main).stem + ".log")
+    notes_path = folder / (Path(main).stem + ".notes")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        with open(log_path, "w") as log:
-            status = subprocess.call(["ngspice", "-b", main], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+        with open(log_path, "w") as log, open(notes_path, "w") as notes:
+            status = subprocess.call(["ngspice", "-b", main], cwd=folder, stdout=log, stderr=notes, env=environment)
     except FileNotFoundError:
         raise Error("ngspice is not on PATH") from None
     if status != 0:
-        raise Error(f"ngspice exited with status {status}, see {log_path}")
+        raise Error(f"ngspice exited with status {status}, see {log_path} and {notes_path}")
+    printed.check_notes(notes_path.read_text(errors="replace"), notes_path)
     return log_path.read_text(errors="replace")
 
 

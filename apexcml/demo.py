@@ -72,13 +72,18 @@ def judge(figures, swing_min, swing_max):
 def main(argv=None):
     words = sys.argv[1:] if argv is None else list(argv)
     try:
-        if len(words) != 1:
-            raise Error("usage: python3 -m apexcml.demo LOG")
-        try:
-            text = Path(words[0]).read_text(errors="replace")
-        except OSError as error:
-            raise Error(f"cannot read {words[0]}: {error.strerror}") from None
-        figures = read(text)
+        if len(words) not in (1, 2):
+            raise Error("usage: python3 -m apexcml.demo LOG [NOTES]")
+        texts = []
+        for word in words:
+            try:
+                texts.append(Path(word).read_text(errors="replace"))
+            except OSError as error:
+                raise Error(f"cannot read {word}: {error.strerror}") from None
+        # ngspice's standard error, kept apart from the figures
+        if len(texts) == 2:
+            printed.check_notes(texts[1], words[1])
+        figures = read(texts[0])
         judge(figures, *swing_limits())
     except Error as error:
         sys.stderr.write(f"demo: {error}\n")

@@ -41,9 +41,25 @@ def launch(folder, deck):
         cwd=folder,
         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
         stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
+        stderr=subprocess.PIPE,
         text=True,
     )
+
+
+class Log:
+    """ngspice's standard output, which holds the figures, and its notes on standard error.
+
+    The notes are written unbuffered and can split a figure line where both streams share
+    one pipe, so they are kept apart and only searched for errors. Slicing gives the end of
+    both, for assertion messages.
+    """
+
+    def __init__(self, out, notes):
+        self.out = out
+        self.notes = notes
+
+    def __getitem__(self, key):
+        return (self.out + "\n* notes\n" + self.notes)[key]
 
 
 def start_bench(folder, deck, case, cells):
@@ -58,8 +74,8 @@ def collect(started, seconds):
     results = {}
     try:
         for name, process in started.items():
-            log, _ = process.communicate(timeout=seconds)
-            results[name] = (process.returncode, log)
+            out, notes = process.communicate(timeout=seconds)
+            results[name] = (process.returncode, Log(out, notes))
     finally:
         # A run past its time-out fails the fixture, so the runs still going are stopped rather than left behind.
         for process in started.values():
@@ -71,16 +87,16 @@ def collect(started, seconds):
 
 def figures(log, pattern=FIGURE):
     """The last value printed under each name."""
-    return {name: float(value) for name, value in pattern.findall(log)}
+    return {name: float(value) for name, value in pattern.findall(log.out)}
 
 
 def printed(log, pattern=FIGURE):
     """Every value printed under each name, in order."""
     values = {}
-    for name, value in pattern.findall(log):
+    for name, value in pattern.findall(log.out):
         values.setdefault(name, []).append(float(value))
     return values
 
 
 def errors(log):
-    return [line for line in log.splitlines() if "error" in line.lower()]
+    return [line for text in (log.out, log.notes) for line in text.splitlines() if "error" in line.lower()]

@@ -1,8 +1,9 @@
 import json
+import os
 import tomllib
 
 import pytest
-from conftest import CASES, ROOT, check_unequal_states, unequal_states, with_line, without
+from conftest import CASES, ROOT, check_unequal_states, make_tool, unequal_states, with_line, without
 
 from apexcml import Error, char, datasheet, liberty
 
@@ -31,6 +32,66 @@ def test_a_figure_that_is_not_a_number_fails(word):
 def test_an_ngspice_error_fails(line):
     with pytest.raises(Error, match="ngspice reported an error"):
         char.read_figures(FIGURES + line + "\n")
+
+
+# ngspice's two streams
+
+# A stand-in ngspice that prints the recorded session on standard output and, in the middle of
+# each figure line, a note on standard error, as the real one does while it steps gmin.
+SPLITTING_NGSPICE = """
+import sys
+text = open(sys.argv[-1].replace("char.sp", "figures.txt")).read()
+for line in text.splitlines():
+    middle = len(line) // 2
+    sys.stdout.write(line[:middle])
+    sys.stderr.write("Note: Starting dynamic gmin stepping\\n")
+    sys.stderr.flush()
+    sys.stdout.write(line[middle:] + "\\n")
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, body=SPLITTING_NGSPICE):
+    make_tool(tmp_path / "bin", "ngspice", body)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:{os.environ['PATH']}")
+
+
+def test_notes_on_standard_error_leave_the_figures_whole(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    text = char.ngspice(tmp_path / "run", {"char.sp": "* deck\n", "figures.txt": FIGURES}, "char.sp")
+    assert char.read_figures(text) == char.read_figures(FIGURES)
+    assert "gmin" in (tmp_path / "run" / "char.notes").read_text()
+
+
+def test_a_figure_line_split_by_a_note_fails():
+    spliced = FIGURES.replace("char.dc.0.tail_ma = ", "char.dcNote: Starting dynamic gmin stepping\n.0.tail_ma = ", 1)
+    assert spliced != FIGURES
+    with pytest.raises(Error, match="line [0-9]+ is not a figure: char.dcNote"):
+        char.read_figures(spliced)
+
+
+ERROR_NGSPICE = """
+import sys
+sys.stdout.write(open(sys.argv[-1].replace("char.sp", "figures.txt")).read())
+sys.stderr.write("Note: no compatibility mode selected!\\nError: measure  m_a_y_d  trig : out of interval\\n")
+"""
+
+FAILING_NGSPICE = """
+import sys
+sys.stdout.write(open(sys.argv[-1].replace("char.sp", "figures.txt")).read())
+sys.exit(1)
+"""
+
+
+def test_an_error_among_the_notes_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, ERROR_NGSPICE)
+    with pytest.raises(Error, match="error on line 2 of .*char.notes: Error: measure"):
+        char.ngspice(tmp_path / "run", {"char.sp": "* deck\n", "figures.txt": FIGURES}, "char.sp")
+
+
+def test_a_failing_ngspice_fails_whatever_it_printed(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, FAILING_NGSPICE)
+    with pytest.raises(Error, match="exited with status 1"):
+        char.ngspice(tmp_path / "run", {"char.sp": "* deck\n", "figures.txt": FIGURES}, "char.sp")
 
 
 def test_a_session_cut_short_fails():

@@ -227,7 +227,7 @@ def test_a_sweep_that_never_fails_gives_no_figure(runs):
     assert values["point_crossings"] == [4] * len(GRID)
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
-    assert re.search(r"last pass 200 GHz, failure 0 GHz", log)
+    assert re.search(r"last pass 200 GHz, failure 0 GHz", log.out)
 
 
 def test_a_sweep_that_fails_at_its_first_point_gives_no_figure(runs):
@@ -237,7 +237,7 @@ def test_a_sweep_that_fails_at_its_first_point_gives_no_figure(runs):
     assert values["point_crossings"] == [8]
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
-    assert re.search(r"last pass 0 GHz, failure 20 GHz", log)
+    assert re.search(r"last pass 0 GHz, failure 20 GHz", log.out)
 
 
 def test_a_receiver_switching_point_outside_the_sweep_fails(runs):

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Reruns the decks of the review of the plan changes (design review, P1 to P4).
 # usage: benches/review/plan/run.sh RUNFOLDER [STUDY...]
-# Every point runs in RUNFOLDER/STUDY/POINT with one ngspice thread; figures land in out.txt or log.txt.
+# Every point runs in RUNFOLDER/STUDY/POINT with one ngspice thread; figures land in out.txt or log.txt, ngspice's notes in notes.txt.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../../.." && pwd)
@@ -44,6 +44,6 @@ for study in $studies; do
     sh "$here/$script.sh" $args $extra \
       | sed -e 's#^\.include \.\./cells/#.include ../../cells/#' -e 's#^\.include bias_vcs_open\.cdl#.include ../bias_vcs_open.cdl#' \
       > "$dir/deck.sp"
-    (cd "$dir" && PDK=ihp-sg13g2 ngspice -b deck.sp > log.txt 2>&1) || echo "run.sh: ngspice failed in $dir" >&2
+    (cd "$dir" && PDK=ihp-sg13g2 ngspice -b deck.sp > log.txt 2> notes.txt) || echo "run.sh: ngspice failed in $dir" >&2
   done
 done
