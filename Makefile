@@ -53,8 +53,8 @@ crosscheck: char
 	$(PYTHON) -m apexcml.crosscheck $(BUILD); \
 	status=$$?; echo "stage crosscheck: $$((SECONDS - start)) s"; exit $$status
 
-# The rail study on both thick metals, judged against its rows here because signoff
-# discards the figures of a command that reads no cell netlist (signoff/pending).
+# The rail study on both thick metals at the bound that no sign-off corner reaches: the bcs
+# current of doc/supply_bcs.csv and the metal at the hottest corner, judged against its rows.
 RAIL := --cells 20 --droop-pct 1 --cell cml_dff --judge
 rail:
 	@start=$$SECONDS; \

@@ -195,14 +195,20 @@ def number(value):
 # decks
 
 def models(title, corner, extracted):
-    """Title, the kit's models at the corner, the netlists, temperature and supply."""
+    """Title, the kit's models at the corner, the netlists, temperature and supply.
+
+    A corner that signoff wrote out as a header file (its key "header") brings its own models,
+    temperature and supply, so the deck includes that file in their place."""
+    netlists = [f".include {name}" for name in extracted]
+    if "header" in corner:
+        return [title, f".include {corner['header']}", *netlists]
     folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     return [
         title,
         f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}",
         f".lib {folder}/cornerRES.lib res_{corner['res']}",
         f".lib {folder}/cornerCAP.lib cap_{corner['cap']}",
-        *(f".include {name}" for name in extracted),
+        *netlists,
         f".temp {number(corner['temp'])}",
         f".param vdd={number(corner['vdd'])}",
     ]

@@ -254,6 +254,21 @@ def rail(args, spare):
         raise Error(f"--droop-pct needs a share of the supply below 100, not {args.droop_pct:g}")
     if args.celsius is not None and not math.isfinite(args.celsius):
         raise Error("--celsius needs a number")
+    positive(args.supply_v, "--supply-v")
+
+    # the cell's current from its netlist at a sign-off corner
+    if args.netlist is None:
+        for value, option in ((args.header, "--header"), (args.supply_v, "--supply-v"), (args.fixture, "--fixture")):
+            if value is not None:
+                raise Error(f"{option} goes with --netlist")
+    elif args.paper:
+        raise Error("--netlist does not apply to the paper's row, which takes the paper's own figures")
+    else:
+        for value, option in ((args.header, "--header"), (args.supply_v, "--supply-v"), (args.celsius, "--celsius"), (args.cell, "--cell")):
+            if value is None:
+                raise Error(f"--netlist needs {option} as well")
+        if args.current_ma is not None:
+            raise Error("give --current-ma or --netlist, not both")
 
     if args.paper:
         for value, option in ((args.cell, "--cell"), (args.lef, "--lef"), (args.celsius, "--celsius")):
@@ -279,29 +294,38 @@ def rail(args, spare):
         if args.width_um is not None and args.width_um < metal.min_width_um:
             raise Error(f"--width-um {args.width_um:g} is below the least width of {metal.name}, {metal.min_width_um:g} um")
         bounds = study.limits()
-        supply_v, group_mv = bounds["supply_v"], bounds["group_mv"]
-        celsius = bounds["celsius"] if args.celsius is None else args.celsius
+        group_mv = bounds["group_mv"]
+        if args.netlist is None:
+            supply_v = bounds["supply_v"]
+            celsius = bounds["celsius"] if args.celsius is None else args.celsius
+        else:
+            supply_v, celsius = args.supply_v, args.celsius
+            corner = study.header_corner(args.header, supply_v, celsius)
+            cell, extracted = study.current_session(args.cell, args.netlist, args.fixture or study.FIXTURE_NETLIST)
         sheet = study.sheet_at(metal, celsius)
 
-        table = datasheet.check_supply(study.SUPPLY_TABLE, sorted(characteriser.characterised()))
-        if args.cell is None:
-            args.cell = max(sorted(table), key=lambda name: table[name]["supply_ma"] * study.cell_width(name))
-        elif args.cell not in table:
-            raise Error(f"{args.cell} has no supply current at bcs (cells: {', '.join(sorted(table))})")
-        current = args.current_ma or table[args.cell]["supply_ma"]
+        if args.netlist is None:
+            table = datasheet.check_supply(study.SUPPLY_TABLE, sorted(characteriser.characterised()))
+            if args.cell is None:
+                args.cell = max(sorted(table), key=lambda name: table[name]["supply_ma"] * study.cell_width(name))
+            elif args.cell not in table:
+                raise Error(f"{args.cell} has no supply current at bcs (cells: {', '.join(sorted(table))})")
+            current = args.current_ma or table[args.cell]["supply_ma"]
         length = args.length_um or study.cell_width(args.cell)
         what = args.cell
         sheet_note = f"{metal.sheet_ohm * 1e3:g} mohm/sq in the kit's LEF at 300 K, {sheet * 1e3:.2f} at {celsius:g} C"
 
     # The paper's row has no bias groups.
     group = args.group or (None if args.paper else study.GROUP_CELLS)
-    row = study.Row(args.cells, current, length, sheet, args.feed, group)
     if args.droop_mv is not None:
         droop_pct, paper_pct = (100 * args.droop_mv / (1e3 * volts) for volts in (supply_v, study.PAPER_SUPPLY_V))
     else:
         droop_pct = paper_pct = args.droop_pct
     if droop_pct >= 100:
         raise Error(f"--droop-mv {args.droop_mv:g} is not below the supply of {supply_v:g} V")
+    if args.netlist is not None:
+        current, state = study.cell_current(cell, corner, extracted, Path(args.run_folder) / "supply")
+    row = study.Row(args.cells, current, length, sheet, args.feed, group)
     figures = study.study(row, metal, droop_pct, supply_v, group_mv, Path(args.run_folder) / "ladder", args.width_um)
 
     # report
@@ -311,6 +335,10 @@ def rail(args, spare):
         f"paper: {study.PAPER_CELLS} cells of {study.PAPER_CURRENT_MA:g} mA at {paper_pct:.3g} % of "
         f"{study.PAPER_SUPPLY_V:g} V need {figures['paper_width_um']:.2f} um; the paper gives {study.PAPER_WIDTH_UM:g} um"
     )
+    if args.netlist is not None:
+        figures["cell_ma"] = current
+        states = len(characteriser.supply_states(cell))
+        print(f"current: {args.cell} alone draws {current:.4f} mA from VCC in state {state}, the greatest of its {states} DC states at {supply_v:g} V and {celsius:g} C")
     print(f"row: {row.cells} {what}, {current:.3f} mA each, {length:g} um apart, fed at {'one end' if row.feed == 'one' else 'both ends'}, {f'bias groups of {group}' if group else 'no bias groups'}")
     limit = "no current limit" if math.isinf(metal.density_ma_um) else f"{metal.density_ma_um:g} mA/um allowed"
     print(f"metal: {metal.name}, {sheet_note}, {limit}")
@@ -319,7 +347,7 @@ def rail(args, spare):
             f"width: {figures['width_um']:.2f} um (droop {figures['width_droop_um']:.2f}, bias group "
             f"{figures['width_group_um']:.2f}, current density {figures['width_density_um']:.2f}, layer {figures['width_layer_um']:g})"
         )
-    keys = ["paper_term_ohm_um", "paper_width_um", "width_um", "droop_mv", "spice_droop_mv", "droop_pct", "agreement_pct"]
+    keys = ["paper_term_ohm_um", "paper_width_um", *(["cell_ma"] if args.netlist else []), "width_um", "droop_mv", "spice_droop_mv", "droop_pct", "agreement_pct"]
     if group:
         keys += ["bias_group_analytic_mv", "bias_group_vcc_mv", "bias_group_vee_mv", "bias_group_mv"]
     keys += ["most_cells", "feed_ma", "density_ma_um"]
@@ -331,7 +359,7 @@ def rail(args, spare):
     if not args.judge:
         return 0
 
-    # Stands in for signoff's rail rows, which signoff does not judge (signoff/pending).
+    # the rail rows, judged here for make rail's bcs row, which no sign-off corner gives
     lines, held = study.judge(printed, study.rows())
     for line in lines:
         print(line)
@@ -421,16 +449,22 @@ def parser():
     command.add_argument("--layer", required=True, metavar="LAYER", help="trunk metal, a routing layer of the kit (TopMetal1, TopMetal2) or of the paper (AM, LY)")
     command.add_argument("--cell", metavar="CELL", help="cell of the row (default: the one with the largest current times width)")
     command.add_argument("--current-ma", type=float, metavar="MA", help="current of each cell (default: supply_ma at bcs from doc/supply_bcs.csv)")
+    command.add_argument("--netlist", metavar="FILE", help="take the cell's current from this netlist of it instead: the greatest VCC current "
+                         "of the cell alone over its DC states, simulated as apexcml char's supply table does; needs --header, "
+                         "--supply-v, --celsius and --cell")
+    command.add_argument("--header", metavar="FILE", help="with --netlist, signoff's header of the corner (models, .temp, .param vdd)")
+    command.add_argument("--supply-v", type=float, metavar="V", help="with --netlist, the corner's supply, which the header must set as vdd")
+    command.add_argument("--fixture", metavar="FILE", help="with --netlist, the bias_vcs netlist that makes VCS (default build/extracted/bias_vcs.spice)")
     command.add_argument("--length-um", type=float, metavar="UM", help="trunk length of each cell (default: the cell's width)")
     command.add_argument("--feed", choices=FEEDS, default="one", help="trunk fed at one end or both (default one)")
     command.add_argument("--group", type=int, metavar="N", help="cells of a bias group, its bias cell included (default 17; the paper's row has none)")
     command.add_argument("--width-um", type=float, metavar="UM", help="judge this trunk width instead of sizing one")
-    command.add_argument("--celsius", type=float, metavar="C", help="metal temperature (default: the hottest corner)")
+    command.add_argument("--celsius", type=float, metavar="C", help="metal temperature, and with --netlist the corner's, which the header must set as .temp (default: the hottest corner)")
     command.add_argument("--paper", action="store_true", help="the paper's row and metal table instead of the kit's")
     command.add_argument("--kit", default="ihp-sg13g2", metavar="KIT", help="process kit under PDK_ROOT (default ihp-sg13g2)")
     command.add_argument("--lef", metavar="LEF", help="technology LEF (default: the kit's)")
     command.add_argument("--judge", action="store_true", help="judge the figures against the rail rows of the specification; exit 1 on a miss")
-    command.add_argument("--run", dest="run_folder", default="build/rail", metavar="DIR", help="run folder of the ngspice ladder (default build/rail)")
+    command.add_argument("--run", dest="run_folder", default="build/rail", metavar="DIR", help="run folder of the ngspice ladder and the supply run (default build/rail)")
     command.set_defaults(run=rail)
     return top
 

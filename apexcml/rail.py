@@ -10,16 +10,17 @@ import math
 import os
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import ROOT, Error, finite_number, printed
+from . import ROOT, Error, cdl, finite_number, printed
 
 KIT = "ihp-sg13g2"
 TECH_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 LIMITS = ROOT / "signoff" / "apexcml.limits.toml"
 CONFIG = ROOT / "signoff" / "apexcml.toml"
 SUPPLY_TABLE = ROOT / "doc" / "supply_bcs.csv"
+FIXTURE_NETLIST = ROOT / "build" / "extracted" / "bias_vcs.spice"
 
 # "A large scale SiGe FPGA built from current-mode logic basic cells", section IV-C and
 # the metal table beside it: sheet resistance of the two thick metals, the basic cell's
@@ -168,6 +169,57 @@ def sheet_at(metal, celsius):
     if metal.name not in METAL_TC_PPM_K:
         raise Error(f"no temperature coefficient for {metal.name}")
     return metal.sheet_ohm * (1 + METAL_TC_PPM_K[metal.name] * 1e-6 * (celsius - REFERENCE_CELSIUS))
+
+
+# the cell's own current at a sign-off corner
+
+HEADER_TEMP = re.compile(r"^\s*\.temp\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+HEADER_VDD = re.compile(r"^\s*\.param\b.*?\bvdd\s*=\s*([^\s{}]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def header_corner(header, supply_v, celsius):
+    """The corner of a signoff header file, held to the supply and temperature given with it."""
+    path = Path(header)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise Error(f"cannot read {header}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise Error(f"{header} is not a text file") from None
+    for pattern, given, what, unit in ((HEADER_TEMP, celsius, ".temp", "C"), (HEADER_VDD, supply_v, ".param vdd", "V")):
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise Error(f"{header} sets {what} {len(found)} times, not once")
+        value = finite_number(found[0], f"{what} in {header}")
+        if not math.isclose(value, given, rel_tol=1e-9, abs_tol=1e-12):
+            raise Error(f"{header} sets {what} {value:g}, and the command was given {given:g} {unit}")
+    return {"name": f"{supply_v:g} V", "vdd": supply_v, "temp": celsius, "header": str(path.resolve())}
+
+
+def current_session(name, netlist, fixture=FIXTURE_NETLIST):
+    """The cell on the ports of its own netlist, and the netlists that its supply deck includes."""
+    from .char import FIXTURE, characterised
+
+    cells = characterised()
+    if name not in cells:
+        raise Error(f"{name} is not a cell that char knows (known: {', '.join(sorted(cells))})")
+    cell = replace(cells[name], ports=cdl.subckt_ports(netlist, name))
+    if not Path(fixture).is_file():
+        raise Error(f"no extracted {FIXTURE} at {fixture} (make extract writes it)")
+    cdl.subckt_ports(fixture, FIXTURE)
+    return cell, [str(Path(netlist).resolve()), str(Path(fixture).resolve())]
+
+
+def cell_current(cell, corner, extracted, folder):
+    """(mA, state) of the greatest VCC current of the cell alone over its DC states, the bias
+    cell of the fixture left out, as char's supply table reads it."""
+    from .char import greatest_supply, supply_session
+
+    currents = supply_session(cell, corner, Path(folder), extracted)
+    current, _, state = greatest_supply({corner["temp"]: currents})
+    if not current > 0:
+        raise Error(f"{cell.name} draws {current:g} mA from VCC in state {state}, so there is no current to size a trunk for")
+    return current, state
 
 
 # ladder

@@ -121,8 +121,9 @@ is not built yet.
        stays under 5 mV. ``apexcml rail`` sizes the trunk by the tighter of
        this and the 1 % criterion. S1 and S5 below sharpen both halves.
      - The bias-group row rail.bias_group_mv (at most 5 mV) of the bench rail,
-       judged by ``make rail`` while signoff discards the bench's figures
-       (signoff/pending), and ``tests/test_rail.py``, which holds the ladder to
+       which signoff judges at tt and ss on the current of the extracted
+       cml_dff at each corner and ``make rail`` at the bcs current (Power rail
+       study, Sign-off), and ``tests/test_rail.py``, which holds the ladder to
        hand calculations for one and three cells and the 40-cell case of S5.
    * - R7
      - A resistor ratio fixes the degeneration voltage, but the current is
@@ -785,6 +786,11 @@ These came up while the cells were built, not from a review pass.
      - signoff 1.6c runs the rail bench's command at tt and ss although it carries
        no_corners, and discards its figures because the command reads no cell netlist.
      - medium
-     - A tool row on signoff/pending. ``make rail`` runs the same command with ``--judge``,
-       which compares every rail figure with its row and fails CI on a miss.
-     - ``make rail`` in CI; the judge's tests in ``tests/test_rail.py``.
+     - The bench now reads the netlist: with ``--netlist`` the command takes the current of the
+       extracted cml_dff at the corner, through a deck that includes signoff's header and
+       netlist, and the metal at the corner's temperature, and the bench no longer carries
+       no_corners. signoff keeps its figures at tt and ss (Power rail study, Sign-off).
+       ``make rail`` still runs the bcs row with ``--judge``, which compares every rail figure
+       with its row and fails CI on a miss.
+     - ``signoff sim signoff/apexcml.toml rail``; ``make rail`` in CI; the stand-in runs and
+       the judge's tests in ``tests/test_rail.py``.

@@ -154,10 +154,48 @@ What the model leaves out
 Sign-off
 --------
 
-The study is the bench rail of signoff/apexcml.toml, whose rows are rail_paper_term,
-rail_agreement and rail_bias_group of the specification and rail_droop (at most 1 %) and
-rail_density (at most 100 % of the limit) of our own configuration. signoff 1.6c runs the
-command at both corners and discards its figures, because the command reads no cell netlist,
-so the rows stay on signoff/pending with that reason. Until signoff takes the figures, ``make
-rail`` runs the same command on both thick metals with ``--judge``, which compares every figure
-with its row and fails CI on a miss.
+The study is the bench rail of signoff/apexcml.toml, a TopMetal2 row of 20 cml_dff fed at one
+end. Its rows are rail_paper_term, rail_agreement and rail_bias_group of the specification and
+rail_droop (at most 1 %) and rail_density (at most 100 % of the limit) of our own
+configuration. signoff runs the bench at tt and ss, and each corner bears on the study in
+three ways:
+
+* The cell current is that of the extracted cml_dff at the corner, not the datasheet figure.
+* The trunk metal is taken at the corner's temperature (27 °C or 125 °C).
+* The droop limit is 1 % of the corner's supply (3.3 V or 3.135 V).
+
+With ``--netlist`` the command first writes an ngspice deck in ``supply/`` under its run
+folder. The deck includes signoff's header of the corner (models, .temp and vdd), the extracted
+cml_dff that signoff hands over, and the extracted bias_vcs from ``make extract``, which makes
+VCS as in every other fixture. It walks the cell through its DC states exactly as the supply
+table of ``apexcml char`` does, and the study takes the greatest current through the cell's own
+VCC source over those states. The bias cell is fed from the fixture's supply, so its current is
+not counted. The command prints this current as cell_ma and names the state it came from
+(c1d0q0 is CLK high with D and Q low). It exits with status 1 when ngspice fails, when a figure
+is missing or unreadable, or when the header sets a temperature or vdd other than the values
+given with ``--celsius`` and ``--supply-v``. The configuration runs::
+
+    python3 -m apexcml rail --cells 20 --droop-pct 1 --layer TopMetal2 --cell cml_dff \
+        --netlist $SIGNOFF_NETLIST --header $SIGNOFF_HEADER --supply-v $SIGNOFF_VDD \
+        --celsius $SIGNOFF_TEMP --fixture build/extracted/bias_vcs.spice --run $SIGNOFF_DIR
+
+``signoff sim signoff/apexcml.toml rail``, run after ``make extract``, printed these figures.
+The state and the sheet resistance are from the command's own lines in the log of each run.
+
+======  ========  =========  ========  =========  ========  ==========  =========  ========
+Corner  Current   State      Sheet     Width      Droop     Droop       Group      Density
+                             (mΩ/sq)              (mV)      (% of VCC)  (mV)
+======  ========  =========  ========  =========  ========  ==========  =========  ========
+tt      3.140 mA  c1d0q0     14.51     61.28 µm   8.467     0.257       4.9995     6.40 %
+ss      2.760 mA  c1d0q0     19.91     73.92 µm   8.467     0.270       4.9998     4.67 %
+======  ========  =========  ========  =========  ========  ==========  =========  ========
+
+The currents equal the datasheet's supply currents of cml_dff at tt and ss, which come from the
+same walk on the same layout. The ladder agreed with the closed form within 0.0002 % at tt and
+0.0003 % at ss. The ss trunk is the wider of the two although its cell draws 12 % less, because
+its metal is 37 % more resistive.
+
+Both widths are narrower than the 97.62 µm of the kit's row above, because neither corner has
+the bcs resistors and the 3.465 V supply at which the cell draws most (3.645 mA in the supply
+table). ``make rail`` keeps that bound. It runs the bcs row at 125 °C on both thick metals with
+``--judge``, which compares every figure with its row and fails CI on a miss.

@@ -1,14 +1,32 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
 import pytest
-from conftest import CASES, ROOT, files_under, run_apexcml
+from conftest import CASES, ROOT, files_under, make_tool, run_apexcml, unequal_states, with_line, without
 
-from apexcml import Error, rail
+from apexcml import Error, char, rail
 
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / rail.TECH_LEF
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+# stand-ins for signoff's files at a corner
+STANDIN = CASES / "rail" / "cml_dff_standin.spice"
+BIAS = CASES / "rail" / "bias_vcs_standin.spice"
+HEADER = CASES / "rail" / "header_standin.spice"
+HEADER_SS = CASES / "rail" / "header_standin_ss.spice"
+
+
+def signoff_words(**changes):
+    """The rail command on the stand-ins at tt, with options changed or, given None, left out."""
+    options = {"--cell": "cml_dff", "--netlist": str(STANDIN), "--header": str(HEADER), "--supply-v": "3.3",
+               "--celsius": "27", "--fixture": str(BIAS)} | {f"--{key.replace('_', '-')}": value for key, value in changes.items()}
+    words = ["--cells", "20", "--layer", "TopMetal2"]
+    for option, value in options.items():
+        if value is not None:
+            words += [option, value]
+    return words
 
 
 def row(cells, feed="one", group=rail.GROUP_CELLS, current_ma=1.0):
@@ -229,6 +247,25 @@ def test_ngspice_ladder_matches_the_closed_form(tmp_path, feed):
     (["--cells", "20", "--layer", "AM", "--paper", "--cell", "cml_buf"], "--cell does not apply"),
     (["--cells", "20", "--layer", "AM", "--paper", "--droop-pct", "1", "--droop-mv", "10"], "not both"),
     (["--cells", "20", "--layer", "AM", "--paper", "--droop-mv", "2800"], "is not below the supply of 2.8 V"),
+    (["--cells", "20", "--layer", "TopMetal2", "--header", str(HEADER)], "--header goes with --netlist"),
+    (["--cells", "20", "--layer", "TopMetal2", "--fixture", str(BIAS)], "--fixture goes with --netlist"),
+    (signoff_words(header=None), "--netlist needs --header as well"),
+    (signoff_words(supply_v=None), "--netlist needs --supply-v as well"),
+    (signoff_words(celsius=None), "--netlist needs --celsius as well"),
+    (signoff_words(cell=None), "--netlist needs --cell as well"),
+    (signoff_words(supply_v="0"), "--supply-v needs a number above 0"),
+    (signoff_words(current_ma="3"), "give --current-ma or --netlist, not both"),
+    (["--paper", "--cells", "20", "--layer", "AM", "--netlist", str(STANDIN)], "--netlist does not apply to the paper's row"),
+    (signoff_words(cell="cml_xor"), "cml_xor is not a cell that char knows"),
+    (signoff_words(netlist="missing.spice"), "cannot read missing.spice: No such file or directory"),
+    (signoff_words(header="missing.spice"), "cannot read missing.spice: No such file or directory"),
+    (signoff_words(fixture="missing.spice"), "no extracted bias_vcs at missing.spice (make extract writes it)"),
+    (signoff_words(netlist=str(BIAS)), "no .SUBCKT cml_dff"),
+    (signoff_words(fixture=str(STANDIN)), "no .SUBCKT bias_vcs"),
+    (signoff_words(header=str(BIAS)), "sets .temp 0 times, not once"),
+    (signoff_words(celsius="125"), "sets .temp 27, and the command was given 125 C"),
+    (signoff_words(supply_v="3.135"), "sets .param vdd 3.3, and the command was given 3.135 V"),
+    (signoff_words(droop_mv="3300"), "is not below the supply of 3.3 V"),
 ])
 def test_bad_arguments(tmp_path, words, message):
     before = files_under(tmp_path)
@@ -371,3 +408,79 @@ def test_judged_width_just_past_one_percent(tmp_path, width, status):
     assert done.returncode == status, done.stdout + done.stderr
     assert ("miss rail_droop" in done.stdout) == (status == 1)
     assert "miss rail_bias_group" not in done.stdout
+
+
+# the cell's own current at a sign-off corner
+
+RECORDED = (CASES / "char" / "cml_dff_figures_tt.txt").read_text()
+
+
+def test_the_signoff_deck_includes_the_header_the_netlist_and_the_bias_fixture():
+    cell, extracted = rail.current_session("cml_dff", STANDIN, BIAS)
+    deck = char.supply_deck(cell, rail.header_corner(HEADER, 3.3, 27), extracted).splitlines()
+    assert deck[1:4] == [f".include {path.resolve()}" for path in (HEADER, STANDIN, BIAS)]
+    assert "Xbias vcs vbb vcc vee bias_vcs" in deck
+    assert "Xdut d d_n clk clk_n q q_n vcs vbb vcc_cell vee cml_dff" in deck
+    # models, temperature and supply come from the header alone
+    assert not [line for line in deck if line.startswith((".lib", ".temp", ".param"))]
+
+
+@pytest.mark.parametrize("order", [("c1d0q0", "c1d1q1"), ("c1d1q1", "c1d0q0")])
+def test_the_greatest_current_of_unequal_states_in_both_orders(tmp_path, monkeypatch, order):
+    # the two highest states of the walk, the greater one met first or last
+    text = unequal_states(RECORDED, *order, supply=("3.45", "3.5"))
+    monkeypatch.setattr(char, "ngspice", lambda folder, decks, main: text)
+    cell, extracted = rail.current_session("cml_dff", STANDIN, BIAS)
+    assert rail.cell_current(cell, rail.header_corner(HEADER, 3.3, 27), extracted, tmp_path) == (3.5, order[1])
+
+
+def test_no_current_from_vcc_fails(tmp_path, monkeypatch):
+    text = RECORDED
+    for state in char.supply_states(char.characterised()["cml_dff"]):
+        text = with_line(f"dc.{state}.supply_ma", "0", text)
+    monkeypatch.setattr(char, "ngspice", lambda folder, decks, main: text)
+    cell, extracted = rail.current_session("cml_dff", STANDIN, BIAS)
+    with pytest.raises(Error, match="draws 0 mA from VCC in state c0d0q0"):
+        rail.cell_current(cell, rail.header_corner(HEADER, 3.3, 27), extracted, tmp_path)
+
+
+FAKE_NGSPICE = """import os, sys
+sys.stdout.write(open(os.environ["STANDIN_SESSION"]).read())
+sys.exit(int(os.environ.get("STANDIN_STATUS", "0")))
+"""
+
+
+@pytest.mark.parametrize("text, status, message", [
+    (without("dc.c1d0q1.supply_ma", RECORDED), 0, "the session printed no char.dc.c1d0q1.supply_ma"),
+    (with_line("dc.c1d1q1.supply_ma", "3.1x", RECORDED), 0, "char.dc.c1d1q1.supply_ma is not a number: '3.1x'"),
+    (RECORDED.replace("char.dc.c0d1q0.supply_ma = ", "char.dc.c0d1q0.supply_ma "), 0, "is not a figure: char.dc.c0d1q0.supply_ma 3.13423"),
+    (without("done", RECORDED), 0, "the session ended before its last figure"),
+    (RECORDED, 1, "ngspice exited with status 1"),
+])
+def test_a_failed_or_garbled_session_stops_the_command(tmp_path, text, status, message):
+    session = tmp_path / "session.log"
+    session.write_text(text)
+    make_tool(tmp_path / "bin", "ngspice", FAKE_NGSPICE)
+    done = run_apexcml("rail", *signoff_words(), "--run", str(tmp_path / "run"), cwd=ROOT, path=tmp_path / "bin",
+                       env={"STANDIN_SESSION": str(session), "STANDIN_STATUS": str(status)})
+    assert done.returncode == 1
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("apexcml: cml_dff at 3.3 V, 27 C: ") and message in lines[0], done.stderr
+    assert done.stdout == ""
+
+
+@needs_ngspice
+@pytest.mark.parametrize("header, supply, celsius, sheet", [(HEADER, 3.3, 27, "14.51"), (HEADER_SS, 3.135, 125, "19.91")])
+def test_the_standin_current_by_hand(tmp_path, header, supply, celsius, sheet):
+    # tails of 1 mA and 1.75 mA and 0.5 mA of followers with CLK and D high; the 3.3 mA of the
+    # bias stand-in is not the cell's
+    done = run_apexcml("rail", *signoff_words(header=str(header), supply_v=str(supply), celsius=str(celsius)),
+                       "--run", str(tmp_path / "run"), cwd=ROOT)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = figures_of(done)
+    assert figures["cell_ma"] == pytest.approx(3.25, rel=1e-4)
+    assert figures["feed_ma"] == pytest.approx(20 * 3.25, rel=1e-4)
+    assert figures["droop_pct"] == pytest.approx(100 * figures["spice_droop_mv"] / (1e3 * supply), rel=1e-4)
+    assert re.search(r"in state c1d1q[01], the greatest of its 8 DC states", done.stdout)
+    assert f"{sheet} at {celsius:g} C" in done.stdout
+    assert f".include {header.resolve()}" in (tmp_path / "run" / "supply" / "supply.sp").read_text()

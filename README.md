@@ -63,7 +63,7 @@ findings in doc/design_review.rst.
 | `python3 -m apexcml verilog` | writes the Verilog model of each logic cell, with its delays from lib/apexcml_tt.lib |
 | `python3 -m apexcml.crosscheck build` | repeats the swing, tail current and toggle rate of each datasheet row at one point |
 | `python3 benches/study/toggle_second.py DIR VALUES_CSV --corner tt\|ss` | runs the divider of toggle_cml_dff again at the max_ghz that signoff printed and one step above, longer and finer |
-| `python3 -m apexcml rail --cells 20 --droop-pct 1 --layer TopMetal2` | sizes the VCC and VEE trunks of a row of 20 cells (by default the cell with the largest current times width, cml_dff) for 1 % droop and the 5 mV bias-group limit, checks every droop in ngspice and prints the figures; `--paper` takes the paper's row and metal table, `--feed both`, `--width-um` and `--judge` are described in doc/rail.rst |
+| `python3 -m apexcml rail --cells 20 --droop-pct 1 --layer TopMetal2` | sizes the VCC and VEE trunks of a row of 20 cells (by default the cell with the largest current times width, cml_dff) for 1 % droop and the 5 mV bias-group limit, checks every droop in ngspice and prints the figures; `--paper` takes the paper's row and metal table, `--netlist` takes the cell's current from its extracted netlist at a sign-off corner, and `--feed both`, `--width-um` and `--judge` are described in doc/rail.rst |
 | `make char` | runs char on every logic cell and the datasheet check |
 | `make crosscheck` | runs `python3 -m apexcml.crosscheck build` after `make char` |
 | `make bias-rail` | runs the bias-rail deck (decks/bias_rail.drc) on every cell: VCS and VBB tracks at their heights, across the cell, labelled, and off VCC and VEE |
