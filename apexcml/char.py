@@ -797,6 +797,28 @@ def characterised():
     return LOGIC | FLOPS
 
 
+def transients(cell):
+    """Transients of a logic cell's Liberty tables, one for each side state, entry and edge."""
+    sides = sum(len(cell.sides(index)) for index in range(len(cell.inputs)))
+    return sides * len(SLEWS_PS) * len(LOADS_FF) * 2
+
+
+def session_order(session):
+    """Longest sessions first, so that the short ones fill the last gaps of the pool.
+
+    A flip-flop's constraint searches make its sessions the longest, a session at 125 C takes
+    about twice as long as the same one at 27 C, and among the rest the table transients
+    count. The supply sessions are a few operating points each and come last.
+    """
+    from . import flipflop
+
+    cell, corner = session[0], session[1]
+    if corner["name"] == SUPPLY_POINT["name"]:
+        return (1, 0, 0, 0)
+    flop = cell.name in flipflop.FLOPS
+    return (0, not flop, corner["temp"] < HOT_CELSIUS, 0 if flop else -transients(cell))
+
+
 def characterise(names, corner_words, build, jobs=1):
     from . import flipflop
 
@@ -840,8 +862,7 @@ def characterise(names, corner_words, build, jobs=1):
         (folder / "result.json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
         return data
 
-    # the longest sessions first and the supply sessions last, so that a short one fills the last gap
-    sessions.sort(key=lambda session: (session[1]["name"] == SUPPLY_POINT["name"], session[0].name not in flipflop.FLOPS))
+    sessions.sort(key=session_order)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         outcomes = list(pool.map(one, sessions))
 

@@ -130,6 +130,9 @@ set ramp_names = ( startup startup_slow stress )
 set ramp_ends = ( 11e-9 1.001e-6 $stress_end )
 set ramp_steps = ( 5p 200p 5p )
 set ramp_stops = ( 150n 2u 150n )
+* Largest steps: against 5 ps and 200 ps throughout, the settling times moved by 12 ps and 38 ps
+* and the Vce figures by 10 uV at most (ss, 3.465 V), in a fifth of the time.
+set ramp_largest = ( 25p 2n 25p )
 set ramps = ( 1 2 )
 if $stress_end > 1n
   set ramps = ( 1 2 3 )
@@ -138,7 +141,7 @@ foreach r $ramps
   set name = $ramp_names[$r]
   set ramp_end = $ramp_ends[$r]
   alter @vsupply[pwl] = [ 0 0 1n 0 $ramp_end $supply ]
-  tran $ramp_steps[$r] $ramp_stops[$r]
+  tran $ramp_steps[$r] $ramp_stops[$r] 0 $ramp_largest[$r]
   let vcs_end = v(vcs)[length(v(vcs)) - 1]
   let vcs_error = abs(v(vcs) - vcs_end)
   meas tran {$name}_settled_s when vcs_error=2m cross=last

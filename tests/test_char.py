@@ -288,3 +288,17 @@ def test_results_keep_the_slowest_side_state_whichever_it_is(slow):
     i, j = char.SLEWS_PS.index(8), char.LOADS_FF.index(20)
     assert data["tables"]["A>Y"]["delay_rise"][i][j] == 7.5
     assert data["tables"]["A>Y"]["transition_rise"][i][j] == 10.0 + slow
+
+
+# order of the sessions in the pool
+
+def test_sessions_run_longest_first_in_either_order():
+    table = char.corners()
+    tt, ss = table["tt"] | {"name": "tt"}, table["ss"] | {"name": "ss"}
+    bcs = char.SUPPLY_POINT | {"temp": 125}
+    flop = char.characterised()["cml_dff"]
+    buffer, nor = char.LOGIC["cml_buf"], char.LOGIC["ecl_nor4"]
+    assert char.transients(nor) > char.transients(buffer)
+    expected = [(flop, ss), (flop, tt), (nor, ss), (buffer, ss), (nor, tt), (buffer, tt), (buffer, bcs)]
+    for sessions in (expected, expected[::-1]):
+        assert sorted(sessions, key=char.session_order) == expected
