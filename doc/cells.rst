@@ -817,9 +817,11 @@ reads max_ghz from the spec/values.csv that signoff left and runs the same circu
 one step above, each for 64 periods at 160 time steps a period, with the last 32 periods judged by
 the same test. It takes the schematic or the extracted netlists as that file's netlist column says,
 and it exits non-zero with one line unless the divider passes at max_ghz and fails one step above.
-Its code is apexcml/toggle.py, which ``make crosscheck`` also runs on char's own run
-of the bench on the extracted netlists (doc/datasheet.rst, Second look). Run on the schematic
-values above, the script printed, and the last ``make crosscheck`` printed on the extracted netlists:
+Its code is apexcml/toggle.py, which ``make crosscheck`` also runs at tt on char's own run
+of the bench on the extracted netlists (Datasheet, Second look). Run on the schematic values
+above, the script printed the schematic rows below. The tt, extracted row is from the last
+``make crosscheck`` and the ss, extracted row from an earlier version of it that ran the divider
+at both corners:
 
 =====================  ========================  ====================================  ========
 Corner                 At max_ghz                One step above                        Run time

@@ -223,33 +223,73 @@ the row stays on signoff/pending (doc/cells.rst, cml_dff, and design review D1).
 Second look
 -----------
 
-signoff does not simulate the datasheet's swing, tail current or toggle rate again, so
-``python3 -m apexcml.crosscheck build`` repeats each at one point, and ``make crosscheck`` fails if it
-disagrees. It measures one degeneration-sized rppd (w = m µm, l = 1.12 µm) on 1 mA and holds the
-tail current in every input state within 5 % of the cell's degeneration voltage over that
-resistance. It holds the swing within 5 % of the tail current times the same resistance plus
-6.1 Ω of pin stack, in the state of the greatest swing. The hand figure takes the whole tail on
-one side, which holds where the cell switches completely, and the other states are printed with
-their difference. It then runs the toggle sine 5 % below and 5 % above the reported rate, for
-20 periods with 400 points each, and the rule-1 swing must lie between the two amplitudes. The
-last ``make crosscheck`` printed:
+signoff does not simulate the datasheet figures again, so ``python3 -m apexcml.crosscheck build``
+compares each kind of figure once more at one fixed point, with a hand calculation or a second
+simulation. ``make crosscheck`` runs it after ``make char`` and fails if a figure disagrees or if
+the build has no result at one of the points. The points are a table at the top of the script,
+so they do not move from run to run:
 
-=========  ======  ======================  =====================  ==============================
-Cell       Corner  Tail (mA), by hand      Swing (mV), by hand    Toggle: rule-1 swing between
-=========  ======  ======================  =====================  ==============================
-cml_buf    tt      2.013 against 2.063     370.4 against 374.2    207.5 and 192.9 mV (200.1 mV)
-cml_buf    ss      1.782 against 1.833     353.2 against 357.0    266.2 and 251.2 mV (258.8 mV)
-cml_and2   tt      1.020 against 1.036     369.1 against 371.2    209.6 and 191.3 mV (200.1 mV)
-cml_and2   ss      0.903 against 0.921     351.0 against 354.6    266.9 and 251.0 mV (258.8 mV)
-ecl_nor4   tt      1.019 against 1.034     370.4 against 372.7    209.1 and 191.8 mV (200.1 mV)
-ecl_nor4   ss      0.901 against 0.919     351.7 against 355.4    266.2 and 253.2 mV (258.8 mV)
-=========  ======  ======================  =====================  ==============================
+=====================  ============  ================================================  ==================
+Figure                 Point         Compared with                                     Must
+=====================  ============  ================================================  ==================
+Tail current           cml_buf, tt   degeneration voltage over the probed rppd         agree within 5 %
+Swing                  cml_buf, tt   tail current times (probed rppd + 6.1 Ω)          agree within 5 %
+Fanout-of-one delay    cml_buf, tt   the cell's own table at the chain's point         agree within 40 %
+Toggle rate            cml_buf, tt   runs 5 % below and 5 % above the rate             pass, then fail
+Divider toggle rate    cml_dff, tt   the divider at the rate and one step above        pass, then fail
+Supply current at bcs  cml_buf, bcs  degeneration voltage over the probed rppd         agree within 5 %
+=====================  ============  ================================================  ==================
 
-The tail column gives the state with every input low. The rppd measured 179.7 Ω (w = 2 µm) and
-357.8 Ω (w = 1 µm) at tt, 194.2 Ω and 386.5 Ω at ss. The hand figures run high. The tail current
-is up to 2.5 % high because the degeneration voltage is taken at the tail emitter, ahead of the
-wiring to the resistor, and the swing about 1 % high because the extracted loads carry
-postsim = 1, which takes the contact share of the head resistance off each load.
+The tail current, the swing and the delay need no simulation beyond the resistor probe, so they
+are held on every other row under build/char as well. A new logic cell adds lines to the log but
+no ngspice session.
+
+The script starts its five sessions at once, one ngspice thread each and as many at a time as
+it has cores, each in a folder of its own under build/crosscheck. They are an rppd probe at tt,
+one at ss and one at the bcs point, the toggle runs of cml_buf and the divider of cml_dff. With
+every logic cell characterised and two cores (``taskset -c 4,5``), it took 81 s to 108 s in
+three runs on cores that other jobs shared. The divider session takes nearly all of it (108 s in
+the slowest run, against 41 s for the toggle runs of cml_buf and under a second for each probe).
+
+Tail current and swing
+~~~~~~~~~~~~~~~~~~~~~~
+
+The probe is one degeneration-sized rppd (w = m µm, l = 1.12 µm) of each tail width on 1 mA, in
+one operating point per corner. The tail current must lie within 5 % of the cell's degeneration
+voltage over that resistance in every input state. The swing must lie within 5 % of the tail
+current times the same resistance plus 6.1 Ω of pin stack, in the state of the greatest swing.
+The hand figure takes the whole tail on one side, which holds where the cell switches
+completely, and the other states are printed with their difference. The last run printed:
+
+=========  ======  ======================  =====================
+Cell       Corner  Tail (mA), by hand      Swing (mV), by hand
+=========  ======  ======================  =====================
+cml_buf    tt      2.013 against 2.063     370.4 against 374.2
+cml_buf    ss      1.782 against 1.833     353.2 against 357.0
+cml_and2   tt      1.020 against 1.036     369.1 against 371.2
+cml_and2   ss      0.903 against 0.921     351.0 against 354.6
+ecl_nor4   tt      1.019 against 1.034     370.4 against 372.4
+ecl_nor4   ss      0.901 against 0.919     351.7 against 355.4
+cml_dff    tt      2.036 against 2.061     370.9 against 378.4
+cml_dff    ss      1.802 against 1.831     354.3 against 361.0
+=========  ======  ======================  =====================
+
+The tail column gives the state with every input low (c0d0q0 for cml_dff), and the swing column
+the widest state. For cml_dff the tail current is the sum of its two latch tails and the
+degeneration voltage the mean of their emitters, against a w = 2 µm probe. The rppd measured
+179.7 Ω (w = 2 µm) and 357.8 Ω (w = 1 µm) at tt, 194.2 Ω and 386.5 Ω at ss. The hand figures
+run high. The tail current is up to 2.8 % under its hand figure because the degeneration
+voltage is taken at the tail emitter, ahead of the wiring to the resistor. The widest swing of
+the logic cells is 0.5 % to 1.1 % under because the extracted loads carry postsim = 1, which
+takes the contact share of the head resistance off each load. That of cml_dff is 2.0 % under at
+tt and 1.9 % at ss.
+
+The states that steer less are printed, not held. In the four states of ecl_nor4 with one input
+high at ss the swing is 336.8 mV against 354.9 mV by hand, 5.1 % under, because the gate steers
+0.977 of its tail there (doc/cells.rst, ecl_nor4), which leaves (2 × 0.977 − 1) of I·R.
+
+Fanout-of-one delay
+~~~~~~~~~~~~~~~~~~~
 
 The fanout-of-one delay is held against the cell's own Liberty table, the second simulation of
 it. The table is read between its grid points at the chain's point: the driver's rising
@@ -257,7 +297,7 @@ transition into the cell's first input (A, or CLK of cml_dff), from the cml_buf 
 and the input capacitance of the cml_buf load. The chain's delay runs between differential
 zero crossings and the table's between single-ended 50 % points, so the mean of rise and fall
 must lie within 40 % of the table's mean there, which a delay off by a factor of 2 misses. The
-last ``make crosscheck`` gave, as fanout-of-one delay against table (ps):
+last run gave, as fanout-of-one delay against table (ps):
 
 =========  ===============  ===============
 Cell       tt               ss
@@ -271,19 +311,39 @@ cml_dff    14.47, 14.17     18.82, 18.35
 The ECL gate reads 23 % slower than its table. We have not traced which edge makes the
 difference.
 
-For cml_dff the second look holds the tail current and the swing in each state of its walk as
-above, with a w = 2 µm probe for its two unit tails. Its toggle rate is held by the second run of
-the toggle bench (apexcml/toggle.py, which ``benches/study/toggle_second.py`` also runs on
-signoff's figure): the divider again at the rate and one 2 GHz step above, each for 64 periods
-at 160 time steps a period with the last 32 judged by the bench's own test. It must divide with
-the rule-1 swing at the rate and miss one step above. The last ``make crosscheck`` printed a least
-peak of 200.9 mV at 44 GHz and 188.9 mV at 46 GHz against 200.1 mV at tt, and 268.3 mV at
-24 GHz and 254.1 mV at 26 GHz against 258.8 mV at ss.
+Toggle rates
+~~~~~~~~~~~~
 
-The states that steer less are printed, not held. In the four states of ecl_nor4 with one input
-high at ss the swing is 336.8 mV against 354.9 mV by hand, 5.1 % under, because the gate steers
-0.977 of its tail there (doc/cells.rst, ecl_nor4), which leaves (2 × 0.977 − 1) of I·R. A factor
-of 2 in either current or swing, or a toggle rate off by more than 5 %, fails the check.
+For cml_buf at tt the toggle sine of char's sweep is run again 5 % below and 5 % above the
+reported rate, for 20 periods with 400 points each, and the rule-1 swing must lie between the
+two amplitudes. The last run gave 207.5 mV below and 192.9 mV above 51.91 GHz, against
+200.1 mV. A rate off by more than 5 % fails.
+
+The divider rate of cml_dff at tt is held by the second run of the toggle bench
+(apexcml/toggle.py, which ``benches/study/toggle_second.py`` also runs on signoff's figure):
+the divider again at the rate and one 2 GHz step above, each for 64 periods at 160 time steps a
+period with the last 32 judged by the bench's own test. It must divide with the rule-1 swing at
+the rate and miss one step above. The last run printed a least peak of 200.9 mV at 44 GHz and
+188.9 mV at 46 GHz, against 200.1 mV. At ss only signoff's own toggle_cml_dff row runs the
+bench again.
+
+Supply current at bcs
+~~~~~~~~~~~~~~~~~~~~~
+
+The bcs supply table (doc/supply_bcs.csv) feeds the rail study, and signoff only compares it
+with char's own rebuild. The second look holds the current of cml_buf against its degeneration
+voltage over a w = 2 µm probe at the same point (HBT typ, rppd bcs, 3.465 V) and at the
+temperature of its row, 125 °C. The voltage is read from the log of char's supply session for
+that temperature, whose current must equal the table's, so both come from the same run.
+
+cml_buf has no followers, so its VCC feeds only the two loads, which carry the collector
+currents of the switch pair. That current is the emitter current of the tail less the base
+currents of the tail and the pair, which come from VCS and the inputs. It must lie within 5 %
+of the hand figure, which the real figure meets and a factor of 2 misses by far. The last run
+gave 2.280 mA against 2.357 mA (388.1 mV over 164.7 Ω), 3.3 % under. Of that, 0.3 % is the
+base current of the pair (the tail's collector current in the same log is 2.287 mA). The other
+3.0 % is the tail's own base current and the offset that the tail check shows as well (2.4 %
+and 2.8 % for cml_buf at tt and ss).
 
 Against the kit's cells
 -----------------------

@@ -169,6 +169,10 @@ review made no finding on them.
   searches were trimmed as well. The next logic cell still needs a cheaper
   characterisation (fewer constraint points at ss, or a coarser grid where
   the tables are flat) to keep char inside its share.
+  The second look has since been cut to one simulated point for each kind
+  of figure (Datasheet, Second look). On two cores (``taskset -c 4,5``)
+  with every logic cell characterised it took 81 s to 108 s, and a further
+  logic cell adds hand checks to it but no ngspice session.
 * The repeater line. Nothing has run cml_buf_ef into a 700 µm line pair at
   the ring frequency yet. Its line bench comes with cml_buf_ef in a later
   issue.
@@ -710,7 +714,7 @@ These came up while the cells were built, not from a review pass.
        each pair 54 GHz, so the rate needs a pin rule of its own for the divider cells and
        about 3 fF less wiring on each Q node, a change to the template that the plan must make
        first.
-     - ``toggle_cml_dff`` in every signoff run, confirmed by ``apexcml.toggle`` in the
+     - ``toggle_cml_dff`` in every signoff run, confirmed at tt by ``apexcml.toggle`` in the
        crosscheck (``make crosscheck``); study runs described in doc/cells.rst, cml_dff.
    * - D2
      - At ss (125 °C) the full-switching differential widens to 173 mV, so the rule-1 swing

@@ -61,11 +61,11 @@ findings in doc/design_review.rst.
 | `python3 -m apexcml char CELL... [--corner typ\|slow]` | extracts the cells with `signoff extract`, runs one ngspice session for each cell and corner, and writes Liberty under build/lib and the datasheet rows in build/char/datasheet.csv; two short sessions more for each cell give the greatest VCC current at the bcs point in build/char/supply_bcs.csv |
 | `python3 -m apexcml datasheet FILE [--supply FILE]` | reads the datasheet rows, and the bcs supply table if given, back and fails on a missing, unreadable or disordered row |
 | `python3 -m apexcml verilog` | writes the Verilog model of each logic cell, with its delays from lib/apexcml_tt.lib |
-| `python3 -m apexcml.crosscheck build` | repeats the swing, tail current and toggle rate of each datasheet row at one point |
+| `python3 -m apexcml.crosscheck build` | compares each kind of datasheet figure at one fixed point with a hand calculation or a second simulation, holds the tail current, swing and delay of every row by hand as well, and fails in one line when a point has no result (Datasheet, Second look) |
 | `python3 benches/study/toggle_second.py DIR VALUES_CSV --corner tt\|ss` | runs the divider of toggle_cml_dff again at the max_ghz that signoff printed and one step above, longer and finer |
 | `python3 -m apexcml rail --cells 20 --droop-pct 1 --layer TopMetal2` | sizes the VCC and VEE trunks of a row of 20 cells (by default the cell with the largest current times width, cml_dff) for 1 % droop and the 5 mV bias-group limit, checks every droop in ngspice and prints the figures; `--paper` takes the paper's row and metal table, `--netlist` takes the cell's current from its extracted netlist at a sign-off corner, and `--feed both`, `--width-um` and `--judge` are described in doc/rail.rst |
 | `make char` | runs char on every logic cell and the datasheet check |
-| `make crosscheck` | runs `python3 -m apexcml.crosscheck build` after `make char` |
+| `make crosscheck` | runs `python3 -m apexcml.crosscheck build` after `make char`, five short ngspice sessions at once under build/crosscheck |
 | `make bias-rail` | runs the bias-rail deck (decks/bias_rail.drc) on every cell: VCS and VBB tracks at their heights, across the cell, labelled, and off VCC and VEE |
 | `make bias-groups` | runs the deck's S1 check (one bias_vcs and at most 16 clients on each VCS track) on the blocks |
 | `make rail` | runs the rail study on TopMetal2 and TopMetal1 and judges it against the rail rows of the specification |
