@@ -6,6 +6,7 @@ same deck; both are held to the second run here.
 
 import csv
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ROOT, Error, char, printed
@@ -174,9 +175,20 @@ def confirm(folder, corner, includes, max_ghz):
     bench_text = BENCH.read_text()
     _, _, _, grid = bench_parts(bench_text)
     above_ghz = step_above(grid, max_ghz)
-    text = deck(corner, includes, bench_text, [("at", max_ghz), ("above", above_ghz)])
-    try:
-        figures = printed.read(char.ngspice(Path(folder), {"second.sp": text}, "second.sp"), "second")
-    except Error as error:
-        fail(str(error))
-    return judge(figures, max_ghz, above_ghz)
+
+    # The two points run as two sessions at once, each with its own sweep of the receiver.
+    def run(point):
+        text = deck(corner, includes, bench_text, [point])
+        try:
+            figures = printed.read(char.ngspice(Path(folder) / point[0], {"second.sp": text}, "second.sp"), "second")
+        except Error as error:
+            fail(f"{point[0]} point: {error}")
+        if figures.get("done") != 1 or "rule1_mv" not in figures:
+            fail(f"the run of the {point[0]} point ended before its last figure")
+        return figures
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        at, above = pool.map(run, [("at", max_ghz), ("above", above_ghz)])
+    if at["rule1_mv"] != above["rule1_mv"]:
+        fail(f"the two runs found different rule-1 swings, {at['rule1_mv']:g} and {above['rule1_mv']:g} mV")
+    return judge(at | above, max_ghz, above_ghz)

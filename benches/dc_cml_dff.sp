@@ -45,9 +45,7 @@ let full_switch_mv = max(abs(full_d_up), abs(full_d_down))
 echo "full_switch_mv = $&full_switch_mv"
 set full_switch = $&full_switch_mv
 
-* The edges are breakpoints, so the step may grow to 50 ps while a state is held. Against 5 ps
-* every figure moved by 0.1 mV or less (ss), in half the time.
-tran 5p 22n 0 50p
+tran 5p 22n 0 5p
 linearize
 
 let swing = abs(v(q) - v(q_n)) * 1000

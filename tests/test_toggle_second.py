@@ -171,3 +171,37 @@ def test_the_least_span_counts_in_both_orders(standin_runs, name, case):
     match = re.search(r"still divides one step above, at 62 GHz: least peak ([0-9.]+) mV", found)
     assert status == 1 and match, found
     assert float(match.group(1)) == pytest.approx(least_in_envelope_mv(case, 62), abs=0.15)
+
+
+# the two points run as two sessions
+
+def recorded_point(label, ghz, rule1, done=True):
+    lines = [f"second.rule1_mv = {rule1}", f"second.{label}.ghz = {ghz}",
+             f"second.{label}.crossings = {second.CROSSINGS if label == 'at' else 3}",
+             f"second.{label}.amplitude_mv = 230"]
+    return "\n".join(lines + (["second.done = 1"] if done else [])) + "\n"
+
+
+@pytest.mark.parametrize("rules, message", [
+    ((200.1, 200.1), None),
+    ((200.1, 201.3), "different rule-1 swings, 200.1 and 201.3"),
+    ((201.3, 200.1), "different rule-1 swings, 201.3 and 200.1"),
+])
+def test_both_sessions_must_find_the_same_rule_1_swing(tmp_path, monkeypatch, rules, message):
+    def fake(folder, decks, main):
+        label = folder.name
+        return recorded_point(label, 44 if label == "at" else 46, rules[label == "above"])
+
+    monkeypatch.setattr(second.char, "ngspice", fake)
+    if message is None:
+        assert "divides at 44 GHz" in second.confirm(tmp_path, CORNER, [], 44.0)
+    else:
+        with pytest.raises(Error, match=message):
+            second.confirm(tmp_path, CORNER, [], 44.0)
+
+
+def test_a_session_cut_short_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(second.char, "ngspice", lambda folder, decks, main: recorded_point(
+        folder.name, 44 if folder.name == "at" else 46, 200.1, done=folder.name == "at"))
+    with pytest.raises(Error, match="above point ended before its last figure"):
+        second.confirm(tmp_path, CORNER, [], 44.0)
