@@ -313,7 +313,7 @@ VCC − 0.219 V. Its figures are in doc/datasheet.csv: a fanout-of-one delay of 
 capacitance. The cell is about half as fast as cml_buf. Its loads are a whole Runit, twice
 those of cml_buf, and they carry four input collectors on Y and a four-unit collector on Y_N,
 with a cml_buf input of about 20 fF as the fanout. ``signoff run`` reproduced every delay and
-transition table within its 5 % or 2 ps (arcs), except the leakage items of signoff/pending.
+transition table within its 5 % or 2 ps (arcs).
 
 Until bias_vbb is drawn, VBB is an ideal source at the target in the logic fixture
 (signoff/apexcml.toml), in dc_ecl_nor4 and in ``apexcml char``, and signoff/pending says so.

@@ -787,14 +787,49 @@ These came up while the cells were built, not from a review pass.
        width. The study prints its width beside the paper's.
      - rail_paper_term (1.225 Ω·µm), ``tests/test_rail.py``, doc/rail.rst.
    * - W6
-     - signoff 1.6c runs the rail bench's command at tt and ss although it carries
-       no_corners, and discards its figures because the command reads no cell netlist.
+     - The rail bench's command read no cell netlist, so signoff discarded its figures at
+       both corners, as its help says of a command that never includes $SIGNOFF_NETLIST. The
+       study took its current from the datasheet at bcs, so no sign-off corner bore on it.
      - medium
-     - The bench now reads the netlist: with ``--netlist`` the command takes the current of the
-       extracted cml_dff at the corner, through a deck that includes signoff's header and
-       netlist, and the metal at the corner's temperature, and the bench no longer carries
-       no_corners. signoff keeps its figures at tt and ss (Power rail study, Sign-off).
-       ``make rail`` still runs the bcs row with ``--judge``, which compares every rail figure
-       with its row and fails CI on a miss.
-     - ``signoff sim signoff/apexcml.toml rail``; ``make rail`` in CI; the stand-in runs and
-       the judge's tests in ``tests/test_rail.py``.
+     - With ``--netlist`` the command takes the current of the extracted cml_dff at the
+       corner, through a deck that includes signoff's header and netlist, and the metal at
+       the corner's temperature, and the bench no longer carries no_corners. signoff keeps
+       its figures at tt and ss (Power rail study, Sign-off). ``make rail`` still runs the
+       bcs row with ``--judge``, which compares every rail figure with its row and fails CI
+       on a miss.
+     - The rail rows in every signoff run; ``make rail`` in CI; the stand-in runs and the
+       judge's tests in ``tests/test_rail.py``.
+   * - B6
+     - A clean clone held to two cores failed in char with "line 716 is not a figure:
+       char.dcNote: Starting dynamic gmin stepping". ngspice writes its notes to standard
+       error unbuffered and the echoed figures to a buffered standard output, and char joined
+       both in one log, so a note landed inside a figure line.
+     - high
+     - Every runner that reads ngspice's figures (char and everything built on its session
+       runner, the demo, the bench tests) keeps standard output and standard error in files
+       of their own. Figures are read from standard output alone, an error line in either
+       fails, and the reader still refuses a garbled line.
+     - ``tests/test_char.py``: a stand-in ngspice that writes a note into the middle of every
+       figure line parses whole, a spliced line fails, an error among the notes fails.
+   * - B7
+     - The leakage items of signoff take every source of the logic fixture, so the bias_vcs
+       that makes VCS was counted with the cell: 9.338 mW against Liberty's 6.634 mW for
+       cml_buf at tt, and likewise for cml_and2 and ecl_nor4.
+     - medium
+     - Each logic fixture feeds its bias_vcs from a source of its own, so the supply that
+       signoff compares is the cell's alone (6.643 against 6.634 mW for cml_buf at tt).
+     - The leakage items of the arcs check, at tt and ss, in every signoff run.
+   * - B8
+     - signoff's leakage run of cml_dff at tt holds the latch in its eight states at once.
+       ngspice's first plain Newton attempt at that operating point failed and took about six
+       minutes before gmin stepping solved it, and on two cores that run alone set the end
+       of the arcs check, with one core idle.
+     - medium
+     - ``[spice] options = "noopiter"`` in signoff/apexcml.toml starts every operating point
+       from gmin stepping, which solves the same point in 90 s. In two whole signoff runs
+       with and without the option, every item of the arcs, logic and faults checks came
+       out word for word the same. The spec items differed only in the state walk of
+       dc_cml_dff, which those runs tried with a 50 ps largest step and which failed at ss
+       with the option and at ss and 3.465 V without it. Back on its 5 ps step, the two ss
+       decks gave the same figures with and without the option.
+     - Every signoff run (arcs, leakage items of cml_dff).
