@@ -6,6 +6,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from pool import ENVIRONMENT
+
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 MODELS = [
     f".lib {KIT}/models/cornerHBT.lib hbt_typ",
@@ -39,7 +41,7 @@ def launch(folder, deck):
     return subprocess.Popen(
         ["ngspice", "-b", "run.sp"],
         cwd=folder,
-        env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
+        env=dict(ENVIRONMENT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
         stdout=subprocess.PIPE,
         stderr=subprocess.PIPE,
         text=True,
@@ -62,27 +64,24 @@ class Log:
         return (self.out + "\n* notes\n" + self.notes)[key]
 
 
-def start_bench(folder, deck, case, cells):
-    """Starts a DC bench on stand-in cells, as signoff would at tt: its title, the corner, the case's
+def bench(deck, case, cells):
+    """A DC bench on stand-in cells, as signoff would run it at tt: its title, the corner, the case's
     parameters, the cells and the rest of the deck."""
     title, body = Path(deck).read_text().split("\n", 1)
-    return launch(folder, "\n".join([title, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body]))
+    return "\n".join([title, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body])
 
 
-def collect(started, seconds):
-    """Status and log of every started run, by name."""
-    results = {}
+def run(folder, deck, seconds):
+    """Runs ngspice on the deck to its end: the status and the Log."""
+    process = launch(folder, deck)
     try:
-        for name, process in started.items():
-            out, notes = process.communicate(timeout=seconds)
-            results[name] = (process.returncode, Log(out, notes))
+        out, notes = process.communicate(timeout=seconds)
     finally:
-        # A run past its time-out fails the fixture, so the runs still going are stopped rather than left behind.
-        for process in started.values():
-            if process.poll() is None:
-                process.kill()
-                process.communicate()
-    return results
+        # A run past its time-out fails, and it is stopped rather than left behind.
+        if process.poll() is None:
+            process.kill()
+            process.communicate()
+    return process.returncode, Log(out, notes)
 
 
 def figures(log, pattern=FIGURE):

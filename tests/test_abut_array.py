@@ -1,27 +1,18 @@
-import os
-import subprocess
-
 import klayout.db as kdb
 import pytest
-
-from apexcml import ROOT
+from conftest import library
 
 PARTS = {"cml_buf", "cml_and2", "ecl_nor4", "bias_vcs", "cml_dff"}
 
 
-@pytest.fixture(scope="module")
-def rows(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("abut_array")
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), TMPDIR=str(folder))
-    build = subprocess.run(
-        ["klayout", "-b", "-rm", "layout/kit.py", "-r", "layout/build.rb",
-         "-rd", "cells=abut_array", "-rd", f"out={folder}"],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300,
-    )
-    assert build.returncode == 0, build.stdout + build.stderr
+def start_runs(jobs, tmp_path_factory):
+    return {"gds": library(jobs, tmp_path_factory)}
 
+
+@pytest.fixture(scope="module")
+def rows(runs):
     layout = kdb.Layout()
-    layout.read(str(folder / "gds" / "abut_array.gds"))
+    layout.read(str(runs["gds"] / "abut_array.gds"))
     height = round(48.30 / layout.dbu)
     placed = {0: [], 1: [], 2: []}
     for instance in layout.top_cell().each_inst():

@@ -1,18 +1,16 @@
-import os
 import re
 import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import pytest
+from conftest import LIBRARY, ROOT, library
+from pool import ENVIRONMENT
 
 import bias_rail_cases as cases
 from layouts import garbage
 
-ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "decks" / "bias_rail.drc"
-# every cell and array the macros draw, so that a new cell is checked from its first commit
-LIBRARY = sorted(path.stem for folder in ("cells", "arrays") for path in (ROOT / "layout" / folder).glob("*.rb"))
 LINE = re.compile(r"bias_rail: (?P<path>\S+?)(?: \((?P<cell>[^)]*)\))?: (?P<status>clean|\d+ violations?|cannot check)(?P<rest>.*)")
 
 
@@ -20,7 +18,7 @@ def deck(*options):
     command = ["klayout", "-b", "-r", str(DECK)]
     for name, value in options:
         command += ["-rd", f"{name}={value}"]
-    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    return subprocess.Popen(command, cwd=ROOT, env=ENVIRONMENT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 
 class Run:
@@ -46,20 +44,14 @@ class Run:
         return self.inputs[name]["findings"]
 
 
-# Every case is written first, then the deck runs once per batch, the batches side by side,
-# because a klayout session takes about four seconds to start.
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bias_rail")
-    built = folder / "built"
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    build = subprocess.run(
-        ["klayout", "-b", "-rm", "layout/kit.py", "-r", "layout/build.rb",
-         "-rd", f"cells={','.join(LIBRARY)}", "-rd", f"out={built}"],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300,
-    )
-    assert build.returncode == 0, build.stdout + build.stderr
-    gds = built / "gds"
+# Every case is written first, then the deck runs once for each batch, because a klayout session
+# takes about five seconds to start.
+BATCHES = ("clean", "faulty", "groups", "unreadable", "no_input", "unknown_check", "unwritable_report")
+
+
+def write_cases(built, folder):
+    """Copies of the built cells with their faults: the deck's options for each batch, by name."""
+    gds = built.result()
     buf, bias, array = gds / "cml_buf.gds", gds / "bias_vcs.gds", gds / "abut_array.gds"
     case = folder / "cases"
     case.mkdir()
@@ -112,18 +104,28 @@ def runs(tmp_path_factory):
     def joined(paths):
         return ",".join(str(path) for path in paths)
 
-    processes = {
-        "clean": deck(("input", joined(clean)), ("report", folder / "clean.lyrdb")),
-        "faulty": deck(("input", joined(faulty)), ("report", folder / "faulty.lyrdb")),
-        "groups": deck(("input", joined(groups)), ("checks", "groups"), ("report", folder / "groups.lyrdb")),
-        "unreadable": deck(("input", joined(unreadable))),
-        "no_input": deck(),
-        "unknown_check": deck(("input", buf), ("checks", "template,shorts")),
-        "unwritable_report": deck(("input", buf), ("report", folder / "no_such_folder" / "cml_buf.lyrdb")),
+    return {
+        "clean": [("input", joined(clean)), ("report", folder / "clean.lyrdb")],
+        "faulty": [("input", joined(faulty)), ("report", folder / "faulty.lyrdb")],
+        "groups": [("input", joined(groups)), ("checks", "groups"), ("report", folder / "groups.lyrdb")],
+        "unreadable": [("input", joined(unreadable))],
+        "no_input": [],
+        "unknown_check": [("input", buf), ("checks", "template,shorts")],
+        "unwritable_report": [("input", buf), ("report", folder / "no_such_folder" / "cml_buf.lyrdb")],
     }
-    results = {name: Run(process) for name, process in processes.items()}
-    results["folder"] = folder
-    return results
+
+
+def check(written, name):
+    return Run(deck(*written.result()[name]))
+
+
+def start_runs(jobs, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bias_rail")
+    built = library(jobs, tmp_path_factory)
+    written = jobs.submit(write_cases, built, folder, after=built)
+    started = {name: jobs.submit(check, written, name, after=written) for name in BATCHES}
+    started["folder"] = folder
+    return started
 
 
 def test_library_is_complete():

@@ -4,7 +4,7 @@ import pytest
 from conftest import CASES, ROOT
 
 import decks
-from decks import MODELS, collect, errors, launch, parameters
+from decks import MODELS, errors, parameters, run
 
 DECK = ROOT / "benches" / "dc_bias_vcs.sp"
 
@@ -49,27 +49,24 @@ def device_figures(n):
     }
 
 
-def start(folder, case, standin=None, late=""):
-    """Starts ngspice on the deck with the stand-in cell, as signoff would at tt."""
+def start(jobs, folder, case, standin=None, late=""):
+    """Queues ngspice on the deck with the stand-in cell, as signoff would run it at tt."""
     title, body = DECK.read_text().split("\n", 1)
     body, tail = body.rsplit(".end", 1)
     header = [title, *MODELS, ".temp 27", ".param vdd=3.3", parameters(case)]
     cell = standin if standin is not None else (CASES / "bias_vcs_standin.sp").read_text()
-    return launch(folder, "\n".join(header) + "\n" + cell + body + late + ".end" + tail)
+    return jobs.submit(run, folder, "\n".join(header) + "\n" + cell + body + late + ".end" + tail, 300)
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    # Each run takes about half a minute, so all four run side by side.
+def start_runs(jobs, tmp_path_factory):
     top = tmp_path_factory.mktemp("dc_bias_vcs")
     standin = (CASES / "bias_vcs_standin.sp").read_text()
-    started = {
-        "a": start(top / "a", CASE_A),
-        "b": start(top / "b", CASE_B, late=".param stress_ramp_ns=1\n"),
-        "still": start(top / "still", CASE_STILL),
-        "no_sink": start(top / "no_sink", CASE_A, standin=standin.replace("Bsink sink ", "Bsink pull ")),
+    return {
+        "a": start(jobs, top / "a", CASE_A),
+        "b": start(jobs, top / "b", CASE_B, late=".param stress_ramp_ns=1\n"),
+        "still": start(jobs, top / "still", CASE_STILL),
+        "no_sink": start(jobs, top / "no_sink", CASE_A, standin=standin.replace("Bsink sink ", "Bsink pull ")),
     }
-    return collect(started, seconds=300)
 
 
 def figures(log):

@@ -3,7 +3,7 @@ import math
 import pytest
 from conftest import CASES, ROOT
 
-from decks import VDD, collect, errors, printed, spec_row, start_bench
+from decks import VDD, bench, errors, printed, run, spec_row
 
 DECK = ROOT / "benches" / "dc_cml_and2.sp"
 STANDIN = CASES / "cml_and2_standin.sp"
@@ -98,23 +98,21 @@ def expected(case):
     return states, figures
 
 
-def start(folder, case, standin=None):
-    return start_bench(folder, DECK, case, standin if standin is not None else STANDIN.read_text())
+def start(jobs, folder, case, standin=None):
+    return jobs.submit(run, folder, bench(DECK, case, standin if standin is not None else STANDIN.read_text()), 120)
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def start_runs(jobs, tmp_path_factory):
     top = tmp_path_factory.mktemp("dc_cml_and2")
     standin = STANDIN.read_text()
-    started = {
-        "a": start(top / "a", CASE_A),
-        "b": start(top / "b", CASE_B),
-        "edge": start(top / "edge", CASE_EDGE),
-        "out_of_sweep": start(top / "out_of_sweep", CASE_OUT_OF_SWEEP),
-        "no_cb": start(top / "no_cb", CASE_A, standin=standin.replace("Bcb cb ", "Bcb return ")),
-        "no_tail_device": start(top / "no_tail_device", CASE_A, standin=standin.replace("XQ8 ", "XQ9 ")),
+    return {
+        "a": start(jobs, top / "a", CASE_A),
+        "b": start(jobs, top / "b", CASE_B),
+        "edge": start(jobs, top / "edge", CASE_EDGE),
+        "out_of_sweep": start(jobs, top / "out_of_sweep", CASE_OUT_OF_SWEEP),
+        "no_cb": start(jobs, top / "no_cb", CASE_A, standin=standin.replace("Bcb cb ", "Bcb return ")),
+        "no_tail_device": start(jobs, top / "no_tail_device", CASE_A, standin=standin.replace("XQ8 ", "XQ9 ")),
     }
-    return collect(started, seconds=120)
 
 
 @pytest.mark.parametrize("name, case, vce_worst, rev_worst, least_state, supply_state, headroom_state, wider", [

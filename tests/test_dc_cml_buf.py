@@ -4,7 +4,7 @@ import re
 import pytest
 from conftest import CASES, ROOT
 
-from decks import VDD, collect, errors, printed, spec_row, start_bench
+from decks import VDD, bench, errors, printed, run, spec_row
 
 DECK = ROOT / "benches" / "dc_cml_buf.sp"
 VCS = 0.38 * VDD
@@ -57,22 +57,21 @@ def expected(case):
     return states, figures
 
 
-def start(folder, case, standin=None):
-    return start_bench(folder, DECK, case, standin if standin is not None else (CASES / "cml_buf_standin.sp").read_text())
+def start(jobs, folder, case, standin=None):
+    cells = standin if standin is not None else (CASES / "cml_buf_standin.sp").read_text()
+    return jobs.submit(run, folder, bench(DECK, case, cells), 120)
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def start_runs(jobs, tmp_path_factory):
     top = tmp_path_factory.mktemp("dc_cml_buf")
     standin = (CASES / "cml_buf_standin.sp").read_text()
-    started = {
-        "a": start(top / "a", CASE_A),
-        "b": start(top / "b", CASE_B),
-        "edge": start(top / "edge", CASE_EDGE),
-        "out_of_sweep": start(top / "out_of_sweep", CASE_OUT_OF_SWEEP),
-        "no_ce": start(top / "no_ce", CASE_A, standin=standin.replace("Bce ce ", "Bce common ")),
+    return {
+        "a": start(jobs, top / "a", CASE_A),
+        "b": start(jobs, top / "b", CASE_B),
+        "edge": start(jobs, top / "edge", CASE_EDGE),
+        "out_of_sweep": start(jobs, top / "out_of_sweep", CASE_OUT_OF_SWEEP),
+        "no_ce": start(jobs, top / "no_ce", CASE_A, standin=standin.replace("Bce ce ", "Bce common ")),
     }
-    return collect(started, seconds=120)
 
 
 @pytest.mark.parametrize("name, case, vce_worst, rev_worst, least_state", [

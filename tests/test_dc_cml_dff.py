@@ -4,7 +4,7 @@ import tomllib
 import pytest
 from conftest import CASES, ROOT
 
-from decks import VDD, collect, errors, printed, spec_row, start_bench
+from decks import VDD, bench, errors, printed, run, spec_row
 
 DECK = ROOT / "benches" / "dc_cml_dff.sp"
 CONFIG = ROOT / "signoff" / "apexcml.toml"
@@ -134,26 +134,24 @@ def expected(case):
     return states, figures
 
 
-def start(folder, case, standin=None):
-    return start_bench(folder, DECK, case, standin if standin is not None else STANDIN.read_text())
+def start(jobs, folder, case, standin=None):
+    return jobs.submit(run, folder, bench(DECK, case, standin if standin is not None else STANDIN.read_text()), 120)
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def start_runs(jobs, tmp_path_factory):
     top = tmp_path_factory.mktemp("dc_cml_dff")
     standin = STANDIN.read_text()
-    started = {
-        "a": start(top / "a", CASE_A),
-        "b": start(top / "b", CASE_B),
-        "edge": start(top / "edge", CASE_EDGE),
-        "edge_low": start(top / "edge_low", CASE_EDGE_LOW),
-        "out_of_sweep": start(top / "out_of_sweep", CASE_OUT_OF_SWEEP),
-        "stuck": start(top / "stuck", CASE_STUCK),
-        "slow": start(top / "slow", CASE_SLOW),
-        "no_mh": start(top / "no_mh", CASE_A, standin=standin.replace("Bmh mh ", "Bmh hold_emitter ")),
-        "no_tail_device": start(top / "no_tail_device", CASE_A, standin=standin.replace("XQ16 ", "XQ17 ")),
+    return {
+        "a": start(jobs, top / "a", CASE_A),
+        "b": start(jobs, top / "b", CASE_B),
+        "edge": start(jobs, top / "edge", CASE_EDGE),
+        "edge_low": start(jobs, top / "edge_low", CASE_EDGE_LOW),
+        "out_of_sweep": start(jobs, top / "out_of_sweep", CASE_OUT_OF_SWEEP),
+        "stuck": start(jobs, top / "stuck", CASE_STUCK),
+        "slow": start(jobs, top / "slow", CASE_SLOW),
+        "no_mh": start(jobs, top / "no_mh", CASE_A, standin=standin.replace("Bmh mh ", "Bmh hold_emitter ")),
+        "no_tail_device": start(jobs, top / "no_tail_device", CASE_A, standin=standin.replace("XQ16 ", "XQ17 ")),
     }
-    return collect(started, seconds=120)
 
 
 @pytest.mark.parametrize("name, case, vce_worst, vce_state, rev_worst, least_state, supply_state, headroom_tail, wider", [

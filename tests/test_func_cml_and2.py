@@ -3,7 +3,7 @@ import tomllib
 import pytest
 from conftest import CASES, ROOT
 
-from decks import collect, errors, launch, printed
+from decks import errors, printed, run
 
 DECK = ROOT / "benches" / "func_cml_and2.sp"
 CONFIG = ROOT / "signoff" / "apexcml.toml"
@@ -17,25 +17,22 @@ TRUTH = {"and": (0, 0, 0, 1), "nand": (1, 1, 1, 0), "or": (0, 1, 1, 1), "nor": (
 OR_TRUTH = {"and": (0, 1, 1, 1), "nand": (1, 0, 0, 0), "or": (0, 0, 0, 1), "nor": (1, 1, 1, 0)}
 
 
-def start(folder, swing, or_fault=0, standin=None):
+def start(jobs, folder, swing, or_fault=0, standin=None):
     title, body = DECK.read_text().split("\n", 1)
     cells = standin if standin is not None else STANDIN.read_text()
-    return launch(folder, "\n".join([
-        title, ".temp 27", f".param vdd={VDD}", f".param swing={swing} or_fault={or_fault}", cells, body,
-    ]))
+    deck = "\n".join([title, ".temp 27", f".param vdd={VDD}", f".param swing={swing} or_fault={or_fault}", cells, body])
+    return jobs.submit(run, folder, deck, 120)
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def start_runs(jobs, tmp_path_factory):
     top = tmp_path_factory.mktemp("func_cml_and2")
-    started = {
-        "right": start(top / "right", 0.36),
-        "or": start(top / "or", 0.36, or_fault=1),
-        "below": start(top / "below", 0.3235),
-        "above": start(top / "above", 0.3245),
-        "no_cell": start(top / "no_cell", 0.36, standin=STANDIN.read_text().replace(".subckt cml_and2 ", ".subckt cml_or2 ")),
+    return {
+        "right": start(jobs, top / "right", 0.36),
+        "or": start(jobs, top / "or", 0.36, or_fault=1),
+        "below": start(jobs, top / "below", 0.3235),
+        "above": start(jobs, top / "above", 0.3245),
+        "no_cell": start(jobs, top / "no_cell", 0.36, standin=STANDIN.read_text().replace(".subckt cml_and2 ", ".subckt cml_or2 ")),
     }
-    return collect(started, seconds=120)
 
 
 @pytest.mark.parametrize("name, truth, wrong", [("right", TRUTH, 0), ("or", OR_TRUTH, 2)])

@@ -5,7 +5,7 @@ import pytest
 from conftest import CASES, ROOT
 
 import decks
-from decks import MODELS, collect, errors, launch, parameters
+from decks import MODELS, errors, parameters, run
 
 # Looser than the shared pattern, so the .meas results, which pad the "=", are read too and count
 # in the checks that a figure is missing.
@@ -26,39 +26,37 @@ def without(text, name):
     return text
 
 
-def start(folder, bench, standin, own, params):
-    """Starts ngspice on a bench with stand-ins for the cell and its own subcircuits, as signoff would at tt."""
+def start(jobs, folder, bench, standin, own, params):
+    """Queues ngspice on a bench with stand-ins for the cell and its own subcircuits, as signoff would run it at tt."""
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     for name in own:
         body = without(body, name)
     header = [title, *MODELS, ".temp 27", ".param vdd=3.3", parameters(params)]
-    return launch(folder, "\n".join(header) + "\n" + standin + body)
+    return jobs.submit(run, folder, "\n".join(header) + "\n" + standin + body, 120)
 
 
 def states(values):
     return {f"h{index}": value for index, value in enumerate(values)}
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def start_runs(jobs, tmp_path_factory):
     top = tmp_path_factory.mktemp("levels")
     stack = (CASES / "levels_standin.sp").read_text()
     pair = (CASES / "pair_standin.sp").read_text()
     stack_own = ("stack3", "unit_tail")
-    started = {
-        "low2": start(top / "low2", "levels", stack, stack_own, states(STATES_LOW2)),
-        "low5": start(top / "low5", "levels", stack, stack_own, states(STATES_LOW5)),
-        "edge": start(top / "edge", "levels", stack, stack_own, states(STATES_EDGE)),
-        "no_c2": start(top / "no_c2", "levels", re.sub(r"^Bc2 .*\n", "", stack, flags=re.MULTILINE),
-                       stack_own, states(STATES_LOW2)),
-        "rise": start(top / "rise", "pair", pair, ("pair",), dict(reach=1, offset=0.005, vt=0.026)),
-        "fall": start(top / "fall", "pair", pair, ("pair",), dict(reach=1, offset=-0.005, vt=0.026)),
-        "reach_981": start(top / "reach_981", "pair", pair, ("pair",), dict(reach=0.962, offset=0, vt=0.026)),
-        "reach_979": start(top / "reach_979", "pair", pair, ("pair",), dict(reach=0.958, offset=0, vt=0.026)),
-        "no_te": start(top / "no_te", "pair", re.sub(r"^Bte .*\n", "", pair, flags=re.MULTILINE),
-                       ("pair",), dict(reach=1, offset=0, vt=0.026)),
+    return {
+        "low2": start(jobs, top / "low2", "levels", stack, stack_own, states(STATES_LOW2)),
+        "low5": start(jobs, top / "low5", "levels", stack, stack_own, states(STATES_LOW5)),
+        "edge": start(jobs, top / "edge", "levels", stack, stack_own, states(STATES_EDGE)),
+        "no_c2": start(jobs, top / "no_c2", "levels", re.sub(r"^Bc2 .*\n", "", stack, flags=re.MULTILINE),
+                             stack_own, states(STATES_LOW2)),
+        "rise": start(jobs, top / "rise", "pair", pair, ("pair",), dict(reach=1, offset=0.005, vt=0.026)),
+        "fall": start(jobs, top / "fall", "pair", pair, ("pair",), dict(reach=1, offset=-0.005, vt=0.026)),
+        "reach_981": start(jobs, top / "reach_981", "pair", pair, ("pair",), dict(reach=0.962, offset=0, vt=0.026)),
+        "reach_979": start(jobs, top / "reach_979", "pair", pair, ("pair",), dict(reach=0.958, offset=0, vt=0.026)),
+        "no_te": start(jobs, top / "no_te", "pair", re.sub(r"^Bte .*\n", "", pair, flags=re.MULTILINE),
+                             ("pair",), dict(reach=1, offset=0, vt=0.026)),
     }
-    return collect(started, seconds=120)
 
 
 def figures(log):

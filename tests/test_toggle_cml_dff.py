@@ -4,7 +4,7 @@ import re
 import pytest
 from conftest import CASES, ROOT
 
-from decks import collect, errors, printed, spec_row, start_bench
+from decks import bench, errors, printed, run, spec_row
 
 DECK = ROOT / "benches" / "toggle_cml_dff.sp"
 STANDIN = CASES / "cml_dff_toggle_standin.sp"
@@ -113,12 +113,11 @@ def envelope(case, seconds):
     return 1 - case["envelope_start"] * decay - case["envelope_end"] * (1 - decay)
 
 
-def start(folder, case, standin=None):
-    return start_bench(folder, DECK, case, standin if standin is not None else STANDIN.read_text())
+def start(jobs, folder, case, standin=None):
+    return jobs.submit(run, folder, bench(DECK, case, standin if standin is not None else STANDIN.read_text()), 240)
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def start_runs(jobs, tmp_path_factory):
     top = tmp_path_factory.mktemp("toggle_cml_dff")
     cases = {
         "limit": CASE_LIMIT, "under": CASE_UNDER, "stretch": CASE_STRETCH, "stretch_under": CASE_STRETCH_UNDER,
@@ -126,10 +125,10 @@ def runs(tmp_path_factory):
         "pole": CASE_POLE, "glitch": CASE_GLITCH, "rising": CASE_RISING, "falling": CASE_FALLING,
         "endless": CASE_ENDLESS, "receiver_out": CASE_RECEIVER_OUT,
     }
-    started = {name: start(top / name, case) for name, case in cases.items()}
+    started = {name: start(jobs, top / name, case) for name, case in cases.items()}
     no_receiver = STANDIN.read_text().replace(".subckt cml_buf ", ".subckt cml_buf_standin ")
-    started["no_receiver"] = start(top / "no_receiver", CASE_LIMIT, standin=no_receiver)
-    return collect(started, seconds=240)
+    started["no_receiver"] = start(jobs, top / "no_receiver", CASE_LIMIT, standin=no_receiver)
+    return started
 
 
 def passing(status, log):
