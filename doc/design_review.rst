@@ -152,27 +152,10 @@ Two items of the plan had no measured figures to work from, so the first
 review made no finding on them.
 
 * CI time on two cores. The plan (apexcml architecture, Run budget) gives CI
-  60 minutes on two cores. ``.ci/run`` prints the wall time of every stage.
-  With cml_buf, cml_and2, ecl_nor4, cml_dff, bias_vcs and the 121-cell
-  abutment array, a clean clone held to two cores of this machine
-  (``taskset -c 0,1 .ci/run``, empty HOME) took 2217 s: install 3 s, tests
-  157 s, build 5 s, bias-rail 6 s, extract 6 s, char 1154 s and signoff
-  886 s (arcs 525 s, spec 528 s and four planted faults 355 s, partly at
-  once). char passed its 15-minute share there. cml_dff runs most of its
-  session at ss in setup and hold searches, where at 125 °C nearly every
-  operating point failed its first Newton attempt and was solved by gmin
-  stepping. char now skips that attempt at 125 °C, which left the libraries
-  byte for byte the same, and the second look runs as a stage of its own
-  (``make crosscheck``). On all eight cores ``make crosscheck`` then took
-  418 s for char and 124 s for the second look, against 980 s for the two
-  together in the first run with cml_dff, before its setup and hold
-  searches were trimmed as well. The next logic cell still needs a cheaper
-  characterisation (fewer constraint points at ss, or a coarser grid where
-  the tables are flat) to keep char inside its share.
-  The second look has since been cut to one simulated point for each kind
-  of figure (Datasheet, Second look). On two cores (``taskset -c 4,5``)
-  with every logic cell characterised it took 81 s to 108 s, and a further
-  logic cell adds hand checks to it but no ngspice session.
+  60 minutes on two cores, and ``.ci/run`` prints the wall time of every stage.
+  The first runs with cml_dff took 2217 s and 2366 s on two cores. The third
+  review made this its row T1, and the stages before and after the changes it
+  brought are given there.
 * The repeater line. Nothing has run cml_buf_ef into a 700 µm line pair at
   the ring frequency yet. Its line bench comes with cml_buf_ef in a later
   issue.
@@ -833,3 +816,101 @@ These came up while the cells were built, not from a review pass.
        with the option and at ss and 3.465 V without it. Back on its 5 ps step, the two ss
        decks gave the same figures with and without the option.
      - Every signoff run (arcs, leakage items of cml_dff).
+
+Third review
+------------
+
+One fresh pass read the requirements and the whole plan after the central cells were drawn and
+characterised, and worked five cases by hand against the parts that had changed. The severities
+are those of the Design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The run budget was already spent. Five cells and the abutment array took 2366 s on two
+       cores against a 30-minute share for them, and at about 7 minutes a logic cell (char
+       155 s, second look 54 s, signoff 220 s) four more logic cells would bring CI to about
+       80 minutes.
+     - high
+     - CI was made cheaper before the next cell, and every check, corner, row, fault and
+       table point of signoff stayed. The second look compares each kind of figure at one
+       fixed point (Datasheet, Second look). char starts its longest sessions first. signoff starts
+       every operating point from gmin stepping (B8). The start-up ramps of dc_bias_vcs let
+       their step grow once the supply has settled, which also serves the logic stand-in of
+       bias_vcs inside the dff_feedback fault. The unit tests start their simulations at the
+       beginning of the session. A clean clone held to two cores went from 2087 s to
+       1070 s (stages below).
+     - ``.ci/run`` on a clean clone, ``env -i`` with an empty HOME and ``taskset -c 0,1``,
+       which prints the wall time of every stage.
+   * - T2
+     - Fitted to single-ended edges, a rise and a fall capacitance per pin would make a chain
+       of buffers timed rise after rise about 40 % slow. At a fanout of four the chain's
+       differential delay is 11.08 ps rising and 11.05 ps falling at tt, within 10 % of the
+       Liberty's 12.2 and 11.0 ps.
+     - high
+     - One capacitance per pin, equal on a pair. Paths are timed between differential
+       crossings, and the load index reaches about 130 fF.
+     - The path check, with a later issue (library:path_check of signoff/pending).
+   * - T3
+     - The divider's toggle rate had two rules: the datasheet took the highest frequency at
+       which cml_dff divides, and the bench asked for the rule-1 swing as well.
+     - medium
+     - One rule everywhere, division by two and the rule-1 swing. char takes the rate from a
+       run of the sign-off bench itself, so the datasheet and signoff apply the same rule.
+     - toggle_cml_dff in every signoff run and in ``apexcml char``; the demonstrator's sweep
+       comes with the demonstrator.
+   * - T4
+     - The rule-1 figure was taken at 1 mA on an Nx = 1 pair. At 2 mA, as cml_dff draws at
+       two unit tails a latch, series resistance and high injection widen the full-switching
+       differential to about 163 mV at tt and up to 241 mV at ss by hand.
+     - medium
+     - The rule-1 figure is taken at the highest current per device of any receiving pair,
+       and every driver of cml_dff is judged against it.
+     - With the cml_dff of two unit tails a latch, a later issue (library:rule1_at_2ma of
+       signoff/pending).
+   * - T5
+     - At ss the rail bench took the 125 °C current with the room-temperature sheet
+       resistance of the LEF, so a trunk at 4.1 mV there is really about 5.7 mV.
+     - medium
+     - The bench takes the cell's current from the extracted netlist at the corner and the
+       metal's sheet resistance at the corner's temperature (W6). ``make rail`` sizes with the
+       bcs current and the metal at 125 °C.
+     - The rail rows at tt and ss in every signoff run; the stand-in runs at both corners in
+       ``tests/test_rail.py``.
+
+CI time on two cores
+~~~~~~~~~~~~~~~~~~~~
+
+Both runs are ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this machine
+with ``taskset -c 0,1``. The first is main as the third review found it, the second main after
+the changes of T1.
+
+=============  ======  ======
+Stage          Before  After
+=============  ======  ======
+tests          159 s   109 s
+char           585 s   516 s
+second look    213 s   61 s
+signoff        1110 s  358 s
+whole run      2087 s  1070 s
+=============  ======  ======
+
+In signoff, logic went from 424 s to 148 s, arcs from 817 s to 243 s, spec from 574 s to 261 s
+and the faults from 292 s to 97 s. The leakage run of cml_dff at tt alone had held the arcs
+check for 379 s (B8). The build, bias-rail, rail and extract stages take under 10 s each.
+
+A further logic cell was measured as the single-core time of everything that runs for
+cml_and2. Its two char sessions and its bcs supply sessions took 178 s (one session on each
+core of the CI run above), its twelve signoff decks 37 s (logic, arcs and leakage at both
+corners, dc_cml_and2 at four points and func_cml_and2 at two, each run again alone on one core),
+and its drc, lvs, pex, lef and original checks 24 s (a signoff run of those checks on
+cml_and2 alone, on one core). Those 239 s come to about two minutes on
+two cores, against the plan's share of four. A cell of four single-ended inputs costs more in
+char (the sessions of ecl_nor4 took 260 s).

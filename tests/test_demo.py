@@ -158,3 +158,26 @@ def test_command_refuses_a_bad_figure(tmp_path):
     result = run(str(log))
     assert result.returncode == 1
     assert result.stderr == "demo: demo.delay_fall_ps = -195.2 is not positive\n"
+
+
+def test_command_reads_ngspice_notes_apart_from_the_figures(tmp_path):
+    notes = tmp_path / "demo.notes"
+    notes.write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    result = run(str(CASES / "demo" / "chain.txt"), str(notes))
+    assert result.returncode == 0, result.stderr
+    assert "demo.delay_fall_ps = 4.55885" in result.stdout.splitlines()
+
+
+def test_command_refuses_an_error_among_the_notes(tmp_path):
+    notes = tmp_path / "demo.notes"
+    notes.write_text("Note: Starting dynamic gmin stepping\nError: measure  delay_rise  trig : out of interval\n")
+    result = run(str(CASES / "demo" / "chain.txt"), str(notes))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("demo: ngspice reported an error on line 2 of ")
+
+
+def test_command_refuses_a_missing_notes_file(tmp_path):
+    result = run(str(CASES / "demo" / "chain.txt"), str(tmp_path / "demo.notes"))
+    assert result.returncode == 1
+    assert result.stderr.startswith("demo: cannot read")

@@ -39,7 +39,7 @@ prints the list at the end of every run.
 | Cell | Function | State |
 |---|---|---|
 | cml_buf | Y = A, two unit tails | drawn, DRC and LVS clean, characterised at tt and ss |
-| cml_and2 | Y = A & B, one unit tail; NAND, OR and NOR by wiring | drawn, DRC and LVS clean, characterised at tt and ss (its datasheet tail column is open, see signoff/pending) |
+| cml_and2 | Y = A & B, one unit tail; NAND, OR and NOR by wiring | drawn, DRC and LVS clean, characterised at tt and ss |
 | ecl_nor4 | Y = !(A \| B \| C \| D), one unit tail, single-ended inputs against VBB | drawn, DRC and LVS clean, characterised at tt and ss; VBB from an ideal source until bias_vbb is drawn |
 | cml_dff | Q = D at the rising edge of CLK, two unit tails, no reset | drawn, DRC and LVS clean, characterised at tt and ss with clock-to-Q, setup and hold; its divider rate is under the specification's 60 GHz (signoff/pending) |
 | bias_vcs | makes VCS for the tail sources | drawn, DRC and LVS clean |
