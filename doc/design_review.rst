@@ -888,29 +888,34 @@ are those of the Design review of the architecture.
 CI time on two cores
 ~~~~~~~~~~~~~~~~~~~~
 
-Both runs are ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this machine
-with ``taskset -c 0,1``. The first is main as the third review found it, the second main after
-the changes of T1.
+Each run is ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this machine
+with ``taskset -c 0,1``. The first is main as the third review found it, the other two main after
+the changes of T1, run one after the other on the same day. The machine is shared, and the same
+sessions of char took about a quarter longer in the third run than in the second.
 
-=============  ======  ======
-Stage          Before  After
-=============  ======  ======
-tests          159 s   109 s
-char           585 s   516 s
-second look    213 s   61 s
-signoff        1110 s  358 s
-whole run      2087 s  1070 s
-=============  ======  ======
+=============  ======  ======  ======
+Stage          Before  After   After
+=============  ======  ======  ======
+tests          159 s   109 s   77 s
+char           585 s   516 s   639 s
+second look    213 s   61 s    67 s
+signoff        1110 s  358 s   545 s
+whole run      2087 s  1070 s  1350 s
+=============  ======  ======  ======
 
-In signoff, logic went from 424 s to 148 s, arcs from 817 s to 243 s, spec from 574 s to 261 s
-and the faults from 292 s to 97 s. The leakage run of cml_dff at tt alone had held the arcs
-check for 379 s (B8). The build, bias-rail, rail and extract stages take under 10 s each.
+The third run also had the tests that start their simulations at once. It used 2533 s of
+processor time in 1350 s, so both cores were busy for nearly all of it.
+
+In signoff, between the first and the second run, logic went from 424 s to 148 s, arcs from
+817 s to 243 s, spec from 574 s to 261 s and the faults from 292 s to 97 s. The leakage run of
+cml_dff at tt alone had held the arcs check for 379 s (B8). The build, bias-rail, rail and
+extract stages take under 10 s each.
 
 A further logic cell was measured as the single-core time of everything that runs for
 cml_and2. Its two char sessions and its bcs supply sessions took 178 s (one session on each
-core of the CI run above), its twelve signoff decks 37 s (logic, arcs and leakage at both
-corners, dc_cml_and2 at four points and func_cml_and2 at two, each run again alone on one core),
-and its drc, lvs, pex, lef and original checks 24 s (a signoff run of those checks on
-cml_and2 alone, on one core). Those 239 s come to about two minutes on
-two cores, against the plan's share of four. A cell of four single-ended inputs costs more in
-char (the sessions of ecl_nor4 took 260 s).
+core of the second run), its twelve signoff decks 37 s (logic, arcs and leakage at both
+corners, dc_cml_and2 at four points and func_cml_and2 at two, each run again alone on one
+core), and its drc, lvs, pex, lef and original checks 24 s (a signoff run of those checks on
+cml_and2 alone, on one core). Those 239 s come to about two minutes on two cores, against the
+plan's share of four. A cell of four single-ended inputs costs more in char (the sessions of
+ecl_nor4 took 260 s).
