@@ -11,34 +11,21 @@ bcs point, for the rail study.
 
 import itertools
 import json
-import os
 import re
-import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, Error, cdl, printed
+from . import ROOT, Error, cdl, flipflop, printed
+from .session import (
+    CAPACITANCE_POINT, CHAIN_SLEW_PS, CORNER_WORDS, FIXTURE, HOT_CELSIUS, LOADS_FF, SLEWS_PS, STEP_PS, SWING, corners,
+    header, levels, ngspice, number, pwl, shared_results,
+)
 
 CONFIG = "signoff/apexcml.toml"
-LIMITS = ROOT / "signoff" / "apexcml.limits.toml"
-CORNER_WORDS = {"typ": "tt", "slow": "ss"}
-FIXTURE = "bias_vcs"
 
-# level 1 and the bias pins, as in the cells' signoff entries
-SWING = 0.36
-VBB_BELOW_VDD = 0.18
-
-# Liberty grid: 20 % to 80 % input transition and load on each output
-SLEWS_PS = (2, 4, 8, 16, 32)
-LOADS_FF = (1, 4, 10, 20, 40)
-CAPACITANCE_POINT = (8, 10)
-VERILOG_POINT = (8, 20)
-
-# fanout-of-one chain and toggle sweep
-CHAIN_SLEW_PS = 8
+# toggle sweep
 TOGGLE_GHZ = tuple(range(5, 205, 5))
 TOGGLE_PERIODS = 6
 TOGGLE_MEASURED_PERIODS = 2
@@ -47,10 +34,6 @@ RULE1_FACTOR = 1.5
 
 EDGE_START_PS = 20
 SETTLE_PS = 150
-# Largest time step. Against 0.25 ps a clock-to-Q crossing of the extracted cml_dff moves by
-# 0.03 ps, and a run takes half as long.
-STEP_PS = 0.5
-
 
 
 @dataclass
@@ -77,6 +60,9 @@ class Logic:
 
     def pins(self):
         return [pin for group in self.inputs for pin in group]
+
+    def groups(self):
+        return list(self.inputs)
 
     def states(self):
         """Every input state, as a tuple of 0 and 1, one for each input."""
@@ -169,72 +155,7 @@ LOGIC = {
 }
 
 
-def corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise Error(f"cannot read the corners from {path}: {error}") from None
-    found = {}
-    for corner in data.get("corner", []):
-        try:
-            found[corner["name"]] = {
-                key: corner[key] for key in ("hbt", "res", "cap", "vdd", "temp")
-            }
-        except KeyError as error:
-            raise Error(f"{path}: corner {corner.get('name', '?')} has no {error.args[0]}") from None
-    for name in CORNER_WORDS.values():
-        if name not in found:
-            raise Error(f"{path} has no corner {name}")
-    return found
-
-
-def number(value):
-    return f"{value:.6g}"
-
-
 # decks
-
-def models(title, corner, extracted):
-    """Title, the kit's models at the corner, the netlists, temperature and supply.
-
-    A corner that signoff wrote out as a header file (its key "header") brings its own models,
-    temperature and supply, so the deck includes that file in their place."""
-    netlists = [f".include {name}" for name in extracted]
-    if "header" in corner:
-        return [title, f".include {corner['header']}", *netlists]
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    return [
-        title,
-        f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {folder}/cornerRES.lib res_{corner['res']}",
-        f".lib {folder}/cornerCAP.lib cap_{corner['cap']}",
-        *netlists,
-        f".temp {number(corner['temp'])}",
-        f".param vdd={number(corner['vdd'])}",
-    ]
-
-
-HOT_CELSIUS = 100
-
-
-def header(title, cell, corner, extracted):
-    # At 125 C nearly every operating point fails its first Newton attempt and is solved by
-    # gmin stepping, so there the attempt is skipped. The solution is the same, and a transient
-    # of cml_dff takes a third less time.
-    skip = " noopiter" if corner["temp"] >= HOT_CELSIUS else ""
-    lines = models(title, corner, extracted)
-    lines += [
-        f".options method=gear reltol=1e-4{skip}",
-        "",
-        "* supplies, bias and the cell's own VCC",
-        "Vvcc vcc 0 {vdd}",
-        "Vcell vcc vcc_cell 0",
-        "Vvee vee 0 0",
-        f"Vvbb vbb 0 {{vdd-{number(cell.vbb_below_vdd)}}}",
-        f"Xbias vcs vbb vcc vee {FIXTURE}",
-    ]
-    return lines
-
 
 def instance(name, cell, nets):
     return f"{name} " + " ".join(nets[port] for port in cell.ports) + f" {cell.name}"
@@ -247,15 +168,6 @@ def cell_nets(cell, prefix="", supply="vcc_cell", inputs=None):
     for output in cell.outputs:
         nets[output] = prefix + output.lower()
     return nets
-
-
-def pwl(values):
-    return "[ " + " ".join(number(value) for value in values) + " ]"
-
-
-def levels(corner):
-    vdd = corner["vdd"]
-    return vdd - SWING, vdd
 
 
 def hold(cell, state, corner, moving=None):
@@ -619,68 +531,10 @@ def results(cell, corner, figures):
     }
 
 
-def shared_results(cell, corner, figures, states):
-    """The keys of a result that every kind of cell has: DC states, fanout-of-one delay, pins."""
-    swings = [figures[f"dc.{state}.swing_mv"] for state in states]
-    tails = [figures[f"dc.{state}.tail_ma"] for state in states]
-    return {
-        "cell": cell.name,
-        "corner": corner["name"],
-        "vdd": corner["vdd"],
-        "temp": corner["temp"],
-        "area": cell.area,
-        "swing_min_mv": round(min(swings), 3),
-        "swing_max_mv": round(max(swings), 3),
-        "tail_min_ma": round(min(tails), 5),
-        "tail_max_ma": round(max(tails), 5),
-        "supply_ma": round(max(figures[f"dc.{state}.supply_ma"] for state in states), 5),
-        "power_uw": {state: round(figures[f"dc.{state}.power_uw"], 2) for state in states},
-        "vdeg_mv": {state: round(figures[f"dc.{state}.vdeg_mv"], 3) for state in states},
-        "tail_ma": {state: round(figures[f"dc.{state}.tail_ma"], 5) for state in states},
-        "swing_mv": {state: round(figures[f"dc.{state}.swing_mv"], 3) for state in states},
-        "levels": {state: {output: figures[f"dc.{state}.{output}"] for output in cell.outputs} for state in states},
-        "delay_ps": round((figures["fo1.rise_ps"] + figures["fo1.fall_ps"]) / 2, 4),
-        "delay_rise_ps": round(figures["fo1.rise_ps"], 4),
-        "delay_fall_ps": round(figures["fo1.fall_ps"], 4),
-        "capacitance_ff": {
-            pin: round((figures[f"capacitance.{pin}.rise"] + figures[f"capacitance.{pin}.fall"]) / 2, 4)
-            for pin in cell.pins()
-        },
-    }
-
-
 def netlists(cell):
     """The extracted netlists that a session of the cell includes: the cell, cml_buf and the fixture."""
     names = list(dict.fromkeys([cell.name, "cml_buf", FIXTURE]))
     return [str((ROOT / "build" / "extracted" / f"{name}.spice").resolve()) for name in names]
-
-
-def ngspice(folder, decks, main):
-    """Runs ngspice on the main deck in an emptied folder of its own; returns its standard output.
-
-    ngspice writes its notes to standard error unbuffered and its echoed figures to a buffered
-    standard output, so in one file a note can land inside a figure line. The two streams go
-    to two files, the figures are read from the first alone, and an error line in either fails.
-    """
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copyfile(init, folder / ".spiceinit")
-    for name, text in decks.items():
-        (folder / name).write_text(text)
-    log_path = folder / (Path(main).stem + ".log")
-    notes_path = folder / (Path(main).stem + ".notes")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        with open(log_path, "w") as log, open(notes_path, "w") as notes:
-            status = subprocess.call(["ngspice", "-b", main], cwd=folder, stdout=log, stderr=notes, env=environment)
-    except FileNotFoundError:
-        raise Error("ngspice is not on PATH") from None
-    if status != 0:
-        raise Error(f"ngspice exited with status {status}, see {log_path} and {notes_path}")
-    printed.check_notes(notes_path.read_text(errors="replace"), notes_path)
-    return log_path.read_text(errors="replace")
 
 
 def run_session(cell, corner, folder, extracted):
@@ -713,8 +567,6 @@ def temperature_folder(temp):
 
 def supply_states(cell):
     """The states in which a supply session reads the cell's current, by name."""
-    from . import flipflop
-
     if cell.name in flipflop.FLOPS:
         return list(dict.fromkeys(flipflop.state_name(state) for state in flipflop.walk_states()))
     return [state_name(state) for state in cell.states()]
@@ -722,8 +574,6 @@ def supply_states(cell):
 
 def supply_deck(cell, point, extracted):
     """The DC states of char's own sessions, the walk for a flip-flop, and nothing else."""
-    from . import flipflop
-
     title = f"char {cell.name}: supply at {point['name']}, {number(point['temp'])} C"
     if cell.name in flipflop.FLOPS:
         lines = flipflop.circuit(cell, point, extracted, title)
@@ -792,9 +642,7 @@ def extract(cells):
 
 def characterised():
     """Every cell that char knows, logic cells and flip-flops, by name."""
-    from .flipflop import FLOPS
-
-    return LOGIC | FLOPS
+    return LOGIC | flipflop.FLOPS
 
 
 def transients(cell):
@@ -810,8 +658,6 @@ def session_order(session):
     about twice as long as the same one at 27 C, and among the rest the table transients
     count. The supply sessions are a few operating points each and come last.
     """
-    from . import flipflop
-
     cell, corner = session[0], session[1]
     if corner["name"] == SUPPLY_POINT["name"]:
         return (1, 0, 0, 0)
@@ -820,8 +666,6 @@ def session_order(session):
 
 
 def characterise(names, corner_words, build, jobs=1):
-    from . import flipflop
-
     everything = characterised()
     unknown = [name for name in names if name not in everything]
     if unknown:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import Error, char, cores, printed, toggle
+from . import Error, char, cores, printed, session, toggle
 
 # Each kind of figure and the one point where it is looked at again. A point must be in the
 # build. The kinds in EVERY_ROW need no simulation of their own, so they are held on every
@@ -42,7 +42,7 @@ SUPPLY_KEYS = ("cell", "point", "supply_ma", "temp", "state")
 
 def probe_deck(corner, widths):
     """One degeneration-sized rppd of each width (um) on 1 mA, in one operating point."""
-    lines = char.models(f"crosscheck: rppd probe, {corner['name']}, {char.number(corner['temp'])} C", corner, [])
+    lines = session.models(f"crosscheck: rppd probe, {corner['name']}, {session.number(corner['temp'])} C", corner, [])
     lines.append("* l = 1.12 um, as the degeneration resistor of a tail")
     for width in widths:
         lines += [
@@ -75,11 +75,11 @@ def toggle_deck(cell, corner, extracted):
         since = (PERIODS - MEASURED_PERIODS) * period
         step = period / POINTS_PER_PERIOD
         lines += [
-            f"alter @vdiff[sin] = [ 0 {char.SWING} {char.number(ghz * 1e9)} ]",
-            f"tran {char.number(step)} {char.number(stop)} 0 {char.number(step)}",
+            f"alter @vdiff[sin] = [ 0 {session.SWING} {session.number(ghz * 1e9)} ]",
+            f"tran {session.number(step)} {session.number(stop)} 0 {session.number(step)}",
             f"let output = v({first}) - v({second})",
-            f"meas tran top max output from={char.number(since)} to={char.number(stop)}",
-            f"meas tran bottom min output from={char.number(since)} to={char.number(stop)}",
+            f"meas tran top max output from={session.number(since)} to={session.number(stop)}",
+            f"meas tran bottom min output from={session.number(since)} to={session.number(stop)}",
             "let amplitude_mv = 500 * (top - bottom)",
             f"echo \"check.{name}_mv = $&amplitude_mv\"",
         ]
@@ -154,8 +154,8 @@ def judge_toggle(data, figures):
 
 def table_delay(grid, slew, load):
     """A delay table read between its grid points, slew along the rows and load along each row."""
-    rows = [float(np.interp(load, char.LOADS_FF, row)) for row in grid]
-    return float(np.interp(slew, char.SLEWS_PS, rows))
+    rows = [float(np.interp(load, session.LOADS_FF, row)) for row in grid]
+    return float(np.interp(slew, session.SLEWS_PS, rows))
 
 
 def judge_delay(data, buffer):
@@ -169,7 +169,7 @@ def judge_delay(data, buffer):
     first = (data["clock_tables"]["Q"] if data.get("kind") == "ff"
              else next(arc for name, arc in sorted(data["tables"].items()) if name.endswith(">Y")))
     pin = "CLK" if data.get("kind") == "ff" else "A"
-    slew = table_delay(buffer["tables"]["A>Y"]["transition_rise"], char.CHAIN_SLEW_PS, data["capacitance_ff"][pin])
+    slew = table_delay(buffer["tables"]["A>Y"]["transition_rise"], session.CHAIN_SLEW_PS, data["capacitance_ff"][pin])
     load = buffer["capacitance_ff"]["A"]
     expected = (table_delay(first["delay_rise"], slew, load) + table_delay(first["delay_fall"], slew, load)) / 2
     found = data["delay_ps"]
@@ -289,14 +289,14 @@ def divider_work(cell, corner, rate):
 
 def toggle_work(cell, corner):
     def work(folder):
-        text = char.ngspice(folder, {"check.sp": toggle_deck(cell, corner, char.netlists(cell))}, "check.sp")
+        text = session.ngspice(folder, {"check.sp": toggle_deck(cell, corner, char.netlists(cell))}, "check.sp")
         return read(text, ("below_mv", "above_mv"))
     return work
 
 
 def probe_work(corner, widths):
     def work(folder):
-        text = char.ngspice(folder, {"probe.sp": probe_deck(corner, widths)}, "probe.sp")
+        text = session.ngspice(folder, {"probe.sp": probe_deck(corner, widths)}, "probe.sp")
         figures = read(text, [probe_name(width) for width in widths])
         return {width: figures[probe_name(width)] for width in widths}
     return work
@@ -304,7 +304,7 @@ def probe_work(corner, widths):
 
 def sessions(build, rows):
     """(name, folder, work) of every ngspice session, the longest first."""
-    table = char.corners()
+    table = session.corners()
     known = char.characterised()
     root = build / "crosscheck"
     found = []

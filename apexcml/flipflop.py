@@ -12,8 +12,9 @@ import re
 from dataclasses import dataclass, field
 
 from . import ROOT, Error, printed
-from .char import (
-    CAPACITANCE_POINT, LOADS_FF, SLEWS_PS, STEP_PS, SWING, header, levels, models, ngspice, number, pwl, shared_results,
+from .session import (
+    CAPACITANCE_POINT, CHAIN_SLEW_PS, LOADS_FF, SLEWS_PS, STEP_PS, SWING, header, levels, models, ngspice, number, pwl,
+    shared_results,
 )
 
 # clock-to-Q trial, times of the 50 % points in ps
@@ -70,6 +71,9 @@ class Flop:
 
     def pins(self):
         return [*self.data, *self.clock]
+
+    def groups(self):
+        return [self.data, self.clock]
 
 
 FLOPS = {"cml_dff": Flop(name="cml_dff")}
@@ -420,8 +424,6 @@ CHAIN_STOP_PS = 500
 
 
 def chain_control(flop, corner):
-    from .char import CHAIN_SLEW_PS
-
     clock = [(centre, CHAIN_SLEW_PS) for centre in CHAIN_CLOCK_PS]
     return [
         *drive(("in", "in_n"), 0, clock, corner),

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from . import Error
-from .char import LOADS_FF, SLEWS_PS, VERILOG_POINT
+from .session import LOADS_FF, SLEWS_PS, VERILOG_POINT
 from .flipflop import CONSTRAINT_SLEWS_PS, FLOPS
 
 GENERATOR = "python3 -m apexcml char"

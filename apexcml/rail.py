@@ -198,7 +198,8 @@ def header_corner(header, supply_v, celsius):
 
 def current_session(name, netlist, fixture=FIXTURE_NETLIST):
     """The cell on the ports of its own netlist, and the netlists that its supply deck includes."""
-    from .char import FIXTURE, characterised
+    from .char import characterised
+    from .session import FIXTURE
 
     cells = characterised()
     if name not in cells:
@@ -356,7 +357,7 @@ def ladder_deck(row, width_um, supply_v):
 
 def simulate(row, width_um, supply_v, folder):
     """Droop of every tap on both rails in ngspice, in mV."""
-    from .char import ngspice
+    from .session import ngspice
 
     figures = printed.read(ngspice(Path(folder), {"rail.sp": ladder_deck(row, width_um, supply_v)}, "rail.sp"), "rail")
     if figures.get("done") != 1:

@@ -9,7 +9,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ROOT, Error, char, printed
+from . import Error, ROOT, printed, session
 
 BENCH = ROOT / "benches" / "toggle_cml_dff.sp"
 ROW = "toggle_cml_dff"
@@ -102,7 +102,7 @@ def deck(corner, includes, bench_text, points):
     circuit, receiver, alter, _ = bench_parts(bench_text)
     title = f"toggle_second: cml_dff divider at {', '.join(f'{ghz:g}' for _, ghz in points)} GHz, {corner['name']}"
     lines = [
-        *char.models(title, corner, includes),
+        *session.models(title, corner, includes),
         circuit,
         ".control",
         receiver,
@@ -180,7 +180,7 @@ def confirm(folder, corner, includes, max_ghz):
     def run(point):
         text = deck(corner, includes, bench_text, [point])
         try:
-            figures = printed.read(char.ngspice(Path(folder) / point[0], {"second.sp": text}, "second.sp"), "second")
+            figures = printed.read(session.ngspice(Path(folder) / point[0], {"second.sp": text}, "second.sp"), "second")
         except Error as error:
             fail(f"{point[0]} point: {error}")
         if figures.get("done") != 1 or "rule1_mv" not in figures:

@@ -4,7 +4,7 @@ import re
 import pytest
 from conftest import CASES, with_line
 
-from apexcml import Error, char, crosscheck
+from apexcml import Error, char, crosscheck, session
 from apexcml.flipflop import FLOPS
 
 TT = json.loads((CASES / "char" / "cml_buf_tt.json").read_text())
@@ -34,7 +34,7 @@ def test_every_point_names_a_known_kind_cell_and_corner():
     kinds = [kind for kind, _, _ in crosscheck.POINTS]
     assert sorted(kinds) == sorted(set(kinds)) == sorted(["tail", "swing", "delay", "toggle", "divider", "supply"])
     assert set(crosscheck.EVERY_ROW) <= set(kinds)
-    corners = set(char.corners())
+    corners = set(session.corners())
     for kind, cell, corner in crosscheck.POINTS:
         assert cell in char.characterised()
         assert corner == char.SUPPLY_POINT["name"] if kind == "supply" else corner in corners
@@ -132,7 +132,7 @@ def test_a_garbled_or_failed_session_fails():
 
 def test_the_toggle_deck_runs_just_below_and_just_above_the_rate():
     cell = crosscheck.cell_with_ports("cml_buf")
-    corner = char.corners()["tt"] | {"name": "tt", "toggle_ghz": 50.0}
+    corner = session.corners()["tt"] | {"name": "tt", "toggle_ghz": 50.0}
     deck = crosscheck.toggle_deck(cell, corner, [])
     assert "alter @vdiff[sin] = [ 0 0.36 4.75e+10 ]" in deck
     assert "alter @vdiff[sin] = [ 0 0.36 5.25e+10 ]" in deck

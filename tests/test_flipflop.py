@@ -3,7 +3,7 @@ import json
 import pytest
 from conftest import CASES, check_unequal_states, unequal_states, with_line, without
 
-from apexcml import Error, char, flipflop, liberty, printed
+from apexcml import Error, char, flipflop, liberty, printed, session
 
 RULE1 = 200.0
 
@@ -167,7 +167,7 @@ def test_the_liberty_cell_is_a_rising_edge_flip_flop_with_setup_and_hold_on_d():
 
 def test_the_verilog_model_takes_its_figures_from_the_liberty():
     model = liberty.verilog(flop_library(), "cml_dff", "lib/apexcml_tt.lib")
-    i, j = char.SLEWS_PS.index(char.VERILOG_POINT[0]), char.LOADS_FF.index(char.VERILOG_POINT[1])
+    i, j = session.SLEWS_PS.index(session.VERILOG_POINT[0]), session.LOADS_FF.index(session.VERILOG_POINT[1])
     table = RESULT["clock_tables"]["Q"]
     assert f"(posedge CLK => (Q +: D)) = ({table['delay_rise'][i][j]:.2f}, {table['delay_fall'][i][j]:.2f});" in model
     k = flipflop.CONSTRAINT_SLEWS_PS.index(flipflop.CONSTRAINT_POINT[0])

@@ -3,7 +3,7 @@ import re
 import pytest
 from conftest import CASES, ROOT, run_apexcml
 
-from apexcml import Error, cdl, char, datasheet
+from apexcml import Error, cdl, char, datasheet, session
 
 TABLE = (CASES / "char" / "supply_bcs.csv").read_text()
 CELLS = ["cml_and2", "cml_buf", "cml_dff", "ecl_nor4"]
@@ -176,7 +176,7 @@ def test_a_supply_deck_runs_at_the_point_and_only_the_dc_states(name):
 
 def test_the_logic_supply_deck_has_the_dc_states_of_the_table_deck():
     cell = with_ports("ecl_nor4")
-    corner = char.corners()["tt"] | {"name": "tt"}
+    corner = session.corners()["tt"] | {"name": "tt"}
     dc = char.dc_control(cell, corner)
     control = char.table_deck(cell, corner, []).split(".control\n")[1].splitlines()
     assert control[1:1 + len(dc)] == dc

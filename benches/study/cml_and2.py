@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from apexcml import Error, char  # noqa: E402
+from apexcml import Error, session  # noqa: E402
 MODELS = ("typ", "wcs")
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (3.135, 3.3, 3.465)
@@ -106,7 +106,7 @@ def lets():
 
 def run(folder, hbt, temp, vdd):
     try:
-        text = char.ngspice(folder, {"deck.sp": DECK.format(hbt=hbt, temp=temp, vdd=vdd, root=ROOT, lets=lets())}, "deck.sp")
+        text = session.ngspice(folder, {"deck.sp": DECK.format(hbt=hbt, temp=temp, vdd=vdd, root=ROOT, lets=lets())}, "deck.sp")
     except Error as error:
         raise SystemExit(f"cml_and2 study: {error}") from None
     if "error" in text.lower():

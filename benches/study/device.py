@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from apexcml import Error, char  # noqa: E402
+from apexcml import Error, session  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "bias_vcs.spice"
 
@@ -102,7 +102,7 @@ def run(folder, name, deck):
     """Runs one deck in its own folder and returns its log."""
     place = folder / name
     try:
-        log = char.ngspice(place, {"run.sp": deck}, "run.sp")
+        log = session.ngspice(place, {"run.sp": deck}, "run.sp")
     except Error as error:
         raise SystemExit(f"device.py: {error}") from None
     if re.search(r"^Error", log, re.MULTILINE):

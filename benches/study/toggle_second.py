@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from apexcml import Error, char, toggle  # noqa: E402
+from apexcml import Error, session, toggle  # noqa: E402
 
 USAGE = "python3 benches/study/toggle_second.py RUNFOLDER VALUES_CSV --corner tt|ss"
 
@@ -21,11 +21,11 @@ def main(argv):
     parser = argparse.ArgumentParser(usage=USAGE)
     parser.add_argument("folder")
     parser.add_argument("values")
-    parser.add_argument("--corner", required=True, choices=sorted(char.CORNER_WORDS.values()))
+    parser.add_argument("--corner", required=True, choices=sorted(session.CORNER_WORDS.values()))
     arguments = parser.parse_args(argv)
     try:
         max_ghz, kind = toggle.read_max_ghz(arguments.values, arguments.corner)
-        corner = dict(char.corners()[arguments.corner], name=arguments.corner)
+        corner = dict(session.corners()[arguments.corner], name=arguments.corner)
         print(toggle.confirm(Path(arguments.folder).resolve(), corner, toggle.netlists(kind), max_ghz))
     except Error as error:
         raise SystemExit(f"toggle_second.py: {error}") from None

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from apexcml import Error, char  # noqa: E402
+from apexcml import Error, session  # noqa: E402
 
 SCHEMATIC = {"cell": ROOT / "cells" / "ecl_nor4" / "ecl_nor4.cdl", "bias": ROOT / "cells" / "bias_vcs" / "bias_vcs.cdl"}
 EXTRACTED = {"cell": ROOT / "build" / "extracted" / "ecl_nor4.spice", "bias": ROOT / "build" / "extracted" / "bias_vcs.spice"}
@@ -172,7 +172,7 @@ def at(values, x_mv):
 def run(folder, point, netlists):
     place = folder / re.sub(r"[^a-z0-9.]+", "_", f"{point[0]}_{point[1]}_{point[2]}")
     try:
-        log = char.ngspice(place, {"run.sp": deck(point, netlists)}, "run.sp")
+        log = session.ngspice(place, {"run.sp": deck(point, netlists)}, "run.sp")
     except Error as error:
         raise SystemExit(f"vbb_window.py: {error}") from None
     if re.search(r"^Error", log, re.MULTILINE):
