@@ -12,7 +12,7 @@ CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells bias-rail bias-groups extract char crosscheck rail signoff test check demo template-study pending
+.PHONY: all cells bias-rail bias-groups extract char crosscheck rail paths signoff test check demo template-study pending
 
 all: cells
 
@@ -62,6 +62,12 @@ rail:
 	$(PYTHON) -m apexcml rail $(RAIL) --layer TopMetal1 --run $(BUILD)/rail/TopMetal1; \
 	status=$$?; echo "stage rail: $$((SECONDS - start)) s"; exit $$status
 
+# short chains of cells timed by OpenSTA from lib/ and by ngspice on the extracted netlists
+paths: extract
+	@start=$$SECONDS; \
+	$(PYTHON) -m apexcml paths --build $(BUILD); \
+	status=$$?; echo "stage paths: $$((SECONDS - start)) s"; exit $$status
+
 signoff: crosscheck
 	@start=$$SECONDS; \
 	signoff run $(CONFIG); \
@@ -76,7 +82,7 @@ pending:
 	@echo "signoff/pending, open items:"; sed 's/^/  /' signoff/pending
 
 # the README's test command
-check: test bias-rail rail signoff
+check: test bias-rail rail paths signoff
 
 # Until the demonstrator block is drawn, the demo is three extracted cml_buf in a
 # chain fed by an extracted bias_vcs.

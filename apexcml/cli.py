@@ -1,4 +1,4 @@
-"""Command line: python3 -m apexcml build|check|char|verilog|datasheet|rail."""
+"""Command line: python3 -m apexcml build|check|char|verilog|datasheet|rail|paths."""
 
 import argparse
 import json
@@ -366,6 +366,41 @@ def rail(args, spare):
     return 0 if held else 1
 
 
+def paths(args, spare):
+    if spare:
+        raise Error(f"paths takes options only, not {spare[0]}")
+    from . import paths as timing
+    from .session import CORNER_WORDS
+
+    known = timing.chains()
+    names = args.chain or list(known)
+    for index, name in enumerate(names):
+        if name not in known:
+            raise Error(f"unknown chain {name} (known: {', '.join(known)})")
+        if name in names[:index]:
+            raise Error(f"chain {name} given twice")
+    words = args.corner or list(CORNER_WORDS)
+    if len(set(words)) != len(words):
+        raise Error("a corner is given twice")
+    if args.jobs < 1:
+        raise Error(f"-j needs a count of 1 or more, not {args.jobs}")
+    positive(args.step_ps, "--step-ps")
+    for folder, option in ((args.build, "--build"), (args.lib, "--lib")):
+        if not os.path.isdir(folder):
+            raise Error(f"{option} folder {folder} does not exist")
+    for tool in ("sta", "ngspice"):
+        if shutil.which(tool) is None:
+            raise Error(f"{tool} is not on PATH")
+
+    rows, lines, held = timing.run(names, words, args.build, args.lib, args.jobs, args.pending, args.step_ps)
+    for line in lines:
+        print(line)
+    target = Path(args.build) / "paths" / "paths.csv"
+    target.write_text(timing.write_csv(rows))
+    print(f"wrote {target}")
+    return 0 if held else 1
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise Error(message)
@@ -466,6 +501,26 @@ def parser():
     command.add_argument("--judge", action="store_true", help="judge the figures against the rail rows of the specification; exit 1 on a miss")
     command.add_argument("--run", dest="run_folder", default="build/rail", metavar="DIR", help="run folder of the ngspice ladder and the supply run (default build/rail)")
     command.set_defaults(run=rail)
+
+    # paths
+    from .session import STEP_PS
+
+    command = commands.add_parser(
+        "paths",
+        allow_abbrev=False,
+        help="time short chains of cells with OpenSTA and with ngspice and compare them",
+        description="Build chains of library cells at fanouts of 1, 2 and 4 and one mixed path, time each with OpenSTA "
+        "on the Liberty files and with ngspice on the extracted netlists between differential crossings, and compare "
+        "each stage within 10 %% and each path within 5 %%. A miss must stand in signoff/pending.",
+    )
+    command.add_argument("--chain", action="append", metavar="NAME", help="chain to run, such as cml_buf_fo4 or mixed (default: every chain)")
+    command.add_argument("--corner", action="append", choices=["typ", "slow"], help="typ (tt) or slow (ss); both if not given")
+    command.add_argument("--build", default="build", metavar="DIR", help="build folder with the extracted netlists; runs go to DIR/paths")
+    command.add_argument("--lib", default="lib", metavar="DIR", help="folder of apexcml_tt.lib and apexcml_ss.lib (default lib)")
+    command.add_argument("--pending", default=str(ROOT / "signoff" / "pending"), metavar="FILE", help="pending list (default signoff/pending)")
+    command.add_argument("--step-ps", type=float, default=STEP_PS, metavar="PS", help=f"largest time step of ngspice (default {STEP_PS:g})")
+    command.add_argument("-j", "--jobs", type=int, default=cores(), metavar="N", help="runs at once (default: the cores this process may use)")
+    command.set_defaults(run=paths)
     return top
 
 
