@@ -19,8 +19,8 @@ from pathlib import Path
 
 from . import ROOT, Error, cdl, flipflop, printed
 from .session import (
-    CAPACITANCE_POINT, CHAIN_SLEW_PS, CORNER_WORDS, FIXTURE, HOT_CELSIUS, LOADS_FF, SLEWS_PS, STEP_PS, SWING, corners,
-    header, levels, ngspice, number, pwl, shared_results,
+    CAPACITANCE_POINT, CHAIN_SLEW_PS, CORNER_WORDS, FIXTURE, HOT_CELSIUS, LOADS_FF, SLEWS_PS, STEP_PS, SWING,
+    VBB_BELOW_VDD, corners, header, levels, ngspice, number, pwl, shared_results,
 )
 
 CONFIG = "signoff/apexcml.toml"
@@ -48,7 +48,7 @@ class Logic:
     inputs: list
     functions: dict
     units: int
-    vbb_below_vdd: float = 0.18
+    vbb_below_vdd: float = VBB_BELOW_VDD
     tail: str = "xq3"
     tail_emitter: str = "te"
     area: float = 0.0

@@ -13,8 +13,8 @@ from dataclasses import dataclass, field
 
 from . import ROOT, Error, printed
 from .session import (
-    CAPACITANCE_POINT, CHAIN_SLEW_PS, LOADS_FF, SLEWS_PS, STEP_PS, SWING, header, levels, models, ngspice, number, pwl,
-    shared_results,
+    CAPACITANCE_POINT, CHAIN_SLEW_PS, LOADS_FF, SLEWS_PS, STEP_PS, SWING, VBB_BELOW_VDD, header, levels, models,
+    ngspice, number, pwl, shared_results,
 )
 
 # clock-to-Q trial, times of the 50 % points in ps
@@ -23,8 +23,10 @@ DATA_MOVE_PS = 40
 FIRST_CLOCK_PS = 100
 CLOCK_BACK_PS = 220
 DATA_BACK_PS = 240
-SECOND_CLOCK_PS = 340
-TABLE_STOP_PS = 460
+# Q must settle after its rise before the second clock. With the second edge at 340 ps the
+# falling clock-to-Q at 140 fF and ss came out 3.4 ps under signoff's, which starts settled.
+SECOND_CLOCK_PS = 460
+TABLE_STOP_PS = 580
 
 # setup and hold: constraint grid, bisection bracket and the push-out that sets the limit
 CONSTRAINT_SLEWS_PS = (4, 8, 16)
@@ -65,7 +67,7 @@ class Flop:
     tails: tuple = ("xq9", "xq16")
     tail_emitters: tuple = ("mte", "ste")
     units: int = 2
-    vbb_below_vdd: float = 0.18
+    vbb_below_vdd: float = VBB_BELOW_VDD
     area: float = 0.0
     ports: list = field(default_factory=list)
 

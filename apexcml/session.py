@@ -12,8 +12,9 @@ LIMITS = ROOT / "signoff" / "apexcml.limits.toml"
 CORNER_WORDS = {"typ": "tt", "slow": "ss"}
 FIXTURE = "bias_vcs"
 
-# level 1, as in the cells' signoff entries
+# level 1 and the VBB pin, as in the cells' signoff entries
 SWING = 0.36
+VBB_BELOW_VDD = 0.18
 
 # Liberty grid: 20 % to 80 % input transition, and load on each output up to four inputs of
 # the largest pin (cml_buf's A, about 20 fF) with wiring

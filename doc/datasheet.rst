@@ -21,12 +21,12 @@ Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 del
                                (mA)                   switching          (ps)       rate (GHz)  (fF)
                                                       (mV)
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
-cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.58       51.9        19.5
+cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.59       51.9        19.5
 cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
-cml_and2   tt      368.8       1.020     1.598        133.4      2.76    7.21       25.5        13.1
-cml_and2   ss      350.8       0.903     1.402        172.5      2.03    9.11       13.6        14.3
-cml_dff    tt      366.3       2.036     3.140        133.4      2.75    14.47      44.0        12.4
-cml_dff    ss      345.6       1.802     2.760        172.5      2.00    18.82      24.0        13.5
+cml_and2   tt      368.8       1.020     1.598        133.4      2.76    7.21       25.5        13.0
+cml_and2   ss      350.8       0.903     1.402        172.5      2.03    9.11       13.6        14.2
+cml_dff    tt      366.3       2.036     3.140        133.4      2.75    14.47      44.0        12.3
+cml_dff    ss      345.6       1.802     2.760        172.5      2.00    18.82      24.0        13.4
 ecl_nor4   tt      364.5       1.019     1.022        133.4      2.73    10.85      19.9        8.4
 ecl_nor4   ss      335.7       0.901     0.902        172.5      1.95    13.73      9.1         9.4
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
@@ -76,7 +76,9 @@ The figures are taken as follows.
   amplitude is taken over the last two. The sweep stops at the first miss, and the figure is
   the linear crossing between that step and the one before.
 * The input capacitance is the charge that an input source delivers over an 8 ps edge into a
-  10 fF load, less its settled base current, over the 0.36 V swing.
+  20 fF load, less its settled base current, over the 0.36 V swing. Each pin is given the mean
+  of its rising and falling edge and of both pins of its pair, so that a pair loads its driver
+  alike in either direction and a chain can be timed between differential crossings.
 
 The toggle rate at ss is half that at tt. The output loses amplitude the same way at both
 corners, but rule 1 asks for more at ss, 259 mV of a 353 mV swing against 200 mV of 370 mV at tt.
@@ -118,26 +120,36 @@ Liberty
 -------
 
 lib/apexcml_tt.lib and lib/apexcml_ss.lib hold 5 × 5 tables of delay and transition against
-input transition (2 to 32 ps) and load (1 to 40 fF on each output). A timing tool reads a
+input transition (2, 4, 8, 16 and 32 ps) and load (1, 20, 40, 80 and 140 fF on each output).
+The load index reaches four inputs of the largest pin in the library (cml_buf's A, 19.5 fF at
+tt) with about 50 fF of wiring, because a CML output in a block drives up to four inputs. Over
+that range the delay is close to linear in the load (cml_buf at 8 ps: 2.8, 5.0, 7.5, 12.3 and
+19.9 ps at tt), so five points serve a timing tool's interpolation. A timing tool reads a
 single pin, so the tables are single-ended. Delays run from 50 % of the input swing to 50 %
 of the output's own settled swing, and transitions from 20 % to 80 % of it. Both inputs of a
 pair ramp together over the level-1 swing, and both outputs carry the load. The single-ended
-edges are not alike. At 4 ps and 10 fF, Y falls in 3.9 ps and rises in 6.1 ps, because the
+edges are not alike. At 4 ps and 10 fF, Y fell in 3.9 ps and rose in 6.1 ps, because the
 switch pulls the falling side down with its whole tail current while the load resistor lifts
 the rising side. The plan's differential zero crossing therefore stands only in the datasheet.
 
-``signoff run`` simulates the tables again at a grid point and at their bends. In the last
-whole run the delays and transitions agreed within 0.6 % (tt) and 0.7 % (ss) for cml_buf, 0.7 %
-for cml_and2 and 1.5 % (tt) and 3.1 % (ss) for ecl_nor4, against the 5 % or 2 ps it allows (arcs).
-It holds the input capacitance within a factor of 1.35 of the charge over the swing in its own runs, which span the input states:
+``signoff run`` simulates the tables again at a grid point and at their bends. In a
+``signoff run --only liberty,arcs,rebuilt`` on the 140 fF grid the delays and transitions
+agreed within 0.9 % (tt) and 2.2 % (ss) for cml_buf, 2.6 % and 1.4 % for cml_and2, 1.2 % and
+2.8 % for ecl_nor4 and 1.7 % and 8.4 % for cml_dff, against the 5 % or 2 ps it allows (arcs).
+The 8.4 % is a clock-to-Q transition of 9.8 ps at 1 fF and 32 ps, within the 2 ps. signoff
+holds the input capacitance within a factor of 1.35 of the charge over the swing in its own
+runs, which span the input states:
 
 =========  ====  ======================  ======================
 Cell       Pin   tt: ours, signoff (fF)  ss: ours, signoff (fF)
 =========  ====  ======================  ======================
 cml_buf    A     19.5, 18.3 to 18.4      21.9, 18.9 to 19.0
 cml_and2   A     13.0, 9.8 to 12.5       14.2, 10.5 to 12.8
-cml_and2   B     10.5, 10.3 to 10.5      10.8, 10.6 to 10.7
-ecl_nor4   A     7.9, 6.2 to 7.4         9.0, 6.6 to 7.9
+cml_and2   B     9.6, 10.3 to 10.5       9.9, 10.6 to 10.7
+cml_and2   B_N   9.6, 8.7 to 8.7         9.9, 8.9 to 9.0
+ecl_nor4   A     7.9, 6.2 to 7.4         9.0, 6.8 to 8.1
+cml_dff    D     12.3, 11.8 to 11.8      13.4, 11.7 to 12.1
+cml_dff    CLK   7.8, 7.3 to 7.5         8.1, 7.5 to 7.7
 =========  ====  ======================  ======================
 
 char takes the charge in the side state that lets the pin switch the output, where the pair
@@ -170,8 +182,10 @@ the state that its signoff entry gives with ``start``.
   tail current are given as for the other cells. The tail current is the sum of the two latch
   tails.
 * Clock to Q is a 5 × 5 table against the clock transition (2 to 32 ps) and the load on each
-  output (1 to 40 fF). In each run D is high before the first rising clock edge, where Q rises,
-  and low before the second, where Q falls. The delay runs from 50 % of the clock swing to 50 %
+  output (1 to 140 fF). In each run D is high before the first rising clock edge, where Q rises,
+  and low before the second, 360 ps later, where Q falls. Q must settle between the two: with
+  the second edge 240 ps after the first, the fall at 140 fF and ss came out 3.4 ps (6 %) under
+  the delay that signoff simulates from a settled Q. The delay runs from 50 % of the clock swing to 50 %
   of the output's settled swing, and the transition from 20 % to 80 %, as in the other tables.
 * Setup and hold of D are 3 × 3 tables against the clock and the data transition (4, 8 and
   16 ps). Each entry is a bisection over the time between the 50 % points of D and the clock.
@@ -181,7 +195,7 @@ the state that its signoff entry gives with ``start``.
   entry of a table is searched from −40 ps to 60 ps in seven steps (0.78 ps), each later one
   within 4 ps of its neighbour in three steps (1 ps), and the passing end is kept. A search
   that never passed or never failed stops the characterisation.
-* The pin capacitances come from one 8 ps edge into 10 fF, as for the other cells, with the
+* The pin capacitances come from one 8 ps edge into 20 fF, as for the other cells, with the
   master tracking (CLK low) for D and with D held for CLK.
 * The fanout-of-one delay is clock to Q: a cml_buf drives CLK, D comes from a source, and a
   cml_buf loads Q. The delay runs between the differential zero crossings, as the mean of the
@@ -203,14 +217,14 @@ The last ``python3 -m apexcml char cml_dff`` gave, at tt and ss:
 =============================================  ==============  ==============
 Figure                                         tt              ss
 =============================================  ==============  ==============
-Clock to Q rise / fall, 2 ps and 1 fF (ps)     7.5 / 10.5      10.1 / 14.2
-Clock to Q rise / fall, 8 ps and 20 fF (ps)    14.1 / 14.5     17.2 / 18.5
-Clock to Q rise / fall, 32 ps and 40 fF (ps)   20.8 / 21.1     24.6 / 25.2
+Clock to Q rise / fall, 2 ps and 1 fF (ps)     7.5 / 10.8      10.1 / 14.6
+Clock to Q rise / fall, 8 ps and 20 fF (ps)    14.1 / 14.8     17.2 / 19.0
+Clock to Q rise / fall, 32 ps and 140 fF (ps)  45.3 / 45.8     51.5 / 52.1
 Setup of D rising (ps)                         10.0 to 12.0    14.7 to 16.7
 Setup of D falling (ps)                        6.4 to 9.4      9.2 to 11.8
 Hold of D rising (ps)                          −0.2 to 1.8     0.6 to 2.6
 Hold of D falling (ps)                         −0.2 to 1.8     0.6 to 3.6
-D, CLK input capacitance (fF)                  12.4, 7.5       13.5, 7.9
+D, CLK input capacitance (fF)                  12.3, 7.8       13.4, 8.1
 Static power (mW)                              10.34 to 10.36  8.62 to 8.65
 =============================================  ==============  ==============
 

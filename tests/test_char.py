@@ -104,7 +104,7 @@ def test_a_figure_printed_twice_fails():
         char.read_figures(FIGURES + "char.full_switch_mv = 135\n")
 
 
-@pytest.mark.parametrize("name", ["delay.A.Y.rise.8.20.0", "transition.A_N.Y_N.fall.32.40.0", "dc.0.tail_ma", "capacitance.A_N.fall", "fo1.fall_ps"])
+@pytest.mark.parametrize("name", ["delay.A.Y.rise.8.20.0", "transition.A_N.Y_N.fall.32.140.0", "dc.0.tail_ma", "capacitance.A_N.fall", "fo1.fall_ps"])
 def test_a_missing_figure_fails(name):
     with pytest.raises(Error, match=f"no char.{name}"):
         char.results(CELL, CORNER, char.read_figures(without(name, FIGURES)))
@@ -117,7 +117,7 @@ def test_a_skipped_toggle_point_fails():
 
 def test_a_table_entry_that_is_not_positive_fails():
     with pytest.raises(Error, match="not positive"):
-        char.results(CELL, CORNER, char.read_figures(with_line("delay.A.Y.fall.16.10.0", "-0.2", FIGURES)))
+        char.results(CELL, CORNER, char.read_figures(with_line("delay.A.Y.fall.16.20.0", "-0.2", FIGURES)))
 
 
 @pytest.mark.parametrize("order", [("1", "0"), ("0", "1")])
@@ -153,7 +153,7 @@ def test_levels_agree_with_the_signoff_entry():
     config = tomllib.loads((ROOT / "signoff" / "apexcml.toml").read_text())
     entry = next(cell for cell in config["cell"] if cell["name"] == "cml_buf")
     assert entry["levels"]["A"] == [f"vdd - {session.SWING}", "vdd"]
-    assert entry["bias"]["VBB"] == f"vdd - {char.VBB_BELOW_VDD}"
+    assert entry["bias"]["VBB"] == f"vdd - {session.VBB_BELOW_VDD}"
 
 
 def test_corners_come_from_the_locked_limits():

@@ -282,7 +282,7 @@ PROBES = {"tt": {2: OHM}, "ss": {2: 194.214}, "bcs": {2: SUPPLY_OHM}}
 
 def test_a_recorded_build_passes_on_stand_in_sessions(tmp_path, monkeypatch, capsys):
     build_with(tmp_path)
-    monkeypatch.setattr(char, "ngspice", standin_ngspice(PROBES, TOGGLE))
+    monkeypatch.setattr(session, "ngspice", standin_ngspice(PROBES, TOGGLE))
     monkeypatch.setattr(crosscheck.toggle, "confirm", lambda folder, corner, includes, rate: f"divides at {rate:g} GHz at {corner['name']}")
     assert crosscheck.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
@@ -298,7 +298,7 @@ def test_a_probe_off_by_two_fails_the_run(tmp_path, monkeypatch, corner):
     build_with(tmp_path)
     probes = {name: dict(values) for name, values in PROBES.items()}
     probes[corner][2] *= 2
-    monkeypatch.setattr(char, "ngspice", standin_ngspice(probes, TOGGLE))
+    monkeypatch.setattr(session, "ngspice", standin_ngspice(probes, TOGGLE))
     monkeypatch.setattr(crosscheck.toggle, "confirm", lambda folder, corner, includes, rate: "divides")
     with pytest.raises(Error, match="supply current" if corner == "bcs" else "tail current"):
         crosscheck.run(tmp_path)
@@ -306,7 +306,7 @@ def test_a_probe_off_by_two_fails_the_run(tmp_path, monkeypatch, corner):
 
 def test_a_failed_session_fails_the_run_in_one_line(tmp_path, monkeypatch):
     build_with(tmp_path)
-    monkeypatch.setattr(char, "ngspice", standin_ngspice(PROBES, {"below_mv": 207.5, "done": 1}))
+    monkeypatch.setattr(session, "ngspice", standin_ngspice(PROBES, {"below_mv": 207.5, "done": 1}))
     monkeypatch.setattr(crosscheck.toggle, "confirm", lambda folder, corner, includes, rate: "divides")
     with pytest.raises(Error) as error:
         crosscheck.run(tmp_path)
@@ -317,7 +317,7 @@ def test_a_row_without_its_tables_fails_the_run(tmp_path, monkeypatch):
     build_with(tmp_path)
     path = tmp_path / "char" / "cml_buf" / "ss" / "result.json"
     path.write_text(json.dumps({key: value for key, value in SS.items() if key != "tables"}))
-    monkeypatch.setattr(char, "ngspice", standin_ngspice(PROBES, TOGGLE))
+    monkeypatch.setattr(session, "ngspice", standin_ngspice(PROBES, TOGGLE))
     monkeypatch.setattr(crosscheck.toggle, "confirm", lambda folder, corner, includes, rate: "divides")
     with pytest.raises(Error) as error:
         crosscheck.run(tmp_path)

@@ -3,7 +3,8 @@ import json
 import pytest
 from conftest import CASES, check_unequal_states, unequal_states, with_line, without
 
-from apexcml import Error, char, flipflop, liberty, printed, session
+from apexcml import Error, char, flipflop, liberty, printed
+from apexcml.session import LOADS_FF, SLEWS_PS, VERILOG_POINT
 
 RULE1 = 200.0
 
@@ -116,7 +117,7 @@ def test_the_recorded_session_gives_the_recorded_results():
 
 
 @pytest.mark.parametrize("name", ["setup.rise.8.16", "hold.fall.4.4", "bracket.hold.rise.16.8", "far.setup.fall.16",
-                                  "clock.delay.Q_N.fall.32.40", "dc.c1d0q1.tail_ma", "capacitance.CLK_N.rise", "fo1.rise_ps"])
+                                  "clock.delay.Q_N.fall.32.140", "dc.c1d0q1.tail_ma", "capacitance.CLK_N.rise", "fo1.rise_ps"])
 def test_a_missing_figure_fails(name):
     with pytest.raises(Error, match=f"no char.{name}"):
         flipflop.results(FLOP, CORNER, session(without(name, RECORDED)))
@@ -135,7 +136,7 @@ def test_a_far_trial_where_q_did_not_switch_fails(value):
 
 def test_a_table_entry_that_is_not_positive_fails():
     with pytest.raises(Error, match="transition of CLK to Q fall"):
-        flipflop.results(FLOP, CORNER, session(with_line("clock.transition.Q.fall.16.10", "-0.1", RECORDED)))
+        flipflop.results(FLOP, CORNER, session(with_line("clock.transition.Q.fall.16.20", "-0.1", RECORDED)))
 
 
 @pytest.mark.parametrize("order", [("c0d0q0", "c1d1q1"), ("c1d1q1", "c0d0q0")])
@@ -167,7 +168,7 @@ def test_the_liberty_cell_is_a_rising_edge_flip_flop_with_setup_and_hold_on_d():
 
 def test_the_verilog_model_takes_its_figures_from_the_liberty():
     model = liberty.verilog(flop_library(), "cml_dff", "lib/apexcml_tt.lib")
-    i, j = session.SLEWS_PS.index(session.VERILOG_POINT[0]), session.LOADS_FF.index(session.VERILOG_POINT[1])
+    i, j = SLEWS_PS.index(VERILOG_POINT[0]), LOADS_FF.index(VERILOG_POINT[1])
     table = RESULT["clock_tables"]["Q"]
     assert f"(posedge CLK => (Q +: D)) = ({table['delay_rise'][i][j]:.2f}, {table['delay_fall'][i][j]:.2f});" in model
     k = flipflop.CONSTRAINT_SLEWS_PS.index(flipflop.CONSTRAINT_POINT[0])

@@ -192,7 +192,7 @@ def test_both_sessions_must_find_the_same_rule_1_swing(tmp_path, monkeypatch, ru
         label = folder.name
         return recorded_point(label, 44 if label == "at" else 46, rules[label == "above"])
 
-    monkeypatch.setattr(second.char, "ngspice", fake)
+    monkeypatch.setattr(second.session, "ngspice", fake)
     if message is None:
         assert "divides at 44 GHz" in second.confirm(tmp_path, CORNER, [], 44.0)
     else:
@@ -201,7 +201,7 @@ def test_both_sessions_must_find_the_same_rule_1_swing(tmp_path, monkeypatch, ru
 
 
 def test_a_session_cut_short_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(second.char, "ngspice", lambda folder, decks, main: recorded_point(
+    monkeypatch.setattr(second.session, "ngspice", lambda folder, decks, main: recorded_point(
         folder.name, 44 if folder.name == "at" else 46, 200.1, done=folder.name == "at"))
     with pytest.raises(Error, match="above point ended before its last figure"):
         second.confirm(tmp_path, CORNER, [], 44.0)
