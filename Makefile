@@ -12,7 +12,7 @@ CONFIG := signoff/apexcml.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all cells bias-rail bias-groups extract char crosscheck rail signoff test check demo template-study pending
+.PHONY: all cells bias-rail bias-groups extract char crosscheck rail signoff spread test check demo template-study pending
 
 all: cells
 
@@ -62,10 +62,16 @@ rail:
 	$(PYTHON) -m apexcml rail $(RAIL) --layer TopMetal1 --run $(BUILD)/rail/TopMetal1; \
 	status=$$?; echo "stage rail: $$((SECONDS - start)) s"; exit $$status
 
+# signoff writes under build/signoff whatever BUILD is, so the spread table reads it there
 signoff: crosscheck
 	@start=$$SECONDS; \
 	signoff run $(CONFIG); \
-	status=$$?; echo "stage signoff: $$((SECONDS - start)) s"; exit $$status
+	status=$$?; echo "stage signoff: $$((SECONDS - start)) s"; \
+	$(PYTHON) -m apexcml.spread build || status=1; \
+	exit $$status
+
+spread:
+	@$(PYTHON) -m apexcml.spread build
 
 test:
 	@start=$$SECONDS; \

@@ -1,4 +1,4 @@
-"""Command line: python3 -m apexcml build|check|char|verilog|datasheet|rail."""
+"""Command line: python3 -m apexcml build|check|char|verilog|datasheet|rail|spread."""
 
 import argparse
 import json
@@ -366,6 +366,16 @@ def rail(args, spare):
     return 0 if held else 1
 
 
+def spread_table(args, spare):
+    from . import spread
+
+    if spare:
+        raise Error(f"unexpected argument {spare[0]}")
+    for line in spread.table(spread.values_file(args.folder), args.config):
+        print(line)
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise Error(message)
@@ -466,6 +476,18 @@ def parser():
     command.add_argument("--judge", action="store_true", help="judge the figures against the rail rows of the specification; exit 1 on a miss")
     command.add_argument("--run", dest="run_folder", default="build/rail", metavar="DIR", help="run folder of the ngspice ladder and the supply run (default build/rail)")
     command.set_defaults(run=rail)
+
+    # spread
+    command = commands.add_parser(
+        "spread",
+        allow_abbrev=False,
+        help="print the mismatch spread of the DC benches",
+        description="Read the values that signoff run left under BUILD/signoff/apexcml/spec and print the least, greatest, "
+        "mean and sigma of every sampled DC figure, and every sample outside its row.",
+    )
+    command.add_argument("folder", metavar="BUILD", help="build folder that holds signoff/apexcml/spec/values.csv")
+    command.add_argument("--config", default=str(ROOT / "signoff" / "apexcml.toml"), metavar="CONFIG", help="signoff configuration with the sampled rows")
+    command.set_defaults(run=spread_table)
     return top
 
 

@@ -4,6 +4,11 @@ dc_bias_vcs: bias_vcs with a unit tail and sixteen client cells on VCS
 * Vstress carries it to the control block, which cannot read a parameter.
 .param stress_ramp_ns = 0
 
+* op_only = 1 stops after the operating point and its figures, leaving out the AC run, the load
+* step and the ramps. The mismatch rows set it, since they read only the unit tail. Vop_only
+* carries it as Vstress does.
+.param op_only = 0
+
 * client cell with two unit tails
 .subckt load_cell vcs vcc
 XQ c vcs e 0 npn13G2 Nx=2 le=0.9u we=0.07u
@@ -16,6 +21,7 @@ Vsupply vcc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vbias vcc vcc_bias 0
 Vbias_idle vcc vcc_idle 0
 Vstress stress 0 {stress_ramp_ns}
+Vop_only op_only 0 {op_only}
 Rvbb vbb 0 1meg
 
 * loaded copy: unit tail and 16 client cells
@@ -71,6 +77,7 @@ let icc_ma = i(vbias) * 1000
 let icc_idle_ma = i(vbias_idle) * 1000
 let supply_v = @vsupply[dc]
 let stress_end = 1n + v(stress) * 1n
+let whole_deck = v(op_only) lt 0.5
 set supply = $&supply_v
 set stress_end = $&stress_end
 echo "vdeg_mv = $&vdeg_mv"
@@ -101,6 +108,8 @@ echo "vbe_rev_q2_v = $&vbe_rev_q2_v"
 echo "vbe_rev_q3_v = $&vbe_rev_q3_v"
 echo "vbe_rev_q4_v = $&vbe_rev_q4_v"
 echo "vbe_rev_max_v = $&vbe_rev_max_v"
+
+if whole_deck
 
 * output impedance
 ac dec 20 1meg 100g
@@ -159,6 +168,8 @@ foreach r $ramps
   echo "{$name}_vce_q3_v = $&q3"
   echo "{$name}_vce_q4_v = $&q4"
   echo "{$name}_vce_max_v = $&worst"
+end
+
 end
 .endc
 .end

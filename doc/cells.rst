@@ -435,6 +435,10 @@ example::
 At −40 °C and 3.465 V, the 1 ns ramp takes Q1 to 1.66 V (tt) and 1.77 V (ss) for a moment,
 while the 10 ns ramp keeps every device at or below 1.34 V.
 
+The mismatch rows read only the unit tail, so their 30 samples run with ``op_only = 1``, which
+stops the deck after the operating point and its figures. A sample then takes under a second
+in place of about 13.5 s. Every other row runs the whole deck (Datasheet, Mismatch).
+
 The cell is 28.80 µm × 48.30 µm. Both MIM capacitors lie over the devices, so the lower part of
 the cell is blocked on Metal5 and TopMetal1 for block routing.
 

@@ -64,6 +64,7 @@ def start_runs(jobs, tmp_path_factory):
     return {
         "a": start(jobs, top / "a", CASE_A),
         "b": start(jobs, top / "b", CASE_B, late=".param stress_ramp_ns=1\n"),
+        "op_only": start(jobs, top / "op_only", CASE_A, late=".param op_only=1\n"),
         "still": start(jobs, top / "still", CASE_STILL),
         "no_sink": start(jobs, top / "no_sink", CASE_A, standin=standin.replace("Bsink sink ", "Bsink pull ")),
     }
@@ -110,6 +111,16 @@ def test_stress_ramp_only_when_asked(runs):
     assert not any(name.startswith("stress_") for name in plain)
     assert "stress_vce_max_v" in stressed and "stress_settle_ns" in stressed
     assert "startup_vce_max_v" in plain and "startup_slow_vce_max_v" in plain
+
+
+def test_op_only_stops_after_the_operating_point(runs):
+    status, log = runs["op_only"]
+    assert status == 0 and not errors(log), log[-2000:]
+    short = figures(log)
+    whole = figures(runs["a"][1])
+    assert short["unit_ma"] == whole["unit_ma"] and short["vce_max_v"] == whole["vce_max_v"]
+    assert not any(name.startswith(("zout_", "step_", "startup_", "stress_")) for name in short)
+    assert {"zout_dc_ohm", "step_settle_ns", "startup_vce_max_v"} <= set(whole)
 
 
 def test_step_inside_the_settling_band_fails(runs):
