@@ -221,6 +221,184 @@ fall limits at 8 ps clock and 8 ps data transition.
 The divider reaches 44 GHz at tt and 24 GHz at ss, under the 60 GHz of the specification, and
 the row stays on signoff/pending (doc/cells.rst, cml_dff, and design review D1).
 
+Mismatch
+--------
+
+Every DC bench also runs 30 mismatch samples at tt on the extracted netlists. signoff draws them
+from the mismatch sections of the kit's corner libraries (res_typ_mismatch, hbt_typ_mismatch and
+the like) with fixed seeds, sample k with seed k, so every run draws the same samples. The rows
+that judge them are in signoff/apexcml.toml under names such as swing_mismatch_cml_buf. They
+carry the bounds of the specification's swing, margin, steering, tail current and unit tail rows,
+and swing_rule3_mismatch_CELL holds the swing to rule 3's 400 mV. Every sample must hold every
+row. The rows of one bench share its 30 runs, so a bench adds 30 runs however many of its figures
+are judged. dc_bias_vcs runs its samples with ``op_only = 1``, which stops the deck after the
+operating point, because the unit tail is the only figure that a sample reads.
+
+``make signoff`` prints the table after ``signoff run`` with ``python3 -m apexcml spread build``,
+which reads build/signoff/apexcml/spec/values.csv. Each input state of a sample is one value, so
+cml_buf has 60 swing values and ecl_nor4 up to 480. signoff keeps each distinct number of a sample
+once, so states that print the same tail current count once (72 of the 120 for cml_and2). Sigma is
+the sample standard deviation (n − 1) over those values, the figure that ``signoff sim`` prints.
+
+The table below is from ``signoff run signoff/apexcml.toml --only spec`` at commit d566048:
+
+===========  =========  ======  ==========  =======  ========  =======  ========
+Bench        Figure     Values  Row         Least    Greatest  Mean     Sigma
+===========  =========  ======  ==========  =======  ========  =======  ========
+dc_cml_buf   swing_mv   60      324 to 396  349.44   397.00    366.56   9.71
+dc_cml_buf   tail_ma    60      1.7 to 2.3  1.8843   2.1287    1.9755   0.0478
+dc_cml_buf   margin     30      ≥ 1.5       2.5023   2.9392    2.6642   0.0843
+dc_cml_and2  swing_mv   120     324 to 396  339.74   397.87    363.62   11.8
+dc_cml_and2  tail_ma    72      0.85 to     0.93317  1.0716    0.99031  0.0336
+                                1.15
+dc_cml_and2  margin     30      ≥ 1.5       2.3721   2.8735    2.5447   0.108
+dc_ecl_nor4  swing_mv   478     324 to 396  334.05   389.40    360.94   12.8
+dc_ecl_nor4  tail_ma    465     0.85 to     0.94128  1.0543    0.99326  0.0277
+                                1.15
+dc_ecl_nor4  margin     30      ≥ 1.5       2.3571   2.7750    2.5677   0.0983
+dc_ecl_nor4  steer_min  30      ≥ 0.90      0.99079  0.99427   0.99298  0.000747
+dc_cml_dff   swing_mv   299     324 to 396  335.68   390.77    361.27   13.1
+dc_cml_dff   tail_ma    232     1.7 to 2.3  1.8750   2.1054    1.9831   0.0606
+dc_cml_dff   margin     30      ≥ 1.5       2.3498   2.7971    2.6077   0.102
+dc_bias_vcs  unit_ma    30      0.85 to     0.94676  1.1076    1.0121   0.0351
+                                1.15
+===========  =========  ======  ==========  =======  ========  =======  ========
+
+Two samples miss, and both rows are on signoff/pending:
+
+========================  ======  ========  =========
+Row                       Sample  Value     Bound
+========================  ======  ========  =========
+swing_mismatch_cml_buf    25      397.0 mV  396 mV
+swing_mismatch_cml_and2   25      397.9 mV  396 mV
+========================  ======  ========  =========
+
+Every swing stayed under rule 3's 400 mV in these 30 samples, but only by the draw: with another
+seed (``--seed 20261220``) cml_buf reached 410 mV. Sample 25 also gives the greatest swing of
+cml_dff and the greatest unit tail of dc_bias_vcs (1.108 mA). A seed gives the bias cell the same
+draw in every bench, so the samples of different benches are not independent, and a high VCS
+shows up in all of them at once. The tail currents of the samples sit about 2 % under the plain
+tt runs (1.976 against 2.013 mA for cml_buf). The kit's resistor mismatch is not centred (see
+below), and we have not separated how much of the 2 % that explains.
+
+The samples add about five minutes to a whole ``signoff run`` on two cores. We timed
+``signoff run --only spec`` pinned to two cores (``taskset -c 6,7``) with the sampled rows and
+without them (the configuration of c4f3375). The spec check took 492 s and 488 s in two runs
+against 184 s, so the samples cost about 306 s. About half of it is the 30 transient walks of dc_cml_dff (about 11 s each). The
+whole dc_bias_vcs deck would take about 13.5 s a sample, or some 200 s more on two cores, which
+``op_only`` saves. That figure is estimated from one run, not timed.
+
+Where the swing spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/study/mismatch.py`` runs the extracted cml_buf on the extracted bias_vcs with the
+mismatch switched on in chosen devices only. A device that carries mismatch takes a copy of the
+kit's mismatch subcircuit (rppd or npn13G2) under a name of its own, and the others keep the
+nominal model. With every device on the copies, the swings equal those of the kit's own mismatch
+sections at the same seeds to the last digit, so the copies behave as the kit's sections do. The
+study runs 200 samples (seeds 1 to 200) for each case, one ngspice thread a run, and reads its
+figures from standard output only::
+
+    taskset -c 6,7 python3 benches/study/mismatch.py /tmp/mismatch_study --samples 200
+
+It took 166 s on two cores. First it places 400 instances of single devices, each with its own
+draw, to show what the kit's mismatch does to one device (rppd in Ω on 1 mA, Vbe of a
+diode-connected npn13G2 on 0.5 mA for each Nx):
+
+===============================  =======  ======  ======  ===============
+Device                           Nominal  Mean    Sigma   Mean shift
+===============================  =======  ======  ======  ===============
+rppd w = 2 µm, l = 1.12 µm       179.74   181.38  1.905   0.86 sigma
+rppd w = 2.828 µm, l = 1.695 µm  179.93   181.18  1.220   1.02 sigma
+rppd w = 4 µm, l = 2.505 µm      179.84   180.67  0.856   0.97 sigma
+npn13G2 Nx = 1, Vbe (mV)         844.72   845.17  4.215   0.11 sigma
+npn13G2 Nx = 2, Vbe (mV)         844.44   844.49  4.094   0.01 sigma
+npn13G2 Nx = 4, Vbe (mV)         844.13   844.62  4.395   0.11 sigma
+===============================  =======  ======  ======  ===============
+
+Two properties of the kit's models follow. The resistor's sigma falls with the square root of its
+area (1.06 %, 0.68 % and 0.48 %), but each mismatched rppd sits on average one sigma high,
+because the kit draws its numbers of standard deviations (nsmm_rsh, nsmm_w, nsmm_l) as
+``gauss(1, 1, 1)``, whose mean is 1. The npn13G2 takes one emitter-area factor with a 10 %
+sigma for each instance whatever its Nx, so its Vbe spread (about 4.2 mV) does not narrow with
+device size in simulation. A larger transistor buys nothing here, and only separate instances
+average.
+
+The swing spread of the cell, over both input states (400 values a case):
+
+================  ======  =====  ========  ========  ======  ======  =========
+Mismatch in       Mean    Sigma  Share of  Greatest  > 396   > 400   VCS sigma
+                  (mV)    (mV)   variance  (mV)                      (mV)
+================  ======  =====  ========  ========  ======  ======  =========
+none              370.3   0      0         370.4     0       0       0
+resistors         370.8   5.90   23 %      386.5     0       0       3.86
+HBTs              370.2   11.19  84 %      407.2     6       6       11.88
+both              371.9   12.18  100 %     412.6     13      10      12.24
+bias cell         370.8   10.12  69 %      408.6     10      4       12.24
+own devices       370.5   6.97   33 %      388.4     0       0       0
+================  ======  =====  ========  ========  ======  ======  =========
+
+The HBTs give most of the spread, and most of that comes from bias_vcs. Its VCS moves with a
+sigma of 12.2 mV, and VCS less a Vbe is the degeneration voltage of every tail on it, so the
+whole tail current follows. A bias cell serves up to 16 cells, so its part (10.1 mV) moves a
+whole group together, while the cell's own devices (7.0 mV) move one stage. With every device
+mismatched the 396 mV bound lies only 2.0 sigma above the mean, and 3 % of the values pass it
+(2.5 % pass 400 mV). The 30 samples of sign-off gave 9.7 mV, less than any of the six blocks of
+30 in the study's samples (11.0 mV to 13.7 mV), so the sign-off figure understates the spread.
+
+Larger resistors or a centred swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same study compares two answers on the schematic of cml_buf, with every device of cml_buf and
+bias_vcs mismatched. In (a) the loads (XR1, XR2) and the degeneration (XR7) are made wider and
+longer at the same resistance, at twice and four times the area. The length comes from a probe of
+rppd lengths at each width on the 5 nm grid. In (b) only the loads are shortened. tt and ss lie
+equally far inside 324 mV to 396 mV when the extracted swing falls by 720/(370.2 + 353.1), 0.46 %,
+to about 368.5 mV and 351.5 mV. The nearest length on the grid, 1.115 µm, lowers the load by
+0.36 %, which leaves about 368.9 mV and 351.8 mV. The nominal swings, the delay and the power come from runs
+without mismatch. The delay is the fanout-of-one delay between differential zero crossings, with
+a cml_buf driver on an 8 ps ramp and one cml_buf as load, as in the Figures table but on the
+schematic. Power is the cell's own VCC current times 3.3 V.
+
+=================  =============  ============  ===========  ======  =====  ======  ======  =====
+Variant            Loads and      Area of the   Swing tt,    Mean    Sigma  > 396   FO1     Power
+                   degeneration   three (µm²)   ss (mV)      (mV)    (mV)           (ps)    (mW)
+                   w × l (µm)
+=================  =============  ============  ===========  ======  =====  ======  ======  =====
+as drawn           2 × 1.12       6.72          363.9,       365.2   11.41  4       3.11    6.69
+                                                347.4
+(a) twice area     2.828 × 1.695  14.37         364.0,       365.2   10.88  2       3.13    6.69
+                                                348.2
+(a) four times     4 × 2.505      30.06         364.0,       365.2   10.63  2       3.16    6.69
+                                                348.7
+(b) centred        loads 2 ×      6.70          362.6,       363.9   11.37  2       3.10    6.69
+                   1.115                        346.1
+=================  =============  ============  ===========  ======  =====  ======  ======  =====
+
+Neither answer narrows the spread much, because both work on the cell's own resistors, the
+smallest share. Four times the resistor area takes the sigma from 11.4 mV to 10.6 mV (7 %) and
+adds 0.05 ps of delay on the schematic. The power does not change, since the resistances do not.
+The centred swing costs nothing and moves the mean 1.3 mV down, a tenth of a sigma.
+
+Whether the larger resistors fit was read from the drawn cell (its Ruby macro), not drawn. The
+loads sit in their own row above the switch pair, with bodies from 43.00 µm, the VCC rail from
+46.30 µm and 8.55 µm between their centres. Both larger sizes fit there (the four-times load's
+head ends at 45.94 µm). The degeneration sits between the VEE rail (up to 2.00 µm) and the tail
+device, whose outline starts at 5.13 µm, and its body starts at 3.00 µm. At twice the area its
+outline would reach 5.31 µm, so it fits only with its body 0.2 µm lower. At four times the area
+its 2.505 µm body cannot fit as one device. Two halves in series side by side, each w = 4 µm and
+about 1.1 µm long, would fit in the row's 18.24 µm width. No answer needs a wider cell.
+
+The margin to the swing window is set by bias_vcs. To hold 396 mV at three sigma with the mean
+at 372 mV, the sigma must come down to about 8 mV, below what the bias cell alone gives
+(10.1 mV). We therefore keep the drawn resistors, take the centring when the loads are next
+redrawn, and look for the answer in bias_vcs, where VCS must follow its devices' Vbe less
+closely. The kit gives a large npn13G2 no smaller spread than a small one, so the bias cell's
+lever is its circuit, or separate parallel devices, rather than larger ones. Moving the tt swing
+down to the window's centre (360 mV) would put 396 mV three sigma away at tt, but would leave ss
+(about 343 mV) only 19 mV above 324 mV, where no samples are run. That figure is scaled from
+the extracted swings and was not simulated.
+
 Second look
 -----------
 

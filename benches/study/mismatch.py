@@ -72,28 +72,34 @@ def mismatch_models():
 def with_mismatch(netlist, kinds):
     """The netlist with every instance of these kinds on its mismatch copy."""
     wanted = {kind.lower() for kind in kinds}
-    lines = []
+    lines, moved = [], set()
     for line in netlist.splitlines():
         words = line.split()
         if words and words[0][:1].lower() == "x":
             model = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
             if words[model].lower() in wanted:
+                moved.add(words[model].lower())
                 words[model] += SUFFIX
                 line = " ".join(words)
         lines.append(line)
+    if moved != wanted:
+        raise Error(f"the netlist has no instance of {', '.join(sorted(wanted - moved))}")
     return "\n".join(lines) + "\n"
 
 
 def resized(netlist, sizes):
     """The cml_buf CDL with new w and l (um) on the named resistors."""
-    lines = []
+    lines, found = [], set()
     for line in netlist.splitlines():
         words = line.split()
         if words and words[0] in sizes:
+            found.add(words[0])
             width, length = sizes[words[0]]
             line = re.sub(r"\bw=\S+", f"w={width:.3f}u", line)
             line = re.sub(r"\bl=\S+", f"l={length:.3f}u", line)
         lines.append(line)
+    if found != set(sizes):
+        raise Error(f"the schematic has no {', '.join(sorted(set(sizes) - found))}")
     return "\n".join(lines) + "\n"
 
 
