@@ -284,9 +284,10 @@ below), and we have not separated how much of the 2 % that explains.
 The samples add about five minutes to a whole ``signoff run`` on two cores. We timed
 ``signoff run --only spec`` pinned to two cores (``taskset -c 6,7``) with the sampled rows and
 without them (the configuration of c4f3375). The spec check took 492 s and 488 s in two runs
-against 184 s, so the samples cost about 306 s. About half of it is the 30 transient walks of dc_cml_dff (about 11 s each). The
-whole dc_bias_vcs deck would take about 13.5 s a sample, or some 200 s more on two cores, which
-``op_only`` saves. That figure is estimated from one run, not timed.
+against 184 s, so the samples cost about 306 s. About half of it is the 30 transient walks of
+dc_cml_dff (about 11 s each). The whole dc_bias_vcs deck would take about 13.5 s a sample, or
+some 200 s more on two cores, which ``op_only`` saves. That figure is estimated from one run, not
+timed.
 
 Where the swing spread comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -301,9 +302,9 @@ figures from standard output only::
 
     taskset -c 6,7 python3 benches/study/mismatch.py /tmp/mismatch_study --samples 200
 
-It took 166 s on two cores. First it places 400 instances of single devices, each with its own
-draw, to show what the kit's mismatch does to one device (rppd in Ω on 1 mA, Vbe of a
-diode-connected npn13G2 on 0.5 mA for each Nx):
+At commit 8cbd3bc it took 145 s on two cores and printed the figures below. First it places 400
+instances of single devices, each with its own draw, to show what the kit's mismatch does to one
+device (rppd in Ω on 1 mA, Vbe of a diode-connected npn13G2 on 0.5 mA for each Nx):
 
 ===============================  =======  ======  ======  ===============
 Device                           Nominal  Mean    Sigma   Mean shift
@@ -338,13 +339,14 @@ bias cell         370.8   10.12  69 %      408.6     10      4       12.24
 own devices       370.5   6.97   33 %      388.4     0       0       0
 ================  ======  =====  ========  ========  ======  ======  =========
 
-The HBTs give most of the spread, and most of that comes from bias_vcs. Its VCS moves with a
-sigma of 12.2 mV, and VCS less a Vbe is the degeneration voltage of every tail on it, so the
-whole tail current follows. A bias cell serves up to 16 cells, so its part (10.1 mV) moves a
+A share is the variance of its case over that with every device mismatched, so the shares need not
+add up to 100 %. The HBTs give most of the spread, and most of that comes from bias_vcs. Its VCS
+moves with a sigma of 12.2 mV, and VCS less a Vbe is the degeneration voltage of every tail on it,
+so the whole tail current follows. A bias cell serves up to 16 cells, so its part (10.1 mV) moves a
 whole group together, while the cell's own devices (7.0 mV) move one stage. With every device
-mismatched the 396 mV bound lies only 2.0 sigma above the mean, and 3 % of the values pass it
-(2.5 % pass 400 mV). The 30 samples of sign-off gave 9.7 mV, less than any of the six blocks of
-30 in the study's samples (11.0 mV to 13.7 mV), so the sign-off figure understates the spread.
+mismatched the 396 mV bound lies only 2.0 sigma above the mean, and 3 % of the values pass it (2.5
+% pass 400 mV). The 30 samples of sign-off gave 9.7 mV, less than any of the six blocks of 30 in
+the study's samples (11.0 mV to 13.7 mV), so the sign-off figure understates the spread.
 
 Larger resistors or a centred swing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -354,10 +356,10 @@ bias_vcs mismatched. In (a) the loads (XR1, XR2) and the degeneration (XR7) are 
 longer at the same resistance, at twice and four times the area. The length comes from a probe of
 rppd lengths at each width on the 5 nm grid. In (b) only the loads are shortened. tt and ss lie
 equally far inside 324 mV to 396 mV when the extracted swing falls by 720/(370.2 + 353.1), 0.46 %,
-to about 368.5 mV and 351.5 mV. The nearest length on the grid, 1.115 µm, lowers the load by
-0.36 %, which leaves about 368.9 mV and 351.8 mV. The nominal swings, the delay and the power come from runs
-without mismatch. The delay is the fanout-of-one delay between differential zero crossings, with
-a cml_buf driver on an 8 ps ramp and one cml_buf as load, as in the Figures table but on the
+to about 368.5 mV and 351.5 mV. The nearest length on the grid, 1.115 µm, lowers the load by 0.36
+%, which leaves about 368.9 mV and 351.8 mV. The nominal swings, the delay and the power come from
+runs without mismatch. The delay is the fanout-of-one delay between differential zero crossings,
+with a cml_buf driver on an 8 ps ramp and one cml_buf as load, as in the Figures table but on the
 schematic. Power is the cell's own VCC current times 3.3 V.
 
 =================  =============  ============  ===========  ======  =====  ======  ======  =====
@@ -375,19 +377,20 @@ as drawn           2 × 1.12       6.72          363.9,       365.2   11.41  4  
                    1.115                        346.1
 =================  =============  ============  ===========  ======  =====  ======  ======  =====
 
-Neither answer narrows the spread much, because both work on the cell's own resistors, the
-smallest share. Four times the resistor area takes the sigma from 11.4 mV to 10.6 mV (7 %) and
-adds 0.05 ps of delay on the schematic. The power does not change, since the resistances do not.
-The centred swing costs nothing and moves the mean 1.3 mV down, a tenth of a sigma.
+Neither answer narrows the spread much, because both work only on the cell's own resistors, which
+hold less than a quarter of the variance (every resistor together holds 23 %). Four times the
+resistor area takes the sigma from 11.4 mV to 10.6 mV (7 %) and adds 0.05 ps of delay on the
+schematic. The power does not change, since the resistances do not. The centred swing costs nothing
+and moves the mean 1.3 mV down, a tenth of a sigma.
 
-Whether the larger resistors fit was read from the drawn cell (its Ruby macro), not drawn. The
-loads sit in their own row above the switch pair, with bodies from 43.00 µm, the VCC rail from
-46.30 µm and 8.55 µm between their centres. Both larger sizes fit there (the four-times load's
-head ends at 45.94 µm). The degeneration sits between the VEE rail (up to 2.00 µm) and the tail
-device, whose outline starts at 5.13 µm, and its body starts at 3.00 µm. At twice the area its
-outline would reach 5.31 µm, so it fits only with its body 0.2 µm lower. At four times the area
-its 2.505 µm body cannot fit as one device. Two halves in series side by side, each w = 4 µm and
-about 1.1 µm long, would fit in the row's 18.24 µm width. No answer needs a wider cell.
+Whether the larger resistors fit was read from the coordinates in the cell's Ruby macro, and
+nothing was drawn. The loads sit in their own row above the switch pair, with bodies from 43.00 µm,
+the VCC rail from 46.30 µm and 8.55 µm between their centres. Both larger sizes fit there (the
+four-times load's head ends at 45.94 µm). The degeneration sits between the VEE rail (up to 2.00
+µm) and the tail device, whose outline starts at 5.13 µm, and its body starts at 3.00 µm. At twice
+the area its outline would reach 5.31 µm, so it fits only with its body 0.2 µm lower. At four times
+the area its 2.505 µm body cannot fit as one device. Two halves in series side by side, each w = 4
+µm and about 1.1 µm long, would fit in the row's 18.24 µm width. No answer needs a wider cell.
 
 The margin to the swing window is set by bias_vcs. To hold 396 mV at three sigma with the mean
 at 372 mV, the sigma must come down to about 8 mV, below what the bias cell alone gives
