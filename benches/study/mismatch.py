@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from apexcml import Error, char, cores, printed  # noqa: E402
+from apexcml import Error, cores, printed, session  # noqa: E402
 
 STUDY = Path(__file__).resolve().parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -132,7 +132,7 @@ def run(folder, deck_text, cells, models=None):
     decks = {"run.sp": deck_text, "cells.spice": cells}
     if models:
         decks["mismatch.lib"] = models
-    return printed.read(char.ngspice(folder, decks, "run.sp"), "study")
+    return printed.read(session.ngspice(folder, decks, "run.sp"), "study")
 
 
 def sample_runs(folder, cells, samples, sections=""):
@@ -198,7 +198,7 @@ def probe(folder, sizes):
         lines += [f"X{name} n{name} 0 0 rppd w={width:.3f}u l={length:.3f}u b=0", f"I{name} 0 n{name} 1m"]
         echoes.append(f"let ohm = v(n{name}) / 1m\necho \"study.{name} = $&ohm\"")
     text = PROBE.format(kit=KIT, lines="\n".join(lines), echoes="\n".join(echoes))
-    figures = printed.read(char.ngspice(folder, {"run.sp": text}, "run.sp"), "study")
+    figures = printed.read(session.ngspice(folder, {"run.sp": text}, "run.sp"), "study")
     return {size: figures[name] for name, size in names.items()}
 
 
@@ -239,7 +239,7 @@ def device_spread(folder, resistors, transistors, count, seed=1):
             net = f"{kind}{number + 1}_{index}"
             echoes.append(f"let value = v({net}) * {scale}\necho \"study.{net} = $&value\"")
     text = DEVICES.format(count=count, kit=KIT, lines="\n".join(lines), echoes="\n".join(echoes))
-    figures = printed.read(char.ngspice(folder, {"run.sp": text, "mismatch.lib": mismatch_models()}, "run.sp"), "study")
+    figures = printed.read(session.ngspice(folder, {"run.sp": text, "mismatch.lib": mismatch_models()}, "run.sp"), "study")
     found = {}
     for name, (kind, number, scale) in devices.items():
         values = [figures[f"{kind}{number + 1}_{index}"] for index in range(1, count + 1)]
