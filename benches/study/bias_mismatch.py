@@ -150,40 +150,68 @@ def report(top, samples, jobs):
         for corner in CORNERS:
             planned[("bench", name, corner)] = [(run_bench, folder / f"bench_{corner}", bench(corner), cell)]
 
+    # A run that finds no operating point is named and fails the script at the end, after the
+    # figures of every run that did finish have been printed.
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {key: [pool.submit(*item) for item in items] for key, items in planned.items()}
-    results = {key: [future.result() for future in found] for key, found in futures.items()}
+    results, failed = {}, []
+    for key, found in futures.items():
+        results[key] = []
+        for number, future in enumerate(found, 1):
+            try:
+                results[key].append(future.result())
+            except Error as error:
+                failed.append(f"{' '.join(key)}, run {number}: {error}")
+
+    def spread(key):
+        """summary of a case, or None when fewer than two of its runs finished."""
+        return summary(results[key]) if len(results[key]) >= 2 else None
+
+    def runs(key):
+        return f"{len(results[key])}/{len(futures[key])}"
 
     # shares of the swing variance
-    total = summary(results[("sources", "every device")])
+    total = spread(("sources", "every device"))
     print(f"swing spread of the extracted cml_buf on the schematic bias_vcs, tt, {samples} samples of both input states")
-    print(f"{'mismatch in':<20} {'mean':>6} {'sigma':>6} {'share':>6} {'greatest':>8} {'>396':>5} {'>400':>5} {'VCS sigma':>10}")
+    print(f"{'mismatch in':<20} {'runs':>7} {'mean':>6} {'sigma':>6} {'share':>6} {'greatest':>8} {'>396':>5} {'>400':>5} {'VCS sigma':>10}")
     for group in ["every device", *GROUPS]:
-        found = summary(results[("sources", group)])
-        print(f"{group:<20} {found['mean']:6.1f} {found['sigma']:6.2f} {found['sigma'] ** 2 / total['sigma'] ** 2:6.1%} "
-              f"{found['greatest']:8.1f} {found['over']:5d} {found['over_rule3']:5d} {found['vcs_sigma']:7.2f} mV")
+        found = spread(("sources", group))
+        if not found or not total:
+            print(f"{group:<20} {runs(('sources', group)):>7} no figures")
+            continue
+        print(f"{group:<20} {runs(('sources', group)):>7} {found['mean']:6.1f} {found['sigma']:6.2f} "
+              f"{found['sigma'] ** 2 / total['sigma'] ** 2:6.1%} {found['greatest']:8.1f} {found['over']:5d} "
+              f"{found['over_rule3']:5d} {found['vcs_sigma']:7.2f} mV")
 
     # variants
     print(f"\nvariants: {samples} samples at tt with every device mismatched, and with the bias cell's only")
-    print(f"{'variant':<12} {'swing tt':>8} {'mean':>6} {'sigma':>6} {'>396':>5} {'>400':>5} {'sigmas to 396':>13} "
-          f"{'bias sigma':>10} {'VCS sigma':>9}")
+    print(f"{'variant':<12} {'swing tt':>8} {'runs':>7} {'mean':>6} {'sigma':>6} {'>396':>5} {'>400':>5} {'sigmas to 396':>13} "
+          f"{'runs':>7} {'bias sigma':>10} {'VCS sigma':>9}")
     for name in VARIANTS:
-        every = summary(results[("every device", name)])
-        alone = summary(results[("bias cell", name)])
-        swing = results[("swing", name)][0]
-        print(f"{name:<12} {min(swing['swing_low_mv'], swing['swing_high_mv']):8.1f} {every['mean']:6.1f} {every['sigma']:6.2f} "
-              f"{every['over']:5d} {every['over_rule3']:5d} {(WINDOW_MV[1] - every['mean']) / every['sigma']:13.2f} "
+        every = spread(("every device", name))
+        alone = spread(("bias cell", name))
+        swing = results[("swing", name)]
+        if not every or not alone or not swing:
+            print(f"{name:<12} no figures")
+            continue
+        print(f"{name:<12} {min(swing[0]['swing_low_mv'], swing[0]['swing_high_mv']):8.1f} {runs(('every device', name)):>7} "
+              f"{every['mean']:6.1f} {every['sigma']:6.2f} {every['over']:5d} {every['over_rule3']:5d} "
+              f"{(WINDOW_MV[1] - every['mean']) / every['sigma']:13.2f} {runs(('bias cell', name)):>7} "
               f"{alone['sigma']:10.2f} {alone['vcs_sigma']:9.2f}")
 
     print("\nvariants on dc_bias_vcs (schematic), nominal")
     print(f"{'variant':<12} {'corner':<6} " + " ".join(f"{figure:>17}" for figure in BENCH_FIGURES))
     for name in VARIANTS:
         for corner in CORNERS:
-            figures = results[("bench", name, corner)][0]
-            missing = [figure for figure in BENCH_FIGURES if figure not in figures]
+            found = results[("bench", name, corner)]
+            missing = [figure for figure in BENCH_FIGURES if not found or figure not in found[0]]
             if missing:
-                raise Error(f"dc_bias_vcs on {name} at {corner} printed no {', '.join(missing)}")
-            print(f"{name:<12} {corner:<6} " + " ".join(f"{figures[figure]:17.4g}" for figure in BENCH_FIGURES))
+                failed.append(f"dc_bias_vcs on {name} at {corner} printed no {', '.join(missing)}")
+                continue
+            print(f"{name:<12} {corner:<6} " + " ".join(f"{found[0][figure]:17.4g}" for figure in BENCH_FIGURES))
+
+    if failed:
+        raise Error(f"{len(failed)} runs gave no figures:\n" + "\n".join(failed))
 
 
 def run_bench(folder, deck_text, cells):
