@@ -410,11 +410,151 @@ The margin to the swing window is set by bias_vcs. To hold 396 mV at three sigma
 at 372 mV, the sigma must come down to about 8 mV, below what the bias cell alone gives
 (10.1 mV). We therefore keep the drawn resistors, take the centring when the loads are next
 redrawn, and look for the answer in bias_vcs, where VCS must follow its devices' Vbe less
-closely. The kit gives a large npn13G2 no smaller spread than a small one, so the bias cell's
-lever is its circuit, or separate parallel devices, rather than larger ones. Moving the tt swing
+closely (see The answer in bias_vcs below). The kit gives a large npn13G2 no smaller spread than a
+small one, so the bias cell's lever is its circuit, or separate parallel devices, rather than
+larger ones. Moving the tt swing
 down to the window's centre (360 mV) would put 396 mV three sigma away at tt, but would leave ss
 (about 343 mV) only 19 mV above 324 mV, where no samples are run. That figure is scaled from
 the extracted swings and was not simulated.
+
+The answer in bias_vcs
+~~~~~~~~~~~~~~~~~~~~~~
+
+At balance VCS = 4/3·Vbe(Q2) + 3·ΔVbe(Q2, Q3), where ΔVbe is the drop across the one Runit of
+XR3 (Cells, bias_vcs). A Vbe offset of the amplifier Q2 therefore reaches VCS twice,
+through the ladder's 4/3 and through the ΔVbe term, and an offset of the diode Q3 reaches it
+once, through the ΔVbe term. The follower Q1 and the clamp Q4 sit inside the loop or in series
+with Q2's collector, so their offsets hardly show. ``benches/study/bias_mismatch.py`` puts
+mismatch on one device or resistor group of the schematic bias_vcs at a time, under the
+extracted cml_buf, with the same deck, model copies and seeds (1 to 200) as the study above::
+
+    taskset -c 6,7 python3 benches/study/bias_mismatch.py /tmp/bias_study --samples 200
+
+At commit 6a705e6 it took 217 s on two cores. Without mismatch the swing is 365.7 mV. A share
+is the variance of its case over that with every device of both cells mismatched:
+
+==================  ======  =====  ========  ========  =========
+Mismatch in         Mean    Sigma  Share of  Greatest  VCS sigma
+                    (mV)    (mV)   variance  (mV)      (mV)
+==================  ======  =====  ========  ========  =========
+every device        367.9   11.68  100 %     401.9     11.68
+Q2 amplifier        366.6   8.87   57.7 %    390.9     10.72
+Q3 delta diode      365.4   3.93   11.3 %    373.5     4.75
+XR4–6 ladder top    369.1   2.74   5.5 %     375.7     3.31
+XR7–15 ladder foot  363.5   1.15   1.0 %     367.1     1.39
+XR3 delta           365.2   0.90   0.6 %     367.5     1.09
+XR2 drive feed      365.5   0.51   0.2 %     366.8     0.62
+Q1 follower         365.7   0.32   0.1 %     366.4     0.37
+Q4 clamp            365.8   0.07   0.0 %     365.9     0.05
+XR1 follower load   365.7   0.06   0.0 %     365.8     0.00
+==================  ======  =====  ========  ========  =========
+
+Q2 alone carries 58 % of the swing variance and Q3 another 11 %. The three top units of the
+ladder follow with 5.5 %, and because the kit's rppd mismatch sits one sigma high (see above),
+they also lift the mean by 3.4 mV. No other device holds more than 1 %. With every device
+mismatched, 4 of the 400 values pass 396 mV and 2 pass 400 mV.
+
+We tried the lever on Q2 and Q3, each made of separate npn13G2 instances of Nx = 1 in parallel.
+Q2 keeps its current density when XR2 is doubled with it, so its Vbe and the loop's point stay
+as drawn. A parallel Q3 at the same XR3 would raise ΔVbe and VCS, so XR3 is retrimmed in whole units
+to bring Vdeg back at tt. This is also
+the larger delta-Vbe ratio: with XR3 at two units the ΔVbe term passes offsets with half the
+gain (3/2 in place of 3), while Q3's larger area makes up the voltage. The variants:
+
+=============  =====  ==============  =====  ===================================  ===========================
+Variant        Q2     XR2             Q3     XR3                                  Extra devices
+=============  =====  ==============  =====  ===================================  ===========================
+drawn          1      1               1      1 Runit                              none
+Q3 ×4          1      1               4      2 Runit in series                    3 npn13G2, 1 Runit
+Q2 ×2, Q3 ×2   2      2 in parallel   2      two strings of 3 Runit, in parallel  2 npn13G2, 1 XR2, 5 Runit
+Q2 ×2, Q3 ×4   2      2 in parallel   4      2 Runit in series                    4 npn13G2, 1 XR2, 1 Runit
+Q2 ×4, Q3 ×4   4      4 in parallel   4      2 Runit in series                    6 npn13G2, 3 XR2, 1 Runit
+=============  =====  ==============  =====  ===================================  ===========================
+
+The swing spread with every device mismatched, and the bias cell's own part (the bias cell
+mismatched alone), over 200 samples at tt:
+
+=============  =======  ======  =====  ======  ======  ============  ==========  =========
+Variant        Swing    Mean    Sigma  > 396   > 400   Sigmas        Bias cell   VCS sigma
+               (mV)     (mV)    (mV)                   to 396 mV     sigma (mV)  (mV)
+=============  =======  ======  =====  ======  ======  ============  ==========  =========
+drawn          365.7    367.9   11.68  4       2       2.40          9.66        11.68
+Q3 ×4          363.0    364.1   11.02  1       0       2.90          8.28        10.01
+Q2 ×2, Q3 ×2   365.3    366.0   9.98   0       0       3.01          6.77        8.18
+Q2 ×2, Q3 ×4   363.7    364.7   9.36   0       0       3.34          5.91        7.14
+Q2 ×4, Q3 ×4   365.1    365.8   8.61   0       0       3.51          4.71        5.69
+=============  =======  ======  =====  ======  ======  ============  ==========  =========
+
+The swing column is the nominal swing without mismatch. In Q2 ×4, Q3 ×4 sample 177 with every
+device mismatched found no operating point (gmin stepping, source stepping and the transient
+operating point all failed), so its figures are over 199 samples, and the script exits
+non-zero for that run. Its bias-cell case finished all 200. The cell's own devices set a floor:
+with a bias cell free of mismatch the sigma would be about 6.6 mV (11.68 and 9.66 in
+quadrature).
+
+A copy of dc_bias_vcs, run whole on each schematic variant, gives the unit tail and the cost
+in current. The bias current is the loaded copy's supply current (icc_ma):
+
+=============  ===========  ===========  ===========  ===========  =======  ========  ============  ========  ========
+Variant        Vdeg tt      I_unit tt    Vdeg ss      I_unit ss    Bias     Largest   VCS at 1 MHz  Step      Start-up
+               (mV)         (mA)         (mV)         (mA)         current  Vce tt    and peak tt   settles   tt (ns)
+                                                                   tt (mA)  (V)       (Ω)           tt (ns)
+=============  ===========  ===========  ===========  ===========  =======  ========  ============  ========  ========
+drawn          365.2        1.019        349.1        0.899        0.874    1.244     10.2, 100     0.54      29.3
+Q3 ×4          362.6        1.012        352.6        0.908        0.872    1.240     8.4, 101      0.52      27.9
+Q2 ×2, Q3 ×2   364.9        1.018        353.5        0.910        1.313    1.212     9.0, 94       0.50      28.3
+Q2 ×2, Q3 ×4   363.4        1.014        354.4        0.913        1.313    1.210     8.3, 95       0.49      27.6
+Q2 ×4, Q3 ×4   364.7        1.018        357.4        0.920        2.193    1.169     8.2, 91       0.49      27.2
+=============  ===========  ===========  ===========  ===========  =======  ========  ============  ========  ========
+
+Every variant holds Vdeg at tt within 2.6 mV (0.7 %) of the drawn cell. The retrim cannot hold
+ss as well with whole units, and ss rises by 3.5 mV to 8.3 mV, which moves the ss swing away
+from 324 mV. The tail current therefore changes by up to 0.7 % at tt and 2.4 % at ss, so the
+delay of the logic cells moves a little too. We did not simulate it. A doubled Q2 costs
+0.44 mA (1.45 mW at 3.3 V) and a fourfold one 1.32 mA (4.35 mW), against about 107 mW for 16
+cml_buf on the same VCS. Q3 ×4 costs no current. The impedance of VCS, the load step and the
+start-up all improve slightly. The largest Vce falls at tt in every variant, and at ss only
+Q3 ×4 raises it, by 5 mV to 1.177 V.
+
+The area was judged from the coordinates in the bias_vcs layout macro, and nothing was drawn.
+An npn13G2 of Nx = 1 takes a frame of 6.70 µm × 7.11 µm, and the level rows are 7.51 µm
+apart. In bias_vcs the four devices fill the tail row, and the level-2 and level-1 rows
+(23.48 µm and 30.99 µm) are empty. Left of about x = 12.5 µm they are crossed by the collector
+risers of Q1 and Q4 up to XR1 and XR2, which leaves 16.3 µm on the right, two devices a row.
+The level-3 row holds the drive strap and its via stack at 15.8 µm. The resistor row has two
+free unit slots after its thirteen, and the space between the two risers under the VCC rail
+(about x = 5.3 µm to 10.1 µm) takes two more XR2-sized resistors.
+
+=============  =====================================================  ================  ==============
+Variant        Where the extra devices go                             Cell width        Extra current
+=============  =====================================================  ================  ==============
+Q3 ×4          two in level 2, one in level 1, one unit slot          28.80 µm          none
+Q2 ×2, Q3 ×2   level 2, XR2 between the risers, 2 of the 5 units in   28.80 µm          0.44 mA
+               the row and 3 in level 1
+Q2 ×2, Q3 ×4   levels 2 and 1, XR2 between the risers, one unit slot  28.80 µm          0.44 mA
+Q2 ×4, Q3 ×4   four in levels 2 and 1, two more only if the drive     28.80 µm with a   1.32 mA
+               strap is moved, three XR2                              reroute, else
+                                                                      about 42.24 µm
+=============  =====================================================  ================  ==============
+
+The extra devices take about 48 µm² each in frame area (four npn13G2 are about 190 µm²), inside
+the 1391 µm² of the drawn cell when it keeps its width. The wiring of the new rows was not laid
+out.
+
+We recommend Q2 ×2, Q3 ×4 for the next drawing of bias_vcs. It takes the swing sigma of cml_buf
+from 11.7 mV to 9.4 mV and the bias cell's part from 9.7 mV to 5.9 mV, and puts 396 mV 3.3 sigma
+above the mean in place of 2.4. None of its 400 values passed 396 mV, against 4 (1 %) for the
+drawn cell, and none passed 400 mV, against 2. For a normal spread those margins mean about
+0.04 % over 396 mV and under 0.01 % over 400 mV, against 0.8 % and 0.3 %. It costs four
+npn13G2, one XR2 and one Runit in the drawn outline, and 0.44 mA (1.45 mW) more. Q2 ×4, Q3 ×4
+gains another 0.75 mV of sigma for three times the current and a reroute or a wider cell, and
+Q3 ×4 alone is free in current but gains only 0.7 mV. On the extracted bias cell the mean runs
+about 4 mV higher than here (371.9 mV against 367.9 mV for the drawn cell), which would leave
+about 2.9 sigma to 396 mV. That figure is scaled, not simulated.
+
+Not done: the ladder top, the third share at 5.5 %, was left as drawn, and larger units there
+were not tried. The variants were run at tt and ss on the schematic only, not over temperature
+and supply, and their mismatch only at tt.
 
 Second look
 -----------
