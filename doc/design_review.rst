@@ -816,6 +816,15 @@ These came up while the cells were built, not from a review pass.
        with the option and at ss and 3.465 V without it. Back on its 5 ps step, the two ss
        decks gave the same figures with and without the option.
      - Every signoff run (arcs, leakage items of cml_dff).
+   * - B9
+     - With the load index at 140 fF, char's clock-to-Q trial took Q's fall at a second clock
+       edge 240 ps after the first, before Q had settled from its rise. At ss, 16 ps and
+       140 fF the falling delay came out 49.9 ps against 53.3 ps in signoff's own run, which
+       starts from a settled Q (6.3 %, over the 5 % that arcs allows).
+     - medium
+     - The second clock edge comes 360 ps after the first. The same entry is then 51.9 ps and
+       every arcs item passes (269 of 269).
+     - The arcs check of every signoff run, at the grid point and bends it picks.
 
 Third review
 ------------
