@@ -1,4 +1,4 @@
-"""Command line: python3 -m apexcml build|check|char|verilog|datasheet|rail|paths."""
+"""Command line: python3 -m apexcml build|check|char|verilog|datasheet|rail|spread|paths."""
 
 import argparse
 import json
@@ -401,6 +401,16 @@ def paths(args, spare):
     return 0 if held else 1
 
 
+def spread_table(args, spare):
+    from . import spread
+
+    if spare:
+        raise Error(f"unexpected argument {spare[0]}")
+    for line in spread.table(spread.values_file(args.folder), args.config):
+        print(line)
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise Error(message)
@@ -521,6 +531,18 @@ def parser():
     command.add_argument("--step-ps", type=float, default=STEP_PS, metavar="PS", help=f"largest time step of ngspice (default {STEP_PS:g})")
     command.add_argument("-j", "--jobs", type=int, default=cores(), metavar="N", help="runs at once (default: the cores this process may use)")
     command.set_defaults(run=paths)
+
+    # spread
+    command = commands.add_parser(
+        "spread",
+        allow_abbrev=False,
+        help="print the mismatch spread of the DC benches",
+        description="Read the values that signoff run left under BUILD/signoff/apexcml/spec and print the least, greatest, "
+        "mean and sigma of every sampled DC figure, and every sample outside its row.",
+    )
+    command.add_argument("folder", metavar="BUILD", help="build folder that holds signoff/apexcml/spec/values.csv")
+    command.add_argument("--config", default=str(ROOT / "signoff" / "apexcml.toml"), metavar="CONFIG", help="signoff configuration with the sampled rows")
+    command.set_defaults(run=spread_table)
     return top
 
 

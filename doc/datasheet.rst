@@ -21,12 +21,12 @@ Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 del
                                (mA)                   switching          (ps)       rate (GHz)  (fF)
                                                       (mV)
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
-cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.58       51.9        19.5
+cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.59       51.9        19.5
 cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
-cml_and2   tt      368.8       1.020     1.598        133.4      2.76    7.21       25.5        13.1
-cml_and2   ss      350.8       0.903     1.402        172.5      2.03    9.11       13.6        14.3
-cml_dff    tt      366.3       2.036     3.140        133.4      2.75    14.47      44.0        12.4
-cml_dff    ss      345.6       1.802     2.760        172.5      2.00    18.82      24.0        13.5
+cml_and2   tt      368.8       1.020     1.598        133.4      2.76    7.21       25.5        13.0
+cml_and2   ss      350.8       0.903     1.402        172.5      2.03    9.11       13.6        14.2
+cml_dff    tt      366.3       2.036     3.140        133.4      2.75    14.47      44.0        12.3
+cml_dff    ss      345.6       1.802     2.760        172.5      2.00    18.82      24.0        13.4
 ecl_nor4   tt      364.5       1.019     1.022        133.4      2.73    10.85      19.9        8.4
 ecl_nor4   ss      335.7       0.901     0.902        172.5      1.95    13.73      9.1         9.4
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
@@ -76,7 +76,9 @@ The figures are taken as follows.
   amplitude is taken over the last two. The sweep stops at the first miss, and the figure is
   the linear crossing between that step and the one before.
 * The input capacitance is the charge that an input source delivers over an 8 ps edge into a
-  10 fF load, less its settled base current, over the 0.36 V swing.
+  20 fF load, less its settled base current, over the 0.36 V swing. Each pin is given the mean
+  of its rising and falling edge and of both pins of its pair, so that a pair loads its driver
+  alike in either direction and a chain can be timed between differential crossings.
 
 The toggle rate at ss is half that at tt. The output loses amplitude the same way at both
 corners, but rule 1 asks for more at ss, 259 mV of a 353 mV swing against 200 mV of 370 mV at tt.
@@ -118,26 +120,36 @@ Liberty
 -------
 
 lib/apexcml_tt.lib and lib/apexcml_ss.lib hold 5 × 5 tables of delay and transition against
-input transition (2 to 32 ps) and load (1 to 40 fF on each output). A timing tool reads a
+input transition (2, 4, 8, 16 and 32 ps) and load (1, 20, 40, 80 and 140 fF on each output).
+The load index reaches four inputs of the largest pin in the library (cml_buf's A, 19.5 fF at
+tt) with about 50 fF of wiring, because a CML output in a block drives up to four inputs. Over
+that range the delay is close to linear in the load (cml_buf at 8 ps: 2.8, 5.0, 7.5, 12.3 and
+19.9 ps at tt), so five points serve a timing tool's interpolation. A timing tool reads a
 single pin, so the tables are single-ended. Delays run from 50 % of the input swing to 50 %
 of the output's own settled swing, and transitions from 20 % to 80 % of it. Both inputs of a
 pair ramp together over the level-1 swing, and both outputs carry the load. The single-ended
-edges are not alike. At 4 ps and 10 fF, Y falls in 3.9 ps and rises in 6.1 ps, because the
+edges are not alike. At 4 ps and 10 fF, Y fell in 3.9 ps and rose in 6.1 ps, because the
 switch pulls the falling side down with its whole tail current while the load resistor lifts
 the rising side. The plan's differential zero crossing therefore stands only in the datasheet.
 
-``signoff run`` simulates the tables again at a grid point and at their bends. In the last
-whole run the delays and transitions agreed within 0.6 % (tt) and 0.7 % (ss) for cml_buf, 0.7 %
-for cml_and2 and 1.5 % (tt) and 3.1 % (ss) for ecl_nor4, against the 5 % or 2 ps it allows (arcs).
-It holds the input capacitance within a factor of 1.35 of the charge over the swing in its own runs, which span the input states:
+``signoff run`` simulates the tables again at a grid point and at their bends. In a
+``signoff run --only liberty,arcs,rebuilt`` on the 140 fF grid the delays and transitions
+agreed within 0.9 % (tt) and 2.2 % (ss) for cml_buf, 2.6 % and 1.4 % for cml_and2, 1.2 % and
+2.8 % for ecl_nor4 and 1.7 % and 8.4 % for cml_dff, against the 5 % or 2 ps it allows (arcs).
+The 8.4 % is a clock-to-Q transition of 9.8 ps at 1 fF and 32 ps, within the 2 ps. signoff
+holds the input capacitance within a factor of 1.35 of the charge over the swing in its own
+runs, which span the input states:
 
 =========  ====  ======================  ======================
 Cell       Pin   tt: ours, signoff (fF)  ss: ours, signoff (fF)
 =========  ====  ======================  ======================
 cml_buf    A     19.5, 18.3 to 18.4      21.9, 18.9 to 19.0
 cml_and2   A     13.0, 9.8 to 12.5       14.2, 10.5 to 12.8
-cml_and2   B     10.5, 10.3 to 10.5      10.8, 10.6 to 10.7
-ecl_nor4   A     7.9, 6.2 to 7.4         9.0, 6.6 to 7.9
+cml_and2   B     9.6, 10.3 to 10.5       9.9, 10.6 to 10.7
+cml_and2   B_N   9.6, 8.7 to 8.7         9.9, 8.9 to 9.0
+ecl_nor4   A     7.9, 6.2 to 7.4         9.0, 6.8 to 8.1
+cml_dff    D     12.3, 11.8 to 11.8      13.4, 11.7 to 12.1
+cml_dff    CLK   7.8, 7.3 to 7.5         8.1, 7.5 to 7.7
 =========  ====  ======================  ======================
 
 char takes the charge in the side state that lets the pin switch the output, where the pair
@@ -170,8 +182,10 @@ the state that its signoff entry gives with ``start``.
   tail current are given as for the other cells. The tail current is the sum of the two latch
   tails.
 * Clock to Q is a 5 × 5 table against the clock transition (2 to 32 ps) and the load on each
-  output (1 to 40 fF). In each run D is high before the first rising clock edge, where Q rises,
-  and low before the second, where Q falls. The delay runs from 50 % of the clock swing to 50 %
+  output (1 to 140 fF). In each run D is high before the first rising clock edge, where Q rises,
+  and low before the second, 360 ps later, where Q falls. Q must settle between the two: with
+  the second edge 240 ps after the first, the fall at 140 fF and ss came out 3.4 ps (6 %) under
+  the delay that signoff simulates from a settled Q. The delay runs from 50 % of the clock swing to 50 %
   of the output's settled swing, and the transition from 20 % to 80 %, as in the other tables.
 * Setup and hold of D are 3 × 3 tables against the clock and the data transition (4, 8 and
   16 ps). Each entry is a bisection over the time between the 50 % points of D and the clock.
@@ -181,7 +195,7 @@ the state that its signoff entry gives with ``start``.
   entry of a table is searched from −40 ps to 60 ps in seven steps (0.78 ps), each later one
   within 4 ps of its neighbour in three steps (1 ps), and the passing end is kept. A search
   that never passed or never failed stops the characterisation.
-* The pin capacitances come from one 8 ps edge into 10 fF, as for the other cells, with the
+* The pin capacitances come from one 8 ps edge into 20 fF, as for the other cells, with the
   master tracking (CLK low) for D and with D held for CLK.
 * The fanout-of-one delay is clock to Q: a cml_buf drives CLK, D comes from a source, and a
   cml_buf loads Q. The delay runs between the differential zero crossings, as the mean of the
@@ -203,14 +217,14 @@ The last ``python3 -m apexcml char cml_dff`` gave, at tt and ss:
 =============================================  ==============  ==============
 Figure                                         tt              ss
 =============================================  ==============  ==============
-Clock to Q rise / fall, 2 ps and 1 fF (ps)     7.5 / 10.5      10.1 / 14.2
-Clock to Q rise / fall, 8 ps and 20 fF (ps)    14.1 / 14.5     17.2 / 18.5
-Clock to Q rise / fall, 32 ps and 40 fF (ps)   20.8 / 21.1     24.6 / 25.2
+Clock to Q rise / fall, 2 ps and 1 fF (ps)     7.5 / 10.8      10.1 / 14.6
+Clock to Q rise / fall, 8 ps and 20 fF (ps)    14.1 / 14.8     17.2 / 19.0
+Clock to Q rise / fall, 32 ps and 140 fF (ps)  45.3 / 45.8     51.5 / 52.1
 Setup of D rising (ps)                         10.0 to 12.0    14.7 to 16.7
 Setup of D falling (ps)                        6.4 to 9.4      9.2 to 11.8
 Hold of D rising (ps)                          −0.2 to 1.8     0.6 to 2.6
 Hold of D falling (ps)                         −0.2 to 1.8     0.6 to 3.6
-D, CLK input capacitance (fF)                  12.4, 7.5       13.5, 7.9
+D, CLK input capacitance (fF)                  12.3, 7.8       13.4, 8.1
 Static power (mW)                              10.34 to 10.36  8.62 to 8.65
 =============================================  ==============  ==============
 
@@ -220,6 +234,327 @@ fall limits at 8 ps clock and 8 ps data transition.
 
 The divider reaches 44 GHz at tt and 24 GHz at ss, under the 60 GHz of the specification, and
 the row stays on signoff/pending (doc/cells.rst, cml_dff, and design review D1).
+
+Mismatch
+--------
+
+Every DC bench also runs 30 mismatch samples at tt on the extracted netlists. signoff draws them
+from the mismatch sections of the kit's corner libraries (res_typ_mismatch, hbt_typ_mismatch and
+the like) with fixed seeds, sample k with seed k, so every run draws the same samples. The rows
+that judge them are in signoff/apexcml.toml under names such as swing_mismatch_cml_buf. They
+carry the bounds of the specification's swing, margin, steering, tail current and unit tail rows,
+and swing_rule3_mismatch_CELL holds the swing to rule 3's 400 mV. Every sample must hold every
+row. The rows of one bench share its 30 runs, so a bench adds 30 runs however many of its figures
+are judged. dc_bias_vcs runs its samples with ``op_only = 1``, which stops the deck after the
+operating point, because the unit tail is the only figure that a sample reads.
+
+``make signoff`` prints the table after ``signoff run`` with ``python3 -m apexcml spread build``,
+which reads build/signoff/apexcml/spec/values.csv. Each input state of a sample is one value, so
+cml_buf has 60 swing values and ecl_nor4 up to 480. signoff keeps each distinct number of a sample
+once, so states that print the same tail current count once (72 of the 120 for cml_and2). Sigma is
+the sample standard deviation (n − 1) over those values, the figure that ``signoff sim`` prints.
+
+The table below is from ``signoff run signoff/apexcml.toml --only spec`` at commit d566048:
+
+===========  =========  ======  ==========  =======  ========  =======  ========
+Bench        Figure     Values  Row         Least    Greatest  Mean     Sigma
+===========  =========  ======  ==========  =======  ========  =======  ========
+dc_cml_buf   swing_mv   60      324 to 396  349.44   397.00    366.56   9.71
+dc_cml_buf   tail_ma    60      1.7 to 2.3  1.8843   2.1287    1.9755   0.0478
+dc_cml_buf   margin     30      ≥ 1.5       2.5023   2.9392    2.6642   0.0843
+dc_cml_and2  swing_mv   120     324 to 396  339.74   397.87    363.62   11.8
+dc_cml_and2  tail_ma    72      0.85 to     0.93317  1.0716    0.99031  0.0336
+                                1.15
+dc_cml_and2  margin     30      ≥ 1.5       2.3721   2.8735    2.5447   0.108
+dc_ecl_nor4  swing_mv   478     324 to 396  334.05   389.40    360.94   12.8
+dc_ecl_nor4  tail_ma    465     0.85 to     0.94128  1.0543    0.99326  0.0277
+                                1.15
+dc_ecl_nor4  margin     30      ≥ 1.5       2.3571   2.7750    2.5677   0.0983
+dc_ecl_nor4  steer_min  30      ≥ 0.90      0.99079  0.99427   0.99298  0.000747
+dc_cml_dff   swing_mv   299     324 to 396  335.68   390.77    361.27   13.1
+dc_cml_dff   tail_ma    232     1.7 to 2.3  1.8750   2.1054    1.9831   0.0606
+dc_cml_dff   margin     30      ≥ 1.5       2.3498   2.7971    2.6077   0.102
+dc_bias_vcs  unit_ma    30      0.85 to     0.94676  1.1076    1.0121   0.0351
+                                1.15
+===========  =========  ======  ==========  =======  ========  =======  ========
+
+Two samples miss, and both rows are on signoff/pending:
+
+========================  ======  ========  =========
+Row                       Sample  Value     Bound
+========================  ======  ========  =========
+swing_mismatch_cml_buf    25      397.0 mV  396 mV
+swing_mismatch_cml_and2   25      397.9 mV  396 mV
+========================  ======  ========  =========
+
+Every swing stayed under rule 3's 400 mV in these 30 samples, but only by the draw: with another
+seed (``--seed 20261220``) cml_buf reached 410 mV. Sample 25 also gives the greatest swing of
+cml_dff and the greatest unit tail of dc_bias_vcs (1.108 mA). A seed gives the bias cell the same
+draw in every bench, so the samples of different benches are not independent, and a high VCS
+shows up in all of them at once. The tail currents of the samples sit about 2 % under the plain
+tt runs (1.976 against 2.013 mA for cml_buf). The kit's resistor mismatch is not centred (see
+below), and we have not separated how much of the 2 % that explains.
+
+The samples add about five minutes to a whole ``signoff run`` on two cores. We timed
+``signoff run --only spec`` pinned to two cores (``taskset -c 6,7``) with the sampled rows and
+without them (the configuration of c4f3375). The spec check took 492 s and 488 s in two runs
+against 184 s, so the samples cost about 306 s. About half of it is the 30 transient walks of
+dc_cml_dff (about 11 s each). The whole dc_bias_vcs deck would take about 13.5 s a sample, or
+some 200 s more on two cores, which ``op_only`` saves. That figure is estimated from one run, not
+timed.
+
+Where the swing spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/study/mismatch.py`` runs the extracted cml_buf on the extracted bias_vcs with the
+mismatch switched on in chosen devices only. A device that carries mismatch takes a copy of the
+kit's mismatch subcircuit (rppd or npn13G2) under a name of its own, and the others keep the
+nominal model. With every device on the copies, the swings equal those of the kit's own mismatch
+sections at the same seeds to the last digit, so the copies behave as the kit's sections do. The
+study runs 200 samples (seeds 1 to 200) for each case, one ngspice thread a run, and reads its
+figures from standard output only::
+
+    taskset -c 6,7 python3 benches/study/mismatch.py /tmp/mismatch_study --samples 200
+
+At commit 8cbd3bc it took 145 s on two cores and printed the figures below. First it places 400
+instances of single devices, each with its own draw, to show what the kit's mismatch does to one
+device (rppd in Ω on 1 mA, Vbe of a diode-connected npn13G2 on 0.5 mA for each Nx):
+
+===============================  =======  ======  ======  ===============
+Device                           Nominal  Mean    Sigma   Mean shift
+===============================  =======  ======  ======  ===============
+rppd w = 2 µm, l = 1.12 µm       179.74   181.38  1.905   0.86 sigma
+rppd w = 2.828 µm, l = 1.695 µm  179.93   181.18  1.220   1.02 sigma
+rppd w = 4 µm, l = 2.505 µm      179.84   180.67  0.856   0.97 sigma
+npn13G2 Nx = 1, Vbe (mV)         844.72   845.17  4.215   0.11 sigma
+npn13G2 Nx = 2, Vbe (mV)         844.44   844.49  4.094   0.01 sigma
+npn13G2 Nx = 4, Vbe (mV)         844.13   844.62  4.395   0.11 sigma
+===============================  =======  ======  ======  ===============
+
+Two properties of the kit's models follow. The resistor's sigma falls with the square root of its
+area (1.06 %, 0.68 % and 0.48 %), but each mismatched rppd sits on average one sigma high,
+because the kit draws its numbers of standard deviations (nsmm_rsh, nsmm_w, nsmm_l) as
+``gauss(1, 1, 1)``, whose mean is 1. The npn13G2 takes one emitter-area factor with a 10 %
+sigma for each instance whatever its Nx, so its Vbe spread (about 4.2 mV) does not narrow with
+device size in simulation. A larger transistor buys nothing here, and only separate instances
+average.
+
+The swing spread of the cell, over both input states (400 values a case):
+
+================  ======  =====  ========  ========  ======  ======  =========
+Mismatch in       Mean    Sigma  Share of  Greatest  > 396   > 400   VCS sigma
+                  (mV)    (mV)   variance  (mV)                      (mV)
+================  ======  =====  ========  ========  ======  ======  =========
+none              370.3   0      0         370.4     0       0       0
+resistors         370.8   5.90   23 %      386.5     0       0       3.86
+HBTs              370.2   11.19  84 %      407.2     6       6       11.88
+both              371.9   12.18  100 %     412.6     13      10      12.24
+bias cell         370.8   10.12  69 %      408.6     10      4       12.24
+own devices       370.5   6.97   33 %      388.4     0       0       0
+================  ======  =====  ========  ========  ======  ======  =========
+
+A share is the variance of its case over that with every device mismatched, so the shares need not
+add up to 100 %. The HBTs give most of the spread, and most of that comes from bias_vcs. Its VCS
+moves with a sigma of 12.2 mV, and VCS less a Vbe is the degeneration voltage of every tail on it,
+so the whole tail current follows. A bias cell serves up to 16 cells, so its part (10.1 mV) moves a
+whole group together, while the cell's own devices (7.0 mV) move one stage. With every device
+mismatched the 396 mV bound lies only 2.0 sigma above the mean, and 3 % of the values pass it (2.5
+% pass 400 mV). The 30 samples of sign-off gave 9.7 mV, less than any of the six blocks of 30 in
+the study's samples (11.0 mV to 13.7 mV), so the sign-off figure understates the spread.
+
+Larger resistors or a centred swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same study compares two answers on the schematic of cml_buf, with every device of cml_buf and
+bias_vcs mismatched. In (a) the loads (XR1, XR2) and the degeneration (XR7) are made wider and
+longer at the same resistance, at twice and four times the area. The length comes from a probe of
+rppd lengths at each width on the 5 nm grid. In (b) only the loads are shortened. tt and ss lie
+equally far inside 324 mV to 396 mV when the extracted swing falls by 720/(370.2 + 353.1), 0.46 %,
+to about 368.5 mV and 351.5 mV. The nearest length on the grid, 1.115 µm, lowers the load by 0.36
+%, which leaves about 368.9 mV and 351.8 mV. The nominal swings, the delay and the power come from
+runs without mismatch. The delay is the fanout-of-one delay between differential zero crossings,
+with a cml_buf driver on an 8 ps ramp and one cml_buf as load, as in the Figures table but on the
+schematic. Power is the cell's own VCC current times 3.3 V.
+
+=================  =============  ============  ===========  ======  =====  ======  ======  =====
+Variant            Loads and      Area of the   Swing tt,    Mean    Sigma  > 396   FO1     Power
+                   degeneration   three (µm²)   ss (mV)      (mV)    (mV)           (ps)    (mW)
+                   w × l (µm)
+=================  =============  ============  ===========  ======  =====  ======  ======  =====
+as drawn           2 × 1.12       6.72          363.9,       365.2   11.41  4       3.11    6.69
+                                                347.4
+(a) twice area     2.828 × 1.695  14.37         364.0,       365.2   10.88  2       3.13    6.69
+                                                348.2
+(a) four times     4 × 2.505      30.06         364.0,       365.2   10.63  2       3.16    6.69
+                                                348.7
+(b) centred        loads 2 ×      6.70          362.6,       363.9   11.37  2       3.10    6.69
+                   1.115                        346.1
+=================  =============  ============  ===========  ======  =====  ======  ======  =====
+
+Neither answer narrows the spread much, because both work only on the cell's own resistors, which
+hold less than a quarter of the variance (every resistor together holds 23 %). Four times the
+resistor area takes the sigma from 11.4 mV to 10.6 mV (7 %) and adds 0.05 ps of delay on the
+schematic. The power does not change, since the resistances do not. The centred swing costs nothing
+and moves the mean 1.3 mV down, a tenth of a sigma.
+
+Whether the larger resistors fit was read from the coordinates in the cell's Ruby macro, and
+nothing was drawn. The loads sit in their own row above the switch pair, with bodies from 43.00 µm,
+the VCC rail from 46.30 µm and 8.55 µm between their centres. Both larger sizes fit there (the
+four-times load's head ends at 45.94 µm). The degeneration sits between the VEE rail (up to 2.00
+µm) and the tail device, whose outline starts at 5.13 µm, and its body starts at 3.00 µm. At twice
+the area its outline would reach 5.31 µm, so it fits only with its body 0.2 µm lower. At four times
+the area its 2.505 µm body cannot fit as one device. Two halves in series side by side, each w = 4
+µm and about 1.1 µm long, would fit in the row's 18.24 µm width. No answer needs a wider cell.
+
+The margin to the swing window is set by bias_vcs. To hold 396 mV at three sigma with the mean
+at 372 mV, the sigma must come down to about 8 mV, below what the bias cell alone gives
+(10.1 mV). We therefore keep the drawn resistors, take the centring when the loads are next
+redrawn, and look for the answer in bias_vcs, where VCS must follow its devices' Vbe less
+closely (see The answer in bias_vcs below). The kit gives a large npn13G2 no smaller spread than a
+small one, so the bias cell's lever is its circuit, or separate parallel devices, rather than
+larger ones. Moving the tt swing
+down to the window's centre (360 mV) would put 396 mV three sigma away at tt, but would leave ss
+(about 343 mV) only 19 mV above 324 mV, where no samples are run. That figure is scaled from
+the extracted swings and was not simulated.
+
+The answer in bias_vcs
+~~~~~~~~~~~~~~~~~~~~~~
+
+At balance VCS = 4/3·Vbe(Q2) + 3·ΔVbe(Q2, Q3), where ΔVbe is the drop across the one Runit of
+XR3 (Cells, bias_vcs). A Vbe offset of the amplifier Q2 therefore reaches VCS twice,
+through the ladder's 4/3 and through the ΔVbe term, and an offset of the diode Q3 reaches it
+once, through the ΔVbe term. The follower Q1 and the clamp Q4 sit inside the loop or in series
+with Q2's collector, so their offsets hardly show. ``benches/study/bias_mismatch.py`` puts
+mismatch on one device or resistor group of the schematic bias_vcs at a time, under the
+extracted cml_buf, with the same deck, model copies and seeds (1 to 200) as the study above::
+
+    taskset -c 6,7 python3 benches/study/bias_mismatch.py /tmp/bias_study --samples 200
+
+At commit 6a705e6 it took 217 s on two cores. Without mismatch the swing is 365.7 mV. A share
+is the variance of its case over that with every device of both cells mismatched:
+
+==================  ======  =====  ========  ========  =========
+Mismatch in         Mean    Sigma  Share of  Greatest  VCS sigma
+                    (mV)    (mV)   variance  (mV)      (mV)
+==================  ======  =====  ========  ========  =========
+every device        367.9   11.68  100 %     401.9     11.68
+Q2 amplifier        366.6   8.87   57.7 %    390.9     10.72
+Q3 delta diode      365.4   3.93   11.3 %    373.5     4.75
+XR4–6 ladder top    369.1   2.74   5.5 %     375.7     3.31
+XR7–15 ladder foot  363.5   1.15   1.0 %     367.1     1.39
+XR3 delta           365.2   0.90   0.6 %     367.5     1.09
+XR2 drive feed      365.5   0.51   0.2 %     366.8     0.62
+Q1 follower         365.7   0.32   0.1 %     366.4     0.37
+Q4 clamp            365.8   0.07   0.0 %     365.9     0.05
+XR1 follower load   365.7   0.06   0.0 %     365.8     0.00
+==================  ======  =====  ========  ========  =========
+
+Q2 alone carries 58 % of the swing variance and Q3 another 11 %. The three top units of the
+ladder follow with 5.5 %, and because the kit's rppd mismatch sits one sigma high (see above),
+they also lift the mean by 3.4 mV. No other device holds more than 1 %. With every device
+mismatched, 4 of the 400 values pass 396 mV and 2 pass 400 mV.
+
+We tried the lever on Q2 and Q3, each made of separate npn13G2 instances of Nx = 1 in parallel.
+Q2 keeps its current density when XR2 is doubled with it, so its Vbe and the loop's point stay
+as drawn. A parallel Q3 at the same XR3 would raise ΔVbe and VCS, so XR3 is retrimmed in whole units
+to bring Vdeg back at tt. This is also
+the larger delta-Vbe ratio: with XR3 at two units the ΔVbe term passes offsets with half the
+gain (3/2 in place of 3), while Q3's larger area makes up the voltage. The variants:
+
+=============  =====  ==============  =====  ===================================  ===========================
+Variant        Q2     XR2             Q3     XR3                                  Extra devices
+=============  =====  ==============  =====  ===================================  ===========================
+drawn          1      1               1      1 Runit                              none
+Q3 ×4          1      1               4      2 Runit in series                    3 npn13G2, 1 Runit
+Q2 ×2, Q3 ×2   2      2 in parallel   2      two strings of 3 Runit, in parallel  2 npn13G2, 1 XR2, 5 Runit
+Q2 ×2, Q3 ×4   2      2 in parallel   4      2 Runit in series                    4 npn13G2, 1 XR2, 1 Runit
+Q2 ×4, Q3 ×4   4      4 in parallel   4      2 Runit in series                    6 npn13G2, 3 XR2, 1 Runit
+=============  =====  ==============  =====  ===================================  ===========================
+
+The swing spread with every device mismatched, and the bias cell's own part (the bias cell
+mismatched alone), over 200 samples at tt:
+
+=============  =======  ======  =====  ======  ======  ============  ==========  =========
+Variant        Swing    Mean    Sigma  > 396   > 400   Sigmas        Bias cell   VCS sigma
+               (mV)     (mV)    (mV)                   to 396 mV     sigma (mV)  (mV)
+=============  =======  ======  =====  ======  ======  ============  ==========  =========
+drawn          365.7    367.9   11.68  4       2       2.40          9.66        11.68
+Q3 ×4          363.0    364.1   11.02  1       0       2.90          8.28        10.01
+Q2 ×2, Q3 ×2   365.3    366.0   9.98   0       0       3.01          6.77        8.18
+Q2 ×2, Q3 ×4   363.7    364.7   9.36   0       0       3.34          5.91        7.14
+Q2 ×4, Q3 ×4   365.1    365.8   8.61   0       0       3.51          4.71        5.69
+=============  =======  ======  =====  ======  ======  ============  ==========  =========
+
+The swing column is the nominal swing without mismatch. In Q2 ×4, Q3 ×4 sample 177 with every
+device mismatched found no operating point (gmin stepping, source stepping and the transient
+operating point all failed), so its figures are over 199 samples, and the script exits
+non-zero for that run. Its bias-cell case finished all 200. The cell's own devices set a floor:
+with a bias cell free of mismatch the sigma would be about 6.6 mV (11.68 and 9.66 in
+quadrature).
+
+A copy of dc_bias_vcs, run whole on each schematic variant, gives the unit tail and the cost
+in current. The bias current is the loaded copy's supply current (icc_ma):
+
+=============  ===========  ===========  ===========  ===========  =======  ========  ============  ========  ========
+Variant        Vdeg tt      I_unit tt    Vdeg ss      I_unit ss    Bias     Largest   VCS at 1 MHz  Step      Start-up
+               (mV)         (mA)         (mV)         (mA)         current  Vce tt    and peak tt   settles   tt (ns)
+                                                                   tt (mA)  (V)       (Ω)           tt (ns)
+=============  ===========  ===========  ===========  ===========  =======  ========  ============  ========  ========
+drawn          365.2        1.019        349.1        0.899        0.874    1.244     10.2, 100     0.54      29.3
+Q3 ×4          362.6        1.012        352.6        0.908        0.872    1.240     8.4, 101      0.52      27.9
+Q2 ×2, Q3 ×2   364.9        1.018        353.5        0.910        1.313    1.212     9.0, 94       0.50      28.3
+Q2 ×2, Q3 ×4   363.4        1.014        354.4        0.913        1.313    1.210     8.3, 95       0.49      27.6
+Q2 ×4, Q3 ×4   364.7        1.018        357.4        0.920        2.193    1.169     8.2, 91       0.49      27.2
+=============  ===========  ===========  ===========  ===========  =======  ========  ============  ========  ========
+
+Every variant holds Vdeg at tt within 2.6 mV (0.7 %) of the drawn cell. The retrim cannot hold
+ss as well with whole units, and ss rises by 3.5 mV to 8.3 mV, which moves the ss swing away
+from 324 mV. The tail current therefore changes by up to 0.7 % at tt and 2.4 % at ss, so the
+delay of the logic cells moves a little too. We did not simulate it. A doubled Q2 costs
+0.44 mA (1.45 mW at 3.3 V) and a fourfold one 1.32 mA (4.35 mW), against about 107 mW for 16
+cml_buf on the same VCS. Q3 ×4 costs no current. The impedance of VCS, the load step and the
+start-up all improve slightly. The largest Vce falls at tt in every variant, and at ss only
+Q3 ×4 raises it, by 5 mV to 1.177 V.
+
+The area was judged from the coordinates in the bias_vcs layout macro, and nothing was drawn.
+An npn13G2 of Nx = 1 takes a frame of 6.70 µm × 7.11 µm, and the level rows are 7.51 µm
+apart. In bias_vcs the four devices fill the tail row, and the level-2 and level-1 rows
+(23.48 µm and 30.99 µm) are empty. Left of about x = 12.5 µm they are crossed by the collector
+risers of Q1 and Q4 up to XR1 and XR2, which leaves 16.3 µm on the right, two devices a row.
+The level-3 row holds the drive strap and its via stack at 15.8 µm. The resistor row has two
+free unit slots after its thirteen, and the space between the two risers under the VCC rail
+(about x = 5.3 µm to 10.1 µm) takes two more XR2-sized resistors.
+
+=============  =====================================================  ================  ==============
+Variant        Where the extra devices go                             Cell width        Extra current
+=============  =====================================================  ================  ==============
+Q3 ×4          two in level 2, one in level 1, one unit slot          28.80 µm          none
+Q2 ×2, Q3 ×2   level 2, XR2 between the risers, 2 of the 5 units in   28.80 µm          0.44 mA
+               the row and 3 in level 1
+Q2 ×2, Q3 ×4   levels 2 and 1, XR2 between the risers, one unit slot  28.80 µm          0.44 mA
+Q2 ×4, Q3 ×4   four in levels 2 and 1, two more only if the drive     28.80 µm with a   1.32 mA
+               strap is moved, three XR2                              reroute, else
+                                                                      about 42.24 µm
+=============  =====================================================  ================  ==============
+
+The extra devices take about 48 µm² each in frame area (four npn13G2 are about 190 µm²), inside
+the 1391 µm² of the drawn cell when it keeps its width. The wiring of the new rows was not laid
+out.
+
+We recommend Q2 ×2, Q3 ×4 for the next drawing of bias_vcs. It takes the swing sigma of cml_buf
+from 11.7 mV to 9.4 mV and the bias cell's part from 9.7 mV to 5.9 mV, and puts 396 mV 3.3 sigma
+above the mean in place of 2.4. None of its 400 values passed 396 mV, against 4 (1 %) for the
+drawn cell, and none passed 400 mV, against 2. For a normal spread those margins mean about
+0.04 % over 396 mV and under 0.01 % over 400 mV, against 0.8 % and 0.3 %. It costs four
+npn13G2, one XR2 and one Runit in the drawn outline, and 0.44 mA (1.45 mW) more. Q2 ×4, Q3 ×4
+gains another 0.75 mV of sigma for three times the current and a reroute or a wider cell, and
+Q3 ×4 alone is free in current but gains only 0.7 mV. On the extracted bias cell the mean runs
+about 4 mV higher than here (371.9 mV against 367.9 mV for the drawn cell), which would leave
+about 2.9 sigma to 396 mV. That figure is scaled, not simulated.
+
+Not done: the ladder top, the third share at 5.5 %, was left as drawn, and larger units there
+were not tried. The variants were run at tt and ss on the schematic only, not over temperature
+and supply, and their mismatch only at tt.
 
 Second look
 -----------
