@@ -74,7 +74,7 @@ class Chain:
     stages: tuple
     fanout: int
     load: str
-    # time after an input edge at tt, in ps, and after one that moves no flip-flop
+    # time after an input edge at tt, in ps, and after one that moves no flip-flop at either corner
     window_ps: float
     quiet_ps: float = None
 
@@ -85,12 +85,12 @@ class Chain:
 
 # Each window is about twice the span from the input edge to the last crossing at its corner.
 # After a falling clock that moves no divider stage, the first stage's master takes its new D
-# during the quiet window. Its clock-to-Q still grows by 0.7 ps at tt from 40 ps to 190 ps
-# of quiet, because the latch remembers its last state, so we hold D for 100 ps, as long as
-# char's clock-to-Q table does before its falling Q.
+# during the quiet window. Its next clock-to-Q still grows by 0.7 ps at tt from 40 ps to
+# 190 ps of quiet, because the latch remembers its last state, so the clock stays low for
+# 240 ps at either corner, as in char's clock-to-Q table before its falling Q.
 WINDOW_PS = {"cml_buf": 35, "cml_and2": 45, "ecl_nor4": 55, "cml_dff": 85}
 FANOUT_WINDOW_PS = {"cml_buf": 12.5, "cml_and2": 15, "ecl_nor4": 15, "cml_dff": 15}
-QUIET_PS = {"cml_dff": 100, "mixed": 100}
+QUIET_PS = {"cml_dff": 240, "mixed": 240}
 SLOW_WINDOW = 1.3
 # every crossing must lie in this share of its window
 SETTLED_SHARE = 0.6
@@ -229,7 +229,7 @@ def schedule(chain, corner):
     time = EDGE_START_PS
     for move in ripple(chain, input_edges(chain)):
         flop_moves = any(RECEIVERS[key].flop and move[stage] is not None for stage, key in enumerate(chain.stages, 1))
-        window = (chain.window_ps if flop_moves or not chain.flops else chain.quiet_ps) * scale
+        window = chain.window_ps * scale if flop_moves or not chain.flops else chain.quiet_ps
         if chain.flops:
             found.append((0, time, window, move))
             time += window
