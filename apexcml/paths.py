@@ -43,17 +43,23 @@ SAME_CROSSING_PS = 1e-3
 @dataclass(frozen=True)
 class Receiver:
     """How a cell takes a driving pair: the pins the pair drives, the pins held at a level, and
-    its output pair, the pin that follows the input first."""
+    its output pair, the pin that follows the input first. The Liberty times the partner output
+    from the last input pin, or from clock if given."""
 
     cell: str
     inputs: tuple
     outputs: tuple = ("Y", "Y_N")
     held: tuple = ()
     feedback: tuple = ()
+    clock: str = ""
 
     @property
     def flop(self):
         return bool(self.feedback)
+
+    @property
+    def partner_input(self):
+        return self.clock or self.inputs[-1]
 
 
 RECEIVERS = {
@@ -63,7 +69,7 @@ RECEIVERS = {
     # Y_N is the OR output, so the chain keeps the input's edge, and Y carries as many side loads
     "ecl_nor4": Receiver("ecl_nor4", ("A",), ("Y_N", "Y"), held=(("B", 0), ("C", 0), ("D", 0))),
     # a divide-by-two stage, D from its own Q_N
-    "cml_dff": Receiver("cml_dff", ("CLK", "CLK_N"), ("Q", "Q_N"), feedback=(("D", "Q_N"), ("D_N", "Q"))),
+    "cml_dff": Receiver("cml_dff", ("CLK", "CLK_N"), ("Q", "Q_N"), feedback=(("D", "Q_N"), ("D_N", "Q")), clock="CLK"),
 }
 LOGIC_CELLS = ("cml_buf", "cml_and2", "ecl_nor4", "cml_dff")
 
@@ -166,12 +172,16 @@ def assemble(chain):
     return instances, pairs, flops
 
 
-def stage_pins(chain):
-    """(instance, input pin, output pin) of each stage's timed arc."""
+def stage_pins(chain, partner=False):
+    """(instance, input pin, output pin) of each stage's timed arc, or of the arc to its partner
+    output."""
     found = []
     for stage, key in enumerate(chain.stages, 1):
         receiver = RECEIVERS[key]
-        found.append((f"x{stage}", receiver.inputs[0], receiver.outputs[0]))
+        if partner:
+            found.append((f"x{stage}", receiver.partner_input, receiver.outputs[1]))
+        else:
+            found.append((f"x{stage}", receiver.inputs[0], receiver.outputs[0]))
     return found
 
 
@@ -299,16 +309,18 @@ def sta_script(chain, liberty, transition):
         # no set_load: every load of the chain is a cell, as in ngspice
     ]
     # A timing-edge property reads a delay the calculator has found with the slews it carried
-    # along the chain, through the flip-flops' clock-to-Q arcs as well.
-    for stage, (instance, source, target) in enumerate(stage_pins(chain), 1):
-        lines += [
-            f"set arcs [get_timing_edges -from [get_pins {instance}/{source}] -to [get_pins {instance}/{target}]]",
-            "if {[llength $arcs] != 1} {",
-            f"  puts \"paths.error = {instance}/{source} to {instance}/{target} has [llength $arcs] timing edges\"",
-            "}",
-        ]
-        for edge in EDGES:
-            lines.append(f"puts \"paths.arc.{stage}.{edge} = [get_property [lindex $arcs 0] delay_max_{edge}]\"")
+    # along the chain, through the flip-flops' clock-to-Q arcs as well. The partner output's
+    # arc is printed beside it and not judged.
+    for kind, partner in (("arc", False), ("partner", True)):
+        for stage, (instance, source, target) in enumerate(stage_pins(chain, partner), 1):
+            lines += [
+                f"set arcs [get_timing_edges -from [get_pins {instance}/{source}] -to [get_pins {instance}/{target}]]",
+                "if {[llength $arcs] != 1} {",
+                f"  puts \"paths.error = {instance}/{source} to {instance}/{target} has [llength $arcs] timing edges\"",
+                "}",
+            ]
+            for edge in EDGES:
+                lines.append(f"puts \"paths.{kind}.{stage}.{edge} = [get_property [lindex $arcs 0] delay_max_{edge}]\"")
     if not chain.flops:
         # OpenSTA carries no arrival through a clock-to-Q arc without clocks, so only a
         # chain of gates is reported as one path.
@@ -358,7 +370,8 @@ def run_sta(folder, chain, verilog_text, liberty):
 
 
 def read_sta(log, notes, where="sta"):
-    """Arc delays {(stage, edge): ps} from sta's standard output.
+    """Arc delays {(kind, stage, edge): ps} from sta's standard output, kind "arc" for the output
+    that goes on and "partner" for the other one, edge that of the output.
 
     Standard error must be empty, and every line of standard output a figure."""
     for number_, line in enumerate(notes.splitlines(), 1):
@@ -382,14 +395,15 @@ def read_sta(log, notes, where="sta"):
     if figures.get("done") != 1:
         raise Error(f"{where} ended before its last figure")
     arcs = {}
-    for stage in range(1, STAGES + 1):
-        for edge in EDGES:
-            key = f"arc.{stage}.{edge}"
-            if key not in figures:
-                raise Error(f"{where} printed no paths.{key}")
-            if figures[key] <= 0:
-                raise Error(f"{where} gives stage {stage} a {edge} delay of {figures[key]:g} ps")
-            arcs[stage, edge] = figures[key]
+    for kind in ("arc", "partner"):
+        for stage in range(1, STAGES + 1):
+            for edge in EDGES:
+                key = f"{kind}.{stage}.{edge}"
+                if key not in figures:
+                    raise Error(f"{where} printed no paths.{key}")
+                if figures[key] <= 0:
+                    raise Error(f"{where} gives stage {stage} a {edge} delay of {figures[key]:g} ps")
+                arcs[kind, stage, edge] = figures[key]
     return arcs
 
 
@@ -559,32 +573,38 @@ def error_pct(sta, spice):
     return 100 * (sta - spice) / spice
 
 
+OTHER = {"rise": "fall", "fall": "rise"}
+
+
 def compare(chain_name, corner, arcs, stages, routes, reported=None):
     """Rows of the comparison, one a stage and edge and one a path and edge.
 
-    reported, where OpenSTA gave a path in one report, holds its delay by edge, which must be
-    the sum of the arcs."""
+    A row is judged on the output that goes on. The partner output, which moves the other
+    way, is carried along. reported, where OpenSTA gave a path in one report, holds its delay
+    by edge, which must be the sum of the arcs."""
     rows = []
     for edge in EDGES:
         for stage in range(1, STAGES + 1):
             if (stage, edge) not in stages:
                 raise Error(f"{chain_name} at {corner}: stage {stage} never moves on its {edge}")
-            rows.append(row(chain_name, corner, edge, f"stage {stage}", arcs[stage, edge], stages[stage, edge], STAGE_LIMIT_PCT))
+            rows.append(row(chain_name, corner, edge, f"stage {stage}", arcs["arc", stage, edge], stages[stage, edge],
+                            STAGE_LIMIT_PCT, arcs["partner", stage, OTHER[edge]]))
         if edge not in routes:
             raise Error(f"{chain_name} at {corner}: no path ends on a {edge}")
         spice, moves = routes[edge]
-        total = sum(arcs[stage, move] for stage, move in enumerate(moves, 1))
+        total = sum(arcs["arc", stage, move] for stage, move in enumerate(moves, 1))
+        partner = sum(arcs["partner", stage, OTHER[move]] for stage, move in enumerate(moves, 1))
         if reported is not None:
             if abs(reported[edge] - total) > 0.01:
                 raise Error(
                     f"{chain_name} at {corner}: OpenSTA's {edge} path is {reported[edge]:.4f} ps and its arcs add up to {total:.4f} ps"
                 )
             total = reported[edge]
-        rows.append(row(chain_name, corner, edge, "path", total, spice, PATH_LIMIT_PCT, moves))
+        rows.append(row(chain_name, corner, edge, "path", total, spice, PATH_LIMIT_PCT, partner, moves))
     return rows
 
 
-def row(chain_name, corner, edge, item, sta, spice, limit, moves=None):
+def row(chain_name, corner, edge, item, sta, spice, limit, partner=None, moves=None):
     error = error_pct(sta, spice)
     return {
         "chain": chain_name,
@@ -597,6 +617,7 @@ def row(chain_name, corner, edge, item, sta, spice, limit, moves=None):
         "error_pct": error,
         "limit_pct": limit,
         "miss": abs(error) > limit,
+        "partner_ps": partner,
     }
 
 
@@ -692,7 +713,8 @@ def judge(rows, pending, judged):
 
 # report
 
-CSV_FIELDS = ("chain", "corner", "edge", "item", "stage_edges", "sta_ps", "ngspice_ps", "error_pct", "limit_pct", "miss")
+CSV_FIELDS = ("chain", "corner", "edge", "item", "stage_edges", "sta_ps", "ngspice_ps", "error_pct", "limit_pct", "miss",
+              "partner_ps")
 
 
 def write_csv(rows):
@@ -700,7 +722,8 @@ def write_csv(rows):
     writer = csv.DictWriter(out, CSV_FIELDS, lineterminator="\n")
     writer.writeheader()
     for item in rows:
-        writer.writerow({**item, **{key: f"{item[key]:.3f}" for key in ("sta_ps", "ngspice_ps", "error_pct")},
+        writer.writerow({**item, **{key: "" if item[key] is None else f"{item[key]:.3f}"
+                                    for key in ("sta_ps", "ngspice_ps", "error_pct", "partner_ps")},
                          "miss": "yes" if item["miss"] else "no"})
     return out.getvalue()
 

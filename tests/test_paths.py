@@ -14,8 +14,9 @@ def rows_of(stage_errors, path_error, chain="cml_buf_fo4", corner="tt"):
     for stage, error in enumerate(stage_errors, 1):
         for edge in paths.EDGES:
             stages[stage, edge] = 10.0
-            arcs[stage, edge] = 10.0 * (1 + error / 100)
-    total = sum(arcs[stage, "rise"] for stage in range(1, 4))
+            arcs["arc", stage, edge] = 10.0 * (1 + error / 100)
+            arcs["partner", stage, edge] = 10.0
+    total = sum(arcs["arc", stage, "rise"] for stage in range(1, 4))
     spice = total / (1 + path_error / 100)
     route = {edge: (spice, (edge,) * 3) for edge in paths.EDGES}
     return paths.compare(chain, corner, arcs, stages, route)
@@ -52,9 +53,13 @@ def test_the_error_is_taken_against_ngspice():
     assert item["error_pct"] == pytest.approx(-100 / 11)
 
 
+def arcs_of(value):
+    return {(kind, stage, edge): value for kind in ("arc", "partner") for stage in range(1, 4) for edge in paths.EDGES}
+
+
 def test_a_path_that_openstas_report_gives_otherwise_than_its_arcs_fails():
-    arcs = {(stage, edge): 5.0 for stage in range(1, 4) for edge in paths.EDGES}
-    stages = {key: 5.0 for key in arcs}
+    arcs = arcs_of(5.0)
+    stages = {(stage, edge): 5.0 for stage in range(1, 4) for edge in paths.EDGES}
     route = {edge: (15.0, (edge,) * 3) for edge in paths.EDGES}
     assert paths.compare("c", "tt", arcs, stages, route, {"rise": 15.0, "fall": 15.0})[3]["sta_ps"] == 15.0
     with pytest.raises(Error, match="add up"):
@@ -166,25 +171,28 @@ def sta_run(tmp_path, name):
 
 def test_openstas_arcs_and_path_on_a_hand_written_library(tmp_path):
     chain, (log, notes, reports) = sta_run(tmp_path, "cml_buf_fo1")
-    assert paths.read_sta(log, notes) == {(stage, edge): value for stage in range(1, 4) for edge, value in (("rise", 5), ("fall", 4))}
+    assert paths.read_sta(log, notes) == {(kind, stage, edge): value for kind in ("arc", "partner") for stage in range(1, 4)
+                                          for edge, value in (("rise", 5), ("fall", 4))}
     assert paths.read_report(reports["rise"], through("rise")) == 15
     assert paths.read_report(reports["fall"], through("fall")) == 12
     chain, (log, notes, reports) = sta_run(tmp_path, "cml_dff_fo1")
     assert reports == {}
-    assert paths.read_sta(log, notes)[2, "fall"] == 16
+    assert paths.read_sta(log, notes)["partner", 2, "fall"] == 16
 
 
-LOG = "".join(f"paths.arc.{stage}.{edge} = {value}\n" for stage in range(1, 4) for edge, value in (("rise", 5.1), ("fall", 4.2)))
+LOG = "".join(f"paths.{kind}.{stage}.{edge} = {value}\n" for kind in ("arc", "partner") for stage in range(1, 4)
+              for edge, value in (("rise", 5.1), ("fall", 4.2)))
 LOG += "paths.done = 1\n"
 
 
 def test_the_recorded_sta_figures_are_read():
-    assert paths.read_sta(LOG, "")[3, "fall"] == 4.2
+    assert paths.read_sta(LOG, "")["arc", 3, "fall"] == 4.2
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "ended before"),
     (LOG.replace("paths.arc.2.rise = 5.1\n", ""), "no paths.arc.2.rise"),
+    (LOG.replace("paths.partner.3.fall = 4.2\n", ""), "no paths.partner.3.fall"),
     (LOG.replace("paths.arc.2.rise = 5.1", "paths.arc.2.ri"), "not a figure"),
     (LOG.replace("paths.arc.2.rise = 5.1", "paths.arc.2.rise = "), "not a figure"),
     (LOG.replace("paths.arc.2.rise = 5.1", "paths.arc.2.rise = abc"), "not a number"),
@@ -320,8 +328,8 @@ def test_a_missing_or_garbled_ngspice_log_fails(ramp_log, change, message):
 
 
 def test_a_stage_that_ngspice_never_saw_move_fails():
-    arcs = {(stage, edge): 5.0 for stage in range(1, 4) for edge in paths.EDGES}
-    stages = {key: 5.0 for key in arcs if key != (2, "fall")}
+    arcs = arcs_of(5.0)
+    stages = {(stage, edge): 5.0 for stage in range(1, 4) for edge in paths.EDGES if (stage, edge) != (2, "fall")}
     route = {edge: (15.0, (edge,) * 3) for edge in paths.EDGES}
     with pytest.raises(Error, match="stage 2 never moves on its fall"):
         paths.compare("c", "tt", arcs, stages, route)
