@@ -722,7 +722,7 @@ def write_csv(rows):
     writer = csv.DictWriter(out, CSV_FIELDS, lineterminator="\n")
     writer.writeheader()
     for item in rows:
-        writer.writerow({**item, **{key: "" if item[key] is None else f"{item[key]:.3f}"
+        writer.writerow({**item, **{key: "" if item[key] is None else f"{item[key]:.4f}"
                                     for key in ("sta_ps", "ngspice_ps", "error_pct", "partner_ps")},
                          "miss": "yes" if item["miss"] else "no"})
     return out.getvalue()
