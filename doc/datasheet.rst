@@ -235,6 +235,180 @@ fall limits at 8 ps clock and 8 ps data transition.
 The divider reaches 44 GHz at tt and 24 GHz at ss, under the 60 GHz of the specification, and
 the row stays on signoff/pending (doc/cells.rst, cml_dff, and design review D1).
 
+Path timing
+-----------
+
+A timing tool reads the Liberty tables pin by pin, while a CML stage switches where its
+differential input crosses zero. ``make paths`` (``python3 -m apexcml paths``) therefore times
+short chains of cells twice, with OpenSTA on lib/ and a Verilog netlist of the chain, and with
+ngspice on the extracted cells between differential crossings, and compares the two. Each stage
+must agree within 10 % and each whole path within 5 %, both against ngspice.
+
+Every chain starts with an ideal differential ramp (8 ps from 20 % to 80 %, as in char's
+chains) into a cml_buf that shapes the edge. Three stages of the cell under test follow. The
+pair of each stage drives N receivers of the same cell, the next stage among them, and the last
+stage drives N receivers as well, for N = 1, 2 and 4 (chains CELL_fo1, CELL_fo2 and CELL_fo4).
+The side loads have their outputs open in both tools.
+
+============  ============================  =========================  =============================
+Cell          Input of a stage              Other inputs               Output that goes on
+============  ============================  =========================  =============================
+cml_buf       A, A_N                        none                       Y
+cml_and2      A, A_N                        B high                     Y
+ecl_nor4      A                             B, C and D low             Y_N
+cml_dff       CLK, CLK_N                    D from Q_N, D_N from Q     Q
+============  ============================  =========================  =============================
+
+ecl_nor4 takes a single pin against VBB, so N receivers go on each output, each on its A
+input (at N = 4, Y_N drives the next stage and three side gates, and Y four side gates). We
+let Y_N, the OR output, go on so that the chain keeps the edge of its input. The shaper of the
+ecl_nor4 chains drives stage 1 from Y and one side gate from Y_N.
+
+The cml_dff chain is a ripple divider. Each stage divides by two and clocks the next one from
+its Q and Q_N, so every stage is a clock-to-Q arc. Every flip-flop starts with Q low, set as in
+char's sessions. The first rising input edge then ripples a rising Q through all three stages,
+but a falling Q at stage k needs input edge 2^(k−1) + 1 and the rising Q of every stage before
+it. The input therefore gives five rising edges, and the falling path is the fifth, where
+stages 1 and 2 rise and stage 3 falls. After each falling input edge the clock stays low for
+240 ps, as in char's clock-to-Q table, because the latch remembers its last state (cml_dff
+above) and a shorter low time takes up to 0.7 ps off the next delay at tt.
+
+The mixed path is cml_and2 on its B pair (A high), ecl_nor4 and cml_dff, each driving one
+receiver, with one cml_buf on Q. Y of cml_and2 drives A of the ecl_nor4 and Y_N the A of a side
+gate. Y_N of the ecl_nor4 drives CLK and Y drives CLK_N, so a rising input clocks the divider.
+
+OpenSTA reads the corner's Liberty file and the chain's netlist, which uses the cells' own
+module names and ports. The input ports get the 8 ps transition that the library's 20 % and
+80 % slew thresholds give the ramp, and no load is set, because every load in ngspice is a
+cell. A stage's delay is the timing-edge property (``delay_max_rise`` or ``delay_max_fall``)
+of its arc from the input pin to the output that goes on, as the delay calculator found it with
+the slews carried along the chain. Without a clock OpenSTA carries no arrival through a
+clock-to-Q arc, and the divider's stages clock each other, so a chain with cml_dff adds its
+arcs up to a path. For a chain of gates one ``report_checks`` from the input port through every
+stage gives the path, and the check fails unless it equals the sum of the arcs. A warning from
+sta, anything on its standard error or a line that cannot be read fails the run.
+
+ngspice simulates each chain and corner in a run folder of its own under build/paths, with one
+thread, VCS from an extracted bias_vcs for every 16 cells and VBB at VCC − 0.219 V from an ideal
+source. A chain of gates takes its rising and its falling edge in two transients, each from the
+operating point, as the Liberty tables do, because a stage that has just switched keeps a slow
+tail. Taken 221 ps after the rising edge, the falling path of ecl_nor4_fo4 at ss came out 2.0 ps
+shorter. A stage's delay is the zero crossing of its output pair less that of the pair that
+drives it, the shaper's for stage 1, and the path runs from the shaper's crossing to the last
+stage's. The run fails where a pair crosses first on the other edge, before the pair that
+drives it, or later than 60 % into the window before the next input edge.
+
+The decks use ngspice's KLU solver, which runs the divider chains ten times faster than
+Sparse 1.3. The kit's .spiceinit leaves KLU off because it does not serve every simulation, so
+we ran every chain at both corners under both solvers once (the divider chains then with the
+clock low for 100 ps at tt and 130 ps at ss), and every delay agreed to the digits that the
+runs print.
+
+Figures
+~~~~~~~
+
+The tables below are build/paths/paths.csv from ``make paths`` at commit dacfbf1, on the
+Liberty files with the 140 fF load index. Each entry gives OpenSTA and ngspice in ps and the
+error in % of ngspice, and * marks a miss. The edge is that of the output that goes on. In the
+divider chains the falling stages come from the events named above, and the falling path has
+stages 1 and 2 rising.
+
+At tt:
+
+============  ====  ======================  ======================  ======================  ======================
+Chain         Edge  Stage 1                 Stage 2                 Stage 3                 Path
+============  ====  ======================  ======================  ======================  ======================
+cml_buf_fo1   rise  4.99 / 4.64 (+7.7)      5.01 / 4.71 (+6.3)      5.01 / 4.77 (+5.0)      15.01 / 14.12 (+6.3*)
+cml_buf_fo1   fall  4.65 / 4.60 (+1.1)      4.70 / 4.68 (+0.5)      4.69 / 4.72 (−0.6)      14.04 / 13.99 (+0.3)
+cml_buf_fo2   rise  7.39 / 6.55 (+12.7*)    7.57 / 7.27 (+4.1)      7.60 / 7.38 (+3.0)      22.56 / 21.20 (+6.4*)
+cml_buf_fo2   fall  6.81 / 6.47 (+5.3)      7.34 / 7.24 (+1.4)      7.28 / 7.32 (−0.5)      21.43 / 21.02 (+1.9)
+cml_buf_fo4   rise  12.15 / 10.87 (+11.8*)  12.83 / 12.89 (−0.5)    12.89 / 12.99 (−0.8)    37.87 / 36.75 (+3.1)
+cml_buf_fo4   fall  11.66 / 10.75 (+8.4)    12.59 / 12.87 (−2.2)    12.49 / 12.95 (−3.5)    36.74 / 36.58 (+0.4)
+cml_and2_fo1  rise  7.62 / 5.96 (+27.7*)    8.01 / 6.55 (+22.3*)    8.05 / 6.63 (+21.4*)    23.68 / 19.15 (+23.7*)
+cml_and2_fo1  fall  6.46 / 6.09 (+6.1)      7.04 / 6.73 (+4.6)      7.01 / 6.82 (+2.9)      20.52 / 19.64 (+4.5)
+cml_and2_fo2  rise  10.63 / 8.61 (+23.4*)   11.40 / 10.07 (+13.3*)  11.46 / 10.11 (+13.3*)  33.49 / 28.79 (+16.3*)
+cml_and2_fo2  fall  9.60 / 8.75 (+9.7)      10.64 / 10.19 (+4.5)    10.54 / 10.26 (+2.7)    30.78 / 29.19 (+5.4*)
+cml_and2_fo4  rise  16.95 / 14.63 (+15.9*)  18.31 / 17.37 (+5.4)    18.38 / 17.42 (+5.5)    53.64 / 49.43 (+8.5*)
+cml_and2_fo4  fall  16.40 / 14.72 (+11.4*)  17.73 / 17.49 (+1.3)    17.57 / 17.56 (+0.1)    51.70 / 49.77 (+3.9)
+ecl_nor4_fo1  rise  8.71 / 7.60 (+14.5*)    9.67 / 10.66 (−9.2)     9.91 / 10.60 (−6.6)     28.28 / 28.86 (−2.0)
+ecl_nor4_fo1  fall  9.84 / 8.70 (+13.1*)    8.80 / 9.13 (−3.6)      8.79 / 8.87 (−0.9)      27.43 / 26.70 (+2.7)
+ecl_nor4_fo2  rise  10.55 / 8.90 (+18.5*)   12.08 / 13.65 (−11.5*)  12.35 / 13.53 (−8.7)    34.99 / 36.08 (−3.0)
+ecl_nor4_fo2  fall  11.90 / 10.41 (+14.3*)  10.72 / 10.86 (−1.3)    10.74 / 10.59 (+1.4)    33.36 / 31.86 (+4.7)
+ecl_nor4_fo4  rise  14.37 / 11.74 (+22.4*)  16.99 / 19.98 (−15.0*)  17.42 / 19.71 (−11.6*)  48.77 / 51.43 (−5.2*)
+ecl_nor4_fo4  fall  15.96 / 13.86 (+15.1*)  14.80 / 14.61 (+1.3)    14.85 / 14.27 (+4.1)    45.62 / 42.74 (+6.7*)
+cml_dff_fo1   rise  14.03 / 15.24 (−7.9)    15.45 / 16.46 (−6.1)    15.54 / 16.40 (−5.2)    45.03 / 48.10 (−6.4*)
+cml_dff_fo1   fall  14.87 / 14.24 (+4.4)    16.15 / 15.45 (+4.6)    16.29 / 15.54 (+4.8)    45.77 / 45.05 (+1.6)
+cml_dff_fo2   rise  15.93 / 17.06 (−6.6)    17.55 / 18.58 (−5.6)    17.63 / 18.49 (−4.6)    51.11 / 54.13 (−5.6*)
+cml_dff_fo2   fall  16.87 / 16.14 (+4.5)    18.25 / 17.63 (+3.5)    18.38 / 17.68 (+4.0)    51.86 / 51.20 (+1.3)
+cml_dff_fo4   rise  19.75 / 20.89 (−5.5)    21.75 / 22.84 (−4.8)    21.81 / 22.71 (−4.0)    63.31 / 66.44 (−4.7)
+cml_dff_fo4   fall  20.87 / 20.14 (+3.6)    22.40 / 21.98 (+1.9)    22.48 / 21.97 (+2.3)    63.98 / 63.71 (+0.4)
+mixed         rise  7.86 / 9.86 (−20.3*)    9.77 / 8.01 (+22.0*)    17.70 / 17.70 (0.0)     35.33 / 35.57 (−0.7)
+mixed         fall  9.32 / 8.18 (+14.0*)    8.82 / 8.45 (+4.3)      18.02 / 16.82 (+7.1)    35.65 / 34.72 (+2.7)
+============  ====  ======================  ======================  ======================  ======================
+
+At ss:
+
+============  ====  ======================  ======================  ======================  ======================
+Chain         Edge  Stage 1                 Stage 2                 Stage 3                 Path
+============  ====  ======================  ======================  ======================  ======================
+cml_buf_fo1   rise  6.31 / 5.98 (+5.4)      6.35 / 6.15 (+3.2)      6.36 / 6.20 (+2.5)      19.01 / 18.34 (+3.7)
+cml_buf_fo1   fall  6.00 / 5.95 (+0.9)      6.01 / 6.13 (−1.8)      6.01 / 6.18 (−2.7)      18.02 / 18.25 (−1.2)
+cml_buf_fo2   rise  9.17 / 8.39 (+9.3)      9.47 / 9.45 (+0.2)      9.53 / 9.61 (−0.8)      28.17 / 27.44 (+2.6)
+cml_buf_fo2   fall  8.44 / 8.32 (+1.4)      9.26 / 9.42 (−1.7)      9.20 / 9.57 (−3.9)      26.89 / 27.32 (−1.5)
+cml_buf_fo4   rise  14.99 / 13.70 (+9.4)    15.91 / 16.58 (−4.1)    16.02 / 16.74 (−4.3)    46.91 / 47.03 (−0.2)
+cml_buf_fo4   fall  14.32 / 13.61 (+5.2)    15.70 / 16.59 (−5.4)    15.60 / 16.73 (−6.7)    45.61 / 46.92 (−2.8)
+cml_and2_fo1  rise  9.21 / 7.48 (+23.1*)    9.76 / 8.32 (+17.4*)    9.84 / 8.41 (+17.1*)    28.81 / 24.21 (+19.0*)
+cml_and2_fo1  fall  7.78 / 7.60 (+2.4)      8.64 / 8.52 (+1.4)      8.60 / 8.61 (−0.1)      25.02 / 24.73 (+1.2)
+cml_and2_fo2  rise  12.78 / 10.58 (+20.9*)  13.83 / 12.68 (+9.1)    13.96 / 12.75 (+9.5)    40.57 / 36.01 (+12.7*)
+cml_and2_fo2  fall  11.48 / 10.73 (+7.1)    12.82 / 12.80 (+0.2)    12.73 / 12.90 (−1.3)    37.04 / 36.43 (+1.7)
+cml_and2_fo4  rise  20.28 / 17.66 (+14.8*)  22.14 / 21.68 (+2.1)    22.28 / 21.78 (+2.3)    64.70 / 61.12 (+5.9*)
+cml_and2_fo4  fall  19.52 / 17.76 (+9.9)    21.24 / 21.78 (−2.5)    21.09 / 21.90 (−3.7)    61.85 / 61.44 (+0.7)
+ecl_nor4_fo1  rise  11.34 / 9.87 (+14.9*)   13.19 / 14.35 (−8.1)    13.66 / 14.95 (−8.6)    38.18 / 39.16 (−2.5)
+ecl_nor4_fo1  fall  11.83 / 10.68 (+10.7*)  10.22 / 11.48 (−10.9*)  10.18 / 11.05 (−7.9)    32.23 / 33.21 (−2.9)
+ecl_nor4_fo2  rise  13.60 / 11.61 (+17.1*)  16.43 / 18.27 (−10.1*)  17.14 / 19.15 (−10.5*)  47.17 / 49.03 (−3.8)
+ecl_nor4_fo2  fall  14.33 / 12.83 (+11.7*)  12.45 / 13.78 (−9.7)    12.40 / 13.30 (−6.7)    39.18 / 39.91 (−1.8)
+ecl_nor4_fo4  rise  18.29 / 15.34 (+19.2*)  23.17 / 26.63 (−13.0*)  24.19 / 28.07 (−13.8*)  65.66 / 70.04 (−6.3*)
+ecl_nor4_fo4  fall  19.28 / 17.15 (+12.4*)  17.02 / 18.59 (−8.5)    16.98 / 17.92 (−5.2)    53.27 / 53.66 (−0.7)
+cml_dff_fo1   rise  17.66 / 19.38 (−8.9)    19.46 / 21.21 (−8.3)    19.64 / 21.08 (−6.9)    56.76 / 61.68 (−8.0*)
+cml_dff_fo1   fall  19.41 / 18.57 (+4.5)    20.97 / 20.36 (+3.0)    21.22 / 20.45 (+3.8)    58.34 / 59.24 (−1.5)
+cml_dff_fo2   rise  19.86 / 21.47 (−7.5)    21.90 / 23.68 (−7.5)    22.07 / 23.49 (−6.0)    63.83 / 68.64 (−7.0*)
+cml_dff_fo2   fall  21.57 / 20.70 (+4.2)    23.28 / 22.90 (+1.7)    23.51 / 22.90 (+2.7)    65.27 / 66.28 (−1.5)
+cml_dff_fo4   rise  24.26 / 25.84 (−6.1)    26.80 / 28.61 (−6.3)    26.95 / 28.32 (−4.8)    78.01 / 82.77 (−5.7*)
+cml_dff_fo4   fall  25.96 / 25.13 (+3.3)    27.75 / 27.93 (−0.7)    27.90 / 27.83 (+0.2)    78.96 / 80.51 (−1.9)
+mixed         rise  10.48 / 12.72 (−17.7*)  13.13 / 10.85 (+21.0*)  22.40 / 22.83 (−1.9)    46.00 / 46.40 (−0.8)
+mixed         fall  12.04 / 11.10 (+8.5)    10.48 / 10.49 (−0.2)    23.36 / 22.22 (+5.1)    46.97 / 45.78 (+2.6)
+============  ====  ======================  ======================  ======================  ======================
+
+22 of the 26 chains and corners miss somewhere, and each stands in signoff/pending as
+``library:paths:CHAIN/CORNER`` with its figures. The check fails on a miss without its row, on a
+row that quotes a figure more than 0.2 points away or a miss that is not there, and on a row
+under which nothing misses. The misses fall into three groups.
+
+* OpenSTA follows one pin of each pair, and the single-ended edges of a pair are not alike
+  (Liberty above). In cml_and2, Y rises 1.5 ps to 2.5 ps after Y_N falls, so the pair crosses
+  before Y's 50 % point and every rising stage is slow on Y. In cml_dff, Q_N falls 2 ps to 3 ps
+  after Q rises, so the pair crosses after Q's 50 % point and every rising stage is fast on Q,
+  which adds up past 5 % over three stages.
+* ecl_nor4 and the mixed path hand a single pin to the next stage. ngspice puts the boundary
+  between two stages at the crossing of the driving pair and OpenSTA at the 50 % point of the
+  pin (in ecl_nor4_fo1 at tt, Y_N of stage 1 passes 50 % 1.3 ps after its pair crosses), so one
+  stage gains what the next loses. The paths agree within 5 % except ecl_nor4_fo4.
+* Stage 1 of cml_buf, which the shaper drives alone, is slow at tt on both pins of its pair
+  (12.15 and 11.63 ps against 10.87 ps at fanout 4). Stages 2 and 3 agree within 6.7 %.
+
+The partner output of each stage (Y_N, Q_N, and Y of ecl_nor4) moves the other way, and its arc
+is carried in the CSV as partner_ps without being judged. For the chains of cml_buf, cml_and2
+and cml_dff, the mean of the two pins' paths lies within 5 % of ngspice on 33 of the 36 paths,
+against 22 of 36 for the pin that goes on alone. The worst is cml_and2_fo1 rising at tt,
+8.1 % slow. For the differential cells the misses therefore come from timing one pin of a
+pair, and a fix would start with the Liberty's convention, for example tables that carry the
+mean of the two pins. The stage boundary of ecl_nor4 would stay as it is.
+
+``make paths`` builds and extracts the cells first and then runs the 26 ngspice decks and 26 sta
+runs, one to a core. On two cores (``taskset -c 4,5``) it took 1 min 59 s to 2 min 31 s over
+four runs, of which the path stage took 110 s to 139 s. The divider chains at fanouts two and
+four take most of it. The largest time step is 0.5 ps, as in char.
+
 Mismatch
 --------
 

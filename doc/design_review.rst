@@ -866,7 +866,8 @@ are those of the Design review of the architecture.
      - high
      - One capacitance per pin, equal on a pair. Paths are timed between differential
        crossings, and the load index reaches about 130 fF.
-     - The path check, with a later issue (library:path_check of signoff/pending).
+     - ``make paths`` in ``make check`` (Datasheet, Path timing). Its misses stand in
+       signoff/pending as library:paths:CHAIN/CORNER.
    * - T3
      - The divider's toggle rate had two rules: the datasheet took the highest frequency at
        which cml_dff divides, and the bench asked for the rule-1 swing as well.

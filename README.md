@@ -18,8 +18,8 @@ rest on a fresh clone:
 | `.ci/run` | installs the Python packages of `requirements.txt` and runs the test command, `make check` |
 
 `make check` runs the unit tests, rebuilds every cell from its Ruby macro, runs the bias-rail
-deck on it, runs the power rail study, extracts every cell, characterises the logic cells at tt
-and ss, takes the second look at their figures, and runs
+deck on it, runs the power rail study, extracts every cell, times the chains of the path check,
+characterises the logic cells at tt and ss, takes the second look at their figures, and runs
 `signoff run signoff/apexcml.toml` whole.
 It prints the wall time of each stage.
 
@@ -71,6 +71,7 @@ findings in doc/design_review.rst.
 | `make bias-rail` | runs the bias-rail deck (decks/bias_rail.drc) on every cell: VCS and VBB tracks at their heights, across the cell, labelled, and off VCC and VEE |
 | `make bias-groups` | runs the deck's S1 check (one bias_vcs and at most 16 clients on each VCS track) on the blocks |
 | `make rail` | runs the rail study on TopMetal2 and TopMetal1 and judges it against the rail rows of the specification |
+| `make paths` | times short chains of every logic cell at fanouts of 1, 2 and 4, and one mixed path, with OpenSTA on lib/ and with ngspice on the extracted cells between differential crossings, at tt and ss; each stage must agree within 10 % and each path within 5 %, and a miss must stand in signoff/pending (`python3 -m apexcml paths`, Datasheet, Path timing) |
 | `make template-study` | draws the three-level column of the template study and runs the kit's DRC on it |
 
 Committed LEF files under lef/, Liberty files under lib/ and doc/supply_bcs.csv are rebuilt and
