@@ -23,7 +23,7 @@ PATH_LIMIT_PCT = 5
 GROUP_CLIENTS = 16
 SUPPLY_PINS = ("VCC", "VEE", "VCS", "VBB")
 
-# first input edge, in ps; the chain's own window follows each edge
+# start of the first input ramp, in ps
 EDGE_START_PS = 20
 
 PENDING = ROOT / "signoff" / "pending"
@@ -231,9 +231,9 @@ def schedule(chain, corner):
     """Events as (run, start in ps, window in ps, edge of each pair).
 
     A chain of gates takes each input edge in a transient of its own from the operating point,
-    as char's tables do, because an output that has just switched keeps a slow tail that moves
-    the next edge's delay by up to half a picosecond. A chain with a flip-flop ripples through
-    every edge in one transient."""
+    as char's tables do, because an output that has just switched keeps a slow tail, which moved
+    the next edge's path by up to 2 ps. A chain with a flip-flop ripples through every edge in
+    one transient."""
     scale = SLOW_WINDOW if corner["name"] == "ss" else 1
     found = []
     time = EDGE_START_PS
