@@ -864,10 +864,21 @@ are those of the Design review of the architecture.
        differential delay is 11.08 ps rising and 11.05 ps falling at tt, within 10 % of the
        Liberty's 12.2 and 11.0 ps.
      - high
-     - One capacitance per pin, equal on a pair. Paths are timed between differential
-       crossings, and the load index reaches about 130 fF.
-     - ``make paths`` in ``make check`` (Datasheet, Path timing). Its misses stand in
-       signoff/pending as library:paths:CHAIN/CORNER.
+     - One capacitance per pin, the mean of both edges and both pins of its pair. The load
+       index runs to 140 fF on five points (1, 20, 40, 80 and 140 fF), and signoff's liberty
+       and arcs checks pass on it (269 of 269 arcs items). ``make paths`` times chains of every
+       logic cell at fanouts of one, two and four and a mixed path through cml_and2, ecl_nor4
+       and cml_dff, with OpenSTA on the Liberty against ngspice between differential
+       crossings, at tt and ss. Four of the 26 chains and corners meet 10 % a stage and 5 % a
+       path. The rest miss because OpenSTA times one pin of a pair and the two pins do not
+       switch alike: in cml_and2 Y rises 1.5 to 2.5 ps after Y_N falls, so a chain timed rise
+       after rise on Y is up to 24 % slow, and in cml_dff Q_N falls 2 to 3 ps after Q rises.
+       The mean of the two pins' paths would bring 33 of the 36 cml_buf, cml_and2 and cml_dff
+       paths within 5 %, so the next lever is the two outputs' edges (the loads on Y and Y_N
+       of cml_and2) or the Liberty's single-pin convention, which is the plan's.
+     - ``make paths`` in ``make check`` (Datasheet, Path timing). Each miss stands in
+       signoff/pending as library:paths:CHAIN/CORNER with its figures, and the check fails on
+       a miss without a row and on a row without a miss.
    * - T3
      - The divider's toggle rate had two rules: the datasheet took the highest frequency at
        which cml_dff divides, and the bench asked for the rule-1 swing as well.
@@ -894,6 +905,33 @@ are those of the Design review of the architecture.
        bcs current and the metal at 125 °C.
      - The rail rows at tt and ss in every signoff run; the stand-in runs at both corners in
        ``tests/test_rail.py``.
+
+The reviewer also noted the mismatch spread of the swing. We keep it as row T6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T6
+     - 30 mismatch samples of cml_buf at tt centre near 370 mV with a sigma of 9.7 mV, one
+       sample over the 396 mV bound, so a ring of ten buffers has about a 3 % chance of a
+       stage over rule 3's 400 mV.
+     - medium
+     - Every DC bench runs 30 samples at tt, every sample is judged against the swing,
+       rule 3, margin, tail current, steering and unit-tail rows, and the datasheet gives the
+       spread (Datasheet, Mismatch). The study found two thirds of the swing variance in
+       bias_vcs, mostly in its amplifier Q2, so neither larger resistors in the cells (10.6 mV
+       at four times the area) nor a centred swing (1.3 mV) answers it. The answer is in
+       bias_vcs: Q2 as two and Q3 as four separate devices took the sigma from 11.7 to
+       9.4 mV in the schematic study, for 0.44 mA more in each bias cell. It is not drawn
+       yet (library:bias_vcs_sense of signoff/pending).
+     - The sampled rows of every signoff run, with their misses on signoff/pending;
+       ``benches/study/mismatch.py`` and ``benches/study/bias_mismatch.py``.
 
 CI time on two cores
 ~~~~~~~~~~~~~~~~~~~~
