@@ -50,9 +50,11 @@ ENDS_RIGHT = 0.3
 WALK = ((0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1))
 WALK_STEP_PS = 100
 
-# the sign-off bench whose sweep gives the toggle rate, and its pass count of upward crossings
+# the sign-off bench whose search gives the toggle rate, its pass count of upward crossings and
+# its grid step
 TOGGLE_BENCH = ROOT / "benches" / "toggle_cml_dff.sp"
 TOGGLE_CROSSINGS = 4
+TOGGLE_STEP_GHZ = 2
 FIGURE = re.compile(r"(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)", re.IGNORECASE)
 
 
@@ -455,7 +457,10 @@ def toggle_deck(corner, extracted):
 
 
 def toggle_figures(text):
-    """(full switching, rule-1 swing, [(GHz, crossings, least peak)], max_ghz) as the bench prints them."""
+    """(full switching, rule-1 swing, [(GHz, crossings, least peak)], max_ghz) as the bench prints them.
+
+    The points come in the order that the bench's search visited them. The pass and the failure
+    that it printed beside max_ghz must be among them."""
     found = {"point_ghz": [], "point_crossings": [], "point_amplitude_mv": []}
     single = {}
     for number_, line in enumerate(text.splitlines(), 1):
@@ -472,32 +477,40 @@ def toggle_figures(text):
             raise Error(f"the toggle bench printed {name} twice")
         else:
             single[name] = value
-    for name in ("full_switch_mv", "rule1_mv", "max_ghz"):
+    for name in ("full_switch_mv", "rule1_mv", "passed_ghz", "failed_ghz", "max_ghz"):
         if name not in single:
             raise Error(f"the toggle bench printed no {name}")
     counts = {len(values) for values in found.values()}
     if len(counts) != 1:
         raise Error("the toggle bench printed its points unevenly")
     points = list(zip(*found.values()))
+    visited = [point[0] for point in points]
+    for name in ("passed_ghz", "failed_ghz"):
+        if single[name] not in visited:
+            raise Error(f"the toggle bench gives {name} = {single[name]:g}, which is none of its points")
+    if single["failed_ghz"] - single["passed_ghz"] != TOGGLE_STEP_GHZ:
+        raise Error(f"the toggle bench's pass and failure, {single['passed_ghz']:g} and {single['failed_ghz']:g} GHz, "
+                    "are not one step apart")
     return single["full_switch_mv"], single["rule1_mv"], points, single["max_ghz"]
 
 
 def toggle_rate(rule1, points, max_ghz):
-    """The bench's max_ghz, held to its own points: every point passes but the last, which is one step above."""
-    if len(points) < 2:
-        raise Error(f"the toggle sweep has {len(points)} point, and needs a pass and a miss")
+    """The bench's max_ghz, held to its own points in any order: the highest pass, one grid step
+    under the lowest miss, with no pass above a miss."""
 
     def passes(point):
         return round(point[1]) == TOGGLE_CROSSINGS and point[2] >= rule1
 
-    *passed, (last, *_) = points
-    wrong = [f"{point[0]:g}" for point in passed if not passes(point)]
-    if wrong:
-        raise Error(f"the toggle sweep went on past a miss at {wrong[0]} GHz")
-    if passes(points[-1]):
-        raise Error(f"the toggle sweep ended at {last:g} GHz without a miss")
-    if max_ghz != passed[-1][0]:
-        raise Error(f"the toggle bench gives {max_ghz:g} GHz, and its last passing point is {passed[-1][0]:g} GHz")
+    passed = [point[0] for point in points if passes(point)]
+    missed = [point[0] for point in points if not passes(point)]
+    if not passed or not missed:
+        raise Error(f"the toggle search has {len(passed)} passing and {len(missed)} missing points, and needs both")
+    if max(passed) > min(missed):
+        raise Error(f"the divider passes at {max(passed):g} GHz above a miss at {min(missed):g} GHz")
+    if max_ghz != max(passed):
+        raise Error(f"the toggle bench gives {max_ghz:g} GHz, and its highest passing point is {max(passed):g} GHz")
+    if min(missed) - max(passed) != TOGGLE_STEP_GHZ:
+        raise Error(f"the toggle search ended {max(passed):g} and {min(missed):g} GHz apart, not one step")
     return max_ghz
 
 

@@ -58,23 +58,34 @@ def read_max_ghz(path, corner):
 
 
 def bench_parts(text):
-    """The bench's circuit, its receiver sweep, its clock alter line and its frequency grid."""
+    """The bench's circuit, its receiver sweep, its clock alter line and the grid of its search."""
     lines = text.splitlines()
     try:
         control = lines.index(".control")
         rule1 = next(index for index, line in enumerate(lines) if line.startswith("set rule1 = "))
-        grid_line = next(line for line in lines if line.strip().startswith("foreach ghz "))
     except (ValueError, StopIteration):
-        fail(f"{BENCH.name} has no .control block, rule-1 line or frequency list")
+        fail(f"{BENCH.name} has no .control block or rule-1 line")
     alters = [line.strip() for line in lines if line.strip().startswith("alter @vclk[sin]")]
     if len(alters) != 1 or "$&hertz" not in alters[0]:
         fail(f"{BENCH.name} has not exactly one alter line of the clock")
-    try:
-        grid = [float(word) for word in grid_line.split()[2:]]
-    except ValueError:
-        fail(f"{BENCH.name}: the frequency list is not all numbers")
-    if not grid or grid != sorted(set(grid)):
-        fail(f"{BENCH.name}: the frequency list does not rise")
+    settings = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0] == "set" and words[1] in ("grid_low", "grid_high", "grid_step") and words[2] == "=":
+            if words[1] in settings:
+                fail(f"{BENCH.name} sets {words[1]} twice")
+            try:
+                settings[words[1]] = float(words[3])
+            except ValueError:
+                fail(f"{BENCH.name}: {words[1]} is not a number")
+    for name in ("grid_low", "grid_high", "grid_step"):
+        if name not in settings:
+            fail(f"{BENCH.name} sets no {name}")
+    low, high, step = settings["grid_low"], settings["grid_high"], settings["grid_step"]
+    if step <= 0 or high <= low:
+        fail(f"{BENCH.name}: the search grid from {low:g} to {high:g} GHz in {step:g} GHz steps is empty")
+    count = round((high - low) / step)
+    grid = [low + step * index for index in range(count + 1)]
     return "\n".join(lines[1:control]), "\n".join(lines[control + 1: rule1 + 1]), alters[0], grid
 
 

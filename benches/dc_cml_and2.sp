@@ -15,6 +15,28 @@ Ebn b_n cm b cm -1
 
 Xdut a a_n b b_n y y_n vcs vbb vcc_cell 0 cml_and2
 
+* The densest receiving pair of the library, one-unit switches on two unit tails (2 mA) as in the
+* latches of cml_dff, on a bias cell of its own so that the cell's figures stay its own. Rule 1 of
+* this cell as a driver of cml_dff is taken on it.
+.subckt dff_pair vcc a an y yn vcs
+XQ1 yn a ce 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2 y an ce 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XR1 vcc yn 0 rppd w=2u l=1.12u b=0
+XR2 vcc y 0 rppd w=2u l=1.12u b=0
+XR3 ce f1 0 rppd w=2u l=1.12u b=0
+XR4 f1 f2 0 rppd w=2u l=1.12u b=0
+XR5 f2 f3 0 rppd w=2u l=1.12u b=0
+XR6 f3 tc 0 rppd w=2u l=1.12u b=0
+XQT tc vcs te 0 npn13G2 Nx=2 le=0.9u we=0.07u
+XRT te 0 0 rppd w=2u l=1.12u b=0
+.ends
+Vdff_vbb dff_vbb 0 dc {vdd - 0.18}
+Xdff_bias dff_vcs dff_vbb vcc 0 bias_vcs
+Vdff_diff dff_diff 0 0
+Bdff_a dff_a 0 V = v(vcc) - 0.18 + v(dff_diff) / 2
+Bdff_an dff_an 0 V = v(vcc) - 0.18 - v(dff_diff) / 2
+Xdff_pair vcc dff_a dff_an dff_y dff_yn dff_vcs dff_pair
+
 .control
 set num_threads = 1
 save all @q.xdut.xq8.qnpn13g2[ic]
@@ -97,5 +119,16 @@ let full_switch_mv = max($full_switch_a, full_switch_b_mv)
 let margin = $least_swing / full_switch_mv
 echo "full_switch_mv = $&full_switch_mv"
 echo "margin = $&margin"
+
+* full switching of the dff_pair and this cell's margin as a driver of cml_dff
+dc vdff_diff -0.4 0.4 0.0005
+let dff_differential_mv = v(dff_diff) * 1000
+let dff_share = (v(vcc) - v(dff_yn)) / ((v(vcc) - v(dff_yn)) + (v(vcc) - v(dff_y)))
+meas dc full_dff_up find dff_differential_mv when dff_share=0.98
+meas dc full_dff_down find dff_differential_mv when dff_share=0.02
+let full_switch_dff_mv = max(abs(full_dff_up), abs(full_dff_down))
+let margin_dff = $least_swing / full_switch_dff_mv
+echo "full_switch_dff_mv = $&full_switch_dff_mv"
+echo "margin_dff = $&margin_dff"
 .endc
 .end

@@ -1,4 +1,4 @@
-toggle_cml_dff: cml_dff as a divide-by-two under a sine clock, swept upward in frequency to its first failure
+toggle_cml_dff: cml_dff as a divide-by-two under a sine clock, its highest passing frequency found by bisection
 
 * supplies and bias
 Vsupply vcc 0 dc {vdd}
@@ -44,13 +44,25 @@ echo "full_switch_mv = $&full_switch_mv"
 echo "rule1_mv = $&rule1_mv"
 set rule1 = $&rule1_mv
 
-* Sweep from 20 GHz upward in 2 GHz steps to 200 GHz at most. Each point runs 16 clock periods
-* at 40 steps a period. A point passes when, over the last
-* 8 periods, Q - Q_N crosses zero upward exactly 4 times, and in each of the 4 spans of two
+* Search the 2 GHz grid from 20 to 200 GHz for the highest passing point. The search climbs from
+* 40 GHz in 16 GHz steps, or falls back in such steps, until a pass and a failure bracket the limit,
+* and then halves the bracket on the grid until the two are one step apart. It takes the divider's
+* pass to be monotonic in frequency. Each point runs 16 clock periods at 40 steps a period. A
+* point passes when, over the last 8 periods, Q - Q_N crosses zero upward exactly 4 times, and in each of the 4 spans of two
 * periods its highest value is at least the rule-1 swing and its lowest at most minus it.
-set passed_ghz = 0
-set failed_ghz = 0
-foreach ghz 20 22 24 26 28 30 32 34 36 38 40 42 44 46 48 50 52 54 56 58 60 62 64 66 68 70 72 74 76 78 80 82 84 86 88 90 92 94 96 98 100 102 104 106 108 110 112 114 116 118 120 122 124 126 128 130 132 134 136 138 140 142 144 146 148 150 152 154 156 158 160 162 164 166 168 170 172 174 176 178 180 182 184 186 188 190 192 194 196 198 200
+* Every transient makes a plot of its own, where the vectors of the last one are gone, so the
+* search keeps its state in variables.
+set grid_low = 20
+set grid_high = 200
+set grid_step = 2
+set climb = 16
+set most_points = 20
+set ghz = 40
+set passed = 0
+set failed = 0
+set points = 0
+set searching = 1
+while $searching > 0.5
   let period = 1e-9 / $ghz
   let step = period / 40
   let stop = 16 * period
@@ -84,22 +96,51 @@ foreach ghz 20 22 24 26 28 30 32 34 36 38 40 42 44 46 48 50 52 54 56 58 60 62 64
   echo "point_crossings = $&crossings"
   echo "point_amplitude_mv = $&amplitude_mv"
   if crossings eq 4 and amplitude_mv ge $rule1
-    set passed_ghz = $ghz
+    set passed = $ghz
   else
-    set failed_ghz = $ghz
-    break
+    set failed = $ghz
   end
+
+  * next point: halve a bracket, or climb or fall back towards one
+  let count = $points + 1
+  set points = $&count
+  let pass_ghz = $passed
+  let fail_ghz = $failed
+  let here = $ghz
+  let next = 0
+  if pass_ghz > 0 and fail_ghz > 0
+    if fail_ghz - pass_ghz > $grid_step * 1.5
+      let next = pass_ghz + $grid_step * floor((fail_ghz - pass_ghz) / (2 * $grid_step))
+    end
+  else
+    if fail_ghz eq 0 and here lt $grid_high
+      let next = min(here + $climb, $grid_high)
+    end
+    if pass_ghz eq 0 and here gt $grid_low
+      let next = max(here - $climb, $grid_low)
+    end
+  end
+  if count ge $most_points
+    let next = 0
+  end
+  set ghz = $&next
+  let going = next > 0
+  set searching = $&going
 end
 
-* max_ghz is the last passing point itself, not an interpolation, so it lies up to one step
-* under the true limit. A sweep that fails at its first point or never fails gives no figure:
-* the failed measure below voids the run.
-if $passed_ghz eq 0 or $failed_ghz eq 0
-  echo "toggle_cml_dff: no pass and failure one step apart (last pass $passed_ghz GHz, failure $failed_ghz GHz)"
+* max_ghz is the highest passing point itself, not an interpolation, so it lies up to one step
+* under the true limit. A search that finds no pass, no failure, or no two one step apart gives
+* no figure: the failed measure below voids the run.
+let pass_ghz = $passed
+let fail_ghz = $failed
+if pass_ghz eq 0 or fail_ghz eq 0 or fail_ghz - pass_ghz > $grid_step * 1.5
+  echo "toggle_cml_dff: no pass and failure one step apart (last pass $passed GHz, failure $failed GHz)"
   meas tran no_limit when output=1e9
   let max_ghz = no_limit
 else
-  let max_ghz = $passed_ghz
+  let max_ghz = pass_ghz
+  echo "passed_ghz = $passed"
+  echo "failed_ghz = $failed"
   echo "max_ghz = $&max_ghz"
 end
 .endc

@@ -784,17 +784,27 @@ clocked by Q and Q_N. The clock is a differential sine at L1, each side VCC − 
 which starts at its low peak. A divider has no reset and the circuit is symmetric in Q and Q_N, so
 both dividers start with Q low (``.ic``).
 
-The sweep starts at 20 GHz and rises in 2 GHz steps up to 200 GHz at most. Each point runs 16
-clock periods at 40 time steps a period, and the last 8 periods are judged. A point passes when
-Q − Q_N crosses zero upward exactly 4 times in those 8 periods, and when in each of their four
-spans of two periods its highest value is at least the rule-1 swing and its lowest at most minus
-it. The rule-1 swing is 1.5 times the full-switching differential of the receiver, an unloaded
-cml_buf on the same VCS as in ``apexcml char``, swept from −400 mV to 400 mV in 1 mV steps. The
-sweep stops at the first failing point. max_ghz is the last passing point itself, not an
-interpolation, so it may lie up to one step (2 GHz) under the true limit. Each point prints
-point_ghz, point_crossings and point_amplitude_mv, the least peak of the four spans. A sweep that
-fails at its first point or passes every point gives no max_ghz, because a deliberately failing
-measure voids the run.
+The bench searches a grid of 2 GHz steps from 20 GHz to 200 GHz for the highest passing point.
+It starts at 40 GHz and climbs in 16 GHz steps while the points pass, or falls back in such steps
+while they fail, until a pass and a failure bracket the limit. It then halves the bracket on the
+grid until the two are one step apart, and prints them as passed_ghz and failed_ghz beside
+max_ghz. A divider near 44 GHz takes five points (40, 56, 48, 44 and 46 GHz), against fourteen
+for a sweep up from 20 GHz, and one near 70 GHz six. The search takes the pass to be monotonic
+in frequency, so a failure below the highest pass that it never visits goes unseen. It stops
+after 20 points at most.
+
+Each point runs 16 clock periods at 40 time steps a period, and the last 8 periods are judged. A
+point passes when Q − Q_N crosses zero upward exactly 4 times in those 8 periods, and when in
+each of their four spans of two periods its highest value is at least the rule-1 swing and its
+lowest at most minus it. The rule-1 swing is 1.5 times the full-switching differential of the
+receiver, an unloaded cml_buf on the same VCS as in ``apexcml char``, swept from −400 mV to
+400 mV in 1 mV steps. max_ghz is the highest passing point itself, not an interpolation, so it
+may lie up to one step (2 GHz) under the true limit. Each point prints point_ghz,
+point_crossings and point_amplitude_mv, the least peak of the four spans, in the order visited.
+A search that finds no pass, no failure, or no pass and failure one step apart gives no max_ghz,
+because a deliberately failing measure voids the run. ``apexcml char`` takes the datasheet's
+rate from the same run and checks it against the points: the highest pass, one step under the
+lowest failure, with no pass above a failure.
 
 The extracted rows come from the last whole ``signoff run signoff/apexcml.toml``, and the
 schematic rows were printed by ``signoff sim signoff/apexcml.toml toggle_cml_dff --schematic`` with

@@ -201,9 +201,9 @@ the state that its signoff entry gives with ``start``.
   cml_buf loads Q. The delay runs between the differential zero crossings, as the mean of the
   rising and the falling output.
 * The toggle rate is the max_ghz of the sign-off bench toggle_cml_dff, which char runs on the
-  same netlists after the session (doc/cells.rst, Toggle bench): the highest input frequency,
-  in 2 GHz steps from 20 GHz, at which the divider still divides by two with the rule-1 swing
-  at its output.
+  same netlists after the session (doc/cells.rst, Toggle bench): the highest input frequency
+  on a 2 GHz grid, found by bisection, at which the divider still divides by two with the
+  rule-1 swing at its output.
 
 A latch pair that carries no current keeps the voltage of its common emitter for nanoseconds.
 After a clock pulse Q rises about 2.2 ps later than from the operating point (9.9 ps against

@@ -893,9 +893,11 @@ are those of the Design review of the architecture.
        differential to about 163 mV at tt and up to 241 mV at ss by hand.
      - medium
      - The rule-1 figure is taken at the highest current per device of any receiving pair,
-       and every driver of cml_dff is judged against it.
-     - With the cml_dff of two unit tails a latch, a later issue (library:rule1_at_2ma of
-       signoff/pending).
+       and every driver of cml_dff is judged against it. The pair bench gives 163.1 mV at tt
+       and 205.2 mV at ss for Nx = 1 switches on two unit tails (210.5 mV at the widest of
+       its 18 points), and the least margin of a driver at ss is 1.64 (ecl_nor4).
+     - full_switch_pair_nx1_2ma and the margin_dff rows of cml_buf, cml_and2 and ecl_nor4 in
+       every signoff run (doc/levels.rst). cml_dff's own margin row takes its D pair.
    * - T5
      - At ss the rail bench took the 125 °C current with the room-temperature sheet
        resistance of the LEF, so a trunk at 4.1 mV there is really about 5.7 mV.

@@ -16,8 +16,9 @@ Testbench or script                    What it prints
 =====================================  ==========================================================
 ``benches/levels.sp`` (bench levels)   three-level headroom for both load ratios, tail Vce of the
                                        one- and two-level fills, follower Vce
-``benches/pair.sp`` (bench pair)       full-switching differential of Nx = 2 and Nx = 1 pairs,
-                                       swing, margin, on-side base-collector forward bias
+``benches/pair.sp`` (bench pair)       full-switching differential of Nx = 2 and Nx = 1 pairs
+                                       at 1 mA a unit and of Nx = 1 switches on two unit tails
+                                       (2 mA), swing, margin, on-side base-collector forward bias
 ``benches/study/device.py``            Vbe and fT of npn13G2 against collector current, I_unit
                                        of the extracted bias_vcs at the rppd corners
 ``benches/study/vbb_window.py``        least steering of ecl_nor4 over its 16 input states
@@ -25,9 +26,9 @@ Testbench or script                    What it prints
 =====================================  ==========================================================
 
 Both benches take VCS from the extracted bias_vcs. ``signoff run`` runs levels at tt and ss
-for the row headroom_level3, and pair for the rows full_switch_pair_nx2 and
-full_switch_pair_nx1, which hold the full-switching differential under 240 mV (rule 1 at the
-nominal 360 mV swing). The
+for the row headroom_level3, and pair for the rows full_switch_pair_nx2, full_switch_pair_nx1
+and full_switch_pair_nx1_2ma, which hold the full-switching differential under 240 mV (rule 1 at
+the nominal 360 mV swing). The
 points below come from one command per bench or script (after ``make extract``)::
 
     signoff sim signoff/apexcml.toml levels --corner tt,ss --at temp=-40,27,125 --at vdd=3.135,3.3,3.465 -j 8
@@ -177,25 +178,30 @@ Swing and the three rules
 
 The swing of every output is the Vdeg of its bias cell: 369.7 mV at tt and 352.9 mV at ss, and
 352.9 mV to 382.5 mV over the 18 points of dc_bias_vcs (doc/cells.rst). The pair bench builds
-one-level switches of two units (Nx = 2, 2 mA, as cml_buf) and one unit (Nx = 1, 1 mA, as the
-one-unit cells) from kit devices on VCS, drives them around the output common mode of a
-driver (VCC − Vdeg/2), sweeps the input differential over ±0.4 V and takes the full-switching
-differential where 98 % of the tail reaches one side, the wider of the two sides.
+one-level switches of two units (Nx = 2, 2 mA, as cml_buf), of one unit (Nx = 1, 1 mA, as the
+one-unit cells) and of one-unit switches on two unit tails (Nx = 1, 2 mA, as the latches of
+cml_dff) from kit devices on VCS, drives them around the output common mode of a driver
+(VCC − Vdeg/2), sweeps the input differential over ±0.4 V and takes the full-switching
+differential where 98 % of the tail reaches one side, the wider of the two sides. The margin
+columns are Vdeg of dc_bias_vcs over the full switching.
 
-========================  ===========  ===========  ==============  =========  =========
-Point                     Full switch  Full switch  Vdeg of         Margin     Margin
-                          Nx = 2 (mV)  Nx = 1 (mV)  dc_bias_vcs     Nx = 2     Nx = 1
-                                                    (mV)
-========================  ===========  ===========  ==============  =========  =========
-tt                        133.8        134.2        369.7           2.76       2.75
-ss                        173.0        173.4        352.9           2.04       2.03
-typ, −40 °C, 3.135 V      109.1        109.6        357.1           3.27       3.26
-typ, 125 °C, 3.135 V      169.2        169.6        354.4           2.09       2.09
-typ, 125 °C, 3.465 V      171.6        172.1        382.5           2.23       2.22
-wcs, −40 °C, 3.135 V      114.3        114.8        355.4           3.11       3.09
-wcs, 27 °C, 3.135 V       137.2        137.6        354.6           2.59       2.58
-wcs, 125 °C, 3.465 V      175.8        176.3        381.9           2.17       2.17
-========================  ===========  ===========  ==============  =========  =========
+========================  ===========  ===========  ===========  ==============  ======  ======  ======
+Point                     Full switch  Full switch  Full switch  Vdeg of         Margin  Margin  Margin
+                          Nx = 2 (mV)  Nx = 1 (mV)  Nx = 1,      dc_bias_vcs     Nx = 2  Nx = 1  Nx = 1,
+                                                    2 mA (mV)    (mV)                            2 mA
+========================  ===========  ===========  ===========  ==============  ======  ======  ======
+tt                        133.8        134.2        163.1        369.7           2.76    2.75    2.27
+ss                        173.0        173.4        205.2        352.9           2.04    2.03    1.72
+typ, −40 °C, 3.135 V      109.1        109.6        138.3        357.1           3.27    3.26    2.58
+typ, 125 °C, 3.135 V      169.2        169.6        197.3        354.4           2.09    2.09    1.80
+typ, 125 °C, 3.465 V      171.6        172.1        201.8        382.5           2.23    2.22    1.90
+wcs, −40 °C, 3.135 V      114.3        114.8        148.7        355.4           3.11    3.09    2.39
+wcs, 27 °C, 3.135 V       137.2        137.6        170.1        354.6           2.59    2.58    2.08
+wcs, 125 °C, 3.465 V      175.8        176.3        210.5        381.9           2.17    2.17    1.81
+========================  ===========  ===========  ===========  ==============  ======  ======  ======
+
+The 2 mA column was printed by the same command once the bench had its third pair, and the
+other columns came out as before.
 
 The margin is Vdeg over the full-switching differential, so it is the margin that each output
 gives the input it drives, for a two-unit input (Nx = 2) and for a one-unit input (Nx = 1).
@@ -206,8 +212,17 @@ supply (1.1 mV to 1.4 mV for each 0.165 V step).
 
 The plan's three rules then bound Vsw as follows.
 
-1. Output swing at least 1.5 times the full-switching differential: at least 201 mV at tt and
-   260 mV at ss (Nx = 1, the wider pair).
+1. Output swing at least 1.5 times the full-switching differential of the pair it drives. The
+   widest is the densest receiving pair of the library, Nx = 1 switches on two unit tails
+   (2 mA) as in the latches of cml_dff, where series resistance and high injection widen the
+   differential: 163.1 mV at tt and 205.2 mV at ss, against 134.2 and 173.4 mV for Nx = 1 at
+   1 mA. Every driver of cml_dff must therefore swing at least 245 mV at tt and 308 mV at ss,
+   and 316 mV at the widest of the 18 points (210.5 mV, wcs, 125 °C, 3.465 V). Each DC bench
+   of a cell that can drive cml_dff's D or CLK pair sweeps such a pair on a bias cell of its
+   own and prints margin_dff, its least swing over that pair's full switching, which the rows
+   margin_dff_CELL hold at 1.5 or more. ``signoff sim signoff/apexcml.toml dc_CELL --corner
+   tt,ss`` gave 2.27 and 1.72 for cml_buf, 2.26 and 1.71 for cml_and2, and 2.23 and 1.64 for
+   ecl_nor4. cml_dff's own margin is taken on its D pair, the same kind of pair.
 2. ECL steering of 90 % or more in every input state: on the extracted ecl_nor4 (reference
    Nx = 4, inputs at VCC and VCC − 0.36 V), the window study finds that every state steers
    90 % when a low input sits 85.4 mV below VBB and a high input 159.9 mV above it at ss,
@@ -220,7 +235,8 @@ The plan's three rules then bound Vsw as follows.
    prints it as vbc_on_nx2_v and vbc_on_nx1_v. It is at most 0.382 V over the 18 points
    (typ, 125 °C, 3.465 V), and bcs rppd adds about 3 mV to Vdeg.
 
-Vsw = 360 mV stands. It lies between the 249 mV that rule 2 needs and the 400 mV of rule 3,
+Vsw = 360 mV stands. It lies between the 316 mV that rule 1 needs at the densest pair (249 mV
+for rule 2) and the 400 mV of rule 3,
 and the Vdeg that bias_vcs actually makes (352.9 mV to 382.5 mV, 389.4 mV at bcs and
 3.465 V) stays inside both and inside the swing rows (324 mV to 396 mV).
 

@@ -29,6 +29,12 @@ def spec_row(name):
     return next(entry for entry in rows if entry["name"] == name)
 
 
+def spec_row_of_config(name):
+    """A row of signoff/apexcml.toml, the project's own rows beside the locked ones, by name."""
+    rows = tomllib.loads((LIMITS.parent / "apexcml.toml").read_text())["spec"]
+    return next(entry for entry in rows if entry["name"] == name)
+
+
 def parameters(values):
     return ".param " + " ".join(f"{name}={value}" for name, value in values.items())
 
@@ -64,11 +70,13 @@ class Log:
         return (self.out + "\n* notes\n" + self.notes)[key]
 
 
-def bench(deck, case, cells):
-    """A DC bench on stand-in cells, as signoff would run it at tt: its title, the corner, the case's
-    parameters, the cells and the rest of the deck."""
+def bench(deck, case, cells, models=False):
+    """A DC bench on stand-in cells, as signoff would run it at tt: its title, the kit's models where
+    the bench draws devices of its own, the corner, the case's parameters, the cells and the rest of
+    the deck."""
     title, body = Path(deck).read_text().split("\n", 1)
-    return "\n".join([title, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body])
+    kit = MODELS if models else []
+    return "\n".join([title, *kit, ".temp 27", f".param vdd={VDD}", parameters(case), cells, body])
 
 
 def run(folder, deck, seconds):

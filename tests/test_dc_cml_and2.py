@@ -99,7 +99,7 @@ def expected(case):
 
 
 def start(jobs, folder, case, standin=None):
-    return jobs.submit(run, folder, bench(DECK, case, standin if standin is not None else STANDIN.read_text()), 120)
+    return jobs.submit(run, folder, bench(DECK, case, standin if standin is not None else STANDIN.read_text(), models=True), 120)
 
 
 def start_runs(jobs, tmp_path_factory):
@@ -181,3 +181,18 @@ def test_a_cell_without_a_schematic_net_or_device_fails(runs, name, missing):
     status, log = runs[name]
     assert status != 0 or errors(log), log[-2000:]
     assert missing not in printed(log)
+
+
+# The bench's own receiver for rule 1 against cml_dff, an Nx = 1 pair on two unit tails. The pair
+# bench gives 163.11 mV at tt on the extracted bias_vcs; here it sits on the stand-in's VCS.
+PAIR_2MA_MV = 163.11
+
+
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_the_margin_against_cml_dff_is_the_least_swing_over_the_2ma_pair(runs, name):
+    status, log = runs[name]
+    assert status == 0 and not errors(log), log[-2000:]
+    values = printed(log)
+    assert values["full_switch_dff_mv"] == [pytest.approx(PAIR_2MA_MV, rel=0.02)]
+    least = min(values["swing_mv"])
+    assert values["margin_dff"] == [pytest.approx(least / values["full_switch_dff_mv"][0], rel=1e-4)]

@@ -4,10 +4,14 @@ import re
 import pytest
 from conftest import CASES, ROOT
 
-from decks import VDD, bench, errors, printed, run, spec_row
+from decks import VDD, bench, errors, printed, run, spec_row, spec_row_of_config
 
 DECK = ROOT / "benches" / "dc_cml_buf.sp"
 VCS = 0.38 * VDD
+
+# The bench's own receiver for rule 1 against cml_dff, an Nx = 1 pair on two unit tails. The pair
+# bench gives 163.11 mV at tt on the extracted bias_vcs; here it sits on the stand-in's VCS.
+PAIR_2MA_MV = 163.11
 
 # In A the least swing, the least tail Vce and the largest supply current fall
 # in opposite states to B, and the worst device differs too (Vce: Q1 in A, Q3 in
@@ -20,6 +24,10 @@ CASE_B = dict(CASE_A, tail_step=-0.02, offset=-0.004, ce_step=-0.01, tc_v=1.9, t
 # every figure just past its limit, in one state only
 CASE_EDGE = dict(itail=2.28e-3, tail_step=0.0075, rload=172.66, offset=0.1842, slope=0.02, base_a=2e-6,
                  base_an=2e-6, ce_v=1.7, ce_step=0.002, tc_v=2.556, tc_step=0.001, te_v=2.256)
+
+# Swings of 1.49 and 1.51 times the 2 mA pair's full switching, the rest as in A
+CASE_DFF_UNDER = dict(CASE_A, tail_step=0, rload=1.49 * PAIR_2MA_MV / 2)
+CASE_DFF_OVER = dict(CASE_A, tail_step=0, rload=1.51 * PAIR_2MA_MV / 2)
 
 # The 2 % point towards A_N lies at -0.534 V, outside the sweep, so that measure fails.
 CASE_OUT_OF_SWEEP = dict(CASE_A, offset=-0.3, slope=0.06)
@@ -59,7 +67,7 @@ def expected(case):
 
 def start(jobs, folder, case, standin=None):
     cells = standin if standin is not None else (CASES / "cml_buf_standin.sp").read_text()
-    return jobs.submit(run, folder, bench(DECK, case, cells), 120)
+    return jobs.submit(run, folder, bench(DECK, case, cells, models=True), 120)
 
 
 def start_runs(jobs, tmp_path_factory):
@@ -70,6 +78,8 @@ def start_runs(jobs, tmp_path_factory):
         "b": start(jobs, top / "b", CASE_B),
         "edge": start(jobs, top / "edge", CASE_EDGE),
         "out_of_sweep": start(jobs, top / "out_of_sweep", CASE_OUT_OF_SWEEP),
+        "dff_under": start(jobs, top / "dff_under", CASE_DFF_UNDER),
+        "dff_over": start(jobs, top / "dff_over", CASE_DFF_OVER),
         "no_ce": start(jobs, top / "no_ce", CASE_A, standin=standin.replace("Bce ce ", "Bce common ")),
     }
 
@@ -131,3 +141,22 @@ def test_cell_without_the_schematic_net_fails(runs):
     assert status != 0 or errors(log), log[-2000:]
     values = printed(log)
     assert "vce_max_v" not in values and "vbe_rev_max_v" not in values
+
+
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_the_margin_against_cml_dff_is_the_least_swing_over_the_2ma_pair(runs, name):
+    status, log = runs[name]
+    assert status == 0 and not errors(log), log[-2000:]
+    values = printed(log)
+    assert values["full_switch_dff_mv"] == [pytest.approx(PAIR_2MA_MV, rel=0.02)]
+    least = min(values["swing_mv"])
+    assert values["margin_dff"] == [pytest.approx(least / values["full_switch_dff_mv"][0], rel=1e-4)]
+
+
+@pytest.mark.parametrize("name, low, high", [("dff_under", 1.47, 1.5), ("dff_over", 1.5, 1.53)])
+def test_a_margin_against_cml_dff_just_either_side_of_its_limit(runs, name, low, high):
+    status, log = runs[name]
+    assert status == 0 and not errors(log), log[-2000:]
+    values = printed(log)
+    assert spec_row_of_config("margin_dff_cml_buf")["min"] == 1.5
+    assert low < values["margin_dff"][0] < high

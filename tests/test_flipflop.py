@@ -9,14 +9,16 @@ from apexcml.session import LOADS_FF, SLEWS_PS, VERILOG_POINT
 RULE1 = 200.0
 
 
-def bench_output(points, max_ghz, full=133.4, rule1=RULE1):
+def bench_output(points, max_ghz, full=133.4, rule1=RULE1, failed=None):
     lines = [f"full_switch_mv = {full}", f"rule1_mv = {rule1}"]
     for ghz, crossings, peak in points:
         lines += [f"point_ghz = {ghz}", f"point_crossings = {crossings}", f"point_amplitude_mv = {peak}"]
-    return "\n".join(lines + [f"max_ghz = {max_ghz}", ""])
+    failed = max_ghz + 2 if failed is None else failed
+    return "\n".join(lines + [f"passed_ghz = {max_ghz}", f"failed_ghz = {failed}", f"max_ghz = {max_ghz}", ""])
 
 
-SWEEP = [(20, 4, 330.0), (22, 4, 320.0), (24, 4, 200.0), (26, 4, 199.99)]
+# in the bench's search order: up from 40 GHz, then the bracket halved
+SEARCH = [(40, 4, 330.0), (56, 4, 199.99), (48, 4, 150.0), (44, 4, 320.0), (46, 3, 300.0)]
 
 
 # walk and trials
@@ -54,10 +56,11 @@ def test_a_hold_trial_takes_the_other_level_early_and_moves_back_after_the_clock
 
 # the toggle bench's sweep, as char reads it
 
-def test_the_rate_is_the_last_passing_point():
-    full, rule1, points, max_ghz = flipflop.toggle_figures(bench_output(SWEEP, 24))
-    assert (full, rule1, len(points)) == (133.4, RULE1, 4)
-    assert flipflop.toggle_rate(rule1, points, max_ghz) == 24
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_rate_is_the_highest_passing_point_in_either_order(order):
+    full, rule1, points, max_ghz = flipflop.toggle_figures(bench_output(SEARCH[::order], 44))
+    assert (full, rule1, len(points)) == (133.4, RULE1, 5)
+    assert flipflop.toggle_rate(rule1, points, max_ghz) == 44
 
 
 def test_a_peak_at_the_rule1_swing_passes_and_just_under_it_misses():
@@ -71,10 +74,12 @@ def test_one_crossing_more_or_less_misses(crossings):
 
 
 @pytest.mark.parametrize("points, max_ghz, words", [
-    ([(20, 4, 300.0), (22, 3, 300.0), (24, 4, 300.0), (26, 2, 300.0)], 24, "past a miss at 22"),
-    ([(20, 4, 300.0), (22, 4, 300.0)], 22, "without a miss"),
-    ([(20, 4, 300.0), (22, 4, 300.0), (24, 4, 150.0)], 20, "last passing point is 22"),
-    ([(20, 4, 150.0)], 0, "needs a pass and a miss"),
+    ([(20, 4, 300.0), (22, 3, 300.0), (24, 4, 300.0), (26, 2, 300.0)], 24, "passes at 24 GHz above a miss at 22"),
+    ([(24, 4, 300.0), (26, 2, 300.0), (22, 3, 300.0), (20, 4, 300.0)], 24, "passes at 24 GHz above a miss at 22"),
+    ([(20, 4, 300.0), (22, 4, 300.0)], 22, "needs both"),
+    ([(20, 4, 300.0), (22, 4, 300.0), (24, 4, 150.0)], 20, "highest passing point is 22"),
+    ([(40, 4, 300.0), (56, 4, 150.0)], 40, "40 and 56 GHz apart"),
+    ([(20, 4, 150.0)], 0, "needs both"),
 ])
 def test_a_sweep_that_contradicts_its_figure_fails(points, max_ghz, words):
     with pytest.raises(Error, match=words):
@@ -82,11 +87,14 @@ def test_a_sweep_that_contradicts_its_figure_fails(points, max_ghz, words):
 
 
 @pytest.mark.parametrize("text, words", [
-    (bench_output(SWEEP, 24).replace("max_ghz = 24\n", ""), "no max_ghz"),
-    (bench_output(SWEEP, 24).replace("rule1_mv = 200.0\n", ""), "no rule1_mv"),
-    (bench_output(SWEEP, 24).replace("point_crossings = 4\n", "", 1), "unevenly"),
-    (bench_output(SWEEP, 24) + "max_ghz = 26\n", "twice"),
-    (bench_output(SWEEP, 24) + "Error: measure  no_limit  when(WHEN) : out of interval\n", "reported an error"),
+    (bench_output(SEARCH, 44).replace("\nmax_ghz = 44\n", "\n"), "no max_ghz"),
+    (bench_output(SEARCH, 44).replace("rule1_mv = 200.0\n", ""), "no rule1_mv"),
+    (bench_output(SEARCH, 44).replace("failed_ghz = 46\n", ""), "no failed_ghz"),
+    (bench_output(SEARCH, 44).replace("point_crossings = 4\n", "", 1), "unevenly"),
+    (bench_output(SEARCH, 44) + "max_ghz = 46\n", "twice"),
+    (bench_output(SEARCH, 44, failed=50), "failed_ghz = 50, which is none of its points"),
+    (bench_output(SEARCH, 44, failed=48), "not one step apart"),
+    (bench_output(SEARCH, 44) + "Error: measure  no_limit  when(WHEN) : out of interval\n", "reported an error"),
 ])
 def test_a_missing_or_garbled_bench_output_fails(text, words):
     with pytest.raises(Error, match=words):
@@ -146,7 +154,7 @@ def test_least_and_greatest_of_unequal_states_in_both_orders(order):
 
 
 def test_a_toggle_figure_that_disagrees_with_its_points_fails():
-    with pytest.raises(Error, match="last passing point"):
+    with pytest.raises(Error, match="highest passing point"):
         flipflop.results(FLOP, CORNER, session(toggle=TOGGLE.replace(f"max_ghz = {RESULT['toggle_ghz']:g}", "max_ghz = 20")))
 
 

@@ -59,6 +59,29 @@ def last_pass(passes):
     raise AssertionError("the stand-in passes the whole grid")
 
 
+def searched(passes):
+    """Points in the order that the bench's search visits them: from 40 GHz up or down in 16 GHz
+    steps to a bracket, then halved on the 2 GHz grid, 20 points at most."""
+    visited, passed, failed, ghz = [], 0, 0, 40
+    while ghz and len(visited) < 20:
+        visited.append(ghz)
+        if passes(ghz):
+            passed = ghz
+        else:
+            failed = ghz
+        following = 0
+        if passed and failed:
+            if failed - passed > 3:
+                following = passed + 2 * ((failed - passed) // 4)
+        else:
+            if not failed and ghz < 200:
+                following = min(ghz + 16, 200)
+            if not passed and ghz > 20:
+                following = max(ghz - 16, 20)
+        ghz = following
+    return visited
+
+
 # The flips come T / 80 after the clock's zero crossings, half a grid step past a grid point.
 FLIP_THRESHOLD = 0.36 * math.sin(math.pi / 40)
 
@@ -136,8 +159,8 @@ def passing(status, log):
     return printed(log)
 
 
-def swept_to(ghz):
-    return list(GRID[: GRID.index(ghz) + 1])
+def up_to(limit):
+    return lambda ghz: ghz <= limit
 
 
 @pytest.mark.parametrize("name, expected, row, met", [
@@ -151,11 +174,16 @@ def test_a_divider_that_stops_fails_on_its_count(runs, name, expected, row, met)
     assert values["max_ghz"] == [expected]
     assert (values["max_ghz"][0] >= spec_row(row)["min"]) is met
 
-    # The sweep runs from 20 GHz in 2 GHz steps and stops at the first failing point.
-    swept = swept_to(expected + 2)
+    # The search brackets the limit and halves the bracket down to one step, with the pass and
+    # the failure printed beside the figure.
+    swept = searched(up_to(expected))
     assert values["point_ghz"] == swept
-    assert values["point_crossings"] == [4] * (len(swept) - 1) + [0]
-    assert values["point_amplitude_mv"][:-1] == pytest.approx([AMPLITUDE * 1000] * (len(swept) - 1), abs=0.01)
+    assert values["point_crossings"] == [4 if ghz <= expected else 0 for ghz in swept]
+    passing_points = [read for read, ghz in zip(values["point_amplitude_mv"], swept) if ghz <= expected]
+    assert passing_points == pytest.approx([AMPLITUDE * 1000] * len(passing_points), abs=0.01)
+    assert values["passed_ghz"] == [expected] and values["failed_ghz"] == [expected + 2]
+    upward = GRID[: GRID.index(expected + 2) + 1]
+    assert len(swept) <= 9 and 2 * len(swept) < len(upward)
 
 
 @pytest.mark.parametrize("name, case", [("over", CASE_OVER), ("offset_up", CASE_OFFSET_UP), ("offset_down", CASE_OFFSET_DOWN)])
@@ -164,15 +192,18 @@ def test_the_least_peak_just_over_the_rule1_swing_passes_in_both_orders(runs, na
     assert values["full_switch_mv"] == [pytest.approx(full_switch_mv(case), abs=0.02)]
     assert values["rule1_mv"] == [pytest.approx(rule1_mv(case), abs=0.03)]
     assert values["max_ghz"] == [70]
-    assert values["point_amplitude_mv"][:-1] == pytest.approx([rule1_mv(BASE) + 0.5] * len(swept_to(70)), abs=0.05)
+    swept = searched(up_to(70))
+    assert values["point_ghz"] == swept
+    passing_points = [read for read, ghz in zip(values["point_amplitude_mv"], swept) if ghz <= 70]
+    assert passing_points == pytest.approx([rule1_mv(BASE) + 0.5] * len(passing_points), abs=0.05)
 
 
 def test_the_least_peak_just_under_the_rule1_swing_fails(runs):
     status, log = runs["short"]
     values = printed(log)
-    assert values["point_ghz"] == [20]
-    assert values["point_crossings"] == [4]
-    assert values["point_amplitude_mv"] == [pytest.approx(rule1_mv(BASE) - 0.5, abs=0.05)]
+    assert values["point_ghz"] == [40, 24, 20]
+    assert values["point_crossings"] == [4, 4, 4]
+    assert values["point_amplitude_mv"] == pytest.approx([rule1_mv(BASE) - 0.5] * 3, abs=0.05)
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
 
@@ -182,7 +213,7 @@ def test_the_sweep_stops_where_the_amplitude_falls_short(runs):
     expected = last_pass(lambda ghz: least_peak_mv(CASE_POLE, ghz) >= rule1_mv(CASE_POLE))
     assert expected == 60
     assert values["max_ghz"] == [60]
-    swept = swept_to(62)
+    swept = searched(lambda ghz: least_peak_mv(CASE_POLE, ghz) >= rule1_mv(CASE_POLE))
     assert values["point_ghz"] == swept
     assert values["point_crossings"] == [4] * len(swept)
 
@@ -204,7 +235,7 @@ def test_the_first_span_counts_when_it_is_the_least(runs):
     values = passing(*runs["rising"])
     expected = last_pass(lambda ghz: least_in_envelope_mv(CASE_RISING, ghz) >= rule1_mv(CASE_RISING))
     assert values["max_ghz"] == [expected]
-    swept = swept_to(expected + 2)
+    swept = searched(lambda ghz: least_in_envelope_mv(CASE_RISING, ghz) >= rule1_mv(CASE_RISING))
     assert values["point_ghz"] == swept
     assert values["point_amplitude_mv"] == pytest.approx([least_in_envelope_mv(CASE_RISING, ghz) for ghz in swept], abs=0.3)
 
@@ -212,9 +243,10 @@ def test_the_first_span_counts_when_it_is_the_least(runs):
 def test_the_last_span_counts_when_it_is_the_least(runs):
     status, log = runs["falling"]
     values = printed(log)
-    assert values["point_ghz"] == [20]
-    assert values["point_amplitude_mv"] == [pytest.approx(least_in_envelope_mv(CASE_FALLING, 20), abs=0.3)]
-    assert values["point_amplitude_mv"][0] < rule1_mv(CASE_FALLING)
+    assert values["point_ghz"] == [40, 24, 20]
+    expected = [least_in_envelope_mv(CASE_FALLING, ghz) for ghz in (40, 24, 20)]
+    assert values["point_amplitude_mv"] == pytest.approx(expected, abs=0.3)
+    assert max(values["point_amplitude_mv"]) < rule1_mv(CASE_FALLING)
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
 
@@ -222,8 +254,8 @@ def test_the_last_span_counts_when_it_is_the_least(runs):
 def test_a_sweep_that_never_fails_gives_no_figure(runs):
     status, log = runs["endless"]
     values = printed(log)
-    assert values["point_ghz"] == list(GRID)
-    assert values["point_crossings"] == [4] * len(GRID)
+    assert values["point_ghz"] == list(range(40, 201, 16))
+    assert values["point_crossings"] == [4] * 11
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
     assert re.search(r"last pass 200 GHz, failure 0 GHz", log.out)
@@ -232,8 +264,8 @@ def test_a_sweep_that_never_fails_gives_no_figure(runs):
 def test_a_sweep_that_fails_at_its_first_point_gives_no_figure(runs):
     status, log = runs["glitch"]
     values = printed(log)
-    assert values["point_ghz"] == [20]
-    assert values["point_crossings"] == [8]
+    assert values["point_ghz"] == [40, 24, 20]
+    assert values["point_crossings"] == [8, 8, 8]
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
     assert re.search(r"last pass 0 GHz, failure 20 GHz", log.out)

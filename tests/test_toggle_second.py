@@ -59,12 +59,18 @@ def test_the_step_above_comes_from_the_bench_grid():
         second.step_above(grid, 200.0)
 
 
-def test_a_bench_without_its_grid_or_clock_line_fails():
+@pytest.mark.parametrize("old, new, words", [
+    ("set grid_step = 2", "set grid_pitch = 2", "sets no grid_step"),
+    ("set grid_high = 200", "set grid_high = top", "grid_high is not a number"),
+    ("set grid_low = 20", "set grid_low = 20\nset grid_low = 22", "sets grid_low twice"),
+    ("set grid_high = 200", "set grid_high = 10", "is empty"),
+    ("alter @vclk[sin]", "alter @vclock[sin]", "alter line"),
+])
+def test_a_bench_without_its_grid_or_clock_line_fails(old, new, words):
     text = second.BENCH.read_text()
-    with pytest.raises(Error, match="frequency list"):
-        second.bench_parts(text.replace("foreach ghz ", "foreach frequency "))
-    with pytest.raises(Error, match="alter line"):
-        second.bench_parts(text.replace("alter @vclk[sin]", "alter @vclock[sin]"))
+    assert old in text
+    with pytest.raises(Error, match=words):
+        second.bench_parts(text.replace(old, new))
 
 
 def figures(at_crossings=16, at_amplitude=210.0, above_crossings=16, above_amplitude=190.0, rule1=200.0):

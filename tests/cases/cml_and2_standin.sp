@@ -17,15 +17,16 @@ Bb2 b2 VEE V = {b2_v} + {b2_a} * V(abit) + {b2_b} * V(bbit)
 Bbn2 bn2 VEE V = {bn2_v} + {bn2_a} * V(abit) + {bn2_b} * V(bbit)
 Btc tc VEE V = {tc_v} + {tc_a} * V(abit) + {tc_b} * V(bbit)
 Bte te VEE V = {te_v}
-* The tail device carries the tail current, so the bench can probe its collector.
-XQ8 tc tail te VEE npn13G2
+* The tail device carries the tail current, so the bench can probe its collector. Its
+* subcircuit has a name of its own, to leave the kit's npn13G2 to the bench's own devices.
+XQ8 tc tail te VEE standin_tail
 Rvbb VBB VEE 1meg
 .ends
 
 * An emitter pulled by a current equal to the base port's voltage and a gain of 1e9: the
 * collector current is that voltage in amperes. The base sits one Vbe at 1 mA above bn,
 * so the emitter settles near 0 V, where ngspice's voltage tolerance is tightest.
-.subckt npn13G2 c b e bn
+.subckt standin_tail c b e bn
 Vbase qb bn 0.774
 Qnpn13G2 c qb qe standin_npn
 Bsink qe bn I = V(b, bn)
