@@ -28,7 +28,10 @@ Xreceiver receiver receiver_n receiver_y receiver_y_n vcs vbb vcc 0 cml_buf
 
 .control
 set num_threads = 1
-save q q_n vcc receiver receiver_n receiver_y receiver_y_n
+save q q_n clk clk_n vcc receiver receiver_n receiver_y receiver_y_n
+* the divider's inner nodes, for the collector-emitter voltage of every device while it toggles
+save xdut.ck2 xdut.ckn2 xdut.mt xdut.mh xdut.me xdut.m xdut.m_n xdut.mtc xdut.mte
+save xdut.st xdut.sh xdut.se xdut.stc xdut.ste
 
 * full switching of the receiver: 98 % of its current on one side, 1 mV steps of the differential
 dc vreceiver -0.2 0.2 0.5m
@@ -62,6 +65,7 @@ set passed = 0
 set failed = 0
 set points = 0
 set searching = 1
+set vce_worst = 0
 while $searching > 0.5
   let period = 1e-9 / $ghz
   let step = period / 40
@@ -72,6 +76,27 @@ while $searching > 0.5
   linearize
   let output = (v(q) - v(q_n)) * 1000
   let window = output[320, 640]
+
+  * largest collector-emitter voltage of any device over the whole run
+  let vce = vector(16)
+  let vce[0] = vecmax(v(vcc) - v(xdut.ck2))
+  let vce[1] = vecmax(v(vcc) - v(xdut.ckn2))
+  let vce[2] = vecmax(v(xdut.mt) - v(xdut.me))
+  let vce[3] = vecmax(v(xdut.mh) - v(xdut.me))
+  let vce[4] = vecmax(v(xdut.m_n) - v(xdut.mt))
+  let vce[5] = vecmax(v(xdut.m) - v(xdut.mt))
+  let vce[6] = vecmax(v(xdut.m_n) - v(xdut.mh))
+  let vce[7] = vecmax(v(xdut.m) - v(xdut.mh))
+  let vce[8] = vecmax(v(xdut.mtc) - v(xdut.mte))
+  let vce[9] = vecmax(v(xdut.st) - v(xdut.se))
+  let vce[10] = vecmax(v(xdut.sh) - v(xdut.se))
+  let vce[11] = vecmax(v(q_n) - v(xdut.st))
+  let vce[12] = vecmax(v(q) - v(xdut.st))
+  let vce[13] = vecmax(v(q_n) - v(xdut.sh))
+  let vce[14] = vecmax(v(q) - v(xdut.sh))
+  let vce[15] = vecmax(v(xdut.stc) - v(xdut.ste))
+  let vce_now = max($vce_worst, vecmax(vce))
+  set vce_worst = $&vce_now
   let above = window gt 0
   let rising = above[1, 320] - above[0, 319]
   let crossings = 0
@@ -142,6 +167,7 @@ else
   echo "passed_ghz = $passed"
   echo "failed_ghz = $failed"
   echo "max_ghz = $&max_ghz"
+  echo "vce_max_v = $vce_worst"
 end
 .endc
 .end

@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 
 import pytest
 from conftest import CASES, ROOT
@@ -88,7 +89,7 @@ FLIP_THRESHOLD = 0.36 * math.sin(math.pi / 40)
 BASE = dict(
     clock_tau=1e-18, clock_threshold=FLIP_THRESHOLD, amplitude=AMPLITUDE, offset=0, glitch=0,
     envelope_start=0, envelope_end=0, envelope_tau=1e-10, output_tau=0,
-    receiver_offset=0.004, receiver_slope=0.026,
+    receiver_offset=0.004, receiver_slope=0.026, follower_vce=0.9, tail_vce=0.6,
 )
 RULE1_V = rule1_mv(BASE) / 1000
 
@@ -124,6 +125,12 @@ CASE_GLITCH = dict(BASE, glitch=0.5)
 CASE_RISING = dict(BASE, amplitude=0.2, envelope_start=0.5)
 CASE_FALLING = dict(BASE, amplitude=0.2, envelope_end=0.3)
 
+# One device's collector-emitter voltage above every other's, the CK2 follower's or the master
+# tail's, and the tail's just past the breakdown row
+CASE_FOLLOWER_VCE = stops_after(60, follower_vce=1.55, tail_vce=1.5)
+CASE_TAIL_VCE = stops_after(60, follower_vce=1.5, tail_vce=1.58)
+CASE_VCE_EDGE = stops_after(60, tail_vce=1.605)
+
 # Flat outputs and a clock that never stops: every point passes.
 CASE_ENDLESS = dict(BASE)
 
@@ -147,6 +154,7 @@ def start_runs(jobs, tmp_path_factory):
         "over": CASE_OVER, "short": CASE_SHORT, "offset_up": CASE_OFFSET_UP, "offset_down": CASE_OFFSET_DOWN,
         "pole": CASE_POLE, "glitch": CASE_GLITCH, "rising": CASE_RISING, "falling": CASE_FALLING,
         "endless": CASE_ENDLESS, "receiver_out": CASE_RECEIVER_OUT,
+        "follower_vce": CASE_FOLLOWER_VCE, "tail_vce": CASE_TAIL_VCE, "vce_edge": CASE_VCE_EDGE,
     }
     started = {name: start(jobs, top / name, case) for name, case in cases.items()}
     no_receiver = STANDIN.read_text().replace(".subckt cml_buf ", ".subckt cml_buf_standin ")
@@ -281,3 +289,18 @@ def test_a_deck_without_the_receiver_cell_fails(runs):
     status, log = runs["no_receiver"]
     assert status != 0 or errors(log), log[-2000:]
     assert "max_ghz" not in printed(log)
+
+
+@pytest.mark.parametrize("name, worst", [("follower_vce", 1.55), ("tail_vce", 1.58)])
+def test_the_largest_collector_emitter_voltage_of_any_device_is_printed(runs, name, worst):
+    values = passing(*runs[name])
+    assert values["max_ghz"] == [60]
+    assert values["vce_max_v"] == [pytest.approx(worst, abs=1e-4)]
+
+
+def test_a_collector_emitter_voltage_just_past_its_row_is_printed_past_it(runs):
+    values = passing(*runs["vce_edge"])
+    row = next(entry for entry in tomllib.loads((ROOT / "signoff" / "apexcml.toml").read_text())["spec"]
+               if entry["name"] == "breakdown_toggle_cml_dff")
+    assert row["at"] == {"vdd": 3.465, "temp": -40}
+    assert row["max"] < values["vce_max_v"][0] < row["max"] + 0.01
