@@ -117,7 +117,7 @@ def test_a_run_that_printed_too_little_fails():
 STANDIN = dict(
     clock_threshold=0.2, clock_tau=math.sqrt((0.36 / 0.2) ** 2 - 1) / (2 * math.pi * 61e9),
     amplitude=0.36, offset=0, glitch=0, envelope_start=0, envelope_end=0, envelope_tau=1e-10,
-    output_tau=0, receiver_offset=0.004, receiver_slope=0.026,
+    output_tau=0, receiver_offset=0.004, receiver_slope=0.026, follower_vce=0.9, tail_vce=0.6,
 )
 
 # Envelopes that rise or fall through the window under a clock that never stops. The flips come
