@@ -16,11 +16,25 @@ Eclk_n clk_n cm clk cm -1
 Xdut q_n q clk clk_n q q_n vcs vbb vcc 0 cml_dff
 Xnext next_n next q q_n next next_n vcs vbb vcc 0 cml_dff
 
-* The receiver for rule 1, an unloaded cml_buf on the same VCS, where a load's base current
-* would tilt the side share
+* The receiver for rule 1 is a pair like the one the divider drives, the clock or data pair of a
+* next stage: one-unit switches on two unit tails (2 mA), the densest receiving pair of the
+* library. It is built from kit devices with the fill of a one-level switch, unloaded, on the
+* same VCS, where a load's base current would tilt the side share.
+.subckt receiver_pair vcc a an y yn vcs
+XQ1 yn a ce 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2 y an ce 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XR1 vcc yn 0 rppd w=2u l=1.12u b=0
+XR2 vcc y 0 rppd w=2u l=1.12u b=0
+XR3 ce f1 0 rppd w=2u l=1.12u b=0
+XR4 f1 f2 0 rppd w=2u l=1.12u b=0
+XR5 f2 f3 0 rppd w=2u l=1.12u b=0
+XR6 f3 tc 0 rppd w=2u l=1.12u b=0
+XQT tc vcs te 0 npn13G2 Nx=2 le=0.9u we=0.07u
+XRT te 0 0 rppd w=2u l=1.12u b=0
+.ends
 Vreceiver receiver cm dc 0
 Ereceiver_n receiver_n cm receiver cm -1
-Xreceiver receiver receiver_n receiver_y receiver_y_n vcs vbb vcc 0 cml_buf
+Xreceiver vcc receiver receiver_n receiver_y receiver_y_n vcs receiver_pair
 
 * A divider has no reset and the circuit is symmetric in Q and Q_N, so each transient starts from
 * both dividers held at Q low rather than from a balanced operating point.
@@ -34,7 +48,7 @@ save xdut.ck2 xdut.ckn2 xdut.mt xdut.mh xdut.me xdut.m xdut.m_n xdut.mtc xdut.mt
 save xdut.st xdut.sh xdut.se xdut.stc xdut.ste
 
 * full switching of the receiver: 98 % of its current on one side, 1 mV steps of the differential
-dc vreceiver -0.2 0.2 0.5m
+dc vreceiver -0.3 0.3 0.5m
 let differential_mv = (v(receiver) - v(receiver_n)) * 1000
 let drop_y = v(vcc) - v(receiver_y)
 let drop_y_n = v(vcc) - v(receiver_y_n)

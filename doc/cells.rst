@@ -797,8 +797,10 @@ Each point runs 16 clock periods at 40 time steps a period, and the last 8 perio
 point passes when Q − Q_N crosses zero upward exactly 4 times in those 8 periods, and when in
 each of their four spans of two periods its highest value is at least the rule-1 swing and its
 lowest at most minus it. The rule-1 swing is 1.5 times the full-switching differential of the
-receiver, an unloaded cml_buf on the same VCS as in ``apexcml char``, swept from −400 mV to
-400 mV in 1 mV steps. max_ghz is the highest passing point itself, not an interpolation, so it
+receiver, a pair like the clock or data pair of the next stage that the divider drives: one-unit
+switches on two unit tails (2 mA), the densest receiving pair of the library (design review T4).
+It is built from kit devices with the fill of a one-level switch, unloaded, on the same VCS, and
+swept from −600 mV to 600 mV in 1 mV steps. max_ghz is the highest passing point itself, not an interpolation, so it
 may lie up to one step (2 GHz) under the true limit. Each point prints point_ghz,
 point_crossings and point_amplitude_mv, the least peak of the four spans, in the order visited.
 A search that finds no pass, no failure, or no pass and failure one step apart gives no max_ghz,

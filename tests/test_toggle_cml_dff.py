@@ -13,8 +13,14 @@ GRID = tuple(range(20, 201, 2))
 AMPLITUDE = 0.36
 
 
+# Full switching of the bench's receiver pair (kit devices, Nx = 1 on two unit tails) on the
+# stand-in's VCS of 38 % of VCC, as the limit case printed it. The pair is symmetric, so an input
+# offset moves one 98 % point out and the other in by as much.
+PAIR_MV = 163.597
+
+
 def full_switch_mv(case):
-    return (abs(case["receiver_offset"]) + case["receiver_slope"] * math.log(49)) * 1000
+    return PAIR_MV + abs(case["receiver_offset"]) * 1000
 
 
 def rule1_mv(case):
@@ -89,7 +95,7 @@ FLIP_THRESHOLD = 0.36 * math.sin(math.pi / 40)
 BASE = dict(
     clock_tau=1e-18, clock_threshold=FLIP_THRESHOLD, amplitude=AMPLITUDE, offset=0, glitch=0,
     envelope_start=0, envelope_end=0, envelope_tau=1e-10, output_tau=0,
-    receiver_offset=0.004, receiver_slope=0.026, follower_vce=0.9, tail_vce=0.6,
+    receiver_offset=0, follower_vce=0.9, tail_vce=0.6,
 )
 RULE1_V = rule1_mv(BASE) / 1000
 
@@ -109,9 +115,10 @@ CASE_STRETCH_UNDER = stops_after(108)
 CASE_OVER = stops_after(70, amplitude=RULE1_V + 0.0005)
 CASE_SHORT = stops_after(70, amplitude=RULE1_V - 0.0005)
 
-# Q - Q_N 20 mV above or under its middle, and the receiver's offset either way
-CASE_OFFSET_UP = stops_after(70, amplitude=RULE1_V + 0.0205, offset=0.02, receiver_offset=0.004)
-CASE_OFFSET_DOWN = stops_after(70, amplitude=RULE1_V + 0.0205, offset=-0.02, receiver_offset=-0.004)
+# Q - Q_N 20 mV above or under its middle, and a receiver offset either way, which widens the
+# receiver's full switching by 4 mV and the rule-1 swing by 6 mV
+CASE_OFFSET_UP = stops_after(70, amplitude=RULE1_V + 0.0265, offset=0.02, receiver_offset=0.004)
+CASE_OFFSET_DOWN = stops_after(70, amplitude=RULE1_V + 0.0265, offset=-0.02, receiver_offset=-0.004)
 
 # Outputs through one pole that leaves the least peak read at 60 GHz 4 mV over the rule-1 swing
 CASE_POLE = dict(BASE, output_tau=output_tau(BASE, 60, 4))
@@ -122,8 +129,8 @@ CASE_GLITCH = dict(BASE, glitch=0.5)
 # An envelope that rises or falls through the window, so the first or the last span is the least:
 # rising, the divider falls short at high frequencies, where the window comes early; falling, it
 # falls short already at 20 GHz.
-CASE_RISING = dict(BASE, amplitude=0.2, envelope_start=0.5)
-CASE_FALLING = dict(BASE, amplitude=0.2, envelope_end=0.3)
+CASE_RISING = dict(BASE, amplitude=1.267 * RULE1_V, envelope_start=0.5)
+CASE_FALLING = dict(BASE, amplitude=1.267 * RULE1_V, envelope_end=0.3)
 
 # One device's collector-emitter voltage above every other's, the CK2 follower's or the master
 # tail's, and the tail's just past the breakdown row
@@ -134,8 +141,9 @@ CASE_VCE_EDGE = stops_after(60, tail_vce=1.605)
 # Flat outputs and a clock that never stops: every point passes.
 CASE_ENDLESS = dict(BASE)
 
-# The receiver's 98 % point at 451 mV lies outside the sweep of +-400 mV.
-CASE_RECEIVER_OUT = dict(BASE, receiver_offset=0.35)
+# An input offset of 500 mV puts the receiver's 2 % point at -664 mV, outside the sweep of
+# +-600 mV.
+CASE_RECEIVER_OUT = dict(BASE, receiver_offset=0.5)
 
 
 def envelope(case, seconds):
@@ -143,8 +151,24 @@ def envelope(case, seconds):
     return 1 - case["envelope_start"] * decay - case["envelope_end"] * (1 - decay)
 
 
-def start(jobs, folder, case, standin=None):
-    return jobs.submit(run, folder, bench(DECK, case, standin if standin is not None else STANDIN.read_text()), 240)
+def deck(case, rename=None):
+    """The bench on the stand-in cells and the kit's models. A case with a receiver offset runs a
+    copy whose receiver pair sees its input through that offset, and rename changes a line of the
+    copy."""
+    text = bench(DECK, case, STANDIN.read_text(), models=True)
+    if case["receiver_offset"]:
+        line = "Xreceiver vcc receiver receiver_n receiver_y receiver_y_n vcs receiver_pair"
+        assert line in text
+        text = text.replace(line, "Vshift receiver_shifted receiver dc {receiver_offset}\n" + line.replace(
+            "vcc receiver receiver_n", "vcc receiver_shifted receiver_n"))
+    if rename:
+        assert rename[0] in text
+        text = text.replace(*rename)
+    return text
+
+
+def start(jobs, folder, case, rename=None):
+    return jobs.submit(run, folder, deck(case, rename), 240)
 
 
 def start_runs(jobs, tmp_path_factory):
@@ -157,8 +181,8 @@ def start_runs(jobs, tmp_path_factory):
         "follower_vce": CASE_FOLLOWER_VCE, "tail_vce": CASE_TAIL_VCE, "vce_edge": CASE_VCE_EDGE,
     }
     started = {name: start(jobs, top / name, case) for name, case in cases.items()}
-    no_receiver = STANDIN.read_text().replace(".subckt cml_buf ", ".subckt cml_buf_standin ")
-    started["no_receiver"] = start(jobs, top / "no_receiver", CASE_LIMIT, standin=no_receiver)
+    started["no_receiver"] = start(jobs, top / "no_receiver", CASE_LIMIT,
+                                   rename=(".subckt receiver_pair ", ".subckt receiver_pair_standin "))
     return started
 
 
@@ -197,13 +221,13 @@ def test_a_divider_that_stops_fails_on_its_count(runs, name, expected, row, met)
 @pytest.mark.parametrize("name, case", [("over", CASE_OVER), ("offset_up", CASE_OFFSET_UP), ("offset_down", CASE_OFFSET_DOWN)])
 def test_the_least_peak_just_over_the_rule1_swing_passes_in_both_orders(runs, name, case):
     values = passing(*runs[name])
-    assert values["full_switch_mv"] == [pytest.approx(full_switch_mv(case), abs=0.02)]
-    assert values["rule1_mv"] == [pytest.approx(rule1_mv(case), abs=0.03)]
+    assert values["full_switch_mv"] == [pytest.approx(full_switch_mv(case), abs=0.05)]
+    assert values["rule1_mv"] == [pytest.approx(rule1_mv(case), abs=0.08)]
     assert values["max_ghz"] == [70]
     swept = searched(up_to(70))
     assert values["point_ghz"] == swept
     passing_points = [read for read, ghz in zip(values["point_amplitude_mv"], swept) if ghz <= 70]
-    assert passing_points == pytest.approx([rule1_mv(BASE) + 0.5] * len(passing_points), abs=0.05)
+    assert passing_points == pytest.approx([rule1_mv(case) + 0.5] * len(passing_points), abs=0.1)
 
 
 def test_the_least_peak_just_under_the_rule1_swing_fails(runs):
@@ -281,7 +305,7 @@ def test_a_sweep_that_fails_at_its_first_point_gives_no_figure(runs):
 
 def test_a_receiver_switching_point_outside_the_sweep_fails(runs):
     status, log = runs["receiver_out"]
-    assert any("full_up" in line for line in errors(log)), log[-2000:]
+    assert any("full_down" in line for line in errors(log)), log[-2000:]
     assert "max_ghz" not in printed(log)
 
 

@@ -117,14 +117,14 @@ def test_a_run_that_printed_too_little_fails():
 STANDIN = dict(
     clock_threshold=0.2, clock_tau=math.sqrt((0.36 / 0.2) ** 2 - 1) / (2 * math.pi * 61e9),
     amplitude=0.36, offset=0, glitch=0, envelope_start=0, envelope_end=0, envelope_tau=1e-10,
-    output_tau=0, receiver_offset=0.004, receiver_slope=0.026, follower_vce=0.9, tail_vce=0.6,
+    output_tau=0, follower_vce=0.9, tail_vce=0.6,
 )
 
 # Envelopes that rise or fall through the window under a clock that never stops. The flips come
 # half a grid step of 160 points a period after the clock's zero crossings.
 ENDLESS = dict(STANDIN, clock_threshold=0.36 * math.sin(math.pi / 160), clock_tau=1e-18, envelope_tau=1e-9)
 RISING = dict(ENDLESS, envelope_start=0.5)
-FALLING = dict(ENDLESS, envelope_end=0.5)
+FALLING = dict(ENDLESS, envelope_end=0.3)
 
 
 def least_in_envelope_mv(case, ghz):

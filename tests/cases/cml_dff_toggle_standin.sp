@@ -47,16 +47,6 @@ Bst st VEE V = 2.3
 Bsh sh VEE V = 2.3
 .ends
 
-* stand-in for cml_buf: a logistic current split on equal loads
-.subckt cml_buf A A_N Y Y_N VCS VBB VCC VEE
-Bshare share VEE V = 1 / (1 + exp(-(V(A, A_N) - {receiver_offset}) / {receiver_slope}))
-Rload_y_n VCC Y_N 360
-Rload_y VCC Y 360
-Bside_a Y_N VEE I = 1m * V(share)
-Bside_a_n Y VEE I = 1m * (1 - V(share))
-Rvbb VBB VEE 1meg
-.ends
-
 * stand-in for bias_vcs: VCS at 38 % of VCC
 .subckt bias_vcs VCS VBB VCC VEE
 Esource VCS VEE VCC VEE 0.38
