@@ -45,7 +45,10 @@ let full_switch_mv = max(abs(full_d_up), abs(full_d_down))
 echo "full_switch_mv = $&full_switch_mv"
 set full_switch = $&full_switch_mv
 
-tran 5p 22n 0 5p
+* Read on a 5 ps grid with at most 2.5 ps between solutions. With two unit tails a latch, a
+* 5 ps largest step stopped the walk at a clock edge at ss ("timestep too small" in a follower);
+* at 2.5 ps and at 1 ps every figure agreed to five places.
+tran 5p 22n 0 2.5p
 linearize
 
 let swing = abs(v(q) - v(q_n)) * 1000

@@ -41,6 +41,7 @@ module Apex
 
   # via geometry
   VIA = 0.19
+  VIA_PITCH = VIA + 0.22
   TOPVIA1 = 0.42
 
   def self.um(value)
@@ -116,17 +117,20 @@ module Apex
     box(cell, :via2, x - 0.095, VCS_TRACK[0] + 0.2, x + 0.095, VCS_TRACK[0] + 0.39)
   end
 
-  # A unit tail on the middle line: degeneration to VEE, tail emitter to it through four cuts,
-  # base to the VCS track, and a fill of three half-unit segments from the tail collector up.
+  # A tail of `units` unit tails on the middle line: degeneration to VEE, tail emitter to it
+  # through two rows of cuts, base to the VCS track, and a fill of three segments (each Runit/2
+  # for a unit tail) from the tail collector up. The device and its resistors scale together.
   # Returns the tail device and the fill segments.
-  def self.unit_tail(cell, middle)
+  def self.tail(cell, middle, units)
     dev = Devices
-    unit = [1.0, 1.12]
-    fill_width = 2.0
+    length = 1.12
+    degeneration = 1.0 * units
+    fill_width = 2.0 * units
     gap = 0.86 + 0.30
-    q_tail = dev.npn(cell, middle, ROW_TAIL, 1)
-    r_tail = dev.rppd(cell, middle - unit[0] / 2, ROW_DEGENERATION, *unit)
-    fill = (0...3).map { |i| dev.rppd(cell, middle - fill_width / 2, 13.2 + i * (unit[1] + gap), fill_width, unit[1]) }
+    span = Devices::NPN_PITCH * (units - 1)
+    q_tail = dev.npn(cell, middle - span / 2, ROW_TAIL, units)
+    r_tail = dev.rppd(cell, middle - degeneration / 2, ROW_DEGENERATION, degeneration, length)
+    fill = (0...3).map { |i| dev.rppd(cell, middle - fill_width / 2, 13.2 + i * (length + gap), fill_width, length) }
     (0...2).each do |i|
       box(cell, :metal1, fill[i][:top].x1, fill[i][:top].y1, fill[i][:top].x2, fill[i + 1][:bottom].y2)
     end
@@ -134,14 +138,21 @@ module Apex
     box(cell, :metal1, r_tail[:bottom].x1, RAIL - 0.1, r_tail[:bottom].x2, r_tail[:bottom].y2)
     head = r_tail[:top]
     box(cell, :metal1, head.x1, head.y1, head.x2, head.y1 + 0.86)
+    columns = 2 * units
+    offsets = (0...columns).map { |i| VIA_PITCH * (i - (columns - 1) / 2.0) }
     [head.y1 + 0.20, head.y1 + 0.61].each do |y|
-      [-0.205, 0.205].each { |dx| via1(cell, middle + dx, y) }
+      offsets.each { |dx| via1(cell, middle + dx, y) }
     end
-    box(cell, :metal2, middle - 0.5, head.y1, middle + 0.5, q_tail[:emitter].y2)
+    strap = offsets.max + 0.295
+    box(cell, :metal2, middle - strap, head.y1, middle + strap, q_tail[:emitter].y2)
 
     tail_to_vcs(cell, q_tail[:base])
     box(cell, :metal1, middle - 0.5, q_tail[:collector].y1, middle + 0.5, fill[0][:bottom].y2)
     [q_tail, fill]
+  end
+
+  def self.unit_tail(cell, middle)
+    tail(cell, middle, 1)
   end
 
   def self.signal_pin(cell, name, track, label_y: nil)
@@ -153,8 +164,6 @@ module Apex
   # Metal1 at from_x up to the Metal4 track at x, with a column of cuts on every level
   # between y1 and y2. A single cut is about 9 ohm, and an output's whole load current
   # passes the stack in the extracted netlist, where the collector sits on the pin node.
-  VIA_PITCH = VIA + 0.22
-
   def self.stack_to_pin(cell, from_x, x, y1, y2, columns: 1)
     rows = ((y2 - y1 - 0.10 + 0.22) / VIA_PITCH).floor
     raise "stack_to_pin: #{y1}..#{y2} holds no cut" if rows < 1

@@ -1,12 +1,12 @@
-# cml_dff: master and slave latches on one unit tail each, clocked on level 2 through two followers
+# cml_dff: master and slave latches on two unit tails each, clocked on level 2 through two followers
 
 Apex.define("cml_dff") do |cell|
   dev = Apex::Devices
   width = 54.24
   margin = 0.32
   column = (0...8).map { |i| margin + 3.35 + dev.npn_width(1) * i }
-  unit = [1.0, 1.12]
-  pull_down = [0.5, 3.75]
+  load_size = [2.0, 1.12]
+  pull_down = [1.0, 3.75]
   # stacked resistors: bodies one length plus both heads and a gap apart
   gap = 0.86 + 0.30
   vcc_y = Apex::HEIGHT - Apex::RAIL + 0.1
@@ -37,7 +37,7 @@ Apex.define("cml_dff") do |cell|
   # latch core: tail, degeneration and fill on the middle line, clock pair, both level-1 pairs
   latch = lambda do |first, clock_pair, pairs|
     middle = (column[first + 1] + column[first + 2]) / 2
-    _q_tail, fill = Apex.unit_tail(cell, middle)
+    _q_tail, fill = Apex.tail(cell, middle, 2)
 
     # fill up to the clock pair's common emitter
     Apex.box(cell, :metal1, middle - 0.5, fill[2][:top].y1, middle + 0.5, common_join_y + 0.3)
@@ -124,10 +124,15 @@ Apex.define("cml_dff") do |cell|
   bar_y = { "M" => 33.10, "Q_N" => 33.10, "M_N" => 35.15, "Q" => 35.15 }
   taps = Hash.new { |hash, key| hash[key] = [] }
 
+  # Each load sits just above what its collector strap must reach, to keep the strap short: the
+  # master's over the level-1 row, the slave's over the band where Q and Q_N leave for their pins.
+  output_band = [35.75, 38.45]
+  load_y = { "M" => 36.10, "M_N" => 36.10, "Q" => output_band[1] + 0.65, "Q_N" => output_band[1] + 0.65 }
+
   loads = {}
   [[q5, "M_N"], [q6, "M"], [q13, "Q"], [q12, "Q_N"]].each do |q, name|
     x = q[:collector].cx
-    load = dev.rppd(cell, x - unit[0] / 2, Apex::ROW_LOAD, *unit)
+    load = dev.rppd(cell, x - load_size[0] / 2, load_y[name], *load_size)
     Apex.box(cell, :metal1, x - 0.5, q[:collector].y1, x + 0.5, load[:bottom].y2)
     Apex.box(cell, :metal1, load[:top].x1, load[:top].y1, load[:top].x2, vcc_y)
     via1_pair.call(x, bar_y[name])
@@ -164,9 +169,10 @@ Apex.define("cml_dff") do |cell|
   end
 
   # input risers: D and D_N between the master's track bases, CLK_N and CLK from the follower bases
-  # Each pair's two stacks take different heights, so that only the Metal4 pins lie side by side.
-  bands = { "D" => [35.75, 36.95], "D_N" => [37.25, 38.45], "CLK_N" => [35.75, 36.95], "CLK" => [37.25, 38.45],
-            "Q" => [35.75, 38.45], "Q_N" => [38.75, 41.45] }
+  # The free track between the two pins of a pair leaves room for both stacks at one height.
+  input_band = [35.75, 36.95]
+  bands = { "D" => input_band, "D_N" => input_band, "CLK_N" => input_band, "CLK" => input_band,
+            "Q" => output_band, "Q_N" => output_band }
   riser = {
     "D" => q5[:base].x2 + 0.85,
     "D_N" => q6[:base].x1 - 0.85,
@@ -175,8 +181,10 @@ Apex.define("cml_dff") do |cell|
   }
   Apex.base_risers(cell, riser, { "D" => q5, "D_N" => q6, "CLK_N" => q2, "CLK" => q1 }, bands)
 
-  # Metal4 pins, each pair on neighbouring tracks, reached by cut columns in their bands
-  tracks = { "D" => 41, "D_N" => 42, "CLK_N" => 55, "CLK" => 56, "Q" => 70, "Q_N" => 71 }
+  # Metal4 pins with one free track between the two of a pair. In a divider chain each Q node
+  # carries its own pin, the D_N pin it feeds and the next stage's CLK pin, and the coupling of
+  # each to its partner counts twice because the two sides move in opposite directions.
+  tracks = { "D" => 41, "D_N" => 43, "CLK_N" => 55, "CLK" => 57, "Q" => 70, "Q_N" => 72 }
   sources = riser.transform_values { |x| [x, 1] }
   sources["Q"] = [loads["Q"], 2]
   sources["Q_N"] = [loads["Q_N"], 2]
