@@ -66,7 +66,7 @@ class Flop:
     outputs: tuple = ("Q", "Q_N")
     tails: tuple = ("xq9", "xq16")
     tail_emitters: tuple = ("mte", "ste")
-    units: int = 2
+    units: int = 4
     vbb_below_vdd: float = VBB_BELOW_VDD
     area: float = 0.0
     ports: list = field(default_factory=list)

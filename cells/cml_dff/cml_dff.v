@@ -14,8 +14,8 @@ module cml_dff (D, D_N, CLK, CLK_N, Q, Q_N);
   assign Q_N = ~stored;
 
   specify
-    (posedge CLK => (Q +: D)) = (14.06, 14.82);
-    (posedge CLK => (Q_N -: D)) = (13.72, 16.28);
-    $setuphold(posedge CLK, D, 11.00, 0.84);
+    (posedge CLK => (Q +: D)) = (8.63, 9.53);
+    (posedge CLK => (Q_N -: D)) = (8.36, 9.92);
+    $setuphold(posedge CLK, D, 5.31, 2.41);
   endspecify
 endmodule
