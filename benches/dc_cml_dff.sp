@@ -26,6 +26,11 @@ Eclkn clk_n cm clk cm -1
 
 Xdut d d_n clk clk_n q q_n vcs vbb vcc_cell 0 cml_dff
 
+* The slave holds while CLK is low, so the first operating point has three solutions. With the
+* latches on two unit tails, one mismatch sample of 30 found none without a hint; the nodeset
+* only starts the search at Q low, and segment 0, which is not read, settles it.
+.nodeset v(q)={vdd - 0.36} v(q_n)={vdd}
+
 .control
 set num_threads = 1
 save all @q.xdut.xq9.qnpn13g2[ic] @q.xdut.xq16.qnpn13g2[ic]
