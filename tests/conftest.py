@@ -88,16 +88,16 @@ def without(name, text):
     return "\n".join(line for line in text.splitlines() if not line.startswith(f"char.{name} = ")) + "\n"
 
 
-def unequal_states(text, small, large, supply):
+def unequal_states(text, small, large, supply, tail=("1.9", "2.1")):
     """Two DC states with different swing, tail and supply figures, the smaller named first."""
-    for key, (low, high) in (("swing_mv", ("340.5", "380.25")), ("tail_ma", ("1.9", "2.1")), ("supply_ma", supply)):
+    for key, (low, high) in (("swing_mv", ("340.5", "380.25")), ("tail_ma", tail), ("supply_ma", supply)):
         text = with_line(f"dc.{small}.{key}", low, with_line(f"dc.{large}.{key}", high, text))
     return text
 
 
-def check_unequal_states(data, supply):
+def check_unequal_states(data, supply, tail=("1.9", "2.1")):
     assert (data["swing_min_mv"], data["swing_max_mv"]) == (340.5, 380.25)
-    assert (data["tail_min_ma"], data["tail_max_ma"]) == (1.9, 2.1)
+    assert (data["tail_min_ma"], data["tail_max_ma"]) == tuple(float(value) for value in tail)
     assert data["supply_ma"] == float(supply[1])
 
 

@@ -141,8 +141,9 @@ def test_a_table_entry_that_is_not_positive_fails():
 
 @pytest.mark.parametrize("order", [("c0d0q0", "c1d1q1"), ("c1d1q1", "c0d0q0")])
 def test_least_and_greatest_of_unequal_states_in_both_orders(order):
-    text = unequal_states(RECORDED, *order, supply=("2.5", "3.5"))
-    check_unequal_states(flipflop.results(FLOP, CORNER, session(text)), ("2.5", "3.5"))
+    # both latch tails together, 4.03 mA in the recording
+    text = unequal_states(RECORDED, *order, supply=("5.5", "6.5"), tail=("3.9", "4.1"))
+    check_unequal_states(flipflop.results(FLOP, CORNER, session(text)), ("5.5", "6.5"), tail=("3.9", "4.1"))
 
 
 def test_a_toggle_figure_that_disagrees_with_its_points_fails():

@@ -381,17 +381,17 @@ def test_kit_row_of_the_readme(tmp_path):
     done = run_apexcml("rail", "--cells", "20", "--droop-pct", "1", "--layer", "TopMetal2", "--judge",
                        "--run", str(tmp_path / "run"), cwd=ROOT)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "row: 20 cml_dff, 3.645 mA each, 54.24 um apart" in done.stdout
+    assert "row: 20 cml_dff, 7.170 mA each, 54.24 um apart" in done.stdout
     figures = figures_of(done)
-    # 20 x 3.645 mA into one feed, and the bias group sets the width
-    assert figures["feed_ma"] == pytest.approx(72.9)
+    # 20 x 7.170 mA into one feed, and the bias group sets the width
+    assert figures["feed_ma"] == pytest.approx(143.4)
     assert figures["bias_group_mv"] <= 5.0 < figures["bias_group_mv"] + 0.01
     assert figures["agreement_pct"] < 0.01
     assert all(line.startswith("holds") for line in done.stdout.splitlines() if line.startswith(("holds", "miss")))
 
 
 @needs_ngspice
-@pytest.mark.parametrize("width, status", [(97.5, 1), (97.7, 0)])
+@pytest.mark.parametrize("width, status", [(191.9, 1), (192.1, 0)])
 def test_judged_width_just_past_the_group_limit(tmp_path, width, status):
     done = run_apexcml("rail", "--cells", "20", "--layer", "TopMetal2", "--judge", "--width-um", str(width),
                        "--run", str(tmp_path / "run"), cwd=ROOT)
@@ -400,7 +400,7 @@ def test_judged_width_just_past_the_group_limit(tmp_path, width, status):
 
 
 @needs_ngspice
-@pytest.mark.parametrize("width, status", [(25.0, 1), (25.1, 0)])
+@pytest.mark.parametrize("width, status", [(49.2, 1), (49.3, 0)])
 def test_judged_width_just_past_one_percent(tmp_path, width, status):
     # groups of two keep the group difference under 5 mV, so the row droop decides
     done = run_apexcml("rail", "--cells", "20", "--layer", "TopMetal2", "--group", "2", "--judge",
@@ -428,10 +428,10 @@ def test_the_signoff_deck_includes_the_header_the_netlist_and_the_bias_fixture()
 @pytest.mark.parametrize("order", [("c1d0q0", "c1d1q1"), ("c1d1q1", "c1d0q0")])
 def test_the_greatest_current_of_unequal_states_in_both_orders(tmp_path, monkeypatch, order):
     # the two highest states of the walk, the greater one met first or last
-    text = unequal_states(RECORDED, *order, supply=("3.45", "3.5"))
+    text = unequal_states(RECORDED, *order, supply=("6.25", "6.3"), tail=("3.9", "4.1"))
     monkeypatch.setattr(char, "ngspice", lambda folder, decks, main: text)
     cell, extracted = rail.current_session("cml_dff", STANDIN, BIAS)
-    assert rail.cell_current(cell, rail.header_corner(HEADER, 3.3, 27), extracted, tmp_path) == (3.5, order[1])
+    assert rail.cell_current(cell, rail.header_corner(HEADER, 3.3, 27), extracted, tmp_path) == (6.3, order[1])
 
 
 def test_no_current_from_vcc_fails(tmp_path, monkeypatch):
@@ -453,7 +453,7 @@ sys.exit(int(os.environ.get("STANDIN_STATUS", "0")))
 @pytest.mark.parametrize("text, status, message", [
     (without("dc.c1d0q1.supply_ma", RECORDED), 0, "the session printed no char.dc.c1d0q1.supply_ma"),
     (with_line("dc.c1d1q1.supply_ma", "3.1x", RECORDED), 0, "char.dc.c1d1q1.supply_ma is not a number: '3.1x'"),
-    (RECORDED.replace("char.dc.c0d1q0.supply_ma = ", "char.dc.c0d1q0.supply_ma "), 0, "is not a figure: char.dc.c0d1q0.supply_ma 3.13423"),
+    (RECORDED.replace("char.dc.c0d1q0.supply_ma = ", "char.dc.c0d1q0.supply_ma "), 0, "is not a figure: char.dc.c0d1q0.supply_ma 6.17868"),
     (without("done", RECORDED), 0, "the session ended before its last figure"),
     (RECORDED, 1, "ngspice exited with status 1"),
 ])
