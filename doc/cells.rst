@@ -647,63 +647,94 @@ the falling edge enters the cascode's emitter alone.
 cml_dff
 -------
 
-Q = D at the rising edge of CLK, a master-slave flip-flop on two unit tails with no reset. The
-followers XQ1 and XQ2 take the clock one Vbe down to level 2 (CK2 and CKN2) for both latches.
-The master (XQ3 to XQ9) tracks D while CLK is low and holds M and M_N through its cross-coupled
-pair while CLK is high. The slave (XQ10 to XQ16) tracks M and M_N while CLK is high and holds Q
-while CLK is low. Each latch is a two-drop cell like cml_and2 and has the same fill of
-1.5·Runit.
+Q = D at the rising edge of CLK, a master-slave flip-flop with no reset whose latches run on two
+unit tails each (m = 2, 2 mA a latch). The followers XQ1 and XQ2 take the clock one Vbe down to
+level 2 (CK2 and CKN2) for both latches. The master (XQ3 to XQ9) tracks D while CLK is low and
+holds M and M_N through its cross-coupled pair while CLK is high. The slave (XQ10 to XQ16)
+tracks M and M_N while CLK is high and holds Q while CLK is low. Each latch is a two-drop cell
+like cml_and2, so its fill is 1.5·Runit/m, three segments of Runit/4.
 
 =========  ===================  ==========================================
 Device     Size                 Connects
 =========  ===================  ==========================================
 XQ1, 2     npn13G2 Nx = 1       followers: CLK to CK2, CLK_N to CKN2
-XR1–4      rppd 0.5 × 3.75 µm   follower pull-downs, two segments each
+XR1–4      rppd 1 × 3.75 µm     follower pull-downs, two segments each
 XQ3, 4     npn13G2 Nx = 1       master clock pair: CKN2 to track, CK2 to hold
 XQ5, 6     npn13G2 Nx = 1       master track pair on D and D_N
 XQ7, 8     npn13G2 Nx = 1       master hold pair, bases on M and M_N
-XQ9        npn13G2 Nx = 1       master tail
+XQ9        npn13G2 Nx = 2       master tail
 XQ10, 11   npn13G2 Nx = 1       slave clock pair: CK2 to track, CKN2 to hold
 XQ12, 13   npn13G2 Nx = 1       slave track pair on M and M_N
 XQ14, 15   npn13G2 Nx = 1       slave hold pair, bases on Q and Q_N
-XQ16       npn13G2 Nx = 1       slave tail
-XR5, 6     rppd 1 × 1.12 µm     master loads to M_N and M
-XR11, 12   rppd 1 × 1.12 µm     slave loads to Q_N and Q
-XR7–9,     rppd 2 × 1.12 µm     fills, three half-unit segments each
+XQ16       npn13G2 Nx = 2       slave tail
+XR5, 6     rppd 2 × 1.12 µm     master loads to M_N and M
+XR11, 12   rppd 2 × 1.12 µm     slave loads to Q_N and Q
+XR7–9,     rppd 4 × 1.12 µm     fills, three quarter-unit segments each
 XR13–15
-XR10, 16   rppd 1 × 1.12 µm     degenerations
+XR10, 16   rppd 2 × 1.12 µm     degenerations
 =========  ===================  ==========================================
 
-Each follower drives the clock bases of both latches, so its pull-down is half as long as in
-cml_and2 and carries twice the current, about 0.55 mA at tt. In a study run on the schematic
-(a divider deck of our own with a cml_dff as its load, stepped by 10 GHz, not kept in the
-repository) the divider still divided at 80 GHz with these pull-downs and at 70 GHz with those
-of cml_and2.
+The switches stay at Nx = 1 and carry 2 mA each. Current density, not device size, buys the
+speed here: in the plan's probe (apexcml architecture, Cells) the same 2 mA on Nx = 2 switches
+lost most of the gain. Each follower drives the clock bases of both latches, and its
+pull-down is sized so that it keeps the first version's ratio of follower current to latch
+current. It carries about 1.07 mA at tt against 2.02 mA in a latch (0.55 mA against 1.02 mA
+before).
 
-The cell is 54.24 µm × 48.30 µm. The master is drawn on the left and the slave on the right,
-each with its tail, degeneration and fill under its clock pair, and the followers sit between
-them in the level-2 row. CK2 crosses the cell on Metal1 and CKN2 on Metal2 under the level-2
-bases, and M, M_N, Q and Q_N run on Metal2 bars over the level-1 row. The pins are D and D_N on
-tracks 41 and 42, CLK_N and CLK on 55 and 56, and Q and Q_N on 70 and 71.
+The first version ran each latch on one unit tail and divided up to 76 GHz at tt on its
+schematic and 44 GHz on its extracted layout (design review, D1 and D2). It had the same
+devices with the tails at Nx = 1 and every resistor at half the width.
 
-The layout costs the divider 40 % of its speed (76 GHz on the schematic, 44 GHz extracted, in
-toggle_cml_dff at tt). Only wiring capacitance matters, and only on the output side. In study
-runs of the bench's divider on edited copies of the extracted netlist (not kept), it divided as
-the schematic does with every wiring capacitance removed and no faster with every wire
-resistance shorted. Removing the wiring of M and M_N alone left it at 44 GHz, and removing that
-of Q, Q_N, D, D_N, CLK and CLK_N gave 68 GHz. In the divider chain each Q node carries its own
-pin pair, the D_N pin it feeds back to and the next stage's CLK pin. The template puts the two
-pins of a pair on neighbouring Metal4 tracks, which couple by about 1.3 fF, and the coupling
-counts twice because the two sides swing in opposite directions. With only those three pin
-pairs left of the wiring the divider reached 58 GHz, so the binding rate needs a pin rule of
-its own for this cell as well as less wiring (design review, row D1).
+Layout
+~~~~~~
 
-A second floorplan was drawn and checked (DRC, LVS and the bias-rail deck clean) but not taken:
-ten devices on level 1 with the followers beside the master and the slave's hold pair between
-its track devices, 67.68 µm wide. It cut the wiring of Q from 7.7 fF to 5.9 fF and of CLK from
-4.2 fF to 2.9 fF, and toggle_cml_dff gave 48 GHz at tt and 28 GHz at ss against 44 GHz and
-24 GHz. A variant of it with a free track between the pins of each pair reached 54 GHz. Neither
-meets the row, and the first costs 25 % more area, so the cell keeps the smaller layout.
+The cell is 54.24 µm × 48.30 µm (2619.79 µm²), as before, because the level-1 row of eight
+Nx = 1 devices still sets the width. The master is drawn on the left and the slave on the
+right, each with its tail (now Nx = 2), degeneration and fill on the middle line under its
+clock pair, and the followers sit between the latches in the level-2 row, next to the clock
+devices they drive. CK2 crosses the cell on Metal1 and CKN2 on Metal2 under the level-2 bases,
+and M, M_N, Q and Q_N run on Metal2 bars over the level-1 row.
+
+Two things changed against the first layout, both to cut the charge on the Q side:
+
+* Each load sits just above the point that its collector strap must reach. The master's loads
+  are right over the level-1 row, and the slave's are over the band where Q and Q_N leave for
+  their pins. In the first layout every load sat at the top of the cell at the end of a 10 µm
+  strap.
+* The two pins of each pair have one free Metal4 track between them: D and D_N on tracks 41 and
+  43, CLK_N and CLK on 55 and 57, and Q and Q_N on 70 and 72. This is the divider's own pin
+  rule (apexcml architecture, Template). Both stacks of a pair now fit at one height.
+
+``python3 benches/study/wiring.py`` sums the wiring capacitance of chosen nets in
+build/extracted/cml_dff.spice, over every piece of each net (NET and NET__*). Ground is the
+capacitance to VCC, VEE and the bias tracks, which do not move, and coupling is that to every
+other net. A capacitor between two pieces of the same net is left out. The first version was
+extracted from main at 0804ad4 and the second at 0ceef22, both with ``make extract``:
+
+=======  ========================  ========================  ===============================
+Net      First version (fF),       Two unit tails (fF),      Largest coupling, first / now
+         ground + coupling         ground + coupling         (fF)
+=======  ========================  ========================  ===============================
+Q        4.16 + 3.51 = 7.67        3.73 + 3.12 = 6.85        Q_N, 2.17 / 1.77
+Q_N      3.29 + 3.08 = 6.37        2.76 + 2.73 = 5.49        Q, 2.17 / 1.77
+M        3.78 + 3.88 = 7.66        3.14 + 3.78 = 6.92        M_N, 1.30 / 1.28
+M_N      3.89 + 3.36 = 7.24        3.27 + 3.50 = 6.77        M, 1.30 / 1.28
+CK2      2.75 + 1.72 = 4.47        2.77 + 1.83 = 4.60        CKN2, 0.48 / 0.53
+CKN2     2.74 + 1.52 = 4.27        2.72 + 1.69 = 4.41        CK2, 0.48 / 0.53
+D        0.99 + 2.29 = 3.28        0.98 + 1.46 = 2.44        D_N, 1.46 / 0.65
+D_N      1.10 + 2.19 = 3.29        0.92 + 1.45 = 2.38        D, 1.46 / 0.65
+CLK      1.37 + 2.82 = 4.19        1.19 + 2.02 = 3.21        CLK_N, 1.71 / 0.89
+CLK_N    1.84 + 2.45 = 4.29        1.83 + 1.62 = 3.44        CLK, 1.71 / 0.89
+=======  ========================  ========================  ===============================
+
+In a divider chain each Q node carries its own wiring, the D_N it feeds back to and the next
+stage's CLK, so the Q side counts: 15.2 fF before and 12.4 fF now. The coupling inside each
+pair counts twice, because the two sides move in opposite directions. The free track about halved it
+on D and CLK. Between Q and Q_N it fell only from 2.17 to 1.77 fF. We have not split the rest
+by layer, but the Q and Q_N bars run side by side over the slave's last three columns and are
+the likely next lever. The clock lines gained
+0.1 fF from the wider pull-down heads. tests/test_wiring.py holds the script to a hand sum on
+tests/cases/wiring_tiny.spice and makes it fail on a missing net or a garbled capacitor.
 
 DC bench
 ~~~~~~~~
@@ -721,11 +752,14 @@ CLK       0    1    1    1    0    0    1    1    1    0    0
 Stored Q  –    0    0    0    0    0    1    1    1    1    1
 ========  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===
 
-Segment 0 starts from the operating point, where the slave may sit between its states, so it is
-not read. Segments 3 and 8 return D to the held master state before CLK falls, so that no clock
-edge meets a moving D. They repeat segments 1 and 6, and segments 1 to 10 hold all eight
-combinations of D, CLK and stored Q. The transient runs at 5 ps steps, and every figure is read
-1.9 ns into its segment.
+Segment 0 starts from the operating point, which a nodeset starts at Q low, and it is not read.
+Segments 3 and 8 return D to the held master state before CLK falls, so that no clock edge meets
+a moving D. They repeat segments 1 and 6, and segments 1 to 10 hold all eight combinations of D,
+CLK and stored Q. Every figure is read 1.9 ns into its segment on a 5 ps grid, and ngspice takes
+at most 2.5 ps between solutions. With the 5 ps largest step of the first version the walk of the
+two-unit latches stopped at a clock edge at ss with "timestep too small", on the schematic and
+on the extracted netlist, while 2.5 ps and 1 ps gave the same figures to five places. The
+nodeset came in because one mismatch sample of 30 found no first operating point without it.
 
 In each segment the bench prints the swing (swing_mv), the tail current (tail_ma) and the
 differentials of Q and of the master (q_v, m_v). The tail current is the sum of the collector
@@ -742,37 +776,46 @@ master is a plain current switch, so a DC sweep of the D differential from −50
 1 mV steps finds where 98 % of its current is on one side, from the load drops of M and M_N. The
 sweep runs before the transient. When it ran after the transient, ngspice settled on an operating
 point with M at 2.30 V and M_N at 2.20 V, where the share stayed between 0.48 and 0.52, so the
-measure failed.
+measure failed. At 2 mA on an Nx = 1 pair the full-switching differential is wider than at 1 mA
+(163.7 mV against 134.7 mV at tt), which is the plan's reason for taking rule 1 at the highest
+current of any receiving pair.
 
 The probes and inner nets use the schematic's names (v(xdut.mt) and so on). In the extracted
-cml_and2 that ``signoff extract`` writes, the devices keep the schematic's names and the inner nets
-their labels, which is why the tail probe of dc_cml_and2 works on it. dc_cml_dff needs the same of
-the extracted cml_dff.
+netlist that ``signoff extract`` writes, the devices keep the schematic's names and the inner nets
+their labels, which is why the tail probes work on it.
 
-The rows below come from the last whole ``signoff run signoff/apexcml.toml`` on the extracted
-layout (spec/values.csv), which runs the 3.465 V points for the breakdown row as well. The
-schematic rows were printed by ``signoff sim signoff/apexcml.toml dc_cml_dff --corner tt,ss
---schematic``.
+The rows below were printed at c7b2bf7 by ``signoff sim signoff/apexcml.toml dc_cml_dff`` (tt and
+ss, and the 3.465 V points that the breakdown row adds) and by the same command with
+``--schematic``:
 
 ==============================  =============  =========  ==============  ======  ============  ========  ========
 Point                           Swing (mV)     Tail (mA)  Full switching  Margin  Largest       Tail      Supply
                                                           (mV)                    Vce (V)       Vce (V)   (mA)
 ==============================  =============  =========  ==============  ======  ============  ========  ========
-tt, extracted                   368.2–369.0    2.036      134.7           2.73    1.204 (XQ2)   0.634     3.136
-ss, extracted                   349.0–350.9    1.802      173.8           2.01    1.126 (XQ2)   0.655     2.754
-tt, 3.465 V, extracted          –              2.108      135.9           2.81    1.208 (XQ2)   0.761     3.287
-ss, 3.465 V, extracted          –              1.954      176.9           2.14    1.134 (XQ2)   0.897     3.046
-tt, schematic                   362.7–363.3    2.037      133.9           2.71    1.205 (XQ2)   0.649     3.147
-ss, schematic                   344.1–345.9    1.807      173.0           1.99    1.126 (XQ2)   0.667     2.767
+tt, extracted                   370.0–371.4    4.033      163.7           2.26    1.235 (XQ2)   0.545     6.182
+ss, extracted                   349.3–352.2    3.570      205.8           1.70    1.164 (XQ2)   0.551     5.421
+tt, 3.465 V, extracted          383.2–384.7    4.177      165.9           2.31    1.239 (XQ2)   0.670     6.481
+ss, 3.465 V, extracted          378.5–381.9    3.870      211.2           1.79    1.174 (XQ2)   0.787     5.997
+tt, schematic                   362.1–362.9    4.053      162.5           2.23    1.236 (XQ2)   0.564     6.217
+ss, schematic                   342.2–344.7    3.593      204.1           1.68    1.164 (XQ2)   0.567     5.457
 ==============================  =============  =========  ==============  ======  ============  ========  ========
 
-No segment was wrong. The largest Vce belongs to the clock follower whose input is low, 0.36 V plus
-a follower Vbe as in cml_and2, and the level-2 clock pairs follow at 1.15 V to 1.16 V (tt). No junction is
-reverse biased. The least forward bias, 0.21 V at tt and 0.11 V at ss, is that of a latch pair
-without current, whose common emitter floats a small Vbe below the higher of its bases. With
-``signoff sim signoff/apexcml.toml dc_bias_vcs --corner tt,ss --schematic`` the unit tail carries
-1.019 mA at tt and 0.899 mA at ss, so two units are 2.038 mA and 1.798 mA, against 2.037 mA and
-1.807 mA here.
+No segment was wrong, and every row of the specification holds except tail_cml_dff. The
+largest Vce still belongs to the clock follower whose input is low, and the clock pairs follow
+at 1.22 V (tt). No junction is reverse biased (the largest reverse Vbe is −0.16 V). The tail
+Vce is about 0.09 V lower than in the first version (0.545 V against 0.634 V at tt). The fill
+drops the same voltage as before, so the loss is mostly the larger Vbe of the follower and of
+the level-2 clock device, which carry twice their former current on the same Nx = 1 device. The extracted swing is 2.2 % above the schematic's at tt, against
+1.5 % before, because each load is half the resistance and the pin stack in series with it is
+the same.
+
+The tail current is the sum of both latches, 4 × I_unit, and the locked row tail_cml_dff is
+written for 2 × I_unit (1.7 mA to 2.3 mA), so it misses at every point. The figure is 4.033 mA at
+tt and 3.570 mA at ss. With ``signoff sim signoff/apexcml.toml dc_bias_vcs --corner tt,ss
+--schematic`` the unit tail carries 1.019 mA at tt and 0.899 mA at ss, so four units are
+4.076 mA and 3.596 mA, against 4.053 mA and 3.593 mA in the schematic rows above. The mismatch
+row tail_mismatch_cml_dff in signoff/apexcml.toml has the same 2 × I_unit bounds and misses the
+same way (Datasheet, Mismatch).
 
 Toggle bench
 ~~~~~~~~~~~~
@@ -796,25 +839,31 @@ point_ghz, point_crossings and point_amplitude_mv, the least peak of the four sp
 fails at its first point or passes every point gives no max_ghz, because a deliberately failing
 measure voids the run.
 
-The extracted rows come from the last whole ``signoff run signoff/apexcml.toml``, and the
-schematic rows were printed by ``signoff sim signoff/apexcml.toml toggle_cml_dff --schematic`` with
-the corner option in the first column. The run time is the wall time of that command on this
-machine, one ngspice thread.
+The extracted rows were printed at 0ceef22 by ``signoff sim signoff/apexcml.toml toggle_cml_dff
+--corner tt`` and ``--corner ss``, and the schematic rows by the same command with
+``--schematic``:
 
-=====================  ==============  ======  =======  ================  ================  ======  ========
-Options                Full switching  Rule 1  max_ghz  Least peak at     Least peak one    Points  Run time
+=====================  ==============  ======  =======  ================  ================  ======
+Options                Full switching  Rule 1  max_ghz  Least peak at     Least peak one    Points
                        (mV)            (mV)             max_ghz (mV)      step above (mV)
-=====================  ==============  ======  =======  ================  ================  ======  ========
-tt, extracted          133.4           200.1   44       200.1             188.4             14      –
-ss, extracted          172.5           258.8   24       267.8             253.5             4       –
-``--corner tt``        133.4           200.1   76       203.8             191.2             30      40 s
-``--corner ss``        172.6           258.9   42       267.5             256.2             13      40 s
-=====================  ==============  ======  =======  ================  ================  ======  ========
+=====================  ==============  ======  =======  ================  ================  ======
+tt, extracted          133.4           200.1   78       205.3             195.9             31
+ss, extracted          172.5           258.8   46       265.1             253.3             15
+tt, schematic          133.4           200.1   112      204.8             193.5             48
+ss, schematic          172.6           258.8   64       267.7             258.1             24
+=====================  ==============  ======  =======  ================  ================  ======
 
-At both corners and on both netlists the divider still divides at the failing point (4 crossings).
-It fails on the swing, which falls by 9 mV to 14 mV a step near the limit. Every rate is under the
-60 GHz floor of toggle_cml_dff except the schematic's at tt. At ss the rule-1 swing is 259 mV,
-because the full-switching differential widens at 125 °C.
+The first version gave 44 and 24 GHz extracted and 76 and 42 GHz on its schematic. At both
+corners and on both netlists the divider still divides at the failing point (4 crossings) and
+fails on the swing. The 60 GHz row of toggle_cml_dff now holds at tt and misses at ss, as the
+plan expected, and the 110 GHz stretch row misses at both. The layout still costs 28 % to 30 %
+of the schematic's rate, against 42 % to 43 % before.
+
+The rule-1 swing of the bench comes from a receiver at 1 mA a device. In the divider Q feeds the
+D_N pair of its own master at 2 mA, whose full-switching differential is 163.7 mV at tt and
+205.8 mV at ss (DC bench above). Against 1.5 times that, 245.5 mV and 308.7 mV, the extracted
+points pass up to 68 GHz at tt and 36 GHz at ss. The bench keeps the library's rule until the
+plan's rule-1 figure at 2 mA is taken (design review, T4 and D4).
 
 The second simulation, ``python3 benches/study/toggle_second.py RUNFOLDER VALUES_CSV --corner C``,
 reads max_ghz from the spec/values.csv that signoff left and runs the same circuit at max_ghz and
@@ -822,22 +871,18 @@ one step above, each for 64 periods at 160 time steps a period, with the last 32
 the same test. It takes the schematic or the extracted netlists as that file's netlist column says,
 and it exits non-zero with one line unless the divider passes at max_ghz and fails one step above.
 Its code is apexcml/toggle.py, which ``make crosscheck`` also runs at tt on char's own run
-of the bench on the extracted netlists (Datasheet, Second look). Run on the schematic values
-above, the script printed the schematic rows below. The tt, extracted row is from the last
-``make crosscheck`` and the ss, extracted row from an earlier version of it that ran the divider
-at both corners:
+of the bench on the extracted netlists (Datasheet, Second look). Run on the extracted values
+above, it printed:
 
 =====================  ========================  ====================================  ========
 Corner                 At max_ghz                One step above                        Run time
 =====================  ========================  ====================================  ========
-tt, schematic          76 GHz, 206.1 mV          78 GHz, 196.4 mV, 16 of 16 crossings  29 s
-ss, schematic          42 GHz, 268.0 mV          44 GHz, 256.7 mV, 16 of 16 crossings  43 s
-tt, extracted          44 GHz, 200.9 mV          46 GHz, 188.9 mV, 16 of 16 crossings  –
-ss, extracted          24 GHz, 268.3 mV          26 GHz, 254.1 mV, 16 of 16 crossings  –
+tt, extracted          78 GHz, 206.6 mV          80 GHz, 196.9 mV, 16 of 16 crossings  104 s
+ss, extracted          46 GHz, 265.8 mV          48 GHz, 254.4 mV, 16 of 16 crossings  144 s
 =====================  ========================  ====================================  ========
 
-The longer and finer runs read 0.5 mV to 5.2 mV more than the bench at the same frequency, and
-every limit stands.
+The longer and finer runs read 0.7 mV to 1.3 mV more than the bench at the same frequency, and
+both limits stand.
 
 tests/test_dc_cml_dff.py, tests/test_toggle_cml_dff.py and tests/test_toggle_second.py run the decks
 and the script on behavioural stand-ins (tests/cases/cml_dff_standin.sp and
