@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 
 import pytest
 from conftest import CASES, ROOT
@@ -12,8 +13,14 @@ GRID = tuple(range(20, 201, 2))
 AMPLITUDE = 0.36
 
 
+# Full switching of the bench's receiver pair (kit devices, Nx = 1 on two unit tails) on the
+# stand-in's VCS of 38 % of VCC, as the limit case printed it. The pair is symmetric, so an input
+# offset moves one 98 % point out and the other in by as much.
+PAIR_MV = 163.597
+
+
 def full_switch_mv(case):
-    return (abs(case["receiver_offset"]) + case["receiver_slope"] * math.log(49)) * 1000
+    return PAIR_MV + abs(case["receiver_offset"]) * 1000
 
 
 def rule1_mv(case):
@@ -59,13 +66,36 @@ def last_pass(passes):
     raise AssertionError("the stand-in passes the whole grid")
 
 
+def searched(passes):
+    """Points in the order that the bench's search visits them: from 40 GHz up or down in 16 GHz
+    steps to a bracket, then halved on the 2 GHz grid, 20 points at most."""
+    visited, passed, failed, ghz = [], 0, 0, 40
+    while ghz and len(visited) < 20:
+        visited.append(ghz)
+        if passes(ghz):
+            passed = ghz
+        else:
+            failed = ghz
+        following = 0
+        if passed and failed:
+            if failed - passed > 3:
+                following = passed + 2 * ((failed - passed) // 4)
+        else:
+            if not failed and ghz < 200:
+                following = min(ghz + 16, 200)
+            if not passed and ghz > 20:
+                following = max(ghz - 16, 20)
+        ghz = following
+    return visited
+
+
 # The flips come T / 80 after the clock's zero crossings, half a grid step past a grid point.
 FLIP_THRESHOLD = 0.36 * math.sin(math.pi / 40)
 
 BASE = dict(
     clock_tau=1e-18, clock_threshold=FLIP_THRESHOLD, amplitude=AMPLITUDE, offset=0, glitch=0,
     envelope_start=0, envelope_end=0, envelope_tau=1e-10, output_tau=0,
-    receiver_offset=0.004, receiver_slope=0.026,
+    receiver_offset=0, follower_vce=0.9, tail_vce=0.6,
 )
 RULE1_V = rule1_mv(BASE) / 1000
 
@@ -85,9 +115,10 @@ CASE_STRETCH_UNDER = stops_after(108)
 CASE_OVER = stops_after(70, amplitude=RULE1_V + 0.0005)
 CASE_SHORT = stops_after(70, amplitude=RULE1_V - 0.0005)
 
-# Q - Q_N 20 mV above or under its middle, and the receiver's offset either way
-CASE_OFFSET_UP = stops_after(70, amplitude=RULE1_V + 0.0205, offset=0.02, receiver_offset=0.004)
-CASE_OFFSET_DOWN = stops_after(70, amplitude=RULE1_V + 0.0205, offset=-0.02, receiver_offset=-0.004)
+# Q - Q_N 20 mV above or under its middle, and a receiver offset either way, which widens the
+# receiver's full switching by 4 mV and the rule-1 swing by 6 mV
+CASE_OFFSET_UP = stops_after(70, amplitude=RULE1_V + 0.0265, offset=0.02, receiver_offset=0.004)
+CASE_OFFSET_DOWN = stops_after(70, amplitude=RULE1_V + 0.0265, offset=-0.02, receiver_offset=-0.004)
 
 # Outputs through one pole that leaves the least peak read at 60 GHz 4 mV over the rule-1 swing
 CASE_POLE = dict(BASE, output_tau=output_tau(BASE, 60, 4))
@@ -98,14 +129,21 @@ CASE_GLITCH = dict(BASE, glitch=0.5)
 # An envelope that rises or falls through the window, so the first or the last span is the least:
 # rising, the divider falls short at high frequencies, where the window comes early; falling, it
 # falls short already at 20 GHz.
-CASE_RISING = dict(BASE, amplitude=0.2, envelope_start=0.5)
-CASE_FALLING = dict(BASE, amplitude=0.2, envelope_end=0.3)
+CASE_RISING = dict(BASE, amplitude=1.267 * RULE1_V, envelope_start=0.5)
+CASE_FALLING = dict(BASE, amplitude=1.267 * RULE1_V, envelope_end=0.3)
+
+# One device's collector-emitter voltage above every other's, the CK2 follower's or the master
+# tail's, and the tail's just past the breakdown row
+CASE_FOLLOWER_VCE = stops_after(60, follower_vce=1.55, tail_vce=1.5)
+CASE_TAIL_VCE = stops_after(60, follower_vce=1.5, tail_vce=1.58)
+CASE_VCE_EDGE = stops_after(60, tail_vce=1.605)
 
 # Flat outputs and a clock that never stops: every point passes.
 CASE_ENDLESS = dict(BASE)
 
-# The receiver's 98 % point at 451 mV lies outside the sweep of +-400 mV.
-CASE_RECEIVER_OUT = dict(BASE, receiver_offset=0.35)
+# An input offset of 500 mV puts the receiver's 2 % point at -664 mV, outside the sweep of
+# +-600 mV.
+CASE_RECEIVER_OUT = dict(BASE, receiver_offset=0.5)
 
 
 def envelope(case, seconds):
@@ -113,8 +151,24 @@ def envelope(case, seconds):
     return 1 - case["envelope_start"] * decay - case["envelope_end"] * (1 - decay)
 
 
-def start(jobs, folder, case, standin=None):
-    return jobs.submit(run, folder, bench(DECK, case, standin if standin is not None else STANDIN.read_text()), 240)
+def deck(case, rename=None):
+    """The bench on the stand-in cells and the kit's models. A case with a receiver offset runs a
+    copy whose receiver pair sees its input through that offset, and rename changes a line of the
+    copy."""
+    text = bench(DECK, case, STANDIN.read_text(), models=True)
+    if case["receiver_offset"]:
+        line = "Xreceiver vcc receiver receiver_n receiver_y receiver_y_n vcs receiver_pair"
+        assert line in text
+        text = text.replace(line, "Vshift receiver_shifted receiver dc {receiver_offset}\n" + line.replace(
+            "vcc receiver receiver_n", "vcc receiver_shifted receiver_n"))
+    if rename:
+        assert rename[0] in text
+        text = text.replace(*rename)
+    return text
+
+
+def start(jobs, folder, case, rename=None):
+    return jobs.submit(run, folder, deck(case, rename), 240)
 
 
 def start_runs(jobs, tmp_path_factory):
@@ -124,10 +178,11 @@ def start_runs(jobs, tmp_path_factory):
         "over": CASE_OVER, "short": CASE_SHORT, "offset_up": CASE_OFFSET_UP, "offset_down": CASE_OFFSET_DOWN,
         "pole": CASE_POLE, "glitch": CASE_GLITCH, "rising": CASE_RISING, "falling": CASE_FALLING,
         "endless": CASE_ENDLESS, "receiver_out": CASE_RECEIVER_OUT,
+        "follower_vce": CASE_FOLLOWER_VCE, "tail_vce": CASE_TAIL_VCE, "vce_edge": CASE_VCE_EDGE,
     }
     started = {name: start(jobs, top / name, case) for name, case in cases.items()}
-    no_receiver = STANDIN.read_text().replace(".subckt cml_buf ", ".subckt cml_buf_standin ")
-    started["no_receiver"] = start(jobs, top / "no_receiver", CASE_LIMIT, standin=no_receiver)
+    started["no_receiver"] = start(jobs, top / "no_receiver", CASE_LIMIT,
+                                   rename=(".subckt receiver_pair ", ".subckt receiver_pair_standin "))
     return started
 
 
@@ -136,8 +191,8 @@ def passing(status, log):
     return printed(log)
 
 
-def swept_to(ghz):
-    return list(GRID[: GRID.index(ghz) + 1])
+def up_to(limit):
+    return lambda ghz: ghz <= limit
 
 
 @pytest.mark.parametrize("name, expected, row, met", [
@@ -151,28 +206,36 @@ def test_a_divider_that_stops_fails_on_its_count(runs, name, expected, row, met)
     assert values["max_ghz"] == [expected]
     assert (values["max_ghz"][0] >= spec_row(row)["min"]) is met
 
-    # The sweep runs from 20 GHz in 2 GHz steps and stops at the first failing point.
-    swept = swept_to(expected + 2)
+    # The search brackets the limit and halves the bracket down to one step, with the pass and
+    # the failure printed beside the figure.
+    swept = searched(up_to(expected))
     assert values["point_ghz"] == swept
-    assert values["point_crossings"] == [4] * (len(swept) - 1) + [0]
-    assert values["point_amplitude_mv"][:-1] == pytest.approx([AMPLITUDE * 1000] * (len(swept) - 1), abs=0.01)
+    assert values["point_crossings"] == [4 if ghz <= expected else 0 for ghz in swept]
+    passing_points = [read for read, ghz in zip(values["point_amplitude_mv"], swept) if ghz <= expected]
+    assert passing_points == pytest.approx([AMPLITUDE * 1000] * len(passing_points), abs=0.01)
+    assert values["passed_ghz"] == [expected] and values["failed_ghz"] == [expected + 2]
+    upward = GRID[: GRID.index(expected + 2) + 1]
+    assert len(swept) <= 9 and 2 * len(swept) < len(upward)
 
 
 @pytest.mark.parametrize("name, case", [("over", CASE_OVER), ("offset_up", CASE_OFFSET_UP), ("offset_down", CASE_OFFSET_DOWN)])
 def test_the_least_peak_just_over_the_rule1_swing_passes_in_both_orders(runs, name, case):
     values = passing(*runs[name])
-    assert values["full_switch_mv"] == [pytest.approx(full_switch_mv(case), abs=0.02)]
-    assert values["rule1_mv"] == [pytest.approx(rule1_mv(case), abs=0.03)]
+    assert values["full_switch_mv"] == [pytest.approx(full_switch_mv(case), abs=0.05)]
+    assert values["rule1_mv"] == [pytest.approx(rule1_mv(case), abs=0.08)]
     assert values["max_ghz"] == [70]
-    assert values["point_amplitude_mv"][:-1] == pytest.approx([rule1_mv(BASE) + 0.5] * len(swept_to(70)), abs=0.05)
+    swept = searched(up_to(70))
+    assert values["point_ghz"] == swept
+    passing_points = [read for read, ghz in zip(values["point_amplitude_mv"], swept) if ghz <= 70]
+    assert passing_points == pytest.approx([rule1_mv(case) + 0.5] * len(passing_points), abs=0.1)
 
 
 def test_the_least_peak_just_under_the_rule1_swing_fails(runs):
     status, log = runs["short"]
     values = printed(log)
-    assert values["point_ghz"] == [20]
-    assert values["point_crossings"] == [4]
-    assert values["point_amplitude_mv"] == [pytest.approx(rule1_mv(BASE) - 0.5, abs=0.05)]
+    assert values["point_ghz"] == [40, 24, 20]
+    assert values["point_crossings"] == [4, 4, 4]
+    assert values["point_amplitude_mv"] == pytest.approx([rule1_mv(BASE) - 0.5] * 3, abs=0.05)
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
 
@@ -182,7 +245,7 @@ def test_the_sweep_stops_where_the_amplitude_falls_short(runs):
     expected = last_pass(lambda ghz: least_peak_mv(CASE_POLE, ghz) >= rule1_mv(CASE_POLE))
     assert expected == 60
     assert values["max_ghz"] == [60]
-    swept = swept_to(62)
+    swept = searched(lambda ghz: least_peak_mv(CASE_POLE, ghz) >= rule1_mv(CASE_POLE))
     assert values["point_ghz"] == swept
     assert values["point_crossings"] == [4] * len(swept)
 
@@ -204,7 +267,7 @@ def test_the_first_span_counts_when_it_is_the_least(runs):
     values = passing(*runs["rising"])
     expected = last_pass(lambda ghz: least_in_envelope_mv(CASE_RISING, ghz) >= rule1_mv(CASE_RISING))
     assert values["max_ghz"] == [expected]
-    swept = swept_to(expected + 2)
+    swept = searched(lambda ghz: least_in_envelope_mv(CASE_RISING, ghz) >= rule1_mv(CASE_RISING))
     assert values["point_ghz"] == swept
     assert values["point_amplitude_mv"] == pytest.approx([least_in_envelope_mv(CASE_RISING, ghz) for ghz in swept], abs=0.3)
 
@@ -212,9 +275,10 @@ def test_the_first_span_counts_when_it_is_the_least(runs):
 def test_the_last_span_counts_when_it_is_the_least(runs):
     status, log = runs["falling"]
     values = printed(log)
-    assert values["point_ghz"] == [20]
-    assert values["point_amplitude_mv"] == [pytest.approx(least_in_envelope_mv(CASE_FALLING, 20), abs=0.3)]
-    assert values["point_amplitude_mv"][0] < rule1_mv(CASE_FALLING)
+    assert values["point_ghz"] == [40, 24, 20]
+    expected = [least_in_envelope_mv(CASE_FALLING, ghz) for ghz in (40, 24, 20)]
+    assert values["point_amplitude_mv"] == pytest.approx(expected, abs=0.3)
+    assert max(values["point_amplitude_mv"]) < rule1_mv(CASE_FALLING)
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
 
@@ -222,8 +286,8 @@ def test_the_last_span_counts_when_it_is_the_least(runs):
 def test_a_sweep_that_never_fails_gives_no_figure(runs):
     status, log = runs["endless"]
     values = printed(log)
-    assert values["point_ghz"] == list(GRID)
-    assert values["point_crossings"] == [4] * len(GRID)
+    assert values["point_ghz"] == list(range(40, 201, 16))
+    assert values["point_crossings"] == [4] * 11
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
     assert re.search(r"last pass 200 GHz, failure 0 GHz", log.out)
@@ -232,8 +296,8 @@ def test_a_sweep_that_never_fails_gives_no_figure(runs):
 def test_a_sweep_that_fails_at_its_first_point_gives_no_figure(runs):
     status, log = runs["glitch"]
     values = printed(log)
-    assert values["point_ghz"] == [20]
-    assert values["point_crossings"] == [8]
+    assert values["point_ghz"] == [40, 24, 20]
+    assert values["point_crossings"] == [8, 8, 8]
     assert "max_ghz" not in values
     assert any("no_limit" in line for line in errors(log)), log[-2000:]
     assert re.search(r"last pass 0 GHz, failure 20 GHz", log.out)
@@ -241,7 +305,7 @@ def test_a_sweep_that_fails_at_its_first_point_gives_no_figure(runs):
 
 def test_a_receiver_switching_point_outside_the_sweep_fails(runs):
     status, log = runs["receiver_out"]
-    assert any("full_up" in line for line in errors(log)), log[-2000:]
+    assert any("full_down" in line for line in errors(log)), log[-2000:]
     assert "max_ghz" not in printed(log)
 
 
@@ -249,3 +313,18 @@ def test_a_deck_without_the_receiver_cell_fails(runs):
     status, log = runs["no_receiver"]
     assert status != 0 or errors(log), log[-2000:]
     assert "max_ghz" not in printed(log)
+
+
+@pytest.mark.parametrize("name, worst", [("follower_vce", 1.55), ("tail_vce", 1.58)])
+def test_the_largest_collector_emitter_voltage_of_any_device_is_printed(runs, name, worst):
+    values = passing(*runs[name])
+    assert values["max_ghz"] == [60]
+    assert values["vce_max_v"] == [pytest.approx(worst, abs=1e-4)]
+
+
+def test_a_collector_emitter_voltage_just_past_its_row_is_printed_past_it(runs):
+    values = passing(*runs["vce_edge"])
+    row = next(entry for entry in tomllib.loads((ROOT / "signoff" / "apexcml.toml").read_text())["spec"]
+               if entry["name"] == "breakdown_toggle_cml_dff")
+    assert row["at"] == {"vdd": 3.465, "temp": -40}
+    assert row["max"] < values["vce_max_v"][0] < row["max"] + 0.01

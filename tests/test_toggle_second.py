@@ -59,12 +59,18 @@ def test_the_step_above_comes_from_the_bench_grid():
         second.step_above(grid, 200.0)
 
 
-def test_a_bench_without_its_grid_or_clock_line_fails():
+@pytest.mark.parametrize("old, new, words", [
+    ("set grid_step = 2", "set grid_pitch = 2", "sets no grid_step"),
+    ("set grid_high = 200", "set grid_high = top", "grid_high is not a number"),
+    ("set grid_low = 20", "set grid_low = 20\nset grid_low = 22", "sets grid_low twice"),
+    ("set grid_high = 200", "set grid_high = 10", "is empty"),
+    ("alter @vclk[sin]", "alter @vclock[sin]", "alter line"),
+])
+def test_a_bench_without_its_grid_or_clock_line_fails(old, new, words):
     text = second.BENCH.read_text()
-    with pytest.raises(Error, match="frequency list"):
-        second.bench_parts(text.replace("foreach ghz ", "foreach frequency "))
-    with pytest.raises(Error, match="alter line"):
-        second.bench_parts(text.replace("alter @vclk[sin]", "alter @vclock[sin]"))
+    assert old in text
+    with pytest.raises(Error, match=words):
+        second.bench_parts(text.replace(old, new))
 
 
 def figures(at_crossings=16, at_amplitude=210.0, above_crossings=16, above_amplitude=190.0, rule1=200.0):
@@ -111,14 +117,14 @@ def test_a_run_that_printed_too_little_fails():
 STANDIN = dict(
     clock_threshold=0.2, clock_tau=math.sqrt((0.36 / 0.2) ** 2 - 1) / (2 * math.pi * 61e9),
     amplitude=0.36, offset=0, glitch=0, envelope_start=0, envelope_end=0, envelope_tau=1e-10,
-    output_tau=0, receiver_offset=0.004, receiver_slope=0.026,
+    output_tau=0, follower_vce=0.9, tail_vce=0.6,
 )
 
 # Envelopes that rise or fall through the window under a clock that never stops. The flips come
 # half a grid step of 160 points a period after the clock's zero crossings.
 ENDLESS = dict(STANDIN, clock_threshold=0.36 * math.sin(math.pi / 160), clock_tau=1e-18, envelope_tau=1e-9)
 RISING = dict(ENDLESS, envelope_start=0.5)
-FALLING = dict(ENDLESS, envelope_end=0.5)
+FALLING = dict(ENDLESS, envelope_end=0.3)
 
 
 def least_in_envelope_mv(case, ghz):
