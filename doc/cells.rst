@@ -851,31 +851,33 @@ because a deliberately failing measure voids the run. ``apexcml char`` takes the
 rate from the same run and checks it against the points: the highest pass, one step under the
 lowest failure, with no pass above a failure.
 
-The extracted rows were printed at 0ceef22 by ``signoff sim signoff/apexcml.toml toggle_cml_dff
+The extracted rows were printed at 9aff1bb by ``signoff sim signoff/apexcml.toml toggle_cml_dff
 --corner tt`` and ``--corner ss``, and the schematic rows by the same command with
-``--schematic``:
+``--schematic``. A point is a frequency that the search visited:
 
 =====================  ==============  ======  =======  ================  ================  ======
 Options                Full switching  Rule 1  max_ghz  Least peak at     Least peak one    Points
                        (mV)            (mV)             max_ghz (mV)      step above (mV)
 =====================  ==============  ======  =======  ================  ================  ======
-tt, extracted          133.4           200.1   78       205.3             195.9             31
-ss, extracted          172.5           258.8   46       265.1             253.3             15
-tt, schematic          133.4           200.1   112      204.8             193.5             48
-ss, schematic          172.6           258.8   64       267.7             258.1             24
+tt, extracted          163.2           244.8   68       253.3             244.1             6
+ss, extracted          205.1           307.6   36       309.2             302.3             5
+tt, schematic          162.4           243.6   102      249.9             242.2             8
+ss, schematic          204.3           306.5   52       311.1             305.4             5
 =====================  ==============  ======  =======  ================  ================  ======
 
-The first version gave 44 and 24 GHz extracted and 76 and 42 GHz on its schematic. At both
-corners and on both netlists the divider still divides at the failing point (4 crossings) and
-fails on the swing. The 60 GHz row of toggle_cml_dff now holds at tt and misses at ss, as the
-plan expected, and the 110 GHz stretch row misses at both. The layout still costs 28 % to 30 %
-of the schematic's rate, against 42 % to 43 % before.
+At both corners and on both netlists the divider still divides at the failing point (4
+crossings) and fails on the swing. The 60 GHz row of toggle_cml_dff holds at tt and misses at
+ss, as the plan expected, and the 110 GHz stretch row misses at both. Against the 1 mA receiver
+of the earlier bench (rule 1 at 200.1 mV and 258.8 mV) the same layout reached 78 GHz and
+46 GHz, and its schematic 112 GHz and 64 GHz, where the first version gave 44 and 24 GHz
+extracted and 76 and 42 GHz on its schematic. The layout costs the divider 31 % to 33 % of its
+schematic's rate (28 % to 30 % against the 1 mA receiver), against 42 % to 43 % for the first
+version.
 
-The rule-1 swing of the bench comes from a receiver at 1 mA a device. In the divider Q feeds the
-D_N pair of its own master at 2 mA, whose full-switching differential is 163.7 mV at tt and
-205.8 mV at ss (DC bench above). Against 1.5 times that, 245.5 mV and 308.7 mV, the extracted
-points pass up to 68 GHz at tt and 36 GHz at ss. The bench keeps the library's rule until the
-plan's rule-1 figure at 2 mA is taken (design review, T4 and D4).
+While the divider toggles, its largest collector-emitter voltage is 1.377 V at tt and 1.281 V at
+ss. At 3.465 V and −40 °C it is 1.442 V with typ models and 1.447 V with wcs models (XQ1 or XQ2,
+the follower whose input is low), so breakdown_toggle_cml_dff holds and its 1.4 V stretch row
+misses, as it did for the first version at 1.44 V.
 
 The second simulation, ``python3 benches/study/toggle_second.py RUNFOLDER VALUES_CSV --corner C``,
 reads max_ghz from the spec/values.csv that signoff left and runs the same circuit at max_ghz and
@@ -889,12 +891,18 @@ above, it printed:
 =====================  ========================  ====================================  ========
 Corner                 At max_ghz                One step above                        Run time
 =====================  ========================  ====================================  ========
-tt, extracted          78 GHz, 206.6 mV          80 GHz, 196.9 mV, 16 of 16 crossings  104 s
-ss, extracted          46 GHz, 265.8 mV          48 GHz, 254.4 mV, 16 of 16 crossings  144 s
+tt, extracted          68 GHz, 254.5 mV          70 GHz, 245.0 mV, passes              156 s
+ss, extracted          36 GHz, 309.3 mV          38 GHz, 302.4 mV, 16 of 16 crossings  245 s
+tt, schematic          102 GHz, 252.0 mV         104 GHz, 244.0 mV, passes             54 s
+ss, schematic          52 GHz, 311.2 mV          54 GHz, 306.0 mV, 16 of 16 crossings  80 s
 =====================  ========================  ====================================  ========
 
-The longer and finer runs read 0.7 mV to 1.3 mV more than the bench at the same frequency, and
-both limits stand.
+At ss both limits stand. At tt the longer runs pass one step above the bench, by 0.2 mV on the
+extracted netlist and 0.4 mV on the schematic, so the script exits non-zero there, and so does
+``make crosscheck`` on char's run (design review, D8). The difference is the length of the run,
+not its time step: the bench's 16 periods at 70 GHz read 244.1 mV at 40 points a period and
+244.6 mV at 160, while the 64 periods of the second run settle at 245.0 mV, against a rule-1
+swing of 244.8 mV.
 
 tests/test_dc_cml_dff.py, tests/test_toggle_cml_dff.py and tests/test_toggle_second.py run the decks
 and the script on behavioural stand-ins (tests/cases/cml_dff_standin.sp and
