@@ -25,16 +25,17 @@ cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.59   
 cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
 cml_and2   tt      368.8       1.020     1.598        133.4      2.76    7.21       25.5        13.0
 cml_and2   ss      350.8       0.903     1.402        172.5      2.03    9.11       13.6        14.2
-cml_dff    tt      366.3       2.036     3.140        133.4      2.75    14.47      44.0        12.3
-cml_dff    ss      345.6       1.802     2.760        172.5      2.00    18.82      24.0        13.4
+cml_dff    tt      370.0       4.033     6.186        163.2      2.27    8.85       68.0        11.2
+cml_dff    ss      348.7       3.570     5.426        205.0      1.70    11.79      36.0        12.7
 ecl_nor4   tt      364.5       1.019     1.022        133.4      2.73    10.85      19.9        8.4
 ecl_nor4   ss      335.7       0.901     0.902        172.5      1.95    13.73      9.1         9.4
 =========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
 
 The supply current of cml_and2 is its tail and its two followers (0.58 mA at tt, 0.50 mA at ss),
-and that of cml_dff its two tails and its two clock followers (1.10 mA at tt, 0.96 mA at ss). The
-cml_dff row is described under cml_dff below: its delay is clock to Q and its toggle rate is the
-divide-by-two rate.
+and that of cml_dff its two tails and its two clock followers (2.15 mA at tt, 1.86 mA at ss). The
+cml_dff row is described under cml_dff below: its delay is clock to Q, its toggle rate is the
+divide-by-two rate, and its full switching is that of the pair the divider drives, an Nx = 1
+pair on two unit tails (doc/cells.rst, Toggle bench).
 
 NAND, OR and NOR are cml_and2 wired as in doc/cells.rst (Wirings), and their rows are the
 cml_and2 row with the same figures. Every wiring puts the same devices through the same four
@@ -106,7 +107,7 @@ Cell       bcs supply   Temperature  State   tt supply
 =========  ===========  ===========  ======  ===========
 cml_buf    2.280        125          0       2.010
 cml_and2   1.859        125          00      1.598
-cml_dff    3.645        125          c1d0q0  3.140
+cml_dff    7.170        125          c1d1q1  6.186
 ecl_nor4   1.161        125          1111    1.022
 =========  ===========  ===========  ======  ===========
 
@@ -135,10 +136,9 @@ the rising side. The plan's differential zero crossing therefore stands only in 
 ``signoff run`` simulates the tables again at a grid point and at their bends. In a
 ``signoff run --only liberty,arcs,rebuilt`` on the 140 fF grid the delays and transitions
 agreed within 0.9 % (tt) and 2.2 % (ss) for cml_buf, 2.6 % and 1.4 % for cml_and2, 1.2 % and
-2.8 % for ecl_nor4 and 1.7 % and 8.4 % for cml_dff, against the 5 % or 2 ps it allows (arcs).
-The 8.4 % is a clock-to-Q transition of 9.8 ps at 1 fF and 32 ps, within the 2 ps. signoff
-holds the input capacitance within a factor of 1.35 of the charge over the swing in its own
-runs, which span the input states:
+2.8 % for ecl_nor4 and 1.2 % and 0.9 % for cml_dff, against the 5 % or 2 ps it allows (arcs).
+signoff holds the input capacitance within a factor of 1.35 of the charge over the swing in its
+own runs, which span the input states:
 
 =========  ====  ======================  ======================
 Cell       Pin   tt: ours, signoff (fF)  ss: ours, signoff (fF)
@@ -148,8 +148,9 @@ cml_and2   A     13.0, 9.8 to 12.5       14.2, 10.5 to 12.8
 cml_and2   B     9.6, 10.3 to 10.5       9.9, 10.6 to 10.7
 cml_and2   B_N   9.6, 8.7 to 8.7         9.9, 8.9 to 9.0
 ecl_nor4   A     7.9, 6.2 to 7.4         9.0, 6.8 to 8.1
-cml_dff    D     12.3, 11.8 to 11.8      13.4, 11.7 to 12.1
-cml_dff    CLK   7.8, 7.3 to 7.5         8.1, 7.5 to 7.7
+cml_dff    D     11.2, 10.0 to 10.2      12.7, 9.2 to 10.1
+cml_dff    D_N   11.2, 9.6 to 9.6        12.7, 8.0 to 9.4
+cml_dff    CLK   6.1, 5.6 to 5.7         6.5, 5.8 to 5.9
 =========  ====  ======================  ======================
 
 char takes the charge in the side state that lets the pin switch the output, where the pair
@@ -157,14 +158,21 @@ under it carries current. The low end of signoff's range is a state where it car
 for A of cml_and2), so our figure sits at the high end, and for A of cml_and2 and ecl_nor4 at
 ss it is about 1.36 times the lowest state.
 
+D_N of cml_dff at ss misses the factor by 0.1 % (12.67 fF against at most 9.376 fF) and stands
+in signoff/pending. signoff subtracts the pin's final standing current over its whole recorded
+window, which starts 0.19 ns before the edge, and the base current of the D pair changes with
+the state by 4 µA to 10 µA at 2 mA a device. The same ngspice waveform integrated that way gives
+9.8 fF, and with the standing current taken on each side of the edge, as char takes it, 12.6 fF
+(design review, D5).
+
 The leakage power of a CML cell is its static power, the VCC current times the supply: for
 cml_buf, cml_and2 and ecl_nor4, 6.634, 5.272 and 3.370 mW at tt and 5.562, 4.390 and 2.823 mW at
 ss (the mean over the input states). signoff compares it with every source of the logic fixture,
 so each fixture feeds its bias_vcs from a source of its own and the cell's supply is what is
 compared. In a ``signoff run --only arcs`` with those fixtures every leakage item passed, for
 example 6.643 against 6.634 mW for cml_buf at tt and 5.587 against 5.562 mW at ss. For cml_dff
-signoff notes that its operating point loses the latch states, and compares no leakage state
-of it.
+signoff notes that its operating point loses the latch states. It compares none at tt and one
+figure for the cell at ss, 17.02 mW in ngspice against 16.99 mW in Liberty.
 
 The Verilog models carry one delay for each arc, from the tt table at 8 ps and 20 fF.
 ``python3 -m apexcml verilog`` writes them from lib/apexcml_tt.lib, and a test checks that the
@@ -206,34 +214,41 @@ the state that its signoff entry gives with ``start``.
   rule-1 swing at its output.
 
 A latch pair that carries no current keeps the voltage of its common emitter for nanoseconds.
-After a clock pulse Q rises about 2.2 ps later than from the operating point (9.9 ps against
+In the first version, after a clock pulse Q rose about 2.2 ps later than from the operating point (9.9 ps against
 7.7 ps at tt, 4 ps clock and 1 fF), and the difference had decayed only to 1.8 ps 1.5 ns
 later. The clock-to-Q table takes Q's rise at the first clock edge after power-up and its fall
 at the second, as the shortest input sequence from power-up does. The setup and hold trials
 all start with a clock pulse, and their reference trial has the same one.
 
-The last ``python3 -m apexcml char cml_dff`` gave, at tt and ss:
+``python3 -m apexcml char cml_buf cml_and2 ecl_nor4 cml_dff`` at 9aff1bb gave the figures below
+for the latches on two unit tails, beside those of the first version (one unit tail a latch)
+as this page gave them at 0804ad4:
 
-=============================================  ==============  ==============
-Figure                                         tt              ss
-=============================================  ==============  ==============
-Clock to Q rise / fall, 2 ps and 1 fF (ps)     7.5 / 10.8      10.1 / 14.6
-Clock to Q rise / fall, 8 ps and 20 fF (ps)    14.1 / 14.8     17.2 / 19.0
-Clock to Q rise / fall, 32 ps and 140 fF (ps)  45.3 / 45.8     51.5 / 52.1
-Setup of D rising (ps)                         10.0 to 12.0    14.7 to 16.7
-Setup of D falling (ps)                        6.4 to 9.4      9.2 to 11.8
-Hold of D rising (ps)                          −0.2 to 1.8     0.6 to 2.6
-Hold of D falling (ps)                         −0.2 to 1.8     0.6 to 3.6
-D, CLK input capacitance (fF)                  12.3, 7.8       13.4, 8.1
-Static power (mW)                              10.34 to 10.36  8.62 to 8.65
-=============================================  ==============  ==============
+=============================================  ==============  ==============  ==============  ==============
+Figure                                         tt              ss              tt, first       ss, first
+=============================================  ==============  ==============  ==============  ==============
+Clock to Q rise / fall, 2 ps and 1 fF (ps)     5.0 / 7.1       6.9 / 9.8       7.5 / 10.8      10.1 / 14.6
+Clock to Q rise / fall, 8 ps and 20 fF (ps)    8.6 / 9.5       10.7 / 12.3     14.1 / 14.8     17.2 / 19.0
+Clock to Q rise / fall, 32 ps and 140 fF (ps)  25.4 / 25.9     28.9 / 29.5     45.3 / 45.8     51.5 / 52.1
+Setup of D rising (ps)                         4.3 to 7.3      6.9 to 8.9      10.0 to 12.0    14.7 to 16.7
+Setup of D falling (ps)                        1.8 to 4.8      2.5 to 5.5      6.4 to 9.4      9.2 to 11.8
+Hold of D rising (ps)                          1.4 to 3.4      2.2 to 4.2      −0.2 to 1.8     0.6 to 2.6
+Hold of D falling (ps)                         1.4 to 2.4      2.2 to 4.2      −0.2 to 1.8     0.6 to 3.6
+D, CLK input capacitance (fF)                  11.2, 6.1       12.7, 6.5       12.3, 7.8       13.4, 8.1
+Static power (mW)                              20.39 to 20.41  16.96 to 17.01  10.34 to 10.36  8.62 to 8.65
+=============================================  ==============  ==============  ==============  ==============
+
+Twice the current drives the output nodes about 1.8 times as fast at a heavy load (clock to Q
+at 32 ps and 140 fF), and setup shrinks by 5 ps to 8 ps, while hold grows by about 1.6 ps. The
+cell draws twice the power.
 
 The Verilog model stores D at the rising edge of CLK from an initial Q of 0 and carries the tt
 clock-to-Q delays at 8 ps and 20 fF and a ``$setuphold`` check with the larger of the rise and
 fall limits at 8 ps clock and 8 ps data transition.
 
-The divider reaches 44 GHz at tt and 24 GHz at ss, under the 60 GHz of the specification, and
-the row stays on signoff/pending (doc/cells.rst, cml_dff, and design review D1).
+The divider reaches 68 GHz at tt and 36 GHz at ss. The 60 GHz row of the specification holds
+at tt and misses at ss, where it stays on signoff/pending (doc/cells.rst, cml_dff, and design
+review D3).
 
 Path timing
 -----------
@@ -308,7 +323,9 @@ Figures
 ~~~~~~~
 
 The tables below are build/paths/paths.csv from ``make paths`` at commit dacfbf1, on the
-Liberty files with the 140 fF load index. Each entry gives OpenSTA and ngspice in ps and the
+Liberty files with the 140 fF load index. The cml_dff and mixed rows come from ``make paths`` at
+79cb96e, on the Liberty of the latches with two unit tails, and the other rows of that run were
+the same to the digit. Each entry gives OpenSTA and ngspice in ps and the
 error in % of ngspice, and * marks a miss. The edge is that of the output that goes on. In the
 divider chains the falling stages come from the events named above, and the falling path has
 stages 1 and 2 rising.
@@ -336,14 +353,14 @@ ecl_nor4_fo2  rise  10.55 / 8.90 (+18.5*)   12.08 / 13.65 (−11.5*)  12.35 / 13
 ecl_nor4_fo2  fall  11.90 / 10.41 (+14.3*)  10.72 / 10.86 (−1.3)    10.74 / 10.59 (+1.4)    33.36 / 31.86 (+4.7)
 ecl_nor4_fo4  rise  14.37 / 11.74 (+22.4*)  16.99 / 19.98 (−15.0*)  17.42 / 19.71 (−11.6*)  48.77 / 51.43 (−5.2*)
 ecl_nor4_fo4  fall  15.96 / 13.86 (+15.1*)  14.80 / 14.61 (+1.3)    14.85 / 14.27 (+4.1)    45.62 / 42.74 (+6.7*)
-cml_dff_fo1   rise  14.03 / 15.24 (−7.9)    15.45 / 16.46 (−6.1)    15.54 / 16.40 (−5.2)    45.03 / 48.10 (−6.4*)
-cml_dff_fo1   fall  14.87 / 14.24 (+4.4)    16.15 / 15.45 (+4.6)    16.29 / 15.54 (+4.8)    45.77 / 45.05 (+1.6)
-cml_dff_fo2   rise  15.93 / 17.06 (−6.6)    17.55 / 18.58 (−5.6)    17.63 / 18.49 (−4.6)    51.11 / 54.13 (−5.6*)
-cml_dff_fo2   fall  16.87 / 16.14 (+4.5)    18.25 / 17.63 (+3.5)    18.38 / 17.68 (+4.0)    51.86 / 51.20 (+1.3)
-cml_dff_fo4   rise  19.75 / 20.89 (−5.5)    21.75 / 22.84 (−4.8)    21.81 / 22.71 (−4.0)    63.31 / 66.44 (−4.7)
-cml_dff_fo4   fall  20.87 / 20.14 (+3.6)    22.40 / 21.98 (+1.9)    22.48 / 21.97 (+2.3)    63.98 / 63.71 (+0.4)
-mixed         rise  7.86 / 9.86 (−20.3*)    9.77 / 8.01 (+22.0*)    17.70 / 17.70 (0.0)     35.33 / 35.57 (−0.7)
-mixed         fall  9.32 / 8.18 (+14.0*)    8.82 / 8.45 (+4.3)      18.02 / 16.82 (+7.1)    35.65 / 34.72 (+2.7)
+cml_dff_fo1   rise  8.13 / 9.05 (−10.2*)    8.73 / 9.54 (−8.5)      8.82 / 9.55 (−7.7)      25.67 / 28.14 (−8.8*)
+cml_dff_fo1   fall  9.17 / 8.66 (+5.9)      9.76 / 9.18 (+6.3)      9.85 / 9.26 (+6.4)      26.71 / 27.05 (−1.3)
+cml_dff_fo2   rise  8.96 / 9.77 (−8.2)      9.62 / 10.46 (−8.0)     9.71 / 10.45 (−7.1)     28.29 / 30.68 (−7.8*)
+cml_dff_fo2   fall  9.83 / 9.41 (+4.4)      10.58 / 10.13 (+4.4)    10.69 / 10.18 (+5.0)    29.27 / 29.62 (−1.2)
+cml_dff_fo4   rise  10.52 / 11.19 (−6.0)    11.38 / 12.30 (−7.5)    11.44 / 12.25 (−6.7)    33.33 / 35.74 (−6.7*)
+cml_dff_fo4   fall  11.15 / 10.90 (+2.3)    12.24 / 12.04 (+1.7)    12.32 / 12.04 (+2.3)    34.21 / 34.77 (−1.6)
+mixed         rise  7.86 / 9.86 (−20.3*)    9.39 / 7.67 (+22.4*)    10.64 / 10.83 (−1.8)    27.88 / 28.36 (−1.7)
+mixed         fall  9.32 / 8.18 (+14.0*)    8.40 / 8.10 (+3.8)      11.53 / 10.44 (+10.4*)  28.77 / 28.00 (+2.8)
 ============  ====  ======================  ======================  ======================  ======================
 
 At ss:
@@ -369,24 +386,24 @@ ecl_nor4_fo2  rise  13.60 / 11.61 (+17.1*)  16.43 / 18.27 (−10.1*)  17.14 / 19
 ecl_nor4_fo2  fall  14.33 / 12.83 (+11.7*)  12.45 / 13.78 (−9.7)    12.40 / 13.30 (−6.7)    39.18 / 39.91 (−1.8)
 ecl_nor4_fo4  rise  18.29 / 15.34 (+19.2*)  23.17 / 26.63 (−13.0*)  24.19 / 28.07 (−13.8*)  65.66 / 70.04 (−6.3*)
 ecl_nor4_fo4  fall  19.28 / 17.15 (+12.4*)  17.02 / 18.59 (−8.5)    16.98 / 17.92 (−5.2)    53.27 / 53.66 (−0.7)
-cml_dff_fo1   rise  17.66 / 19.38 (−8.9)    19.46 / 21.21 (−8.3)    19.64 / 21.08 (−6.9)    56.76 / 61.68 (−8.0*)
-cml_dff_fo1   fall  19.41 / 18.57 (+4.5)    20.97 / 20.36 (+3.0)    21.22 / 20.45 (+3.8)    58.34 / 59.24 (−1.5)
-cml_dff_fo2   rise  19.86 / 21.47 (−7.5)    21.90 / 23.68 (−7.5)    22.07 / 23.49 (−6.0)    63.83 / 68.64 (−7.0*)
-cml_dff_fo2   fall  21.57 / 20.70 (+4.2)    23.28 / 22.90 (+1.7)    23.51 / 22.90 (+2.7)    65.27 / 66.28 (−1.5)
-cml_dff_fo4   rise  24.26 / 25.84 (−6.1)    26.80 / 28.61 (−6.3)    26.95 / 28.32 (−4.8)    78.01 / 82.77 (−5.7*)
-cml_dff_fo4   fall  25.96 / 25.13 (+3.3)    27.75 / 27.93 (−0.7)    27.90 / 27.83 (+0.2)    78.96 / 80.51 (−1.9)
-mixed         rise  10.48 / 12.72 (−17.7*)  13.13 / 10.85 (+21.0*)  22.40 / 22.83 (−1.9)    46.00 / 46.40 (−0.8)
-mixed         fall  12.04 / 11.10 (+8.5)    10.48 / 10.49 (−0.2)    23.36 / 22.22 (+5.1)    46.97 / 45.78 (+2.6)
+cml_dff_fo1   rise  10.59 / 11.88 (−10.8*)  11.33 / 12.61 (−10.1*)  11.46 / 12.59 (−9.0)    33.39 / 37.08 (−10.0*)
+cml_dff_fo1   fall  12.27 / 11.67 (+5.1)    13.00 / 12.37 (+5.0)    13.11 / 12.41 (+5.7)    35.04 / 36.43 (−3.8)
+cml_dff_fo2   rise  11.52 / 12.77 (−9.8)    12.34 / 13.71 (−10.0)   12.42 / 13.68 (−9.2)    36.29 / 40.16 (−9.6*)
+cml_dff_fo2   fall  13.03 / 12.57 (+3.6)    13.89 / 13.51 (+2.8)    13.96 / 13.51 (+3.4)    37.83 / 39.54 (−4.3)
+cml_dff_fo4   rise  13.35 / 14.51 (−8.0)    14.29 / 15.91 (−10.2*)  14.39 / 15.81 (−9.0)    42.03 / 46.22 (−9.1*)
+cml_dff_fo4   fall  14.55 / 14.35 (+1.4)    15.64 / 15.77 (−0.8)    15.77 / 15.69 (+0.5)    43.41 / 45.64 (−4.9)
+mixed         rise  10.48 / 12.73 (−17.7*)  12.72 / 10.46 (+21.6*)  13.67 / 14.19 (−3.7)    36.87 / 37.38 (−1.4)
+mixed         fall  12.04 / 11.10 (+8.5)    10.05 / 10.12 (−0.7)    15.08 / 14.08 (+7.1)    38.28 / 37.26 (+2.7)
 ============  ====  ======================  ======================  ======================  ======================
 
-22 of the 26 chains and corners miss somewhere, and each stands in signoff/pending as
+23 of the 26 chains and corners miss somewhere, and each stands in signoff/pending as
 ``library:paths:CHAIN/CORNER`` with its figures. The check fails on a miss without its row, on a
 row that quotes a figure more than 0.2 points away or a miss that is not there, and on a row
 under which nothing misses. The misses fall into three groups.
 
 * OpenSTA follows one pin of each pair, and the single-ended edges of a pair are not alike
   (Liberty above). In cml_and2, Y rises 1.5 ps to 2.5 ps after Y_N falls, so the pair crosses
-  before Y's 50 % point and every rising stage is slow on Y. In cml_dff, Q_N falls 2 ps to 3 ps
+  before Y's 50 % point and every rising stage is slow on Y. In cml_dff, Q_N falls 1 ps to 2 ps
   after Q rises, so the pair crosses after Q's 50 % point and every rising stage is fast on Q,
   which adds up past 5 % over three stages.
 * ecl_nor4 and the mixed path hand a single pin to the next stage. ngspice puts the boundary
@@ -428,7 +445,9 @@ cml_buf has 60 swing values and ecl_nor4 up to 480. signoff keeps each distinct 
 once, so states that print the same tail current count once (72 of the 120 for cml_and2). Sigma is
 the sample standard deviation (n − 1) over those values, the figure that ``signoff sim`` prints.
 
-The table below is from ``signoff run signoff/apexcml.toml --only spec`` at commit d566048:
+The table below is from ``signoff run signoff/apexcml.toml --only spec`` at commit d566048, with
+the dc_cml_dff rows from ``signoff sim signoff/apexcml.toml dc_cml_dff --corner tt --samples 30``
+at c7b2bf7, on the latches with two unit tails:
 
 ===========  =========  ======  ==========  =======  ========  =======  ========
 Bench        Figure     Values  Row         Least    Greatest  Mean     Sigma
@@ -445,25 +464,29 @@ dc_ecl_nor4  tail_ma    465     0.85 to     0.94128  1.0543    0.99326  0.0277
                                 1.15
 dc_ecl_nor4  margin     30      ≥ 1.5       2.3571   2.7750    2.5677   0.0983
 dc_ecl_nor4  steer_min  30      ≥ 0.90      0.99079  0.99427   0.99298  0.000747
-dc_cml_dff   swing_mv   299     324 to 396  335.68   390.77    361.27   13.1
-dc_cml_dff   tail_ma    232     1.7 to 2.3  1.8750   2.1054    1.9831   0.0606
-dc_cml_dff   margin     30      ≥ 1.5       2.3498   2.7971    2.6077   0.102
+dc_cml_dff   swing_mv   299     324 to 396  339.68   388.95    365.82   12.5
+dc_cml_dff   tail_ma    273     1.7 to 2.3  3.7207   4.1828    3.9505   0.117
+dc_cml_dff   margin     30      ≥ 1.5       1.9918   2.3778    2.1664   0.0943
 dc_bias_vcs  unit_ma    30      0.85 to     0.94676  1.1076    1.0121   0.0351
                                 1.15
 ===========  =========  ======  ==========  =======  ========  =======  ========
 
-Two samples miss, and both rows are on signoff/pending:
+Two samples miss on the swing, and both rows are on signoff/pending. The tail current of cml_dff
+misses in every sample, because tail_mismatch_cml_dff still holds it to 2 × I_unit while the
+latches draw 4 × I_unit (design review, D6). That row is not on signoff/pending.
 
-========================  ======  ========  =========
-Row                       Sample  Value     Bound
-========================  ======  ========  =========
-swing_mismatch_cml_buf    25      397.0 mV  396 mV
-swing_mismatch_cml_and2   25      397.9 mV  396 mV
-========================  ======  ========  =========
+========================  ======  ================  ============
+Row                       Sample  Value             Bound
+========================  ======  ================  ============
+swing_mismatch_cml_buf    25      397.0 mV          396 mV
+swing_mismatch_cml_and2   25      397.9 mV          396 mV
+tail_mismatch_cml_dff     all     3.72 to 4.18 mA   1.7 to 2.3 mA
+========================  ======  ================  ============
 
 Every swing stayed under rule 3's 400 mV in these 30 samples, but only by the draw: with another
-seed (``--seed 20261220``) cml_buf reached 410 mV. Sample 25 also gives the greatest swing of
-cml_dff and the greatest unit tail of dc_bias_vcs (1.108 mA). A seed gives the bias cell the same
+seed (``--seed 20261220``) cml_buf reached 410 mV. Sample 25 also gives the greatest unit tail
+of dc_bias_vcs (1.108 mA), and it gave the greatest swing of the first cml_dff. That of the
+two-unit cml_dff is sample 8's, 388.9 mV. A seed gives the bias cell the same
 draw in every bench, so the samples of different benches are not independent, and a high VCS
 shows up in all of them at once. The tail currents of the samples sit about 2 % under the plain
 tt runs (1.976 against 2.013 mA for cml_buf). The kit's resistor mismatch is not centred (see
@@ -473,7 +496,7 @@ The samples add about five minutes to a whole ``signoff run`` on two cores. We t
 ``signoff run --only spec`` pinned to two cores (``taskset -c 6,7``) with the sampled rows and
 without them (the configuration of c4f3375). The spec check took 492 s and 488 s in two runs
 against 184 s, so the samples cost about 306 s. About half of it is the 30 transient walks of
-dc_cml_dff (about 11 s each). The whole dc_bias_vcs deck would take about 13.5 s a sample, or
+dc_cml_dff (about 11 s each at the first version's 5 ps step, about 16 s at today's 2.5 ps). The whole dc_bias_vcs deck would take about 13.5 s a sample, or
 some 200 s more on two cores, which ``op_only`` saves. That figure is estimated from one run, not
 timed.
 
@@ -780,19 +803,21 @@ cml_and2   tt      1.020 against 1.036     369.1 against 371.2
 cml_and2   ss      0.903 against 0.921     351.0 against 354.6
 ecl_nor4   tt      1.019 against 1.034     370.4 against 372.4
 ecl_nor4   ss      0.901 against 0.919     351.7 against 355.4
-cml_dff    tt      2.036 against 2.061     370.9 against 378.4
-cml_dff    ss      1.802 against 1.831     354.3 against 361.0
+cml_dff    tt      4.033 against 4.113     372.2 against 388.0
+cml_dff    ss      3.570 against 3.654     353.4 against 369.4
 =========  ======  ======================  =====================
 
 The tail column gives the state with every input low (c0d0q0 for cml_dff), and the swing column
 the widest state. For cml_dff the tail current is the sum of its two latch tails and the
-degeneration voltage the mean of their emitters, against a w = 2 µm probe. The rppd measured
-179.7 Ω (w = 2 µm) and 357.8 Ω (w = 1 µm) at tt, 194.2 Ω and 386.5 Ω at ss. The hand figures
+degeneration voltage the mean of their emitters, against a w = 4 µm probe for its four unit
+tails. The rppd measured 90.1 Ω (w = 4 µm), 179.7 Ω (w = 2 µm) and 357.8 Ω (w = 1 µm) at tt,
+and 97.3 Ω, 194.2 Ω and 386.5 Ω at ss. The hand figures
 run high. The tail current is up to 2.8 % under its hand figure because the degeneration
 voltage is taken at the tail emitter, ahead of the wiring to the resistor. The widest swing of
 the logic cells is 0.5 % to 1.1 % under because the extracted loads carry postsim = 1, which
-takes the contact share of the head resistance off each load. That of cml_dff is 2.0 % under at
-tt and 1.9 % at ss.
+takes the contact share of the head resistance off each load. That of cml_dff is 4.1 % under at
+tt and 4.3 % at ss, because the hand figure puts the 6.1 Ω pin stack in series with both latch
+tails, where an output carries one latch's 2 mA, which adds about 12 mV.
 
 The states that steer less are printed, not held. In the four states of ecl_nor4 with one input
 high at ss the swing is 336.8 mV against 354.9 mV by hand, 5.1 % under, because the gate steers
@@ -815,7 +840,7 @@ Cell       tt               ss
 cml_buf    4.59, 5.04       5.94, 6.35
 cml_and2   7.21, 8.40       9.11, 10.32
 ecl_nor4   10.85, 8.81      13.73, 11.21
-cml_dff    14.47, 14.17     18.82, 18.35
+cml_dff    8.85, 8.92       11.79, 11.78
 =========  ===============  ===============
 
 The ECL gate reads 23 % slower than its table. We have not traced which edge makes the
@@ -833,9 +858,11 @@ The divider rate of cml_dff at tt is held by the second run of the toggle bench
 (apexcml/toggle.py, which ``benches/study/toggle_second.py`` also runs on signoff's figure):
 the divider again at the rate and one 2 GHz step above, each for 64 periods at 160 time steps a
 period with the last 32 judged by the bench's own test. It must divide with the rule-1 swing at
-the rate and miss one step above. The last run printed a least peak of 200.9 mV at 44 GHz and
-188.9 mV at 46 GHz, against 200.1 mV. At ss only signoff's own toggle_cml_dff row runs the
-bench again.
+the rate and miss one step above. The last run, on char's run of the bisection bench at
+9aff1bb, failed: the divider passed at 68 GHz with 254.5 mV and still passed one step above,
+at 70 GHz, with 245.0 mV against a rule-1 swing of 244.8 mV, where the bench's 16 periods read
+244.1 mV (doc/cells.rst, Toggle bench, and design review D8). At ss only signoff's own
+toggle_cml_dff row runs the bench again.
 
 Supply current at bcs
 ~~~~~~~~~~~~~~~~~~~~~
@@ -867,5 +894,5 @@ keeps the rule-1 swing up to 51.9 GHz at tt.
 
 The kit's flip-flop with reset, sg13g2_dfrbp_1, takes 52.6 µm², 190 ps from clock to Q at its
 smallest grid point (18.6 ps clock, 1 fF) and 567 pW of leakage in the same Liberty. cml_dff
-takes 2620 µm², 50 times the area, and 10.4 mW, and its clock to Q at 2 ps and 1 fF is 7.5 ps
-rising and 10.5 ps falling, about a twentieth of the kit cell's.
+takes 2620 µm², 50 times the area, and 20.4 mW, and its clock to Q at 2 ps and 1 fF is 5.0 ps
+rising and 7.1 ps falling, about a thirtieth of the kit cell's.
