@@ -825,6 +825,74 @@ These came up while the cells were built, not from a review pass.
      - The second clock edge comes 360 ps after the first. The same entry is then 51.9 ps and
        every arcs item passes (269 of 269).
      - The arcs check of every signoff run, at the grid point and bends it picks.
+   * - D3
+     - The first cml_dff, one unit tail a latch, divides at 44 GHz at tt and 24 GHz at ss on
+       its extracted layout (D1, D2), under the 60 GHz row.
+     - high
+     - Each latch runs on two unit tails: tail Nx = 2 with Runit/2 degeneration, loads of
+       Runit/2 and a fill of three Runit/4, switches still at Nx = 1, and follower pull-downs at
+       twice the width. The cell keeps its 54.24 µm. Each load sits at the end of its collector
+       strap, and one free Metal4 track separates the two pins of each pair. The wiring of Q
+       falls from 7.67 to 6.85 fF, and the Q side of a divider chain (Q, the D_N it feeds, the
+       next CLK) from 15.2 to 12.4 fF. With rule 1 taken on the 2 mA pair that the divider
+       drives (T4) it divides up to 68 GHz at tt and 36 GHz at ss (102 and 52 GHz on the
+       schematic), and against the 1 mA receiver of the first version 78 and 46 GHz. The cell
+       draws 20.4 mW at tt against 10.4 mW.
+     - ``toggle_cml_dff`` in every signoff run, whose ss row stays on signoff/pending;
+       ``benches/study/wiring.py`` (doc/cells.rst, cml_dff).
+   * - D4
+     - At its 5 ps largest step the DC walk of the two-unit latches stopped with "timestep too
+       small" at a clock edge at ss, on the schematic and on the extracted netlist, and one of
+       the 30 mismatch samples at tt found no first operating point.
+     - medium
+     - dc_cml_dff reads its 5 ps grid with at most 2.5 ps between solutions (at 2.5 ps and at
+       1 ps every figure agreed to five places), and a nodeset starts its operating point at Q
+       low, in the segment that is not read.
+     - dc_cml_dff at tt, ss and 3.465 V, and its 30 samples at tt.
+   * - D5
+     - signoff's arcs item cml_dff/ss/capacitance/D_N fails by 0.1 %: 12.67 fF in Liberty
+       against 7.97 fF to 9.38 fF and a factor of 1.35. signoff takes a pin's charge less its
+       final standing current over the whole recorded window, 0.19 ns of which lies before the
+       edge, and the base current of the D pair changes by 4 µA to 10 µA with the state at
+       2 mA a device. Integrated that way the same ngspice waveform gives 9.8 fF, and with the
+       standing current taken on each side of the edge 12.6 fF, which char finds for 13 ps and
+       83 ps edges and for 1 fF and 20 fF loads alike.
+     - low
+     - None in the cell. The item stands in signoff/pending as a tool row, and char's
+       capacitance session, which takes the standing current on each side of the edge, stands
+       in.
+     - The arcs check of every signoff run, where the other capacitance items of cml_dff pass.
+   * - D6
+     - The locked row tail_cml_dff and the mismatch row tail_mismatch_cml_dff hold
+       dc_cml_dff.tail_ma, the sum of both latch tails, to 2 × I_unit (1.7 mA to 2.3 mA). At
+       two unit tails a latch the sum is 4 × I_unit: 4.033 mA at tt, 3.570 mA at ss and
+       3.72 mA to 4.18 mA over the 30 samples.
+     - medium
+     - None here. The rows follow the plan, which has to state m = 4 for cml_dff first.
+     - tail_cml_dff and tail_mismatch_cml_dff in every signoff run.
+   * - D7
+     - A cml_dff now draws 7.170 mA at the bcs point, against 3.645 mA. A row of 20 fed at one
+       end needs 192.0 µm of TopMetal2 for the 5 mV bias-group limit, and 16.9 µm serves 10 cells
+       between feeds at both ends and 6 from one end (14 and 8 before). The 1 µm Metal1
+       collector straps and the 0.5 µm Metal2 bars carry up to 2 mA, twice the kit's average
+       current density on Metal1 (1 mA/µm) and on Metal2 (2 mA/µm).
+     - medium
+     - None yet. library:rail_feeds and library:electromigration of signoff/pending hold both
+       open, and doc/rail.rst still gives the figures of the first version.
+     - ``make rail``, which passes and sizes 192.0 µm of TopMetal2 and 276.1 µm of TopMetal1.
+   * - D8
+     - char takes 68 GHz at tt from the bisection bench. The second look runs the divider at
+       68 GHz and 70 GHz for 64 periods, and at 70 GHz it still passes with 245.0 mV against a
+       rule-1 swing of 244.8 mV, where the bench's 16 periods read 244.1 mV (244.6 mV at 160
+       points a period). ``make crosscheck`` therefore exits non-zero, and ``make check`` with
+       it. At ss both agree on 36 GHz.
+     - high
+     - None in this change. The two runs differ by how far the divider has settled, not by the
+       time step, and this layout happens to sit 0.1 % above rule 1 one step over its rate. A
+       bench that judges later periods, or a second look held to the bench's own 16 periods,
+       would make the two agree. That choice belongs to the toggle bench.
+     - ``make crosscheck``; ``benches/study/toggle_second.py`` at tt on the extracted and the
+       schematic netlists (doc/cells.rst, Toggle bench).
 
 Third review
 ------------
