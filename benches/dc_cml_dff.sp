@@ -26,6 +26,11 @@ Eclkn clk_n cm clk cm -1
 
 Xdut d d_n clk clk_n q q_n vcs vbb vcc_cell 0 cml_dff
 
+* The slave holds while CLK is low, so the first operating point has three solutions. With the
+* latches on two unit tails, one mismatch sample of 30 found none without a hint; the nodeset
+* only starts the search at Q low, and segment 0, which is not read, settles it.
+.nodeset v(q)={vdd - 0.36} v(q_n)={vdd}
+
 .control
 set num_threads = 1
 save all @q.xdut.xq9.qnpn13g2[ic] @q.xdut.xq16.qnpn13g2[ic]
@@ -45,7 +50,10 @@ let full_switch_mv = max(abs(full_d_up), abs(full_d_down))
 echo "full_switch_mv = $&full_switch_mv"
 set full_switch = $&full_switch_mv
 
-tran 5p 22n 0 5p
+* Read on a 5 ps grid with at most 2.5 ps between solutions. With two unit tails a latch, a
+* 5 ps largest step stopped the walk at a clock edge at ss ("timestep too small" in a follower);
+* at 2.5 ps and at 1 ps every figure agreed to five places.
+tran 5p 22n 0 2.5p
 linearize
 
 let swing = abs(v(q) - v(q_n)) * 1000
