@@ -868,8 +868,10 @@ These came up while the cells were built, not from a review pass.
        two unit tails a latch the sum is 4 × I_unit: 4.033 mA at tt, 3.570 mA at ss and
        3.72 mA to 4.18 mA over the 30 samples.
      - medium
-     - None here. The rows follow the plan, which has to state m = 4 for cml_dff first.
-     - tail_cml_dff and tail_mismatch_cml_dff in every signoff run.
+     - None to the rows here. They follow the plan, which has to state m = 4 for cml_dff first,
+       and both stand on signoff/pending. The row tail_four_units_cml_dff of
+       signoff/apexcml.toml holds the sum to 4 × I_unit within 15 % (3.4 mA to 4.6 mA) meanwhile.
+     - tail_cml_dff, tail_mismatch_cml_dff and tail_four_units_cml_dff in every signoff run.
    * - D7
      - A cml_dff now draws 7.170 mA at the bcs point, against 3.645 mA. A row of 20 fed at one
        end needs 192.0 µm of TopMetal2 for the 5 mV bias-group limit, and 16.9 µm serves 10 cells
