@@ -954,9 +954,12 @@ are those of the Design review of the architecture.
        which cml_dff divides, and the bench asked for the rule-1 swing as well.
      - medium
      - One rule everywhere, division by two and the rule-1 swing. char takes the rate from a
-       run of the sign-off bench itself, so the datasheet and signoff apply the same rule.
-     - toggle_cml_dff in every signoff run and in ``apexcml char``; the demonstrator's sweep
-       comes with the demonstrator.
+       run of the sign-off bench itself, so the datasheet and signoff apply the same rule. The
+       bench finds the rate by bisection on its 2 GHz grid and prints the pass and the failure
+       one step apart (five or six points against fourteen to twenty-six), and its rule 1 is
+       taken on the pair that the divider drives, Nx = 1 switches on two unit tails (T4).
+     - toggle_cml_dff in every signoff run and in ``apexcml char``, checked against its own
+       points by char; the demonstrator's sweep comes with the demonstrator.
    * - T4
      - The rule-1 figure was taken at 1 mA on an Nx = 1 pair. At 2 mA, as cml_dff draws at
        two unit tails a latch, series resistance and high injection widen the full-switching
