@@ -896,3 +896,47 @@ The kit's flip-flop with reset, sg13g2_dfrbp_1, takes 52.6 µm², 190 ps from cl
 smallest grid point (18.6 ps clock, 1 fF) and 567 pW of leakage in the same Liberty. cml_dff
 takes 2620 µm², 50 times the area, and 20.4 mW, and its clock to Q at 2 ps and 1 fF is 5.0 ps
 rising and 7.1 ps falling, about a thirtieth of the kit cell's.
+
+Line of 700 µm
+--------------
+
+The line bench drives a 700 µm differential pair on Metal5, the block routing layer, from one
+cml_buf into a second one, both extracted and biased by an extracted bias_vcs. Each line is 2 µm
+wide and the two lines are 2 µm apart, so 88 mΩ/sq gives about 31 Ω a line, well under the
+cell's load. The per-length values are the nominal ones of the kit's Magic extraction rules
+(ihp-sg13g2-extract.tech): 88 mΩ/sq, 7.136 aF/µm² to substrate, 27.527 aF/µm of fringe on each
+edge, and a sidewall coupling of 53.129 aF/(s + 0.021 µm). We keep the full fringe on both
+edges, although the partner line shields the inner one, so the ground capacitance is on the high
+side. The bench uses the same values at both corners.
+
+============================  ===============  ===========
+Quantity                      Per µm           700 µm line
+============================  ===============  ===========
+resistance, each line         0.044 Ω          30.8 Ω
+capacitance to ground, each   69.3 aF          48.5 fF
+coupling between the lines    26.3 aF          18.4 fF
+============================  ===============  ===========
+
+Each line is 20 RC sections, with a coupling capacitor at every section node. The tests build
+the line alone in ngspice and compare its R and C with the hand figures above, at 700 µm and at
+350 µm.
+
+The bench takes rule 1 from a DC sweep of the receiving cml_buf in place (98 % of its load
+current on one side). It then times a 1 GHz square drive with 30 ps ramps, between differential
+zero crossings, from the drive and from the driver's output to the far end, on the rising and
+the falling edge. Last, a differential sine at L1 is searched on a 2 GHz grid from 2 to
+120 GHz for the highest frequency at which the far end still reaches the rule-1 swing in every
+one of the last 8 periods.
+
+======  ========  ========  ==========  =====================  ==========================
+Corner  Rule 1    max_ghz   First fail  Delay, drive to far    Delay, driver output to far
+======  ========  ========  ==========  =====================  ==========================
+tt      200.0 mV  14 GHz    16 GHz      16.5 to 16.8 ps        2.24 to 2.28 ps
+ss      258.9 mV  8 GHz     10 GHz      18.5 to 18.8 ps        2.39 to 2.42 ps
+======  ========  ========  ==========  =====================  ==========================
+
+The figures come from ``signoff sim signoff/apexcml.toml line_cml_buf --corner tt,ss`` at
+commit 738f5cc. One bench run takes about 20 s, and both corners run side by side in the same
+time. cml_buf misses the repeater row's 20 GHz at both corners, which is why the plan puts a
+repeater on such lines. The row line_cml_buf in signoff/apexcml.toml is a stretch row, printed
+and not gating. The cml_buf_ef row, line_cml_buf_ef, comes with that cell.
