@@ -6,6 +6,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import pytest
 from pool import ENVIRONMENT
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
@@ -107,3 +108,40 @@ def printed(log, pattern=FIGURE):
 
 def errors(log):
     return [line for text in (log.out, log.notes) for line in text.splitlines() if "error" in line.lower()]
+
+
+def searched(passes, first, climb, low, high, most):
+    """Points in the order that a bench's bisection visits them on a 2 GHz grid from low to high:
+    from first up or down in climb steps to a bracket, then halved, most points at most."""
+    visited, passed, failed, ghz = [], 0, 0, first
+    while ghz and len(visited) < most:
+        visited.append(ghz)
+        if passes(ghz):
+            passed = ghz
+        else:
+            failed = ghz
+        following = 0
+        if passed and failed:
+            if failed - passed > 3:
+                following = passed + 2 * ((failed - passed) // 4)
+        else:
+            if not failed and ghz < high:
+                following = min(ghz + climb, high)
+            if not passed and ghz > low:
+                following = max(ghz - climb, low)
+        ghz = following
+    return visited
+
+
+# Full switching of the DC benches' own Nx = 1 pair on two unit tails, as the pair bench gives it
+# at tt on the extracted bias_vcs. In the bench tests it sits on the stand-in's VCS.
+PAIR_2MA_MV = 163.11
+
+
+def check_margin_dff(log):
+    """A DC bench's margin against cml_dff: its least swing over its own 2 mA pair's full switching."""
+    assert not errors(log), log[-2000:]
+    values = printed(log)
+    assert values["full_switch_dff_mv"] == [pytest.approx(PAIR_2MA_MV, rel=0.02)]
+    least = min(values["swing_mv"])
+    assert values["margin_dff"] == [pytest.approx(least / values["full_switch_dff_mv"][0], rel=1e-4)]

@@ -3,7 +3,7 @@ import math
 import pytest
 from conftest import CASES, ROOT
 
-from decks import VDD, bench, errors, printed, run, spec_row
+from decks import VDD, bench, check_margin_dff, errors, printed, run, spec_row
 
 DECK = ROOT / "benches" / "dc_cml_and2.sp"
 STANDIN = CASES / "cml_and2_standin.sp"
@@ -183,16 +183,8 @@ def test_a_cell_without_a_schematic_net_or_device_fails(runs, name, missing):
     assert missing not in printed(log)
 
 
-# The bench's own receiver for rule 1 against cml_dff, an Nx = 1 pair on two unit tails. The pair
-# bench gives 163.11 mV at tt on the extracted bias_vcs; here it sits on the stand-in's VCS.
-PAIR_2MA_MV = 163.11
-
-
 @pytest.mark.parametrize("name", ["a", "b"])
 def test_the_margin_against_cml_dff_is_the_least_swing_over_the_2ma_pair(runs, name):
     status, log = runs[name]
-    assert status == 0 and not errors(log), log[-2000:]
-    values = printed(log)
-    assert values["full_switch_dff_mv"] == [pytest.approx(PAIR_2MA_MV, rel=0.02)]
-    least = min(values["swing_mv"])
-    assert values["margin_dff"] == [pytest.approx(least / values["full_switch_dff_mv"][0], rel=1e-4)]
+    assert status == 0
+    check_margin_dff(log)

@@ -6,6 +6,7 @@ import pytest
 from conftest import CASES, ROOT
 
 from decks import KIT, bench, errors, printed, run, spec_row_of_config
+from decks import searched as search_order
 
 DECK = ROOT / "benches" / "line_cml_buf.sp"
 STANDIN = CASES / "cml_buf_line_standin.sp"
@@ -130,26 +131,8 @@ CASE_RECEIVER_OUT = dict(BASE, offset=0.4)
 
 
 def searched(passes):
-    """Points in the order that the bench visits them: from 20 GHz up or down in 8 GHz steps to a
-    bracket, then halved on the 2 GHz grid, 24 points at most."""
-    visited, passed, failed, ghz = [], 0, 0, 20
-    while ghz and len(visited) < 24:
-        visited.append(ghz)
-        if passes(ghz):
-            passed = ghz
-        else:
-            failed = ghz
-        following = 0
-        if passed and failed:
-            if failed - passed > 3:
-                following = passed + 2 * ((failed - passed) // 4)
-        else:
-            if not failed and ghz < 120:
-                following = min(ghz + 8, 120)
-            if not passed and ghz > 2:
-                following = max(ghz - 8, 2)
-        ghz = following
-    return visited
+    """Points in the order that the bench visits them."""
+    return search_order(passes, first=20, climb=8, low=2, high=120, most=24)
 
 
 def start(jobs, folder, case, rename=None):

@@ -6,6 +6,7 @@ import pytest
 from conftest import CASES, ROOT
 
 from decks import bench, errors, printed, run, spec_row
+from decks import searched as search_order
 
 DECK = ROOT / "benches" / "toggle_cml_dff.sp"
 STANDIN = CASES / "cml_dff_toggle_standin.sp"
@@ -67,26 +68,8 @@ def last_pass(passes):
 
 
 def searched(passes):
-    """Points in the order that the bench's search visits them: from 40 GHz up or down in 16 GHz
-    steps to a bracket, then halved on the 2 GHz grid, 20 points at most."""
-    visited, passed, failed, ghz = [], 0, 0, 40
-    while ghz and len(visited) < 20:
-        visited.append(ghz)
-        if passes(ghz):
-            passed = ghz
-        else:
-            failed = ghz
-        following = 0
-        if passed and failed:
-            if failed - passed > 3:
-                following = passed + 2 * ((failed - passed) // 4)
-        else:
-            if not failed and ghz < 200:
-                following = min(ghz + 16, 200)
-            if not passed and ghz > 20:
-                following = max(ghz - 16, 20)
-        ghz = following
-    return visited
+    """Points in the order that the bench's search visits them."""
+    return search_order(passes, first=40, climb=16, low=20, high=200, most=20)
 
 
 # The flips come T / 80 after the clock's zero crossings, half a grid step past a grid point.
