@@ -15,7 +15,7 @@ BENCH = ROOT / "benches" / "toggle_cml_dff.sp"
 ROW = "toggle_cml_dff"
 CELLS = ("bias_vcs", "cml_dff", "cml_buf")
 
-# the bench runs 16 periods at 40 points, the last 8 judged
+# the bench runs 24 periods at 80 points, the last 8 judged; this run is longer and finer
 PERIODS = 64
 SETTLE_PERIODS = 32
 POINTS_PER_PERIOD = 160

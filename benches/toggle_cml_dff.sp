@@ -64,9 +64,11 @@ set rule1 = $&rule1_mv
 * Search the 2 GHz grid from 20 to 200 GHz for the highest passing point. The search climbs from
 * 40 GHz in 16 GHz steps, or falls back in such steps, until a pass and a failure bracket the limit,
 * and then halves the bracket on the grid until the two are one step apart. It takes the divider's
-* pass to be monotonic in frequency. Each point runs 16 clock periods at 40 steps a period. A
-* point passes when, over the last 8 periods, Q - Q_N crosses zero upward exactly 4 times, and in each of the 4 spans of two
-* periods its highest value is at least the rule-1 swing and its lowest at most minus it.
+* pass to be monotonic in frequency. Each point runs 24 clock periods at 80 steps a period. A
+* point passes when, over the last 8 periods, Q - Q_N crosses zero upward exactly 4 times, and in
+* each of the 4 spans of two periods its highest value is at least the rule-1 swing and its lowest
+* at most minus it. At 16 periods and 40 steps the two-unit divider read 0.7 mV under its settled
+* amplitude at 70 GHz and tt, past the 0.2 mV by which it clears rule 1 there.
 * Every transient makes a plot of its own, where the vectors of the last one are gone, so the
 * search keeps its state in variables.
 set grid_low = 20
@@ -82,14 +84,14 @@ set searching = 1
 set vce_worst = 0
 while $searching > 0.5
   let period = 1e-9 / $ghz
-  let step = period / 40
-  let stop = 16 * period
+  let step = period / 80
+  let stop = 24 * period
   let hertz = $ghz * 1e9
   alter @vclk[sin] = [ 0 0.18 $&hertz 0 0 -90 ]
   tran $&step $&stop 0 $&step
   linearize
   let output = (v(q) - v(q_n)) * 1000
-  let window = output[320, 640]
+  let window = output[1280, 1920]
 
   * largest collector-emitter voltage of any device over the whole run
   let vce = vector(16)
@@ -112,10 +114,10 @@ while $searching > 0.5
   let vce_now = max($vce_worst, vecmax(vce))
   set vce_worst = $&vce_now
   let above = window gt 0
-  let rising = above[1, 320] - above[0, 319]
+  let rising = above[1, 640] - above[0, 639]
   let crossings = 0
   let index = 0
-  while index < 320
+  while index < 640
     if rising[index] > 0.5
       let crossings = crossings + 1
     end
@@ -124,8 +126,8 @@ while $searching > 0.5
   let amplitude_mv = 1e6
   let span = 0
   while span < 4
-    let first = span * 80
-    let last = first + 80
+    let first = span * 160
+    let last = first + 160
     let peak = vecmax(window[first, last])
     let trough = vecmin(window[first, last])
     let amplitude_mv = min(amplitude_mv, min(peak, -trough))

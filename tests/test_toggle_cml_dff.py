@@ -29,16 +29,16 @@ def rule1_mv(case):
 
 
 def least_peak_mv(case, ghz, tau=None):
-    """Least peak of Q - Q_N on the bench's grid of 40 points a period.
+    """Least peak of Q - Q_N on the bench's grid of 80 points a period.
 
     A square wave of +-A through one pole of tau settles to peaks of p = A tanh(T / 2 tau), T being
     the time between flips, one clock period. The stand-in flips half a grid step after a grid
-    point, so the highest point read lies T / 80 before the peak."""
+    point, so the highest point read lies T / 160 before the peak."""
     tau = case["output_tau"] if tau is None else tau
     period = 1e-9 / ghz
     amplitude = case["amplitude"]
     peak = amplitude * math.tanh(period / (2 * tau))
-    read = amplitude - (amplitude + peak) * math.exp(-(period - period / 80) / tau)
+    read = amplitude - (amplitude + peak) * math.exp(-(period - period / 160) / tau)
     return read * 1000 - abs(case["offset"]) * 1000
 
 
@@ -72,8 +72,8 @@ def searched(passes):
     return search_order(passes, first=40, climb=16, low=20, high=200, most=20)
 
 
-# The flips come T / 80 after the clock's zero crossings, half a grid step past a grid point.
-FLIP_THRESHOLD = 0.36 * math.sin(math.pi / 40)
+# The flips come T / 160 after the clock's zero crossings, half a grid step past a grid point.
+FLIP_THRESHOLD = 0.36 * math.sin(math.pi / 80)
 
 BASE = dict(
     clock_tau=1e-18, clock_threshold=FLIP_THRESHOLD, amplitude=AMPLITUDE, offset=0, glitch=0,
@@ -112,7 +112,7 @@ CASE_GLITCH = dict(BASE, glitch=0.5)
 # An envelope that rises or falls through the window, so the first or the last span is the least:
 # rising, the divider falls short at high frequencies, where the window comes early; falling, it
 # falls short already at 20 GHz.
-CASE_RISING = dict(BASE, amplitude=1.267 * RULE1_V, envelope_start=0.5)
+CASE_RISING = dict(BASE, amplitude=1.14 * RULE1_V, envelope_start=0.5)
 CASE_FALLING = dict(BASE, amplitude=1.267 * RULE1_V, envelope_end=0.3)
 
 # One device's collector-emitter voltage above every other's, the CK2 follower's or the master
@@ -239,10 +239,10 @@ def test_the_sweep_stops_where_the_amplitude_falls_short(runs):
 
 
 def least_in_envelope_mv(case, ghz):
-    """Least peak under the envelope with flat outputs and flips T / 80 after the clock's zero
+    """Least peak under the envelope with flat outputs and flips T / 160 after the clock's zero
     crossings. Rising, the least is the end of the half period that ends in the first span, read
-    at 9.25 T; falling, the start of the one that starts in the last span, first read at 14.275 T."""
-    least_at = 9.25 if case["envelope_start"] else 14.275
+    at 17.25 T; falling, the start of the one that starts in the last span, first read at 22.2625 T."""
+    least_at = 17.25 if case["envelope_start"] else 22.2625
     return case["amplitude"] * 1000 * envelope(case, least_at * 1e-9 / ghz)
 
 
