@@ -836,7 +836,7 @@ for a sweep up from 20 GHz, and one near 70 GHz six. The search takes the pass t
 in frequency, so a failure below the highest pass that it never visits goes unseen. It stops
 after 20 points at most.
 
-Each point runs 16 clock periods at 40 time steps a period, and the last 8 periods are judged. A
+Each point runs 24 clock periods at 80 time steps a period, and the last 8 periods are judged. A
 point passes when Q − Q_N crosses zero upward exactly 4 times in those 8 periods, and when in
 each of their four spans of two periods its highest value is at least the rule-1 swing and its
 lowest at most minus it. The rule-1 swing is 1.5 times the full-switching differential of the
@@ -892,17 +892,23 @@ above, it printed:
 Corner                 At max_ghz                One step above                        Run time
 =====================  ========================  ====================================  ========
 tt, extracted          68 GHz, 254.5 mV          70 GHz, 245.0 mV, passes              156 s
+tt, extracted, 24/80   70 GHz, 245.0 mV          72 GHz, 235.4 mV, 16 of 16 crossings  –
 ss, extracted          36 GHz, 309.3 mV          38 GHz, 302.4 mV, 16 of 16 crossings  245 s
 tt, schematic          102 GHz, 252.0 mV         104 GHz, 244.0 mV, passes             54 s
 ss, schematic          52 GHz, 311.2 mV          54 GHz, 306.0 mV, 16 of 16 crossings  80 s
 =====================  ========================  ====================================  ========
 
-At ss both limits stand. At tt the longer runs pass one step above the bench, by 0.2 mV on the
-extracted netlist and 0.4 mV on the schematic, so the script exits non-zero there, and so does
-``make crosscheck`` on char's run (design review, D8). The difference is the length of the run,
-not its time step: the bench's 16 periods at 70 GHz read 244.1 mV at 40 points a period and
-244.6 mV at 160, while the 64 periods of the second run settle at 245.0 mV, against a rule-1
-swing of 244.8 mV.
+The first four rows come from the bench as it ran at 9aff1bb, 16 periods at 40 points a
+period. At ss both limits stood. At tt the longer runs passed one step above the bench, by 0.2 mV
+on the extracted netlist and 0.4 mV on the schematic, so the script exited non-zero, and so did
+``make crosscheck`` on char's run (design review, D8). The bench's 16 periods at 70 GHz read
+244.1 mV at 40 points a period and 244.6 mV at 160, while 24 periods read 244.8 mV at 80 points
+and the 64 periods of the second run settle at 245.0 mV, against a rule-1 swing of 244.8 mV. The
+bench now runs 24 periods at 80 points a period, judging the last 8. It gives 70 GHz at tt and
+36 GHz at ss on the extracted netlist (``signoff sim signoff/apexcml.toml toggle_cml_dff --corner
+tt,ss``), and ``make crosscheck`` confirms 70 GHz at tt (the row marked 24/80). On the schematic it gives
+102 GHz at tt and 52 GHz at ss (``--schematic``), where the second run above still passed at
+104 GHz by 0.4 mV. That schematic point was not run again.
 
 tests/test_dc_cml_dff.py, tests/test_toggle_cml_dff.py and tests/test_toggle_second.py run the decks
 and the script on behavioural stand-ins (tests/cases/cml_dff_standin.sp and

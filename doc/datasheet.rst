@@ -246,7 +246,7 @@ The Verilog model stores D at the rising edge of CLK from an initial Q of 0 and 
 clock-to-Q delays at 8 ps and 20 fF and a ``$setuphold`` check with the larger of the rise and
 fall limits at 8 ps clock and 8 ps data transition.
 
-The divider reaches 68 GHz at tt and 36 GHz at ss. The 60 GHz row of the specification holds
+The divider reaches 70 GHz at tt and 36 GHz at ss. The 60 GHz row of the specification holds
 at tt and misses at ss, where it stays on signoff/pending (doc/cells.rst, cml_dff, and design
 review D3).
 
@@ -858,11 +858,12 @@ The divider rate of cml_dff at tt is held by the second run of the toggle bench
 (apexcml/toggle.py, which ``benches/study/toggle_second.py`` also runs on signoff's figure):
 the divider again at the rate and one 2 GHz step above, each for 64 periods at 160 time steps a
 period with the last 32 judged by the bench's own test. It must divide with the rule-1 swing at
-the rate and miss one step above. The last run, on char's run of the bisection bench at
-9aff1bb, failed: the divider passed at 68 GHz with 254.5 mV and still passed one step above,
-at 70 GHz, with 245.0 mV against a rule-1 swing of 244.8 mV, where the bench's 16 periods read
-244.1 mV (doc/cells.rst, Toggle bench, and design review D8). At ss only signoff's own
-toggle_cml_dff row runs the bench again.
+the rate and miss one step above. On char's run of the bench at 16 periods and 40 points a
+period (9aff1bb) it failed: the divider still passed one step above 68 GHz, at 70 GHz, with
+245.0 mV against a rule-1 swing of 244.8 mV (design review D8). With the bench at 24 periods
+and 80 points a period, ``python3 -m apexcml.crosscheck build`` printed that the divider divides
+at 70 GHz (least peak 245.0 mV) and fails at 72 GHz (least peak 235.4 mV). At ss only signoff's
+own toggle_cml_dff row runs the bench again.
 
 Supply current at bcs
 ~~~~~~~~~~~~~~~~~~~~~

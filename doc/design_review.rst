@@ -835,7 +835,7 @@ These came up while the cells were built, not from a review pass.
        strap, and one free Metal4 track separates the two pins of each pair. The wiring of Q
        falls from 7.67 to 6.85 fF, and the Q side of a divider chain (Q, the D_N it feeds, the
        next CLK) from 15.2 to 12.4 fF. With rule 1 taken on the 2 mA pair that the divider
-       drives (T4) it divides up to 68 GHz at tt and 36 GHz at ss (102 and 52 GHz on the
+       drives (T4) it divides up to 70 GHz at tt and 36 GHz at ss (102 and 52 GHz on the
        schematic), and against the 1 mA receiver of the first version 78 and 46 GHz. The cell
        draws 20.4 mW at tt against 10.4 mW.
      - ``toggle_cml_dff`` in every signoff run, whose ss row stays on signoff/pending;
@@ -883,18 +883,20 @@ These came up while the cells were built, not from a review pass.
        open, and doc/rail.rst still gives the figures of the first version.
      - ``make rail``, which passes and sizes 192.0 µm of TopMetal2 and 276.1 µm of TopMetal1.
    * - D8
-     - char takes 68 GHz at tt from the bisection bench. The second look runs the divider at
-       68 GHz and 70 GHz for 64 periods, and at 70 GHz it still passes with 245.0 mV against a
-       rule-1 swing of 244.8 mV, where the bench's 16 periods read 244.1 mV (244.6 mV at 160
-       points a period). ``make crosscheck`` therefore exits non-zero, and ``make check`` with
-       it. At ss both agree on 36 GHz.
+     - char took 68 GHz at tt from the bisection bench at 16 periods and 40 points a period. The
+       second look runs the divider at the rate and one step above for 64 periods at 160
+       points, and at 70 GHz it still passed with 245.0 mV against a rule-1 swing of 244.8 mV,
+       where the bench read 244.1 mV. ``make crosscheck`` exited non-zero, and ``make check``
+       with it.
      - high
-     - None in this change. The two runs differ by how far the divider has settled, not by the
-       time step, and this layout happens to sit 0.1 % above rule 1 one step over its rate. A
-       bench that judges later periods, or a second look held to the bench's own 16 periods,
-       would make the two agree. That choice belongs to the toggle bench.
-     - ``make crosscheck``; ``benches/study/toggle_second.py`` at tt on the extracted and the
-       schematic netlists (doc/cells.rst, Toggle bench).
+     - The bench judges the last 8 of 24 periods at 80 points a period (244.8 mV at 70 GHz,
+       which passes), and gives 70 GHz at tt and 36 GHz at ss. The second look then confirms
+       70 GHz and a miss at 72 GHz (235.4 mV). On the schematic the bench gives 102 GHz at tt,
+       where the earlier second run passed 104 GHz by 0.4 mV; that point was not run again. A
+       divider that clears rule 1 by a fraction of a millivolt one step above its rate can
+       still split the two runs.
+     - ``make crosscheck`` in every CI; ``benches/study/toggle_second.py`` at tt on the
+       extracted and the schematic netlists (doc/cells.rst, Toggle bench).
 
 Third review
 ------------

@@ -287,7 +287,7 @@ def test_a_recorded_build_passes_on_stand_in_sessions(tmp_path, monkeypatch, cap
     monkeypatch.setattr(crosscheck.toggle, "confirm", lambda folder, corner, includes, rate: f"divides at {rate:g} GHz at {corner['name']}")
     assert crosscheck.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "cml_dff tt: divides at 68 GHz at tt" in lines
+    assert "cml_dff tt: divides at 70 GHz at tt" in lines
     assert any(line.startswith("cml_buf tt: toggle 51.91 GHz") for line in lines)
     assert any(line.startswith("cml_buf bcs 125 C, state 0: supply 2.28 mA") for line in lines)
     assert "probe bcs: rppd 164.7 ohm at w = 2 um" in lines
