@@ -25,7 +25,7 @@ cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.59   
 cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
 cml_and2   tt      368.8       1.020     1.598        133.4      2.76    7.21       25.5        13.0
 cml_and2   ss      350.8       0.903     1.402        172.5      2.03    9.11       13.6        14.2
-cml_dff    tt      370.0       4.033     6.186        163.2      2.27    8.85       68.0        11.2
+cml_dff    tt      370.0       4.033     6.186        163.2      2.27    8.85       70.0        11.2
 cml_dff    ss      348.7       3.570     5.426        205.0      1.70    11.79      36.0        12.7
 ecl_nor4   tt      364.5       1.019     1.022        133.4      2.73    10.85      19.9        8.4
 ecl_nor4   ss      335.7       0.901     0.902        172.5      1.95    13.73      9.1         9.4
