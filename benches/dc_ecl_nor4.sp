@@ -127,8 +127,9 @@ let margin = $least_swing / full_switch_mv
 echo "full_switch_mv = $&full_switch_mv"
 echo "margin = $&margin"
 
-* full switching of the dff_pair and this cell's margin as a driver of cml_dff
-dc vdff_diff -0.4 0.4 0.0005
+* full switching of the dff_pair and this cell's margin as a driver of cml_dff. From -0.4 V the
+* sweep found no first operating point at ss and 3.465 V; the pair switches fully within 0.22 V.
+dc vdff_diff -0.3 0.3 0.0005
 let dff_differential_mv = v(dff_diff) * 1000
 let dff_share = (v(vcc) - v(dff_yn)) / ((v(vcc) - v(dff_yn)) + (v(vcc) - v(dff_y)))
 meas dc full_dff_up find dff_differential_mv when dff_share=0.98
