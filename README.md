@@ -64,6 +64,7 @@ findings in doc/design_review.rst.
 | `python3 -m apexcml.crosscheck build` | compares each kind of datasheet figure at one fixed point with a hand calculation or a second simulation, holds the tail current, swing and delay of every row by hand as well, and fails in one line when a point has no result (Datasheet, Second look) |
 | `python3 -m apexcml spread BUILD` (or `python3 -m apexcml.spread BUILD`) | prints the least, greatest, mean and sigma of every DC figure over the 30 mismatch samples that `signoff run` left in BUILD/signoff/apexcml/spec/values.csv, and every sample outside its row; `make signoff` runs it after signoff (Datasheet, Mismatch) |
 | `python3 benches/study/mismatch.py DIR [--samples N]` | the mismatch study of cml_buf: the swing spread by device kind and by bias cell against own devices, and the design answers on the schematic (Datasheet, Mismatch) |
+| `python3 -m apexcml.slowclock (--lib FILE \| --transition-ps PS) (--corner tt\|ss \| --header FILE --supply-v V --celsius C)` | clocks a divider and a two-stage shift register of extracted cml_dff at 1 GHz with the slowest clock edge that the Liberty file allows on CLK and CLK_N, or with the edge given, and prints the periods in which they count wrong; signoff runs it as the bench slow_clock_cml_dff (doc/cells.rst, Slow-clock bench) |
 | `python3 benches/study/toggle_second.py DIR VALUES_CSV --corner tt\|ss` | runs the divider of toggle_cml_dff again at the max_ghz that signoff printed and one step above, longer and finer |
 | `python3 benches/study/wiring.py [NETLIST] [--net NAME ...]` | sums the wiring capacitance of nets in an extracted netlist (by default Q, Q_N, M, M_N, CK2 and CKN2 of build/extracted/cml_dff.spice), to the supplies and bias tracks and to switching nets, with the largest couplings (doc/cells.rst, cml_dff) |
 | `python3 -m apexcml rail --cells 20 --droop-pct 1 --layer TopMetal2` | sizes the VCC and VEE trunks of a row of 20 cells (by default the cell with the largest current times width, cml_dff) for 1 % droop and the 5 mV bias-group limit, checks every droop in ngspice and prints the figures; `--paper` takes the paper's row and metal table, `--netlist` takes the cell's current from its extracted netlist at a sign-off corner, and `--feed both`, `--width-um` and `--judge` are described in doc/rail.rst |
