@@ -9,8 +9,9 @@ cells" (sections III and IV), sized again for npn13G2.
 ## Set-up
 
 The machine needs KLayout, Magic, Netgen, ngspice and `signoff` on the PATH, the IHP SG13G2
-kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and make. Two commands do the
-rest on a fresh clone:
+kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, make and Icarus Verilog
+(`.ci/run` installs the last two from Debian's packages where they are missing). Two commands
+do the rest on a fresh clone:
 
 | Command | What it does |
 |---|---|
