@@ -31,6 +31,11 @@ TABLE_STOP_PS = 580
 # setup and hold: constraint grid, bisection bracket and the push-out that sets the limit
 CONSTRAINT_SLEWS_PS = (4, 8, 16)
 CONSTRAINT_POINT = (8, 8)
+
+# Slowest clock edge that Liberty allows on CLK and CLK_N, the top of the setup and hold tables.
+# With slow edges both latches conduct while the clock crosses and the cell miscounts (the
+# slow-clock bench: at 1 GHz right with 64 ps, wrong with 96 ps at ss and 128 ps at tt).
+CLOCK_MAX_TRANSITION_PS = 16
 PREAMBLE_PS = (20, 70)
 HOLD_FIRST_PS = 120
 TEST_CLOCK_PS = 200

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import Error
 from .session import LOADS_FF, SLEWS_PS, VERILOG_POINT
-from .flipflop import CONSTRAINT_SLEWS_PS, FLOPS
+from .flipflop import CLOCK_MAX_TRANSITION_PS, CONSTRAINT_SLEWS_PS, FLOPS
 
 GENERATOR = "python3 -m apexcml char"
 
@@ -178,10 +178,19 @@ def input_pin(pin, capacitance, extra=()):
     ]
 
 
-def flop_group(data):
+def clock_bound(bound=CLOCK_MAX_TRANSITION_PS):
+    """The clock pins' max_transition, which must lie within every table indexed by the clock's transition."""
+    ceiling = min(max(SLEWS_PS), max(CONSTRAINT_SLEWS_PS))
+    if not 0 < bound <= ceiling:
+        raise Error(f"a clock max_transition of {bound:g} ps lies outside the tables, which reach {ceiling:g} ps")
+    return bound
+
+
+def flop_group(data, bound=CLOCK_MAX_TRANSITION_PS):
     """A rising-edge D flip-flop: clock-to-Q arcs on both outputs, setup and hold on D."""
     flop = FLOPS[data["cell"]]
     clock, data_pin = flop.clock[0], flop.data[0]
+    bound = clock_bound(bound)
     lines = cell_head(data) + [
         "    ff (IQ, IQN) {",
         f'      clocked_on : "{clock}";',
@@ -191,6 +200,8 @@ def flop_group(data):
     lines += supply_pins()
     for pin in flop.pins():
         extra = ["      clock : true;"] if pin == clock else []
+        if pin in flop.clock:
+            extra.append(f"      max_transition : {bound:g};")
         body = input_pin(pin, data["capacitance_ff"][pin], extra)
         if pin == data_pin:
             timing = []

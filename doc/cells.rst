@@ -914,6 +914,52 @@ tests/test_dc_cml_dff.py, tests/test_toggle_cml_dff.py and tests/test_toggle_sec
 and the script on behavioural stand-ins (tests/cases/cml_dff_standin.sp and
 tests/cases/cml_dff_toggle_standin.sp) whose figures are known from their parameters.
 
+Slow-clock bench
+~~~~~~~~~~~~~~~~
+
+The sign-off bench slow_clock_cml_dff (apexcml/slowclock.py, which signoff runs as a command at
+each corner) clocks extracted cml_dff cells at 1 GHz with differential L1 trapezoids. Their
+20 % to 80 % transition is the slowest that the corner's Liberty file allows on CLK and CLK_N,
+the pins' max_transition or else the library's default_max_transition. Where the file sets no
+bound, the bench takes 300 ps, ramps that fill each half period. Two circuits share the clock:
+the divider of the toggle bench, loaded by a second divider, and a two-stage shift register
+whose D steps through a fixed ten-bit pattern, moving on an 8 ps ramp half a period before each
+rising edge. Every flip-flop starts with Q held low.
+
+Ten periods are judged, each from half a period before its rising edge to half a period after.
+Q − Q_N counts as changed once it passes 50 mV beyond zero on the other side. A period is wrong
+when the number of changes in it, or the state at its end, differs from what the divider or the
+register should do. The bench prints divide_wrong and shift_wrong (both stages together) for the
+rows slow_clock_divide_cml_dff and slow_clock_shift_cml_dff, which allow none, and the changes
+it counted.
+
+While a slow clock crosses, the clock pairs of both latches carry current, so master and slave
+are transparent together. The divider then toggles again through its Q_N-to-D loop, and the
+second register stage takes the first stage's new bit at the same edge. Runs of
+``python3 -m apexcml.slowclock --transition-ps T --corner C`` on the extracted netlists at a2e0043
+gave:
+
+==========  =====================  ================  =====================  ================
+Edge (ps)   Divider, tt            Register, tt      Divider, ss            Register, ss
+==========  =====================  ================  =====================  ================
+16          right                  right             right                  right
+32          right                  right             right                  right
+64          right                  right             right                  right
+96          right                  5 periods wrong   9 periods wrong (19    9 periods wrong
+                                                     changes)
+128         10 periods wrong (29   9 periods wrong   not run                not run
+            changes)
+300         10 periods wrong (39   9 periods wrong   not run                not run
+            changes)
+==========  =====================  ================  =====================  ================
+
+Liberty bounds the clock at 16 ps (Datasheet, cml_dff), the top of the setup and hold tables,
+so the rows are judged with 16 ps edges and hold at both corners, four times under the slowest
+edge at which both circuits still counted right. The time step is at most 1 ps. A run at 96 ps and tt
+with a 0.25 ps step counted the same, the divider right and the register wrong in 5 periods. tests/test_slowclock.py runs the bench on a behavioural
+stand-in (tests/cases/cml_dff_slow_clock_standin.sp) whose latches are both open within a set
+voltage of the clock's crossing.
+
 Planned cells and tools
 -----------------------
 

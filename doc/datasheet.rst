@@ -242,6 +242,13 @@ Twice the current drives the output nodes about 1.8 times as fast at a heavy loa
 at 32 ps and 140 fF), and setup shrinks by 5 ps to 8 ps, while hold grows by about 1.6 ps. The
 cell draws twice the power.
 
+CLK and CLK_N need edges of at most 16 ps (20 % to 80 %). With slower edges both latches
+conduct at once while the clock crosses and the cell miscounts, so an L1 sine clock below
+12.8 GHz, whose edges take 0.205 of a period, must first be squared up to such edges. Both
+Liberty files carry this bound as max_transition on CLK and CLK_N, the top of the setup and hold
+tables, and a timing tool holds the driving stage's transition to it. On the slow-clock bench
+(doc/cells.rst, Slow-clock bench) the extracted cell still counts right with 64 ps edges at tt and ss.
+
 The Verilog model stores D at the rising edge of CLK from an initial Q of 0 and carries the tt
 clock-to-Q delays at 8 ps and 20 fF and a ``$setuphold`` check with the larger of the rise and
 fall limits at 8 ps clock and 8 ps data transition.

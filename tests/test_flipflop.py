@@ -1,9 +1,9 @@
 import json
 
 import pytest
-from conftest import CASES, check_unequal_states, unequal_states, with_line, without
+from conftest import CASES, ROOT, check_unequal_states, unequal_states, with_line, without
 
-from apexcml import Error, char, flipflop, liberty, printed
+from apexcml import Error, char, flipflop, liberty, printed, slowclock
 from apexcml.session import LOADS_FF, SLEWS_PS, VERILOG_POINT
 
 RULE1 = 200.0
@@ -173,6 +173,30 @@ def test_the_liberty_cell_is_a_rising_edge_flip_flop_with_setup_and_hold_on_d():
     assert "timing_type : setup_rising;" in data_pin and "timing_type : hold_rising;" in data_pin
     assert data_pin.count("rise_constraint (constraint_template)") == 2
     assert "clock : true;" in text[text.index("pin (CLK) {"):text.index("pin (CLK_N) {")]
+
+
+def test_both_clock_pins_carry_the_clock_bound_and_the_bench_reads_it():
+    text = flop_library()
+    body = liberty.cell_text(text, "cml_dff")
+    for pin, following in (("CLK", "pin (CLK_N) {"), ("CLK_N", "pin (Q) {")):
+        block = body[body.index(f"pin ({pin}) {{"):body.index(following)]
+        assert f"max_transition : {flipflop.CLOCK_MAX_TRANSITION_PS:g};" in block
+    assert slowclock.clock_bound_ps(text) == flipflop.CLOCK_MAX_TRANSITION_PS
+
+
+def test_the_clock_bound_lies_within_every_table_of_the_clock_transition():
+    # setup and hold reach 16 ps of clock transition, clock to Q 32 ps
+    assert liberty.clock_bound(16) == 16
+    for bound in (16.5, 0, -4):
+        with pytest.raises(Error, match="outside the tables"):
+            liberty.clock_bound(bound)
+    with pytest.raises(Error, match="outside the tables"):
+        liberty.flop_group(RESULT | {"area": 2619.79}, 17)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_the_committed_liberty_bounds_the_clock_at_the_generator_bound(corner):
+    assert slowclock.read_bound(ROOT / "lib" / f"apexcml_{corner}.lib") == flipflop.CLOCK_MAX_TRANSITION_PS
 
 
 def test_the_verilog_model_takes_its_figures_from_the_liberty():
