@@ -182,8 +182,8 @@ cml_dff
 -------
 
 cml_dff is characterised in one ngspice session per corner as well, with the same fixture, but
-as a sequential cell (apexcml/flipflop.py). Every transient starts from power-up with Q low,
-the state that its signoff entry gives with ``start``.
+as a sequential cell (apexcml/flipflop.py). Every transient starts with Q held low, the state
+that its signoff entry gives with ``start``.
 
 * The DC figures come from a transient that walks CLK and D through all eight combinations of
   CLK, D and the stored Q, reading each figure 5 ps before the end of its 100 ps step. Swing and
@@ -216,8 +216,8 @@ the state that its signoff entry gives with ``start``.
 A latch pair that carries no current keeps the voltage of its common emitter for nanoseconds.
 In the first version, after a clock pulse Q rose about 2.2 ps later than from the operating point (9.9 ps against
 7.7 ps at tt, 4 ps clock and 1 fF), and the difference had decayed only to 1.8 ps 1.5 ns
-later. The clock-to-Q table takes Q's rise at the first clock edge after power-up and its fall
-at the second, as the shortest input sequence from power-up does. The setup and hold trials
+later. The clock-to-Q table takes Q's rise at the first clock edge of its transient and its
+fall at the second, as the shortest input sequence from that start does. The setup and hold trials
 all start with a clock pulse, and their reference trial has the same one.
 
 ``python3 -m apexcml char cml_buf cml_and2 ecl_nor4 cml_dff`` at 9aff1bb gave the figures below
@@ -249,7 +249,8 @@ Liberty files carry this bound as max_transition on CLK and CLK_N, the top of th
 tables, and a timing tool holds the driving stage's transition to it. On the slow-clock bench
 (doc/cells.rst, Slow-clock bench) the extracted cell still counts right with 64 ps edges at tt and ss.
 
-The Verilog model stores D at the rising edge of CLK from an initial Q of 0 and carries the tt
+The Verilog model stores D at the rising edge of CLK. Its Q is unknown until the first rising
+edge, because the cell has no reset and powers up with Q at random. It carries the tt
 clock-to-Q delays at 8 ps and 20 fF and a ``$setuphold`` check with the larger of the rise and
 fall limits at 8 ps clock and 8 ps data transition.
 

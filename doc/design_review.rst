@@ -897,6 +897,12 @@ These came up while the cells were built, not from a review pass.
        still split the two runs.
      - ``make crosscheck`` in every CI; ``benches/study/toggle_second.py`` at tt on the
        extracted and the schematic netlists (doc/cells.rst, Toggle bench).
+   * - D9
+     - Liberty bounded no clock edge, and cml_dff miscounts from 96 ps edges at ss. Its
+       Verilog model powered up at Q = 0.
+     - high
+     - max_transition of 16 ps on CLK and CLK_N. The model is unknown until the first edge.
+     - slow_clock rows in signoff; tests/test_dff_model.py.
 
 Third review
 ------------

@@ -209,7 +209,7 @@ def test_the_verilog_model_takes_its_figures_from_the_liberty():
     setup = max(RESULT["constraints"]["setup_rise"][k][m], RESULT["constraints"]["setup_fall"][k][m])
     hold = max(RESULT["constraints"]["hold_rise"][k][m], RESULT["constraints"]["hold_fall"][k][m])
     assert f"$setuphold(posedge CLK, D, {setup:.2f}, {hold:.2f});" in model
-    assert "initial stored = 1'b0;" in model
+    assert "initial stored = 1'bx;" in model
 
 
 def test_the_verilog_model_refuses_a_liberty_without_the_hold_table():

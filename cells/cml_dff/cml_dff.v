@@ -7,8 +7,8 @@ module cml_dff (D, D_N, CLK, CLK_N, Q, Q_N);
   output Q, Q_N;
   reg stored;
 
-  // power-up state, as in the cell's start entry for signoff
-  initial stored = 1'b0;
+  // no reset: the cell powers up with Q at random, so Q is unknown until the first rising edge
+  initial stored = 1'bx;
   always @(posedge CLK) stored <= D;
   assign Q = stored;
   assign Q_N = ~stored;
