@@ -284,6 +284,35 @@ input, wcs, −40 °C, 3.465 V), the least tail Vce 0.440 V (typ, −40 °C, 3.1
 figure the 3.5 Runit fill was chosen for (design review, P3). Before the cell was drawn, the
 same command with ``--schematic`` gave the same largest Vce and a least tail Vce of 0.460 V.
 
+Loaded bench
+~~~~~~~~~~~~
+
+In a block each input of ecl_nor4 comes from a cml_buf and each output drives up to four
+inputs, the most that the Liberty load index allows. The sign-off bench loaded_ecl_nor4
+(benches/loaded_ecl_nor4.sp) sets the 16 input states as dc_ecl_nor4 does, but each input is the
+Y output of a cml_buf whose own inputs take ideal L1 levels, and Y and Y_N each carry the A and
+A_N inputs of four cml_buf. ecl_nor4 has a bias_vcs of its own, and the eight cml_buf share a
+second one. The row loaded_swing_ecl_nor4 holds every state to the swing row's 324 mV to 396 mV.
+``signoff sim signoff/apexcml.toml loaded_ecl_nor4 --corner tt,ss`` at 8afef9b gave the loaded
+swings beside the unloaded ones of dc_ecl_nor4:
+
+======  ========================  ====================================
+Corner  Swing, unloaded (mV)      Swing, inputs from cml_buf and four
+                                  cml_buf inputs on each output (mV)
+======  ========================  ====================================
+tt      364.4 – 370.4             361.4 – 365.9
+ss      335.6 – 351.6             318.9 – 338.7
+======  ========================  ====================================
+
+At ss every input low gives 318.9 mV and one input high 323.5 mV, under the 324 mV of the
+row, which stands on signoff/pending. Those are the states that steer least (0.9759 and 0.9768
+of the tail at ss in dc_ecl_nor4), the inputs from a cml_buf sit a little closer to VBB than
+ideal L1 levels, and the base current of the four loads on the high output passes its one-Runit
+load, twice the load resistance of cml_buf. Every receiver
+still switches fully, because 318.9 mV is 1.55 times the 205.1 mV full switching of the densest
+receiving pair at ss. tests/test_loaded_ecl_nor4.py runs the deck on stand-ins whose swings are
+worked out by hand.
+
 Hand check of the swing and the tail current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -14,22 +14,26 @@ Figures
 -------
 
 The rows below are doc/datasheet.csv, from ``python3 -m apexcml char cml_buf cml_and2 ecl_nor4
-cml_dff``, which ``make char`` runs, on the current layouts.
+cml_dff``, which ``make char`` runs, on the current layouts. The swing of ecl_nor4 in
+parentheses is its least swing in a block, with its inputs from cml_buf cells and four cml_buf
+inputs on each output, from the bench loaded_ecl_nor4 (``signoff sim signoff/apexcml.toml
+loaded_ecl_nor4 --corner tt,ss`` at 8afef9b). At ss it lies under the 324 mV of the swing row,
+and loaded_swing_ecl_nor4 stands on signoff/pending (doc/cells.rst, ecl_nor4).
 
-=========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
-Cell       Corner  Swing (mV)  Tail      Supply (mA)  Full       Margin  FO1 delay  Toggle      Input
-                               (mA)                   switching          (ps)       rate (GHz)  (fF)
-                                                      (mV)
-=========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
-cml_buf    tt      370.2       2.013     2.010        133.4      2.78    4.59       51.9        19.5
-cml_buf    ss      353.1       1.782     1.774        172.5      2.05    5.94       26.8        21.9
-cml_and2   tt      368.8       1.020     1.598        133.4      2.76    7.21       25.5        13.0
-cml_and2   ss      350.8       0.903     1.402        172.5      2.03    9.11       13.6        14.2
-cml_dff    tt      370.0       4.033     6.186        163.2      2.27    8.85       70.0        11.2
-cml_dff    ss      348.7       3.570     5.426        205.0      1.70    11.79      36.0        12.7
-ecl_nor4   tt      364.5       1.019     1.022        133.4      2.73    10.85      19.9        8.4
-ecl_nor4   ss      335.7       0.901     0.902        172.5      1.95    13.73      9.1         9.4
-=========  ======  ==========  ========  ===========  =========  ======  =========  ==========  =========
+=========  ======  ===============  ========  ===========  =========  ======  =========  ==========  =========
+Cell       Corner  Swing (mV)       Tail      Supply (mA)  Full       Margin  FO1 delay  Toggle      Input
+                                    (mA)                   switching          (ps)       rate (GHz)  (fF)
+                                                           (mV)
+=========  ======  ===============  ========  ===========  =========  ======  =========  ==========  =========
+cml_buf    tt      370.2            2.013     2.010        133.4      2.78    4.59       51.9        19.5
+cml_buf    ss      353.1            1.782     1.774        172.5      2.05    5.94       26.8        21.9
+cml_and2   tt      368.8            1.020     1.598        133.4      2.76    7.21       25.5        13.0
+cml_and2   ss      350.8            0.903     1.402        172.5      2.03    9.11       13.6        14.2
+cml_dff    tt      370.0            4.033     6.186        163.2      2.27    8.85       70.0        11.2
+cml_dff    ss      348.7            3.570     5.426        205.0      1.70    11.79      36.0        12.7
+ecl_nor4   tt      364.5 (361.4)    1.019     1.022        133.4      2.73    10.85      19.9        8.4
+ecl_nor4   ss      335.7 (318.9)    0.901     0.902        172.5      1.95    13.73      9.1         9.4
+=========  ======  ===============  ========  ===========  =========  ======  =========  ==========  =========
 
 The supply current of cml_and2 is its tail and its two followers (0.58 mA at tt, 0.50 mA at ss),
 and that of cml_dff its two tails and its two clock followers (2.15 mA at tt, 1.86 mA at ss). The

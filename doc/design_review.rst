@@ -903,6 +903,12 @@ These came up while the cells were built, not from a review pass.
      - high
      - max_transition of 16 ps on CLK and CLK_N. The model is unknown until the first edge.
      - slow_clock rows in signoff; tests/test_dff_model.py.
+   * - B10
+     - In a block (inputs from cml_buf, four cml_buf inputs an output) ecl_nor4 swings
+       318.9 mV at ss, under 324 mV.
+     - low
+     - None: larger devices met it but slowed the cell 40 %.
+     - loaded_swing_ecl_nor4, on signoff/pending.
 
 Third review
 ------------

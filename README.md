@@ -41,7 +41,7 @@ prints the list at the end of every run.
 |---|---|---|
 | cml_buf | Y = A, two unit tails | drawn, DRC and LVS clean, characterised at tt and ss |
 | cml_and2 | Y = A & B, one unit tail; NAND, OR and NOR by wiring | drawn, DRC and LVS clean, characterised at tt and ss |
-| ecl_nor4 | Y = !(A \| B \| C \| D), one unit tail, single-ended inputs against VBB | drawn, DRC and LVS clean, characterised at tt and ss; VBB from an ideal source until bias_vbb is drawn |
+| ecl_nor4 | Y = !(A \| B \| C \| D), one unit tail, single-ended inputs against VBB | drawn, DRC and LVS clean, characterised at tt and ss; VBB from an ideal source until bias_vbb is drawn; with four cml_buf inputs on each output its swing at ss is under the swing row (signoff/pending) |
 | cml_dff | Q = D at the rising edge of CLK, two unit tails, no reset | drawn, DRC and LVS clean, characterised at tt and ss with clock-to-Q, setup and hold; its divider rate is under the specification's 60 GHz (signoff/pending) |
 | bias_vcs | makes VCS for the tail sources | drawn, DRC and LVS clean |
 | abut_array | the five cells above abutted in both orientations, three rows | drawn, DRC and LVS clean |
