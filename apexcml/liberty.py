@@ -372,3 +372,5 @@ def read(path):
         return Path(path).read_text()
     except OSError as error:
         raise Error(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise Error(f"{path} is not a text file") from None

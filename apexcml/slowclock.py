@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import Error, ROOT, finite_number
+from . import Error, ROOT, finite_number, liberty
 from .session import SWING, VBB_BELOW_VDD, corners, models, ngspice, number
 
 CELL = "cml_dff"
@@ -88,13 +88,7 @@ def clock_bound_ps(text):
 
 
 def read_bound(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise Error(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise Error(f"{path} is not a text file") from None
-    return clock_bound_ps(text)
+    return clock_bound_ps(liberty.read(path))
 
 
 def bench_transition_ps(bound):

@@ -77,6 +77,10 @@ def test_a_garbled_liberty_file_fails(text, message):
 def test_a_missing_liberty_file_fails(tmp_path):
     with pytest.raises(Error, match="cannot read"):
         bench.read_bound(tmp_path / "absent.lib")
+    binary = tmp_path / "binary.lib"
+    binary.write_bytes(b"\xff\xfe\x00library")
+    with pytest.raises(Error, match="not a text file"):
+        bench.read_bound(binary)
 
 
 def test_an_unbounded_clock_takes_the_slowest_edge_of_the_bench_clock():
