@@ -34,7 +34,7 @@ CONSTRAINT_POINT = (8, 8)
 
 # Slowest clock edge that Liberty allows on CLK and CLK_N, the top of the setup and hold tables.
 # With slow edges both latches conduct while the clock crosses and the cell miscounts (the
-# slow-clock bench: at 1 GHz right with 64 ps, wrong with 96 ps at ss and 128 ps at tt).
+# slow-clock bench at 1 GHz: right with 64 ps edges at tt and ss, wrong with 96 ps at both).
 CLOCK_MAX_TRANSITION_PS = 16
 PREAMBLE_PS = (20, 70)
 HOLD_FIRST_PS = 120

@@ -308,10 +308,9 @@ At ss every input low gives 318.9 mV and one input high 323.5 mV, under the 324 
 row, which stands on signoff/pending. Those are the states that steer least (0.9759 and 0.9768
 of the tail at ss in dc_ecl_nor4), the inputs from a cml_buf sit a little closer to VBB than
 ideal L1 levels, and the base current of the four loads on the high output passes its one-Runit
-load, twice the load resistance of cml_buf. Every receiver
-still switches fully, because 318.9 mV is 1.55 times the 205.1 mV full switching of the densest
-receiving pair at ss. tests/test_loaded_ecl_nor4.py runs the deck on stand-ins whose swings are
-worked out by hand.
+load, twice the load resistance of cml_buf. Every receiver still switches fully, because
+318.9 mV is 1.55 times the 205.1 mV full switching of the densest receiving pair at ss.
+tests/test_loaded_ecl_nor4.py runs the deck on stand-ins whose swings are worked out by hand.
 
 Hand check of the swing and the tail current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -984,10 +983,11 @@ Edge (ps)   Divider, tt            Register, tt      Divider, ss            Regi
 
 Liberty bounds the clock at 16 ps (Datasheet, cml_dff), the top of the setup and hold tables,
 so the rows are judged with 16 ps edges and hold at both corners, four times under the slowest
-edge at which both circuits still counted right. The time step is at most 1 ps. A run at 96 ps and tt
-with a 0.25 ps step counted the same, the divider right and the register wrong in 5 periods. tests/test_slowclock.py runs the bench on a behavioural
-stand-in (tests/cases/cml_dff_slow_clock_standin.sp) whose latches are both open within a set
-voltage of the clock's crossing.
+edge at which both circuits still counted right. The time step is at most 1 ps. A run at 96 ps
+and tt with a 0.25 ps step counted the same, the divider right and the register wrong in 5
+periods. tests/test_slowclock.py runs the bench on a behavioural stand-in
+(tests/cases/cml_dff_slow_clock_standin.sp) whose latches are both open within a set voltage of
+the clock's crossing.
 
 Planned cells and tools
 -----------------------
