@@ -40,15 +40,15 @@ def period_ps():
 
 # Liberty
 
-def group(text, kind, name, indent):
-    """Body of a Liberty group such as `  cell (cml_dff) {`, as our own files lay it out."""
-    start = re.search(rf"^{indent}{kind} \({re.escape(name)}\) \{{$", text, re.MULTILINE)
+def pin_body(cell, pin):
+    """Body of a pin group inside the cell body, as our own files lay it out."""
+    start = re.search(rf"^    pin \({re.escape(pin)}\) \{{$", cell, re.MULTILINE)
     if not start:
-        return None
-    end = re.search(rf"^{indent}\}}$", text[start.end():], re.MULTILINE)
+        raise Error(f"cell {CELL} has no pin {pin}")
+    end = re.search(r"^    \}$", cell[start.end():], re.MULTILINE)
     if not end:
-        raise Error(f"{kind} {name} is not closed in the Liberty file")
-    return text[start.end(): start.end() + end.start()]
+        raise Error(f"pin {pin} is not closed in the Liberty file")
+    return cell[start.end(): start.end() + end.start()]
 
 
 def bound_in(text, pattern, what):
@@ -70,17 +70,12 @@ def clock_bound_ps(text):
     units = UNIT.findall(text)
     if units != ["1ps"]:
         raise Error(f"the Liberty file's time_unit is {units or 'missing'}, not 1ps")
-    cell = group(text, "cell", CELL, "  ")
-    if cell is None:
-        raise Error(f"the Liberty file has no cell {CELL}")
+    cell = liberty.cell_text(text, CELL)
     header = text[: text.find(f"  cell ({CELL})")]
     default = bound_in(header, DEFAULT, "default_max_transition")
     bounds = []
     for pin in CLOCK_PINS:
-        body = group(cell, "pin", pin, "    ")
-        if body is None:
-            raise Error(f"cell {CELL} has no pin {pin}")
-        own = bound_in(body, PIN_BOUND, f"max_transition of {CELL} {pin}")
+        own = bound_in(pin_body(cell, pin), PIN_BOUND, f"max_transition of {CELL} {pin}")
         bounds.append(own if own is not None else default)
     if None in bounds:
         return None

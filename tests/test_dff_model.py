@@ -1,7 +1,6 @@
 import re
 import subprocess
 
-import pytest
 from conftest import ROOT
 
 MODEL = ROOT / "cells" / "cml_dff" / "cml_dff.v"
